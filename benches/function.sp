@@ -1,0 +1,49 @@
+* idac8 function: twelve codes that move every switch cell both ways
+
+.include $ROOT/spice/idac8.spice
+.include $ROOT/benches/frontend.inc
+
+Vsup vsup 0 {vdd}
+
+* CODES
+* 00 FF 00 0F F0 55 AA 7F 80 33 CC FF, one per clock, changing at falling edges from 250 ns
+Vd7 d7_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 650n 0 650.5n {vdd} 750n {vdd} 750.5n 0 850n 0 850.5n {vdd} 950n {vdd} 950.5n 0 1050n 0 1050.5n {vdd} 1150n {vdd} 1150.5n 0 1250n 0 1250.5n {vdd})
+Vd6 d6_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 650n 0 650.5n {vdd} 850n {vdd} 850.5n 0 950n 0 950.5n {vdd} 1050n {vdd} 1050.5n 0 1250n 0 1250.5n {vdd})
+Vd5 d5_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 650n 0 650.5n {vdd} 750n {vdd} 750.5n 0 850n 0 850.5n {vdd} 1050n {vdd} 1050.5n 0 1150n 0 1150.5n {vdd} 1250n {vdd} 1250.5n 0 1350n 0 1350.5n {vdd})
+Vd4 d4_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 650n 0 650.5n {vdd} 850n {vdd} 850.5n 0 950n 0 950.5n {vdd} 1050n {vdd} 1050.5n 0 1150n 0 1150.5n {vdd} 1250n {vdd} 1250.5n 0 1350n 0 1350.5n {vdd})
+Vd3 d3_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 550n 0 550.5n {vdd} 650n {vdd} 650.5n 0 850n 0 850.5n {vdd} 1050n {vdd} 1050.5n 0 1250n 0 1250.5n {vdd})
+Vd2 d2_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 550n 0 550.5n {vdd} 650n {vdd} 650.5n 0 750n 0 750.5n {vdd} 850n {vdd} 850.5n 0 950n 0 950.5n {vdd} 1050n {vdd} 1050.5n 0 1250n 0 1250.5n {vdd})
+Vd1 d1_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 550n 0 550.5n {vdd} 650n {vdd} 650.5n 0 850n 0 850.5n {vdd} 1050n {vdd} 1050.5n 0 1150n 0 1150.5n {vdd} 1250n {vdd} 1250.5n 0 1350n 0 1350.5n {vdd})
+Vd0 d0_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 550n 0 550.5n {vdd} 650n {vdd} 650.5n 0 750n 0 750.5n {vdd} 850n {vdd} 850.5n 0 950n 0 950.5n {vdd} 1050n {vdd} 1050.5n 0 1150n 0 1150.5n {vdd} 1250n {vdd} 1250.5n 0 1350n 0 1350.5n {vdd})
+
+* STACK PROBES
+* Copies of a unit and a cascode at the bit-0 cell's terminal voltages, read for their thresholds
+Eunit probe_unit_drain 0 xdut.xarray.unit_drain0 0 1
+Ecell probe_cell 0 xdut.c0 0 1
+Xprobe_unit probe_unit_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
+Xprobe_casc probe_cell xdut.vbc probe_unit_drain 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+.save i(vrp) i(vrn) v(clk)
+.save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl)
+.save @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
+.save v(xdut.c18) v(xdut.c17) v(xdut.c16) v(xdut.c15) v(xdut.c14) v(xdut.c13) v(xdut.c12) v(xdut.c11) v(xdut.c10) v(xdut.c9) v(xdut.c8) v(xdut.c7) v(xdut.c6) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
+.save v(xdut.xarray.unit_drain18) v(xdut.xarray.unit_drain17) v(xdut.xarray.unit_drain16) v(xdut.xarray.unit_drain15) v(xdut.xarray.unit_drain14) v(xdut.xarray.unit_drain13) v(xdut.xarray.unit_drain12) v(xdut.xarray.unit_drain11) v(xdut.xarray.unit_drain10) v(xdut.xarray.unit_drain9) v(xdut.xarray.unit_drain8) v(xdut.xarray.unit_drain7) v(xdut.xarray.unit_drain6) v(xdut.xarray.unit_drain5) v(xdut.xarray.unit_drain4) v(xdut.xarray.unit_drain3) v(xdut.xarray.unit_drain2) v(xdut.xarray.unit_drain1) v(xdut.xarray.unit_drain0)
+.save v(xdut.xbank.xcell18.gate_p) v(xdut.xbank.xcell17.gate_p) v(xdut.xbank.xcell16.gate_p) v(xdut.xbank.xcell15.gate_p) v(xdut.xbank.xcell14.gate_p) v(xdut.xbank.xcell13.gate_p) v(xdut.xbank.xcell12.gate_p) v(xdut.xbank.xcell11.gate_p) v(xdut.xbank.xcell10.gate_p) v(xdut.xbank.xcell9.gate_p) v(xdut.xbank.xcell8.gate_p) v(xdut.xbank.xcell7.gate_p) v(xdut.xbank.xcell6.gate_p) v(xdut.xbank.xcell5.gate_p) v(xdut.xbank.xcell4.gate_p) v(xdut.xbank.xcell3.gate_p) v(xdut.xbank.xcell2.gate_p) v(xdut.xbank.xcell1.gate_p) v(xdut.xbank.xcell0.gate_p)
+.save v(xdut.xbank.xcell18.gate_n) v(xdut.xbank.xcell17.gate_n) v(xdut.xbank.xcell16.gate_n) v(xdut.xbank.xcell15.gate_n) v(xdut.xbank.xcell14.gate_n) v(xdut.xbank.xcell13.gate_n) v(xdut.xbank.xcell12.gate_n) v(xdut.xbank.xcell11.gate_n) v(xdut.xbank.xcell10.gate_n) v(xdut.xbank.xcell9.gate_n) v(xdut.xbank.xcell8.gate_n) v(xdut.xbank.xcell7.gate_n) v(xdut.xbank.xcell6.gate_n) v(xdut.xbank.xcell5.gate_n) v(xdut.xbank.xcell4.gate_n) v(xdut.xbank.xcell3.gate_n) v(xdut.xbank.xcell2.gate_n) v(xdut.xbank.xcell1.gate_n) v(xdut.xbank.xcell0.gate_n)
+.save v(xdut.xbank.xcell11.clk_b) v(xdut.xbank.xcell11.master_q)
+.control
+set num_threads=1
+tran 1n 1560n
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt i(vrp) i(vrn) v(clk)
+let vth_unit = @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth]
+let vth_casc = @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
+wrdata function_stack.txt v(xdut.vbn) v(xdut.vbc) vth_unit vth_casc
++ v(xdut.c18) v(xdut.c17) v(xdut.c16) v(xdut.c15) v(xdut.c14) v(xdut.c13) v(xdut.c12) v(xdut.c11) v(xdut.c10) v(xdut.c9) v(xdut.c8) v(xdut.c7) v(xdut.c6) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
++ v(xdut.xarray.unit_drain18) v(xdut.xarray.unit_drain17) v(xdut.xarray.unit_drain16) v(xdut.xarray.unit_drain15) v(xdut.xarray.unit_drain14) v(xdut.xarray.unit_drain13) v(xdut.xarray.unit_drain12) v(xdut.xarray.unit_drain11) v(xdut.xarray.unit_drain10) v(xdut.xarray.unit_drain9) v(xdut.xarray.unit_drain8) v(xdut.xarray.unit_drain7) v(xdut.xarray.unit_drain6) v(xdut.xarray.unit_drain5) v(xdut.xarray.unit_drain4) v(xdut.xarray.unit_drain3) v(xdut.xarray.unit_drain2) v(xdut.xarray.unit_drain1) v(xdut.xarray.unit_drain0)
+wrdata function_driver.txt v(clk) v(xdut.vswl) v(xdut.xbank.xcell11.clk_b) v(xdut.xbank.xcell11.master_q)
++ v(xdut.xbank.xcell18.gate_p) v(xdut.xbank.xcell17.gate_p) v(xdut.xbank.xcell16.gate_p) v(xdut.xbank.xcell15.gate_p) v(xdut.xbank.xcell14.gate_p) v(xdut.xbank.xcell13.gate_p) v(xdut.xbank.xcell12.gate_p) v(xdut.xbank.xcell11.gate_p) v(xdut.xbank.xcell10.gate_p) v(xdut.xbank.xcell9.gate_p) v(xdut.xbank.xcell8.gate_p) v(xdut.xbank.xcell7.gate_p) v(xdut.xbank.xcell6.gate_p) v(xdut.xbank.xcell5.gate_p) v(xdut.xbank.xcell4.gate_p) v(xdut.xbank.xcell3.gate_p) v(xdut.xbank.xcell2.gate_p) v(xdut.xbank.xcell1.gate_p) v(xdut.xbank.xcell0.gate_p)
++ v(xdut.xbank.xcell18.gate_n) v(xdut.xbank.xcell17.gate_n) v(xdut.xbank.xcell16.gate_n) v(xdut.xbank.xcell15.gate_n) v(xdut.xbank.xcell14.gate_n) v(xdut.xbank.xcell13.gate_n) v(xdut.xbank.xcell12.gate_n) v(xdut.xbank.xcell11.gate_n) v(xdut.xbank.xcell10.gate_n) v(xdut.xbank.xcell9.gate_n) v(xdut.xbank.xcell8.gate_n) v(xdut.xbank.xcell7.gate_n) v(xdut.xbank.xcell6.gate_n) v(xdut.xbank.xcell5.gate_n) v(xdut.xbank.xcell4.gate_n) v(xdut.xbank.xcell3.gate_n) v(xdut.xbank.xcell2.gate_n) v(xdut.xbank.xcell1.gate_n) v(xdut.xbank.xcell0.gate_n)
+.endc
+.end

@@ -1,0 +1,63 @@
+* loop: phase margin of the reference loop, Tian probe between OTA output and follower gate
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 {vdd}
+rsupply supply vdda 0.1
+vreference vreference_source 0 {vref}
+rreference vreference_source vref 1k
+
+* REFERENCE LOOP, BROKEN AT THE FOLLOWER GATE
+xota vdda 0 vref sense out vgp vcp vgn vcn ota_fc
+vprobe out gate dc 0 ac 1
+iprobe 0 gate dc 0 ac 0
+xvi vdda 0 gate sense vgp vcp vgn vcn ibn ibc ibs vi_ref
+
+* BIAS BLOCK STAND-INS: NFET DIODES NEAR 0.9 V
+xloadn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xloadc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xloads ibs ibs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+.control
+set num_threads=1
+op
+ac dec 40 1 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 1g
+
+* Middlebrook double injection: voltage ratio from the first run, current ratio from the second
+let tv = -ac1.v(out)/ac1.v(gate)
+let ireturn = ac2.i(vprobe)
+let ti = -ireturn/(ireturn+1)
+let loopgain = (tv*ti-1)/(tv+ti+2)
+let gain_db = vdb(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+
+* UNITY-GAIN CROSSING
+* Searched by hand, since meas would print its own copies of the figures.
+let frequency_hz = real(ac1.frequency)
+let points = length(gain_db)
+let found = 0
+let index = 1
+while index < points
+  if found = 0 & gain_db[index-1] >= 0 & gain_db[index] < 0
+    let share = gain_db[index-1]/(gain_db[index-1]-gain_db[index])
+    let ugb = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+    let phase_ugb = phase_deg[index-1]+share*(phase_deg[index]-phase_deg[index-1])
+    let found = 1
+  end
+  let index = index+1
+end
+
+if found = 1 & gain_db[0] > 0
+  let pm_deg = 180+phase_ugb
+  let ugb_mhz = ugb/1e6
+  let a0_db = gain_db[0]
+  echo "pm_deg = $&pm_deg"
+  echo "ugb_mhz = $&ugb_mhz"
+  echo "a0_db = $&a0_db"
+else
+  echo "loop: no unity-gain crossing, no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+* idac8: 8-bit current-steering DAC, 510 uA full scale
+
+.include $ROOT/spice/refgen.spice
+.include $ROOT/spice/sw_bank.spice
+
+.subckt idac8 VDDA VSSA VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 IOUTP IOUTN
+
+* REFERENCE
+Xref VDDA VSSA VREF IBN IBC IBS refgen
+
+* BIAS
+Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL bias_casc
+
+* UNIT ARRAY
+Xarray VSSA VBN VBC C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 cs_array
+
+* SWITCHES AND DRIVERS
+Xbank VDDA VSSA VSWL CLK DB18 DB17 DB16 DB15 DB14 DB13 DB12 DB11 DB10 DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0
++ C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 IOUTP IOUTN sw_bank
+
+* DECODER, CO-SIMULATED
+.model decoder_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/idac8_dec.vvp"] delay=0.3n
+.model decoder_out dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=0.2n t_fall=0.2n
+Abridge_in [CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0]
++ [clock_logic reset_logic d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic] decoder_in
+Adecoder [clock_logic reset_logic d7_logic d6_logic d5_logic d4_logic d3_logic d2_logic d1_logic d0_logic]
++ [code18_logic code17_logic code16_logic code15_logic code14_logic code13_logic code12_logic code11_logic code10_logic code9_logic code8_logic code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] decoder
+Abridge_out [code18_logic code17_logic code16_logic code15_logic code14_logic code13_logic code12_logic code11_logic code10_logic code9_logic code8_logic code7_logic code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
++ [code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] decoder_out
+
+* CODE BUFFERS
+Xbuffer18 code18 VSSA VSSA VDDA VDDA DB18 sky130_fd_sc_hd__buf_2
+Xbuffer17 code17 VSSA VSSA VDDA VDDA DB17 sky130_fd_sc_hd__buf_2
+Xbuffer16 code16 VSSA VSSA VDDA VDDA DB16 sky130_fd_sc_hd__buf_2
+Xbuffer15 code15 VSSA VSSA VDDA VDDA DB15 sky130_fd_sc_hd__buf_2
+Xbuffer14 code14 VSSA VSSA VDDA VDDA DB14 sky130_fd_sc_hd__buf_2
+Xbuffer13 code13 VSSA VSSA VDDA VDDA DB13 sky130_fd_sc_hd__buf_2
+Xbuffer12 code12 VSSA VSSA VDDA VDDA DB12 sky130_fd_sc_hd__buf_2
+Xbuffer11 code11 VSSA VSSA VDDA VDDA DB11 sky130_fd_sc_hd__buf_2
+Xbuffer10 code10 VSSA VSSA VDDA VDDA DB10 sky130_fd_sc_hd__buf_2
+Xbuffer9 code9 VSSA VSSA VDDA VDDA DB9 sky130_fd_sc_hd__buf_2
+Xbuffer8 code8 VSSA VSSA VDDA VDDA DB8 sky130_fd_sc_hd__buf_2
+Xbuffer7 code7 VSSA VSSA VDDA VDDA DB7 sky130_fd_sc_hd__buf_2
+Xbuffer6 code6 VSSA VSSA VDDA VDDA DB6 sky130_fd_sc_hd__buf_2
+Xbuffer5 code5 VSSA VSSA VDDA VDDA DB5 sky130_fd_sc_hd__buf_2
+Xbuffer4 code4 VSSA VSSA VDDA VDDA DB4 sky130_fd_sc_hd__buf_2
+Xbuffer3 code3 VSSA VSSA VDDA VDDA DB3 sky130_fd_sc_hd__buf_2
+Xbuffer2 code2 VSSA VSSA VDDA VDDA DB2 sky130_fd_sc_hd__buf_2
+Xbuffer1 code1 VSSA VSSA VDDA VDDA DB1 sky130_fd_sc_hd__buf_2
+Xbuffer0 code0 VSSA VSSA VDDA VDDA DB0 sky130_fd_sc_hd__buf_2
+
+* WIRE LOADS
+* Estimates for the nets that the array layout will draw: each cell track is about 60 um of metal 2,
+* VBN about 2.5 mm of metal 1 along the rows. Remove them when the extracted array is simulated.
+Cw18 C18 VSSA 12f
+Cw17 C17 VSSA 12f
+Cw16 C16 VSSA 12f
+Cw15 C15 VSSA 12f
+Cw14 C14 VSSA 12f
+Cw13 C13 VSSA 12f
+Cw12 C12 VSSA 12f
+Cw11 C11 VSSA 12f
+Cw10 C10 VSSA 12f
+Cw9 C9 VSSA 12f
+Cw8 C8 VSSA 12f
+Cw7 C7 VSSA 12f
+Cw6 C6 VSSA 12f
+Cw5 C5 VSSA 12f
+Cw4 C4 VSSA 12f
+Cw3 C3 VSSA 12f
+Cw2 C2 VSSA 12f
+Cw1 C1 VSSA 12f
+Cw0 C0 VSSA 12f
+CwVBN VBN VSSA 200f
+
+.ends idac8
