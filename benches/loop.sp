@@ -12,10 +12,8 @@ vprobe out gate dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
 xvi vdda 0 gate sense vgp vcp vgn vcn ibn ibc ibs vi_ref
 
-* BIAS BLOCK STAND-INS: NFET DIODES NEAR 0.9 V
-xloadn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xloadc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xloads ibs ibs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* NEXT STAGE
+xbias vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
 
 .control
 set num_threads=1

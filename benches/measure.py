@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -167,3 +168,16 @@ def lsb_of(full_scale, codes=255):
     if not math.isfinite(full_scale) or full_scale <= 0:
         raise MeasureError(f"full-scale current {full_scale} is not positive")
     return full_scale / codes
+
+
+# SCRIPT ENTRY
+
+def run(main, *arguments):
+    """Run a post script, printing its figures; a failed measurement prints none and exits 1."""
+    try:
+        figures = main(*arguments)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{os.path.basename(sys.argv[0])}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

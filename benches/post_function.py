@@ -1,11 +1,10 @@
 """Full-scale current, code error, stack margins and driver figures of the function bench."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure import MeasureError, code_errors, edge_times, read_table, sample_codes, worst
+from measure import MeasureError, code_errors, edge_times, read_table, run, sample_codes, worst
 
 CODES = [0x00, 0xFF, 0x00, 0x0F, 0xF0, 0x55, 0xAA, 0x7F, 0x80, 0x33, 0xCC, 0xFF]
 FIRST_VALID = 350e-9   # output of the first code, one clock after it is presented
@@ -112,13 +111,8 @@ def main():
     figures = output_figures(folder)
     figures.update(stack_figures(folder))
     figures.update(driver_figures(folder))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"post_function: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,11 +1,10 @@
 """Settling time of the mid-scale steps."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure import MeasureError, edge_times, read_table, settling_time, window_mean
+from measure import MeasureError, edge_times, read_table, run, settling_time, window_mean
 
 FIRST_SWITCH = 350e-9   # falling edge that moves the switches for the first code
 HOLD = 300e-9           # each code is held three clocks
@@ -37,14 +36,10 @@ def main():
         stop = FIRST_SWITCH + (index + 1) * HOLD - GUARD
         results[name] = settling_time(time, current, nearest, stop, final(index), 0.5 * lsb)
 
-    for name, value in results.items():
-        print(f"{name} = {value * 1e9:.3f}")
-    print(f"t_settle_ns = {max(results.values()) * 1e9:.3f}")
+    figures = {name: value * 1e9 for name, value in results.items()}
+    figures["t_settle_ns"] = max(figures.values())
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"post_settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

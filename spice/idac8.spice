@@ -19,6 +19,7 @@ Xbank VDDA VSSA VSWL CLK DB18 DB17 DB16 DB15 DB14 DB13 DB12 DB11 DB10 DB9 DB8 DB
 + C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 IOUTP IOUTN sw_bank
 
 * DECODER, CO-SIMULATED
+* The bridges carry the decoder's logic levels only; the kit buffers below restore real edges and drive.
 .model decoder_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/idac8_dec.vvp"] delay=0.3n
 .model decoder_out dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=0.2n t_fall=0.2n
@@ -30,6 +31,7 @@ Abridge_out [code18_logic code17_logic code16_logic code15_logic code14_logic co
 + [code18 code17 code16 code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] decoder_out
 
 * CODE BUFFERS
+* buf_2: one master-latch input each, from the VDDA rail as the drivers
 Xbuffer18 code18 VSSA VSSA VDDA VDDA DB18 sky130_fd_sc_hd__buf_2
 Xbuffer17 code17 VSSA VSSA VDDA VDDA DB17 sky130_fd_sc_hd__buf_2
 Xbuffer16 code16 VSSA VSSA VDDA VDDA DB16 sky130_fd_sc_hd__buf_2

@@ -4,8 +4,8 @@
 .subckt sw_bank VDDA VSSA VSWL CLK D18 D17 D16 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 IOUTP IOUTN
 
 * CLOCK TREE
-Xclock_in CLK VSSA VSSA VDDA VDDA clock_mid sky130_fd_sc_hd__clkbuf_2
-Xclock_out clock_mid VSSA VSSA VDDA VDDA clock_drv sky130_fd_sc_hd__clkbuf_16
+Xclock_in CLK VSSA VSSA VDDA VDDA clock_mid sky130_fd_sc_hd__clkbuf_2    $ light load on the CLK pin
+Xclock_out clock_mid VSSA VSSA VDDA VDDA clock_drv sky130_fd_sc_hd__clkbuf_16  $ 19 driver clock inputs, sharp edges
 Cwire_clock clock_drv VSSA 40f  $ estimated wire load
 
 * THERMOMETER CELLS, 16 UNITS EACH

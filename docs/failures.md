@@ -17,3 +17,44 @@ simulations unless an entry says otherwise.
   now 0.31 %, still above the 0.3 % share of the full-scale budget at that corner.
 - **OTA phase margin fell to 65 deg at tt and 61 deg at ff.** A load mirror of W = 20 um, L = 4 um put
   its pole near 5 MHz. With W = 10 um, L = 2 um the loop bench gives 76 deg at tt and 63 deg at ff.
+
+## Bias and unit array
+
+- **Every mismatch seed drew the same array.** A `.option seed` placed after a header that already set
+  the seed did nothing, because the first seed line in a deck wins. The A_VT and sizing decks now set the
+  seed ahead of the model header, and each run checks that the spread changes between seeds.
+- **Bracketed net names could not be probed.** `v(xarray.unit_drain[0])` is read as a vector index inside
+  `.control`, so the margins printed empty. The cell nodes inside the array are named `unit_drain0` to
+  `unit_drain18`.
+- **Unit sized at the typical corner missed its target when cold.** W/L = 2/8 um, sized from the tt g_m/I_D,
+  gave 0.76 % unit sigma over 50 samples at ss_n40C_1v62 against the 0.7 % design target, because g_m/I_D
+  rises to 9.1 /V there. The unit is now 2.5/10 um, sized at the worst corner (0.60 % there).
+- **VBN filter came out three times too fast.** The series resistor was sized for the full oxide capacitance
+  of the unit gates (54 pF), but saturated gates show about two thirds of it (37 pF measured), so tau was
+  0.28 us. The resistor is now 14 kohm, which gives 0.77 us including the replica's output resistance.
+
+## Switch drivers and decoder
+
+- **Pull-down overdrive too low at ss cold.** An nfet_01v8_lvt of 0.42/0.15 um pulling the switch gate to
+  VSWL had 0.29 V of overdrive at ss_n40C_1v62, because narrow width and the reverse short-channel effect
+  raise its threshold. At 1.0/0.35 um it has 0.40 V.
+- **Binary-cell switches pulled their cell nodes low.** At widths in proportion to the cell current the
+  narrow switches of bits 2 to 0 had higher thresholds, leaving C2 at 0.725 V against 0.757 V in the
+  16-unit cells at ss, and the off-switch V_GS at -0.225 V. Widths of 2, 1.25, 0.75 and 0.75 um give
+  -0.257 V.
+- **xschem writes no parameter on a top-level .subckt line.** The switch width of `sw_drv` is a `.param wsw`
+  inside the subcircuit body, which an instance overrides.
+- **Icarus refused a constant part-select inside always_comb.** `d[7:4]` is now taken by a continuous
+  assignment first.
+- **A bank transient of 1.9 us took 15 minutes.** A 20 ps maximum step and the default solver were the
+  cause. The benches now leave the step to the truncation error, capped at 1 ns where the figure is a
+  settled level, and use KLU.
+
+## Whole circuit
+
+- **Ripple read 20 LSB at tt.** The first `ripple` bench read the pin current, which carries spikes of
+  about 30 uA at every clock edge into the 2 pF of the load. The current in the 1 kohm, which is the
+  bridge's current and sets the output voltage, moves by 0.71 LSB. Every bench now reads the resistor
+  current, which is also what the settling budget (tau = 1 kohm x 2.4 pF) assumes.
+- **Coarse time steps showed false code errors.** With a 2 ns maximum step, the function bench read
+  0.049 LSB of code error where a 1 ns step reads 0.008 LSB. The code-level benches keep a 1 ns cap.

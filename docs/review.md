@@ -7,13 +7,13 @@ which runs every bench at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
 
 | id | failing case | fix | covered by | result now |
 |---|---|---|---|---|
-| R1 | Register and driver latches on one clock edge lose hold at ss, -40 C, 1.62 V | Master-slave drivers, switches move at the falling edge | `function` prints `hold_margin_ns` (register data at the master against the slave closing) at every corner in CI | RESULT_R1 |
-| R2 | Low-swing latch between VDDA and VSWL hardly flips at ss cold | Latches on full rails, low swing only in the output stage, gates cross high | `function` prints `gate_cross_on_v`, `gate_cross_off_v`, `driver_delay_ns`, `off_vgs_max_v` at every corner in CI | RESULT_R2 |
-| R3 | Minimum-L nfet_01v8 switches push the cell node down and the cascode out of saturation | nfet_01v8_lvt switches, VBC from a replica, margins printed | `function` prints `vds_unit_margin_v` and `vds_casc_margin_v` at every corner; `staircase` and `supply` at ss_n40C_1v62 in CI | RESULT_R3 |
-| R4 | 1 MHz ripple budget in the wrong LSB and missing the switch common nodes | One cascode per cell at the array edge, VBN filtered, budget in the corner's LSB | `ripple` at every corner in CI, `ripple10` printed | RESULT_R4 |
-| R5 | Standard-threshold PMOS in the OTA pair and diode leave no headroom at 1.62 V, -40 C | pfet_01v8_lvt pair, diode and mirror; nfet_03v3_nvt follower | `loop`, `startup` and `supply` at ss_n40C_1v62 in CI | RESULT_R5 |
-| R6 | R_REF head resistance left full scale at 504.3 uA | R_REF = 25.0 kohm including the head, set by a tt operating point | `function` (`fs_current_tt`) in CI | RESULT_R6 |
-| R7 | CI time of the whole-circuit runs was not shown | Per-cell cascodes, saved nodes only, run times recorded | CI log and the README's run-time table | RESULT_R7 |
+| R1 | Register and driver latches on one clock edge lose hold at ss, -40 C, 1.62 V | Master-slave drivers, switches move at the falling edge | `function` prints `hold_margin_ns` (register data at the master against the slave closing) at every corner in CI | met: 0.54, 0.56 and 0.48 ns at tt, ss and ff |
+| R2 | Low-swing latch between VDDA and VSWL hardly flips at ss cold | Latches on full rails, low swing only in the output stage, gates cross high | `function` prints `gate_cross_on_v`, `gate_cross_off_v`, `driver_delay_ns`, `off_vgs_max_v` at every corner in CI | met: off V_GS -0.54, -0.23, -0.86 V; gates cross at 1.61 V or more; delay 1.25 ns at ss |
+| R3 | Minimum-L nfet_01v8 switches push the cell node down and the cascode out of saturation | nfet_01v8_lvt switches, VBC from a replica, margins printed | `function` prints `vds_unit_margin_v` and `vds_casc_margin_v` at every corner; `staircase` and `supply` at ss_n40C_1v62 in CI | met: unit V_DS margin 80, 109, 27 mV and cascode margin 444, 249, 621 mV at tt, ss, ff; ff is thin |
+| R4 | 1 MHz ripple budget in the wrong LSB and missing the switch common nodes | One cascode per cell at the array edge, VBN filtered, budget in the corner's LSB | `ripple` at every corner in CI, `ripple10` printed | met: 0.71, 0.82, 0.61 LSB at tt, ss, ff (row 1 LSB); ripple10 2.02, 2.34, 1.71 LSB (stretch 2 LSB, missed at tt and ss); schematic, no extracted array yet |
+| R5 | Standard-threshold PMOS in the OTA pair and diode leave no headroom at 1.62 V, -40 C | pfet_01v8_lvt pair, diode and mirror; nfet_03v3_nvt follower | `loop`, `startup` and `supply` at ss_n40C_1v62 in CI | met: phase margin 78.9 deg, start-up 7.2 us, supply shift 0.33 LSB at ss_n40C_1v62 |
+| R6 | R_REF head resistance left full scale at 504.3 uA | R_REF = 25.0 kohm including the head, set by a tt operating point | `function` (`fs_current_tt`) in CI | met: 510.42 uA at tt |
+| R7 | CI time of the whole-circuit runs was not shown | Per-cell cascodes, saved nodes only, run times recorded | CI log and the README's run-time table | recorded: whole run 1506 s on 8 cores, staircase 1373 to 1443 s a corner |
 
 ## Departures from the plan
 
