@@ -43,7 +43,8 @@ FUNCTION_CODES = [0x00, 0xFF, 0x00, 0x0F, 0xF0, 0x55, 0xAA, 0x7F, 0x80, 0x33, 0x
 CELLS = range(19)
 
 
-def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross_delay=0.8e-9, master_delay=0.6e-9):
+def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross_delay=0.8e-9, master_delay=0.6e-9,
+                  off_delay=None):
     """Synthetic function run: 0.27 V unit overdrive, cells at 0.9 V, VBC 1.2 V, cascode V_th 0.6 V."""
     time = np.arange(0, 1560e-9, 0.1e-9)
     levels = [1e-9 + code * LSB for code in FUNCTION_CODES]
@@ -63,7 +64,8 @@ def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross
     def ramp(center):
         return np.clip((time - center) / 0.4e-9 + 0.5, 0, 1)
 
-    on_level = ramp(1150e-9 + cross_delay) - ramp(1250e-9 + cross_delay)
+    off_delay = cross_delay if off_delay is None else off_delay
+    on_level = ramp(1150e-9 + cross_delay) - ramp(1250e-9 + off_delay)
     early = np.where((time > 450e-9) & (time < 550e-9), 1.0, 0.0)     # code FF: every cell on
     on_level = np.where(time < 1000e-9, early, on_level)
     gate_p = off_gate + (1.8 - off_gate) * on_level
@@ -111,6 +113,17 @@ def test_function_later_driver(tmp_path):
     assert figures["vds_unit_margin_v"] == pytest.approx(-0.07, abs=1e-3)
 
 
+def test_function_driver_delay_worst_of_both_edges(tmp_path):
+    function_case(tmp_path, cross_delay=0.8e-9, off_delay=1.4e-9)
+    code, figures = run_post("post_function.py", tmp_path)
+    assert code == 0
+    assert figures["driver_delay_ns"] == pytest.approx(1.4, abs=0.08)
+    function_case(tmp_path, cross_delay=1.4e-9, off_delay=0.8e-9)
+    code, figures = run_post("post_function.py", tmp_path)
+    assert code == 0
+    assert figures["driver_delay_ns"] == pytest.approx(1.4, abs=0.08)
+
+
 def test_function_missing_file(tmp_path):
     code, figures = run_post("post_function.py", tmp_path)
     assert code != 0 and not figures
@@ -149,9 +162,8 @@ def test_staircase_short_run_fails(tmp_path):
 
 # SETTLING
 
-def test_settle_known_answer(tmp_path):
+def settle_case(folder, taus):
     codes = [0xFF, 0x00, 0x80, 0x00, 0x7F, 0x80, 0x7F]
-    taus = [1e-9, 1e-9, 2e-9, 4e-9, 1e-9, 3e-9, 1e-9]   # the 80->00 step is the slow one
     time = np.arange(0, 2455e-9, 0.05e-9)
     current = np.zeros_like(time)
     previous = codes[0] * LSB
@@ -161,12 +173,24 @@ def test_settle_known_answer(tmp_path):
         current[after] = code * LSB + (previous - code * LSB) * np.exp(-(time[after] - edge) / tau)
         previous = code * LSB
     clock = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
-    write(tmp_path / "settle.txt", ["time", "i(vrp)", "v(clk)"], [time, current, clock])
-    code, figures = run_post("post_settle.py", tmp_path)
+    write(folder / "settle.txt", ["time", "i(vrp)", "v(clk)"], [time, current, clock])
+    return run_post("post_settle.py", folder)
+
+
+def test_settle_known_answer(tmp_path):
+    code, figures = settle_case(tmp_path, [1e-9, 1e-9, 2e-9, 4e-9, 1e-9, 3e-9, 1e-9])   # 80->00 is slow
     assert code == 0
     assert figures["t_80_00_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
     assert figures["t_00_80_ns"] == pytest.approx(2 * math.log(256), abs=0.1)
     assert figures["t_80_7f_ns"] == pytest.approx(1 * math.log(2), abs=0.1)
+    assert figures["t_settle_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
+
+
+def test_settle_worst_in_other_order(tmp_path):
+    code, figures = settle_case(tmp_path, [1e-9, 1e-9, 4e-9, 2e-9, 1e-9, 3e-9, 1e-9])   # 00->80 is slow
+    assert code == 0
+    assert figures["t_00_80_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
+    assert figures["t_80_00_ns"] == pytest.approx(2 * math.log(256), abs=0.1)
     assert figures["t_settle_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
 
 

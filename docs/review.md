@@ -22,5 +22,7 @@ which runs every bench at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98.
   for are printed by `function` at every corner.
 - VSWL is an nfet_01v8_lvt diode fed 10 uA and held by 5.4 pF of MIM capacitance. It reads 0.47 V at tt
   and about 0.40 V at ff_125C_1v98, below the planned 0.45 V.
+- `unit_mc` runs the reference, the bias block and the array, with the 19 cell nodes held at 0.8 V by the
+  bench in place of the switches. The planned bench also has the switches, driven to code 1 and code 255.
 - The crossings (ss/-40 C/1.62 V with res low, ff/125 C/1.62 V, ss/125 C/1.62 V, tt with res high and
   low) have not been run yet.
