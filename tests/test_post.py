@@ -113,12 +113,9 @@ def test_function_later_driver(tmp_path):
     assert figures["vds_unit_margin_v"] == pytest.approx(-0.07, abs=1e-3)
 
 
-def test_function_driver_delay_worst_of_both_edges(tmp_path):
-    function_case(tmp_path, cross_delay=0.8e-9, off_delay=1.4e-9)
-    code, figures = run_post("post_function.py", tmp_path)
-    assert code == 0
-    assert figures["driver_delay_ns"] == pytest.approx(1.4, abs=0.08)
-    function_case(tmp_path, cross_delay=1.4e-9, off_delay=0.8e-9)
+@pytest.mark.parametrize("on_delay, off_delay", [(0.8e-9, 1.4e-9), (1.4e-9, 0.8e-9)])
+def test_function_driver_delay_worst_of_both_edges(tmp_path, on_delay, off_delay):
+    function_case(tmp_path, cross_delay=on_delay, off_delay=off_delay)
     code, figures = run_post("post_function.py", tmp_path)
     assert code == 0
     assert figures["driver_delay_ns"] == pytest.approx(1.4, abs=0.08)
@@ -177,20 +174,15 @@ def settle_case(folder, taus):
     return run_post("post_settle.py", folder)
 
 
-def test_settle_known_answer(tmp_path):
-    code, figures = settle_case(tmp_path, [1e-9, 1e-9, 2e-9, 4e-9, 1e-9, 3e-9, 1e-9])   # 80->00 is slow
+@pytest.mark.parametrize("slow, fast", [("t_80_00_ns", "t_00_80_ns"), ("t_00_80_ns", "t_80_00_ns")])
+def test_settle_known_answer(tmp_path, slow, fast):
+    taus = {"t_00_80_ns": 2e-9, "t_80_00_ns": 2e-9}
+    taus[slow] = 4e-9
+    code, figures = settle_case(tmp_path, [1e-9, 1e-9, taus["t_00_80_ns"], taus["t_80_00_ns"], 1e-9, 3e-9, 1e-9])
     assert code == 0
-    assert figures["t_80_00_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
-    assert figures["t_00_80_ns"] == pytest.approx(2 * math.log(256), abs=0.1)
+    assert figures[slow] == pytest.approx(4 * math.log(256), abs=0.1)
+    assert figures[fast] == pytest.approx(2 * math.log(256), abs=0.1)
     assert figures["t_80_7f_ns"] == pytest.approx(1 * math.log(2), abs=0.1)
-    assert figures["t_settle_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
-
-
-def test_settle_worst_in_other_order(tmp_path):
-    code, figures = settle_case(tmp_path, [1e-9, 1e-9, 4e-9, 2e-9, 1e-9, 3e-9, 1e-9])   # 00->80 is slow
-    assert code == 0
-    assert figures["t_00_80_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
-    assert figures["t_80_00_ns"] == pytest.approx(2 * math.log(256), abs=0.1)
     assert figures["t_settle_ns"] == pytest.approx(4 * math.log(256), abs=0.1)
 
 
