@@ -1,0 +1,291 @@
+# Magic script for cs_array: run from the project root, writes build/gds/cs_array.gds
+drc off
+snap internal
+set root [pwd]
+set internal_per_um 200
+
+# PLACEMENT, TOP ROW FIRST
+# Entries are the cell index N of C[N]; D is the schematic's own dummy. The 16 x 16 units sit inside
+# a ring of dummy tiles. The thermometer cells are mirrored into all four quadrants, so each has one
+# tile in every 4 x 4 block; bit 1 is a diagonal pair and bit 0 a centre tile.
+set placement {
+    {12 11 14 13  7 10  9  8  8  9 10  7 13 14 11 12}
+    { 8  7 10  9  3  6  5  4  4  5  6  3  9 10  7  8}
+    { 4  3  6  5 15 18 17 16 16 17 18 15  5  6  3  4}
+    {16 15 18 17 11 14 13 12 12 13 14 11 17 18 15 16}
+    { 5  4  2  6 18 17 16 15 15 16 17 18  6  2  4  5}
+    {17 16 15 18 14 13 12 11 11 12 13 14 18 15 16 17}
+    {13 12 11 14 10  9  8  7  7  8  9 10 14 11 12 13}
+    { 9  8  7 10  6  5  4  D  1  4  5  6 10  7  8  9}
+    { 9  8  7 10  6  5  4  1  0  4  5  6 10  7  8  9}
+    {13 12 11 14 10  9  8  7  7  8  9 10 14 11 12 13}
+    {17 16 15 18 14 13 12 11 11 12 13 14 18 15 16 17}
+    { 5  4  2  6 18 17 16 15 15 16 17 18  6  2  4  5}
+    {16 15 18 17 11 14 13 12 12 13 14 11 17 18 15 16}
+    { 4  3  6  5 15 18 17 16 16 17 18 15  5  6  3  4}
+    { 8  7 10  9  3  6  5  4  4  5  6  3  9 10  7  8}
+    {12 11 14 13  7 10  9  8  8  9 10  7 13 14 11 12}
+}
+
+# grid row and column of every unit, ring included (row 0 at the bottom)
+set tiles {}
+for {set line 0} {$line < 16} {incr line} {
+    for {set col 0} {$col < 16} {incr col} {
+        lappend tiles [expr {16 - $line}] [expr {$col + 1}] [lindex $placement $line $col]
+    }
+}
+
+# CENTROID CHECK
+# Every cell's centroid must be the array centre (row and column 8.5). Bit 0 is one tile, so it
+# sits half a tile off in each direction, exactly.
+set units_of {18 16 17 16 16 16 15 16 14 16 13 16 12 16 11 16 10 16 9 16 8 16 7 16 6 16 5 16 4 16 \
+              3 8 2 4 1 2 0 1 D 1}
+foreach {cell count} $units_of {
+    set sum_row 0.0; set sum_col 0.0; set n 0
+    foreach {row col entry} $tiles {
+        if {$entry eq $cell} {set sum_row [expr {$sum_row + $row}]; set sum_col [expr {$sum_col + $col}]; incr n}
+    }
+    if {$n != $count} {puts stderr "placement: C\[$cell\] has $n tiles, not $count"; exit 1}
+    set off_row [expr {$sum_row / $n - 8.5}]
+    set off_col [expr {$sum_col / $n - 8.5}]
+    set expected [expr {$cell eq "0" || $cell eq "D" ? 0.5 : 0.0}]
+    if {abs(abs($off_row) - $expected) > 1e-9 || abs(abs($off_col) - $expected) > 1e-9} {
+        puts stderr "placement: centroid of $cell off the centre by ($off_row, $off_col) tiles"; exit 1
+    }
+}
+puts "placement: every cell's centroid is the array centre (bit 0 and the dummy half a tile off)"
+
+# GEOMETRY (um)
+# A tile is the unit (diffusion 10.58 x 2.5 at x 0, y 2.0) and, to its right, a channel of 19 drain
+# tracks on metal2, track N for cell N. Each row has a VSSA strap with a substrate tap at its foot.
+set tile_x 21.0
+set tile_y 5.5
+set device_x 5.29 ;# device centre in its tile
+set device_y 3.405
+set track_x0 11.0 ;# track N: x = track_x0 + N * track_pitch, 0.3 wide
+set track_pitch 0.5
+set stub_y0 2.9   ;# drain stub, metal1 across the channel
+set stub_y1 3.5
+set strap_w 1.5   ;# VSSA strap, metal1
+set array_w [expr {18 * $tile_x}]
+set array_h [expr {18 * $tile_y}]
+set bus_y0 100.0  ;# drain bus N, metal3 above the array
+set bus_pitch 0.9
+set bus_w 0.5
+set casc_y 119.0  ;# bottom of the cascodes' diffusion
+set top_y [expr {$casc_y + 7.3}]
+set spine_w 10.0  ;# VSSA spines, metal1, left and right
+set left_x0 [expr {-4.0 - $spine_w}]
+set right_x0 [expr {19 * $tile_x + 4.0}]
+set right_x1 [expr {$right_x0 + $spine_w}]
+set vbn_x0 -2.6   ;# VBN spine, metal2
+set vbc_x0 [expr {19 * $tile_x + 1.2}]
+
+proc um {value} { return [expr {int(round($value * $::internal_per_um))}] }
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name n $layer
+}
+proc bus_y {cell} { return [expr {$::bus_y0 + $cell * $::bus_pitch}] }
+proc track_x {col cell} { return [expr {$col * $::tile_x + $::track_x0 + $cell * $::track_pitch}] }
+
+# DEVICES
+# The kit's generator draws at the origin of the cell being edited, so each size is drawn once in a
+# cell of its own and placed; the whole is flattened before it is written.
+proc device {name width length fingers gate_side} {
+    load $name
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set p w $width; dict set p l $length; dict set p nf $fingers; dict set p guard 0
+    dict set p [expr {$gate_side eq "top" ? "botc" : "topc"}] 0
+    sky130::sky130_fd_pr__nfet_01v8_draw $p
+}
+proc place {name x y} {
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um $x] [um $y]
+}
+device cs_array_unit 2.5 10 1 top
+foreach {width fingers} {4 8 4 4 4 2 4 1 2 1} {device cs_array_casc_${width}_$fingers $width 0.5 $fingers bottom}
+
+# TILES
+load cs_array_drawn
+for {set row 0} {$row < 18} {incr row} {
+    for {set col 0} {$col < 18} {incr col} {
+        place cs_array_unit [expr {$col * $tile_x + $device_x}] [expr {$row * $tile_y + $device_y}]
+    }
+}
+
+# VSSA STRAPS AND SUBSTRATE TAPS
+for {set row 0} {$row < 18} {incr row} {
+    set y [expr {$row * $tile_y}]
+    rect metal1 $left_x0 $y $right_x1 [expr {$y + $strap_w}]
+    rect psd -3.0 [expr {$y + 0.2}] [expr {$array_w + 20.0}] [expr {$y + 1.3}]
+    rect locali -2.8 [expr {$y + 0.35}] [expr {$array_w + 19.8}] [expr {$y + 1.15}]
+    rect psc -2.8 [expr {$y + 0.4}] [expr {$array_w + 19.8}] [expr {$y + 1.1}]
+    rect viali -2.8 [expr {$y + 0.45}] [expr {$array_w + 19.8}] [expr {$y + 1.05}]
+}
+rect metal1 $left_x0 0 [expr {$left_x0 + $spine_w}] $top_y
+rect metal1 $right_x0 0 $right_x1 $top_y
+
+# SOURCES TO VSSA, DUMMIES SHORTED
+# Ring tiles and the schematic's dummy get gate and drain tied to their source.
+set dummy_tiles {}
+for {set i 0} {$i < 18} {incr i} {
+    lappend dummy_tiles 0 $i 17 $i
+    if {$i > 0 && $i < 17} {lappend dummy_tiles $i 0 $i 17}
+}
+foreach {row col entry} $tiles {
+    if {$entry eq "D"} {lappend dummy_tiles $row $col}
+}
+for {set row 0} {$row < 18} {incr row} {
+    for {set col 0} {$col < 18} {incr col} {
+        set x [expr {$col * $tile_x}]
+        set y [expr {$row * $tile_y}]
+        rect metal1 [expr {$x + 0.03}] [expr {$y + 1.4}] [expr {$x + 0.26}] [expr {$y + 2.1}]
+    }
+}
+foreach {row col} $dummy_tiles {
+    set x [expr {$col * $tile_x}]
+    set y [expr {$row * $tile_y}]
+    rect metal1 [expr {$x + 10.32}] [expr {$y + 1.4}] [expr {$x + 10.55}] [expr {$y + 2.1}]
+    rect metal1 [expr {$x + 0.03}] [expr {$y + 4.3}] [expr {$x + 0.45}] [expr {$y + 4.89}]
+}
+
+# VBN ALONG THE ROWS
+# metal1 gate pad, via1, metal2, via2 to a metal3 line per row, joined by a metal2 spine at the left
+for {set row 1} {$row < 17} {incr row} {
+    set y [expr {$row * $tile_y}]
+    rect metal3 $vbn_x0 [expr {$y + 4.6}] [expr {16 * $tile_x + 6.6}] [expr {$y + 5.2}]
+    rect via2 [expr {$vbn_x0 + 0.36}] [expr {$y + 4.76}] [expr {$vbn_x0 + 0.64}] [expr {$y + 5.04}]
+}
+foreach {row col entry} $tiles {
+    if {$entry eq "D"} continue
+    set x [expr {$col * $tile_x}]
+    set y [expr {$row * $tile_y}]
+    rect metal1 [expr {$x + 4.0}] [expr {$y + 4.66}] [expr {$x + 6.6}] [expr {$y + 5.05}]
+    rect metal2 [expr {$x + 4.0}] [expr {$y + 4.66}] [expr {$x + 6.6}] [expr {$y + 5.05}]
+    rect via1 [expr {$x + 4.2}] [expr {$y + 4.72}] [expr {$x + 4.46}] [expr {$y + 4.98}]
+    rect via2 [expr {$x + 6.1}] [expr {$y + 4.72}] [expr {$x + 6.38}] [expr {$y + 5.0}]
+}
+rect metal2 $vbn_x0 $tile_y [expr {$vbn_x0 + 1.0}] $top_y
+
+# DRAIN STUBS AND VIAS
+# Each unit's drain crosses the channel on metal1 and drops a via1 on its own cell's track.
+foreach {row col entry} $tiles {
+    if {$entry eq "D"} continue
+    set x [expr {$col * $tile_x}]
+    set y [expr {$row * $tile_y}]
+    rect metal1 [expr {$x + 10.32}] [expr {$y + $stub_y0}] [expr {$x + 20.45}] [expr {$y + $stub_y1}]
+    set xt [track_x $col $entry]
+    rect via1 [expr {$xt + 0.02}] [expr {$y + 3.07}] [expr {$xt + 0.28}] [expr {$y + 3.33}]
+    if {![info exists lowest($col,$entry)] || $row < $lowest($col,$entry)} {set lowest($col,$entry) $row}
+}
+
+# DRAIN TRACKS AND BUSES
+# A track runs from its lowest unit up to its cell's bus; the bus runs to the cascode's source.
+foreach key [array names lowest] {
+    lassign [split $key ,] col cell
+    set xt [track_x $col $cell]
+    set yb [bus_y $cell]
+    rect metal2 $xt [expr {$lowest($key) * $tile_y + $stub_y0}] [expr {$xt + 0.3}] [expr {$yb + $bus_w}]
+    rect via2 [expr {$xt + 0.01}] [expr {$yb + 0.11}] [expr {$xt + 0.29}] [expr {$yb + 0.39}]
+}
+for {set cell 0} {$cell <= 18} {incr cell} {
+    set yb [bus_y $cell]
+    set source_x [expr {$cell * $tile_x + 2.0}]
+    set bus_x0 [expr {min($source_x - 0.2, [track_x 1 $cell])}]
+    set bus_x1 [expr {max($source_x + 0.2, [track_x 16 $cell] + 0.3)}]
+    rect metal3 $bus_x0 $yb $bus_x1 [expr {$yb + $bus_w}]
+    rect via2 [expr {$source_x - 0.14}] [expr {$yb + 0.11}] [expr {$source_x + 0.14}] [expr {$yb + 0.39}]
+    set label_x [expr {$source_x + 0.6 < $bus_x1 - 0.3 ? $source_x + 0.6 : $source_x - 0.6}]
+    pin unit_drain$cell metal3 $label_x [expr {$yb + 0.25}]
+}
+
+# CASCODES
+# One per cell, at column N of the top row, fingers of 4 um (C[0]: 2 um). Sources (the outer strips)
+# join on a metal2 bar that drops to the cell's bus, drains on a metal2 bar that rises to the pin.
+# The gate contacts sit at the bottom, on one metal1 bar that is VBC.
+set cascodes {18 32 8 17 32 8 16 32 8 15 32 8 14 32 8 13 32 8 12 32 8 11 32 8 10 32 8 9 32 8 \
+              8 32 8 7 32 8 6 32 8 5 32 8 4 32 8 3 16 4 2 8 2 1 4 1 0 2 1}
+foreach {cell width fingers} $cascodes {
+    set finger_w [expr {double($width) / $fingers}]
+    set x0 [expr {$cell * $tile_x + 2.0}]
+    set xc [expr {$x0 + $fingers * 0.395}]
+    place cs_array_casc_[format %g $finger_w]_$fingers $xc [expr {$casc_y + $finger_w / 2.0 - 0.155}]
+    set y_source [expr {$casc_y + 0.4}]
+    set y_drain [expr {$casc_y + $finger_w - 0.4}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set xs [expr {$x0 + $strip * 0.79}]
+        set yv [expr {$strip % 2 ? $y_drain : $y_source}]
+        rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.25}] [expr {$xs + 0.13}] [expr {$yv + 0.25}]
+        rect via1 [expr {$xs - 0.13}] [expr {$yv - 0.13}] [expr {$xs + 0.13}] [expr {$yv + 0.13}]
+    }
+    set last_source [expr {$x0 + 2 * ($fingers / 2) * 0.79}]
+    set last_drain [expr {$x0 + (2 * (($fingers - 1) / 2) + 1) * 0.79}]
+    rect metal2 [expr {$x0 - 0.2}] [expr {$y_source - 0.3}] [expr {$last_source + 0.2}] [expr {$y_source + 0.3}]
+    rect metal2 [expr {$x0 + 0.59}] [expr {$y_drain - 0.3}] [expr {$last_drain + 0.2}] [expr {$y_drain + 0.3}]
+    rect metal2 [expr {$x0 - 0.2}] [bus_y $cell] [expr {$x0 + 0.2}] [expr {$y_source + 0.3}]
+    rect metal2 [expr {$x0 + 0.59}] [expr {$y_drain - 0.3}] [expr {$x0 + 0.99}] $top_y
+    pin C\[$cell\] metal2 [expr {$x0 + 0.79}] [expr {$top_y - 0.2}]
+}
+rect metal1 1.0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] [expr {$casc_y - 0.16}]
+rect via1 [expr {$vbc_x0 + 0.27}] [expr {$casc_y - 0.6}] [expr {$vbc_x0 + 0.53}] [expr {$casc_y - 0.34}]
+rect metal2 $vbc_x0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] $top_y
+
+# TOP VSSA STRAP AND CASCODE SUBSTRATE TAP
+rect metal1 $left_x0 [expr {$casc_y + 4.8}] $right_x1 [expr {$casc_y + 6.8}]
+rect psd -3.0 [expr {$casc_y + 5.0}] [expr {$array_w + 20.0}] [expr {$casc_y + 6.6}]
+rect locali -2.8 [expr {$casc_y + 5.15}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.45}]
+rect psc -2.8 [expr {$casc_y + 5.2}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.4}]
+rect viali -2.8 [expr {$casc_y + 5.25}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.35}]
+rect metal1 $left_x0 [expr {$casc_y + 4.8}] [expr {$left_x0 + $spine_w}] $top_y
+rect metal1 $right_x0 [expr {$casc_y + 4.8}] $right_x1 $top_y
+
+# PORTS, ON THE TOP EDGE
+pin VSSA metal1 [expr {$left_x0 + $spine_w / 2}] [expr {$top_y - 0.2}]
+pin VSSA metal1 [expr {$right_x0 + $spine_w / 2}] [expr {$top_y - 0.2}]
+pin VBN metal2 [expr {$vbn_x0 + 0.5}] [expr {$top_y - 0.2}]
+pin VBC metal2 [expr {$vbc_x0 + 0.4}] [expr {$top_y - 0.2}]
+
+# VSSA IR DROP AT FULL SCALE
+# Sheet resistance from the kit's Magic tech file (extract section, "resist (allm1)/metal1", in
+# milliohm per square). A row strap collects 16 units and is fed from both spines, so its middle sits
+# I R / 8 above them; each spine takes half of every row and is fed at its top.
+set tech [open $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+set m1_sheet ""
+foreach line [split [read $tech] \n] {
+    if {[regexp {^\s*resist\s+\(allm1\)/metal1\s+([0-9.]+)} $line -> milliohm]} {
+        set m1_sheet [expr {$milliohm / 1000.0}]
+        break
+    }
+}
+close $tech
+if {$m1_sheet eq ""} {puts stderr "no metal1 sheet resistance in the tech file"; exit 1}
+set i_unit 2e-6
+set i_row [expr {16 * $i_unit}]
+set r_row [expr {$m1_sheet * ($right_x0 - $left_x0 - $spine_w) / $strap_w}]
+set drop_row [expr {$i_row * $r_row / 8.0}]
+set drop_spine 0.0
+for {set row 1} {$row < 17} {incr row} {
+    set r_up [expr {$m1_sheet * ($top_y - ($row * $tile_y + $strap_w / 2)) / $spine_w}]
+    set drop_spine [expr {$drop_spine + $i_row / 2.0 * $r_up}]
+}
+set vssa_drop_mv [expr {1000.0 * ($drop_row + $drop_spine)}]
+puts [format "vssa_drop_mv = %.3f" $vssa_drop_mv]
+if {$vssa_drop_mv > 1.0} {puts stderr "VSSA drop above 1 mV"; exit 1}
+
+# OUTPUT
+flatten cs_array
+load cs_array
+select top cell
+set bbox [box values]
+puts [format "cs_array: %.2f x %.2f um" [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] \
+    [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]]
+file mkdir $root/build/gds
+gds write $root/build/gds/cs_array.gds
+if {[feedback count] > 0} {puts stderr "GDS output: [feedback count] problems"; exit 1}
+quit -noprompt
