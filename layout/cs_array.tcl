@@ -73,7 +73,8 @@ set bus_y0 100.0  ;# drain bus N, metal3 above the array
 set bus_pitch 0.9
 set bus_w 0.5
 set casc_y 119.0  ;# bottom of the cascodes' diffusion
-set top_y [expr {$casc_y + 7.3}]
+set strap_top_y [expr {$casc_y + 5.4}] ;# top VSSA strap with the cascodes' substrate tap
+set top_y [expr {$strap_top_y + 2.5}]
 set spine_w 10.0  ;# VSSA spines, metal1, left and right
 set left_x0 [expr {-4.0 - $spine_w}]
 set right_x0 [expr {19 * $tile_x + 4.0}]
@@ -197,8 +198,8 @@ foreach key [array names lowest] {
 for {set cell 0} {$cell <= 18} {incr cell} {
     set yb [bus_y $cell]
     set source_x [expr {$cell * $tile_x + 2.0}]
-    set bus_x0 [expr {min($source_x - 0.2, [track_x 1 $cell])}]
-    set bus_x1 [expr {max($source_x + 0.2, [track_x 16 $cell] + 0.3)}]
+    set bus_x0 [expr {min($source_x - 0.2, [track_x 1 $cell]) - 0.1}]
+    set bus_x1 [expr {max($source_x + 0.2, [track_x 16 $cell] + 0.3) + 0.1}]
     rect metal3 $bus_x0 $yb $bus_x1 [expr {$yb + $bus_w}]
     rect via2 [expr {$source_x - 0.14}] [expr {$yb + 0.11}] [expr {$source_x + 0.14}] [expr {$yb + 0.39}]
     set label_x [expr {$source_x + 0.6 < $bus_x1 - 0.3 ? $source_x + 0.6 : $source_x - 0.6}]
@@ -207,8 +208,9 @@ for {set cell 0} {$cell <= 18} {incr cell} {
 
 # CASCODES
 # One per cell, at column N of the top row, fingers of 4 um (C[0]: 2 um). Sources (the outer strips)
-# join on a metal2 bar that drops to the cell's bus, drains on a metal2 bar that rises to the pin.
-# The gate contacts sit at the bottom, on one metal1 bar that is VBC.
+# join on a metal2 bar that drops to the cell's bus. Drains join on a metal2 bar just above the
+# diffusion, clear of the source strips to keep C[ ] small, and rise to the pin. The gate contacts sit
+# at the bottom, on one metal1 bar that is VBC.
 set cascodes {18 32 8 17 32 8 16 32 8 15 32 8 14 32 8 13 32 8 12 32 8 11 32 8 10 32 8 9 32 8 \
               8 32 8 7 32 8 6 32 8 5 32 8 4 32 8 3 16 4 2 8 2 1 4 1 0 2 1}
 foreach {cell width fingers} $cascodes {
@@ -217,10 +219,11 @@ foreach {cell width fingers} $cascodes {
     set xc [expr {$x0 + $fingers * 0.395}]
     place cs_array_casc_[format %g $finger_w]_$fingers $xc [expr {$casc_y + $finger_w / 2.0 - 0.155}]
     set y_source [expr {$casc_y + 0.4}]
-    set y_drain [expr {$casc_y + $finger_w - 0.4}]
+    set y_drain [expr {$casc_y + $finger_w + 0.45}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set xs [expr {$x0 + $strip * 0.79}]
         set yv [expr {$strip % 2 ? $y_drain : $y_source}]
+        if {$strip % 2} {rect metal1 [expr {$xs - 0.115}] [expr {$casc_y + $finger_w - 0.1}] [expr {$xs + 0.115}] $yv}
         rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.25}] [expr {$xs + 0.13}] [expr {$yv + 0.25}]
         rect via1 [expr {$xs - 0.13}] [expr {$yv - 0.13}] [expr {$xs + 0.13}] [expr {$yv + 0.13}]
     }
@@ -237,13 +240,13 @@ rect via1 [expr {$vbc_x0 + 0.27}] [expr {$casc_y - 0.6}] [expr {$vbc_x0 + 0.53}]
 rect metal2 $vbc_x0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] $top_y
 
 # TOP VSSA STRAP AND CASCODE SUBSTRATE TAP
-rect metal1 $left_x0 [expr {$casc_y + 4.8}] $right_x1 [expr {$casc_y + 6.8}]
-rect psd -3.0 [expr {$casc_y + 5.0}] [expr {$array_w + 20.0}] [expr {$casc_y + 6.6}]
-rect locali -2.8 [expr {$casc_y + 5.15}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.45}]
-rect psc -2.8 [expr {$casc_y + 5.2}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.4}]
-rect viali -2.8 [expr {$casc_y + 5.25}] [expr {$array_w + 19.8}] [expr {$casc_y + 6.35}]
-rect metal1 $left_x0 [expr {$casc_y + 4.8}] [expr {$left_x0 + $spine_w}] $top_y
-rect metal1 $right_x0 [expr {$casc_y + 4.8}] $right_x1 $top_y
+rect metal1 $left_x0 [expr {$strap_top_y}] $right_x1 [expr {$strap_top_y + 2.0}]
+rect psd -3.0 [expr {$strap_top_y + 0.2}] [expr {$array_w + 20.0}] [expr {$strap_top_y + 1.8}]
+rect locali -2.8 [expr {$strap_top_y + 0.35}] [expr {$array_w + 19.8}] [expr {$strap_top_y + 1.65}]
+rect psc -2.8 [expr {$strap_top_y + 0.4}] [expr {$array_w + 19.8}] [expr {$strap_top_y + 1.6}]
+rect viali -2.8 [expr {$strap_top_y + 0.45}] [expr {$array_w + 19.8}] [expr {$strap_top_y + 1.55}]
+rect metal1 $left_x0 [expr {$strap_top_y}] [expr {$left_x0 + $spine_w}] $top_y
+rect metal1 $right_x0 [expr {$strap_top_y}] $right_x1 $top_y
 
 # PORTS, ON THE TOP EDGE
 pin VSSA metal1 [expr {$left_x0 + $spine_w / 2}] [expr {$top_y - 0.2}]
