@@ -6,8 +6,8 @@ CELLS    := ota_fc vi_ref bias_casc cs_array sw_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim test pytest signoff clean
-all: netlists cosim
+.PHONY: all netlists cosim layout test pytest signoff clean
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,17 @@ build/rtl/idac8_dec.vvp: rtl/idac8_dec.sv rtl/idac8_dec_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# LAYOUT OF THE CORE
+# Always rerun: the script takes seconds and prints the VSSA drop that no extraction checks.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/gds
+	@rm -f build/gds/cs_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cs_array.tcl > build/gds/cs_array.log 2>&1 \
+	  || { cat build/gds/cs_array.log; rm -f build/gds/cs_array.gds; exit 1; }
+	@grep -E '^(placement:|vssa_drop_mv =|cs_array:)' build/gds/cs_array.log
+	@test -s build/gds/cs_array.gds
+
 # TESTS AND SIGN-OFF
 test: all pytest signoff
 
@@ -33,6 +44,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/cs_array.toml
 	signoff run signoff/idac8.toml
 
 clean:
