@@ -256,8 +256,9 @@ pin VBC metal2 [expr {$vbc_x0 + 0.4}] [expr {$top_y - 0.2}]
 
 # VSSA IR DROP AT FULL SCALE
 # Sheet resistance from the kit's Magic tech file (extract section, "resist (allm1)/metal1", in
-# milliohm per square). A row strap collects 16 units and is fed from both spines, so its middle sits
-# I R / 8 above them; each spine takes half of every row and is fed at its top.
+# milliohm per square). Each row strap is a metal1 line held at both ends by the spines and loaded by
+# its 16 sources; each spine carries its end's share of every row up to the VSSA pin at its top. The
+# figure adds the worst point of a strap to the drop of the more loaded spine at row 1, an upper bound.
 set tech [open $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
 set m1_sheet ""
 foreach line [split [read $tech] \n] {
@@ -269,16 +270,33 @@ foreach line [split [read $tech] \n] {
 close $tech
 if {$m1_sheet eq ""} {puts stderr "no metal1 sheet resistance in the tech file"; exit 1}
 set i_unit 2e-6
-set i_row [expr {16 * $i_unit}]
-set r_row [expr {$m1_sheet * ($right_x0 - $left_x0 - $spine_w) / $strap_w}]
-set drop_row [expr {$i_row * $r_row / 8.0}]
+set strap_x0 [expr {$left_x0 + $spine_w}]
+set strap_len [expr {$right_x0 - $strap_x0}]
+set r_strap [expr {$m1_sheet / $strap_w}] ;# ohm per um
+set loads {}
+for {set col 1} {$col < 17} {incr col} {lappend loads [expr {$col * $tile_x + 0.145 - $strap_x0}]}
+set drop_strap 0.0
+set left_share 0.0
+foreach x $loads {
+    set left_share [expr {$left_share + $i_unit * ($strap_len - $x) / $strap_len}]
+    set v 0.0
+    foreach load $loads {
+        set near [expr {min($x, $load)}]
+        set far [expr {max($x, $load)}]
+        set v [expr {$v + $i_unit * $r_strap * $near * ($strap_len - $far) / $strap_len}]
+    }
+    set drop_strap [expr {max($drop_strap, $v)}]
+}
+set share [expr {max($left_share, 16 * $i_unit - $left_share)}]
 set drop_spine 0.0
 for {set row 1} {$row < 17} {incr row} {
     set r_up [expr {$m1_sheet * ($top_y - ($row * $tile_y + $strap_w / 2)) / $spine_w}]
-    set drop_spine [expr {$drop_spine + $i_row / 2.0 * $r_up}]
+    set drop_spine [expr {$drop_spine + $share * $r_up}]
 }
-set vssa_drop_mv [expr {1000.0 * ($drop_row + $drop_spine)}]
+set vssa_drop_mv [expr {1000.0 * ($drop_strap + $drop_spine)}]
 puts [format "vssa_drop_mv = %.3f" $vssa_drop_mv]
+puts [format "vssa_drop_detail: strap %.3f mV, spine %.3f mV, %.1f %% of a row to the left spine" \
+    [expr {1000 * $drop_strap}] [expr {1000 * $drop_spine}] [expr {100 * $left_share / (16 * $i_unit)}]]
 if {$vssa_drop_mv > 1.0} {puts stderr "VSSA drop above 1 mV"; exit 1}
 
 # OUTPUT

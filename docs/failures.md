@@ -58,3 +58,17 @@ simulations unless an entry says otherwise.
   current, which is also what the settling budget (tau = 1 kohm x 2.4 pF) assumes.
 - **Coarse time steps showed false code errors.** With a 2 ns maximum step, the function bench read
   0.049 LSB of code error where a 1 ns step reads 0.008 LSB. The code-level benches keep a 1 ns cap.
+
+## Layout of the core
+
+- **Every device of the first array landed on the origin.** The kit's Magic generator
+  (`sky130::sky130_fd_pr__nfet_01v8_draw`) resets the box to 0,0 before it paints, so all 343 devices of the
+  flat script were drawn on top of each other and LVS found 8 devices against 38 groups. Each device size is
+  now drawn once in a cell of its own and placed with `getcell`.
+- **Placed device cells gave a GDS that disagreed with its parts.** With the units as subcells and the
+  straps and vias painted over them in the parent, Magic's GDS writer reported 2580 "parent and child
+  disagree on CIF" errors on DIFF and NPC. The script now flattens the array before it writes the GDS, and
+  stops on any GDS feedback.
+- **Drain buses ended flush with their last via.** The metal3 buses stopped at the edge of the outermost
+  track, leaving 0.05 um of metal3 around 15 via2 cuts against the 0.065 um rule (KLayout m3.4, Magic
+  met3.4). The buses now run 0.1 um past their end tracks.
