@@ -198,8 +198,13 @@ foreach key [array names lowest] {
 for {set cell 0} {$cell <= 18} {incr cell} {
     set yb [bus_y $cell]
     set source_x [expr {$cell * $tile_x + 2.0}]
-    set bus_x0 [expr {min($source_x - 0.2, [track_x 1 $cell]) - 0.1}]
-    set bus_x1 [expr {max($source_x + 0.2, [track_x 16 $cell] + 0.3) + 0.1}]
+    set bus_x0 [expr {$source_x - 0.3}]
+    set bus_x1 [expr {$source_x + 0.3}]
+    foreach key [array names lowest *,$cell] {
+        set xt [track_x [lindex [split $key ,] 0] $cell]
+        set bus_x0 [expr {min($bus_x0, $xt - 0.1)}]
+        set bus_x1 [expr {max($bus_x1, $xt + 0.4)}]
+    }
     rect metal3 $bus_x0 $yb $bus_x1 [expr {$yb + $bus_w}]
     rect via2 [expr {$source_x - 0.14}] [expr {$yb + 0.11}] [expr {$source_x + 0.14}] [expr {$yb + 0.39}]
     set label_x [expr {$source_x + 0.6 < $bus_x1 - 0.3 ? $source_x + 0.6 : $source_x - 0.6}]
