@@ -7,7 +7,8 @@ set internal_per_um 200
 # PLACEMENT, TOP ROW FIRST
 # Entries are the cell index N of C[N]; D is the schematic's own dummy. The 16 x 16 units sit inside
 # a ring of dummy tiles. The thermometer cells are mirrored into all four quadrants, so each has one
-# tile in every 4 x 4 block; bit 1 is a diagonal pair and bit 0 a centre tile.
+# tile in every 4 x 4 block; bit 3 has two tiles a quadrant, bit 2 one, bit 1 is a diagonal pair and
+# bit 0 a centre tile.
 set placement {
     {12 11 14 13  7 10  9  8  8  9 10  7 13 14 11 12}
     { 8  7 10  9  3  6  5  4  4  5  6  3  9 10  7  8}
@@ -37,7 +38,9 @@ for {set line 0} {$line < 16} {incr line} {
 
 # CENTROID CHECK
 # Every cell's centroid must be the array centre (row and column 8.5). Bit 0 is one tile, so it
-# sits half a tile off in each direction, exactly.
+# sits half a tile off in each direction, exactly. Cells of 4 units or more also need their share
+# in each quadrant, and every cell but bit 0 must be point-symmetric about the centre.
+foreach {row col entry} $tiles {set at($row,$col) $entry}
 set units_of {18 16 17 16 16 16 15 16 14 16 13 16 12 16 11 16 10 16 9 16 8 16 7 16 6 16 5 16 4 16 \
               3 8 2 4 1 2 0 1 D 1}
 foreach {cell count} $units_of {
@@ -52,8 +55,22 @@ foreach {cell count} $units_of {
     if {abs(abs($off_row) - $expected) > 1e-9 || abs(abs($off_col) - $expected) > 1e-9} {
         puts stderr "placement: centroid of $cell off the centre by ($off_row, $off_col) tiles"; exit 1
     }
+    if {$count >= 4} {
+        foreach quadrant {0 1 2 3} {set in($quadrant) 0}
+        foreach {row col entry} $tiles {
+            if {$entry eq $cell} {incr in([expr {($row > 8) * 2 + ($col > 8)}])}
+        }
+        foreach quadrant {0 1 2 3} {
+            if {$in($quadrant) != $count / 4} {puts stderr "placement: $cell has $in($quadrant) tiles in quadrant $quadrant"; exit 1}
+        }
+    }
 }
-puts "placement: every cell's centroid is the array centre (bit 0 and the dummy half a tile off)"
+foreach {row col entry} $tiles {
+    if {$entry ne "0" && $entry ne "D" && $at([expr {17 - $row}],[expr {17 - $col}]) ne $entry} {
+        puts stderr "placement: $entry at row $row, column $col has no point-symmetric twin"; exit 1
+    }
+}
+puts "placement: every cell's centroid is the array centre (bit 0 and the dummy half a tile off), with its share in each quadrant"
 
 # GEOMETRY (um)
 # A tile is the unit (diffusion 10.58 x 2.5 at x 0, y 2.0) and, to its right, a channel of 19 drain
@@ -68,7 +85,6 @@ set stub_y0 2.9   ;# drain stub, metal1 across the channel
 set stub_y1 3.5
 set strap_w 1.5   ;# VSSA strap, metal1
 set array_w [expr {18 * $tile_x}]
-set array_h [expr {18 * $tile_y}]
 set bus_y0 100.0  ;# drain bus N, metal3 above the array
 set bus_pitch 0.9
 set bus_w 0.5
