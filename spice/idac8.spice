@@ -52,28 +52,4 @@ Xbuffer2 code2 VSSA VSSA VDDA VDDA DB2 sky130_fd_sc_hd__buf_2
 Xbuffer1 code1 VSSA VSSA VDDA VDDA DB1 sky130_fd_sc_hd__buf_2
 Xbuffer0 code0 VSSA VSSA VDDA VDDA DB0 sky130_fd_sc_hd__buf_2
 
-* WIRE LOADS
-* Estimates for the nets that the array layout will draw: each cell track is about 60 um of metal 2,
-* VBN about 2.5 mm of metal 1 along the rows. Remove them when the extracted array is simulated.
-Cw18 C18 VSSA 12f
-Cw17 C17 VSSA 12f
-Cw16 C16 VSSA 12f
-Cw15 C15 VSSA 12f
-Cw14 C14 VSSA 12f
-Cw13 C13 VSSA 12f
-Cw12 C12 VSSA 12f
-Cw11 C11 VSSA 12f
-Cw10 C10 VSSA 12f
-Cw9 C9 VSSA 12f
-Cw8 C8 VSSA 12f
-Cw7 C7 VSSA 12f
-Cw6 C6 VSSA 12f
-Cw5 C5 VSSA 12f
-Cw4 C4 VSSA 12f
-Cw3 C3 VSSA 12f
-Cw2 C2 VSSA 12f
-Cw1 C1 VSSA 12f
-Cw0 C0 VSSA 12f
-CwVBN VBN VSSA 200f
-
 .ends idac8
