@@ -6,8 +6,14 @@ CELLS    := ota_fc vi_ref bias_casc cs_array sw_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim layout test pytest signoff clean
-all: netlists cosim layout
+.PHONY: all build typical netlists cosim layout test pytest signoff clean
+all: build typical
+
+build: netlists cosim layout
+
+# The whole circuit at the typical corner: full scale, code error and the stack margins.
+typical: build
+	signoff sim signoff/idac8.toml function --corner tt_27C_1v80
 
 netlists: $(NETLISTS)
 
@@ -38,12 +44,12 @@ layout:
 	@test -s build/gds/cs_array.gds
 
 # TESTS AND SIGN-OFF
-test: all pytest signoff
+test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: build
 	signoff run signoff/cs_array.toml
 	signoff run signoff/idac8.toml
 
