@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := ota_fc vi_ref bias_casc cs_array sw_drv
+CELLS    := ota_fc ota_bias vi_ref bias_casc cs_array sw_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 

@@ -7,10 +7,12 @@ vreference vreference_source 0 {vref}
 rreference vreference_source vref 1k
 
 * REFERENCE LOOP, BROKEN AT THE FOLLOWER GATE
+* refgen's three blocks, instantiated here so that the probe can sit between OTA output and follower gate
+xob vdda 0 vgp vcp vgn vcn ota_bias
 xota vdda 0 vref sense out vgp vcp vgn vcn ota_fc
 vprobe out gate dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
-xvi vdda 0 gate sense vgp vcp vgn vcn ibn ibc ibs vi_ref
+xvi vdda 0 gate sense ibn ibc ibs vi_ref
 
 * NEXT STAGE
 xbias vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
@@ -47,6 +49,38 @@ while index < points
   let index = index+1
 end
 
+* GAIN MARGIN
+* Every crossing of -180 deg (and of -540 deg, should the phase wrap) above the unity-gain frequency;
+* the worst, that is the least margin, is printed. A notch can bring the gain back up near a crossing.
+let gm_found = 0
+let gm_db = 1e3
+let index = 1
+while index < points
+  if found = 1 & frequency_hz[index] > ugb
+    let p0 = phase_deg[index-1]
+    let p1 = phase_deg[index]
+    let crossed = 0
+    if (p0 + 180)*(p1 + 180) <= 0 & p0 <> p1
+      let target = -180
+      let crossed = 1
+    end
+    if (p0 + 540)*(p1 + 540) <= 0 & p0 <> p1
+      let target = -540
+      let crossed = 1
+    end
+    if crossed = 1
+      let share = (target-p0)/(p1-p0)
+      let gain_x = gain_db[index-1]+share*(gain_db[index]-gain_db[index-1])
+      if -gain_x < gm_db
+        let gm_db = -gain_x
+        let gm_freq = frequency_hz[index-1]*(frequency_hz[index]/frequency_hz[index-1])^share
+      end
+      let gm_found = 1
+    end
+  end
+  let index = index+1
+end
+
 if found = 1 & gain_db[0] > 0
   let pm_deg = 180+phase_ugb
   let ugb_mhz = ugb/1e6
@@ -54,6 +88,13 @@ if found = 1 & gain_db[0] > 0
   echo "pm_deg = $&pm_deg"
   echo "ugb_mhz = $&ugb_mhz"
   echo "a0_db = $&a0_db"
+  if gm_found = 1
+    let gm_mhz = gm_freq/1e6
+    echo "gm_db = $&gm_db"
+    echo "gm_mhz = $&gm_mhz"
+  else
+    echo "loop: the phase never reaches -180 deg below 1 GHz, no gain margin printed"
+  end
 else
   echo "loop: no unity-gain crossing, no figure printed"
 end

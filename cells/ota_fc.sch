@@ -85,7 +85,7 @@ C {lab_pin.sym} 1240 520 0 0 {name=l46 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 490 0 1 {name=l47 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1280 520 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 T {wide-swing load cascode} 1240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC W=25 L=25 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC W=32 L=32 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {lab_pin.sym} 0 750 0 1 {name=l49 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 810 0 1 {name=l50 sig_type=std_logic lab=VSSA}
-T {1.3 pF dominant pole, UGB near 7 MHz} -20 830 0 0 0.2 0.2 {}
+T {2.1 pF dominant pole, UGB near 4 MHz: gain margin >= 10 dB over the 20-50 MHz notch} -20 830 0 0 0.2 0.2 {}
