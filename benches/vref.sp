@@ -1,0 +1,146 @@
+* vref: full-scale current against VREF from 0 to 0.6 V, and the reference's headroom at the ripple trough.
+* Reference, bias and array with the clock held, cell nodes at a fixed drain level through 100 ohm (as
+* startup_vref). A second copy of the reference alone sits at VDDA = 1.52 V, the trough of 100 mV ripple at
+* 1.62 V, with its output pins held at 1.07 V, the highest level the bias block's inputs reach; a third sits at
+* 1.62 V for the follower's drain level. Figures of the sweep come from post_vref.py.
+
+.include $ROOT/spice/refgen.spice
+
+* SWEPT DAC: REFERENCE, BIAS, ARRAY
+Vdd vdda 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 1k
+XREF vdda 0 vref ibn ibc ibs refgen
+XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+XARRAY 0 vbn vbc c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cs_array
+Vcell cell 0 0.8
+Rc18 c18 cell 100
+Rc17 c17 cell 100
+Rc16 c16 cell 100
+Rc15 c15 cell 100
+Rc14 c14 cell 100
+Rc13 c13 cell 100
+Rc12 c12 cell 100
+Rc11 c11 cell 100
+Rc10 c10 cell 100
+Rc9 c9 cell 100
+Rc8 c8 cell 100
+Rc7 c7 cell 100
+Rc6 c6 cell 100
+Rc5 c5 cell 100
+Rc4 c4 cell 100
+Rc3 c3 cell 100
+Rc2 c2 cell 100
+Rc1 c1 cell 100
+Rc0 c0 cell 100
+
+* HEADROOM COPY AT THE TROUGH, PINS AT 1.07 V
+Vdd_hr vdda_hr 0 1.52
+Vref_hr vref_hr 0 {vref}
+XHR vdda_hr 0 vref_hr ibn_hr ibc_hr ibs_hr refgen
+Vibn_hr ibn_hr 0 1.07
+Vibc_hr ibc_hr 0 1.07
+Vibs_hr ibs_hr 0 1.07
+
+* DRAIN-LEVEL COPY AT 1.62 V
+Vdd_hd vdda_hd 0 1.62
+Vref_hd vref_hd 0 {vref}
+XHD vdda_hd 0 vref_hd ibn_hd ibc_hd ibs_hd refgen
+Vibn_hd ibn_hd 0 1.07
+Vibc_hd ibc_hd 0 1.07
+Vibs_hd ibs_hd 0 1.07
+
+* SATURATION PROBES
+* One device of each kind outside the copy, its four terminals copied from the copy's nodes, so that the
+* simulator reports its V_DS and V_dsat (the copy's own devices carry bus names that @ cannot reach).
+Emr_d pmr_d 0 xhr.xvi.pr 0 1
+Emr_g pmr_g 0 xhr.xvi.vgr 0 1
+Emr_s pmr_s 0 vdda_hr 0 1
+Emr_b pmr_b 0 vdda_hr 0 1
+XPMR pmr_d pmr_g pmr_s pmr_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Emrc_d pmrc_d 0 xhr.xvi.vgr 0 1
+Emrc_g pmrc_g 0 xhr.xvi.vcr 0 1
+Emrc_s pmrc_s 0 xhr.xvi.pr 0 1
+Emrc_b pmrc_b 0 vdda_hr 0 1
+XPMRC pmrc_d pmrc_g pmrc_s pmrc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+Emn_d pmn_d 0 xhr.xvi.pn 0 1
+Emn_g pmn_g 0 xhr.xvi.vgr 0 1
+Emn_s pmn_s 0 vdda_hr 0 1
+Emn_b pmn_b 0 vdda_hr 0 1
+XPMN pmn_d pmn_g pmn_s pmn_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Emnc_d pmnc_d 0 ibn_hr 0 1
+Emnc_g pmnc_g 0 xhr.xvi.vcr 0 1
+Emnc_s pmnc_s 0 xhr.xvi.pn 0 1
+Emnc_b pmnc_b 0 vdda_hr 0 1
+XPMNC pmnc_d pmnc_g pmnc_s pmnc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+Emc_d pmc_d 0 xhr.xvi.pc 0 1
+Emc_g pmc_g 0 xhr.xvi.vgr 0 1
+Emc_s pmc_s 0 vdda_hr 0 1
+Emc_b pmc_b 0 vdda_hr 0 1
+XPMC pmc_d pmc_g pmc_s pmc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Emcc_d pmcc_d 0 ibc_hr 0 1
+Emcc_g pmcc_g 0 xhr.xvi.vcr 0 1
+Emcc_s pmcc_s 0 xhr.xvi.pc 0 1
+Emcc_b pmcc_b 0 vdda_hr 0 1
+XPMCC pmcc_d pmcc_g pmcc_s pmcc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+Ems_d pms_d 0 xhr.xvi.ps 0 1
+Ems_g pms_g 0 xhr.xvi.vgr 0 1
+Ems_s pms_s 0 vdda_hr 0 1
+Ems_b pms_b 0 vdda_hr 0 1
+XPMS pms_d pms_g pms_s pms_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+Emsc_d pmsc_d 0 ibs_hr 0 1
+Emsc_g pmsc_g 0 xhr.xvi.vcr 0 1
+Emsc_s pmsc_s 0 xhr.xvi.ps 0 1
+Emsc_b pmsc_b 0 vdda_hr 0 1
+XPMSC pmsc_d pmsc_g pmsc_s pmsc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+Emf_d pmf_d 0 xhr.xvi.vgr 0 1
+Emf_g pmf_g 0 xhr.gate 0 1
+Emf_s pmf_s 0 xhr.sense 0 1
+Emf_b pmf_b 0 0 0 1
+XPMF pmf_d pmf_g pmf_s pmf_b sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+op
+let fdrain_162_v = v(xhd.xvi.vgr)
+let fdrain_152_v = v(xhr.xvi.vgr)
+echo "fdrain_162_v = $&fdrain_162_v"
+echo "fdrain_152_v = $&fdrain_152_v"
+let margin_mr_v = @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mr_v = $&margin_mr_v"
+let margin_mrc_v = @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mrc_v = $&margin_mrc_v"
+let margin_mn_v = @m.xpmn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mn_v = $&margin_mn_v"
+let margin_mnc_v = @m.xpmnc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmnc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mnc_v = $&margin_mnc_v"
+let margin_mc_v = @m.xpmc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mc_v = $&margin_mc_v"
+let margin_mcc_v = @m.xpmcc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmcc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mcc_v = $&margin_mcc_v"
+let margin_ms_v = @m.xpms.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpms.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_ms_v = $&margin_ms_v"
+let margin_msc_v = @m.xpmsc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmsc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_msc_v = $&margin_msc_v"
+let margin_mf_v = @m.xpmf.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xpmf.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+echo "margin_mf_v = $&margin_mf_v"
+let margins = vector(9)
+let margins[0] = margin_mr_v
+let margins[1] = margin_mrc_v
+let margins[2] = margin_mn_v
+let margins[3] = margin_mnc_v
+let margins[4] = margin_mc_v
+let margins[5] = margin_mcc_v
+let margins[6] = margin_ms_v
+let margins[7] = margin_msc_v
+let margins[8] = margin_mf_v
+let margin_min_v = vecmin(margins)
+echo "margin_min_v = $&margin_min_v"
+
+* SWEEP
+dc Vref 0 0.6 5m
+set wr_singlescale
+set wr_vecnames
+wrdata vref.txt i(vcell)
+.endc
+.end
