@@ -6,7 +6,7 @@ CELLS    := ota_fc ota_bias vi_ref bias_casc cs_array sw_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim test pytest signoff clean
+.PHONY: all netlists cosim test pytest signoff clean crossings slowramps
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -34,6 +34,46 @@ pytest:
 
 signoff: all
 	signoff run signoff/idac8.toml
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench at the six crossings of benches/crossings.toml. Every run has its own small
+# configuration (and so its own run folder, build/signoff/x-BENCH-CORNER.sim.BENCH); CROSS_JOBS run at once.
+CROSS_CORNERS ?= xa_ss_n40C_1v62_reslow xb_ff_125C_1v62_reslow xc_ss_125C_1v62_reshigh \
+                 xf_ss_125C_1v62_reslow xt_tt_27C_1v80_reshigh xt_tt_27C_1v80_reslow
+CROSS_BENCHES ?= loop unit_mc function startup_vref ripple
+CROSS_JOBS    ?= 2
+CROSS_SAMPLES ?= 5
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)__$(c).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -k -j$(CROSS_JOBS) $(CROSS_LOGS); \
+	$(PYTHON) benches/crossings_table.py build/crossings
+
+# A run's log is written even when it fails; its exit code goes to the .rc beside it and the table reports it.
+build/crossings/%.log:
+	@mkdir -p build/crossings/config
+	@bench=$(word 1,$(subst __, ,$*)); corner=$(word 2,$(subst __, ,$*)); \
+	config=build/crossings/config/x-$$bench-$$corner.toml; \
+	printf 'include = "benches/crossings.toml"\nname = "x-%s-%s"\n' $$bench $$corner > $$config; \
+	samples=; [ $$bench = unit_mc ] && samples="--samples $(CROSS_SAMPLES)"; \
+	echo "signoff sim $$config $$bench --corner $$corner $$samples"; \
+	signoff sim $$config $$bench --corner $$corner $$samples > $@ 2>&1; echo $$? > build/crossings/$*.rc
+
+# SLOW SUPPLY RAMPS AND BROWN-OUT, OUTSIDE CI
+# Reference, bias and array with the clock held; 10 us, 100 us and 1 ms ramps and a dip to 0.6 V, at typical
+# and at the cold slow crossing. Logs and the table go to build/slowramps.
+SLOW_CORNERS ?= tt_27C_1v80 xa_ss_n40C_1v62_reslow
+slowramps: all
+	rm -rf build/slowramps; mkdir -p build/slowramps; status=0; \
+	for corner in $(SLOW_CORNERS); do \
+	  for tramp in 1e-5 1e-4 1e-3; do \
+	    signoff sim benches/crossings.toml slowramp --corner $$corner --at tramp=$$tramp \
+	      > build/slowramps/slowramp_$${tramp}__$$corner.log 2>&1 || status=1; \
+	  done; \
+	  signoff sim benches/crossings.toml brownout --corner $$corner > build/slowramps/brownout__$$corner.log 2>&1 || status=1; \
+	done; \
+	grep -h ': t_settle_us' build/slowramps/*.log | tee build/slowramps/table.txt; exit $$status
 
 clean:
 	rm -rf build

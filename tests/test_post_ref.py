@@ -166,3 +166,46 @@ def test_startup_vref_missing_column_fails(tmp_path):
 def test_startup_vref_missing_file(tmp_path):
     code, figures = run_post("post_startup_vref.py", tmp_path)
     assert code != 0 and not figures
+
+
+# SLOW RAMPS AND BROWN-OUT
+
+SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]"]
+
+
+def run_slow(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_slowramp.py"), *arguments],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = dict((name.strip(), float(value)) for name, _, value in
+                   (line.partition(" = ") for line in result.stdout.splitlines()))
+    return result.returncode, figures
+
+
+def recovery_waves(event, delay):
+    """Full scale that drops to 0 at 20 us and steps back to 510 uA `delay` after `event`."""
+    time = np.linspace(0, 60e-6, 60001)
+    full = np.where((time >= 20e-6) & (time < event + delay), 0.0, -510e-6)
+    injector = np.where((time > 21e-6) & (time < 22e-6), -5e-6, -1e-13)
+    return [time, full, np.full_like(time, 1.8), injector]
+
+
+@pytest.mark.parametrize("delay", [2e-6, 4e-6])
+def test_slowramp_known_answer_and_factor_two(tmp_path, delay):
+    write(tmp_path / "brownout.txt", SLOW_COLUMNS, recovery_waves(32e-6, delay))
+    code, figures = run_slow(tmp_path, "brownout.txt", "32e-6")
+    assert code == 0
+    assert figures["t_settle_us"] == pytest.approx(delay * 1e6, abs=0.01)
+    assert figures["i_inject_peak_ua"] == pytest.approx(5.0)
+    assert figures["i_inject_end_na"] == pytest.approx(1e-4, rel=1e-3)
+
+
+def test_slowramp_event_after_the_run_fails(tmp_path):
+    write(tmp_path / "brownout.txt", SLOW_COLUMNS, recovery_waves(32e-6, 2e-6))
+    code, figures = run_slow(tmp_path, "brownout.txt", "70e-6")
+    assert code != 0 and not figures
+
+
+def test_slowramp_missing_file(tmp_path):
+    code, figures = run_slow(tmp_path, "slowramp.txt", "0")
+    assert code != 0 and not figures

@@ -1,0 +1,73 @@
+"""Table of the crossing runs (make crossings): one row a run, its figures as the bench printed them.
+
+Usage: crossings_table.py FOLDER; reads FOLDER/BENCH__CORNER.log and .rc, writes FOLDER/table.md.
+Exits 1 when a run failed or printed no figure line, after writing the table with that run marked FAILED.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+
+def figures_of(log, bench, corner):
+    """The figures of the line 'BENCH CORNER: a=1, b=2' (signoff sim's summary), as ordered pairs."""
+    pattern = re.compile(r"^%s %s(?: \S+)?: (.*)$" % (re.escape(bench), re.escape(corner)))
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if match:
+            pairs = []
+            for item in match.group(1).split(", "):
+                name, equals, value = item.partition("=")
+                if not equals:
+                    return None
+                pairs.append((name.strip(), value.strip()))
+            return pairs
+    return None
+
+
+def main(folder):
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    if not os.path.isdir(folder):
+        print(f"{folder}: no such folder", file=sys.stderr)
+        return 1
+    runs = sorted(name[:-4] for name in os.listdir(folder) if name.endswith(".log"))
+    if not runs:
+        print(f"{folder}: no run logs", file=sys.stderr)
+        return 1
+    failed = 0
+    lines = ["# Crossings", "",
+             f"Commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}; schematic netlists "
+             "(signoff sim, no extraction). Each row is one `signoff sim benches/crossings.toml BENCH --corner NAME` "
+             f"run, its log beside this table in {folder}.", "",
+             "| bench | corner | figures |", "|---|---|---|"]
+    for run in runs:
+        bench, _, corner = run.partition("__")
+        with open(os.path.join(folder, run + ".log")) as handle:
+            log = handle.read()
+        try:
+            with open(os.path.join(folder, run + ".rc")) as handle:
+                code = int(handle.read().strip())
+        except (OSError, ValueError):
+            code = -1
+        pairs = figures_of(log, bench, corner)
+        if code != 0 or not pairs:
+            failed += 1
+            lines.append(f"| {bench} | {corner} | FAILED (exit {code}{', no figure line' if not pairs else ''}) |")
+        else:
+            lines.append(f"| {bench} | {corner} | {', '.join(f'{n} = {v}' for n, v in pairs)} |")
+    with open(os.path.join(folder, "table.md"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    if failed:
+        print(f"{failed} crossing run(s) failed; see {folder}/table.md", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: crossings_table.py FOLDER", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))
