@@ -17,11 +17,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSSA}
 T {native follower, low gate for OTA swing; drain on the mirror diode} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 0 0 0 {name=RREF L=107.35 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 0 0 0 {name=RREF L=107.76 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 400 0 0 0 {name=l7 sig_type=std_logic lab=VSSA}
-T {25.0 kOhm with heads, tuned at tt} 400 50 0 0 0.2 0.2 {}
+T {25.1 kOhm with heads, full scale 510 uA at tt} 400 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MR[7:0] W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l8 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 820 0 0 0 {name=l9 sig_type=std_logic lab=VGR}
