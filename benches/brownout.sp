@@ -35,12 +35,12 @@ Rc2 c2 cell 100
 Rc1 c1 cell 100
 Rc0 c0 cell 100
 
-.save i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]
+.save i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata brownout.txt i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]
+wrdata brownout.txt i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc
 .end

@@ -13,15 +13,15 @@ BIAS_SETTLE = 0.01      # the OTA bias counts as started within 1 % of its value
 INJECT_ON = 100e-9      # an injector current above 100 nA counts as the start-up acting
 
 COLUMNS = ["time", "i(vcell)", "v(vref)", "@m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
-           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]"]
+           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
-def start_figures(time, full_scale, bias, injector):
-    """Figures of one start: arrays of time, full-scale current, OTA bias current and injector current.
+def start_figures(time, full_scale, bias, injector, sense):
+    """Figures of one start: arrays of time, full-scale current, OTA bias, injector and sense-branch currents.
 
     Currents are magnitudes in A; the sign convention of the simulator does not matter.
     """
-    full_scale, bias, injector = np.abs(full_scale), np.abs(bias), np.abs(injector)
+    full_scale, bias, injector, sense = np.abs(full_scale), np.abs(bias), np.abs(injector), np.abs(sense)
     end = time[-1]
     if end < VREF_ARRIVAL + 2 * FINAL_WINDOW:
         raise MeasureError(f"run ends at {end:.4g} s, before VREF has had time to settle")
@@ -39,6 +39,8 @@ def start_figures(time, full_scale, bias, injector):
     if after_start + FINAL_WINDOW > VREF_ARRIVAL:
         raise MeasureError("the OTA bias settles too late to read the injector after start")
     injector_after = window_mean(time, injector, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
+    # the sense branch (a bias copy into a weak pull-down) is the start-up's only standing current
+    sense_after = window_mean(time, sense, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
     # full scale: at VREF = 0 before arrival, then the time from arrival to within 1 LSB of the final value
     ifs_vref0 = window_mean(time, full_scale, VREF_ARRIVAL - FINAL_WINDOW, VREF_ARRIVAL)
     final = window_mean(time, full_scale, end - FINAL_WINDOW, end)
@@ -48,6 +50,7 @@ def start_figures(time, full_scale, bias, injector):
         "t_bias_us": t_bias * 1e6,
         "i_inject_peak_ua": injector_peak * 1e6,
         "i_inject_after_na": injector_after * 1e9,
+        "i_sense_ua": sense_after * 1e6,
         "i_ota_bias_ua": bias_final * 1e6,
         "ifs_vref0_ua": ifs_vref0 * 1e6,
         "t_vref_us": t_vref * 1e6,
@@ -57,7 +60,7 @@ def start_figures(time, full_scale, bias, injector):
 
 def main():
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "startup_vref.txt"), COLUMNS)
-    return start_figures(table["time"], table["i(vcell)"], table[COLUMNS[3]], table[COLUMNS[4]])
+    return start_figures(table["time"], table["i(vcell)"], table[COLUMNS[3]], table[COLUMNS[4]], table[COLUMNS[5]])
 
 
 if __name__ == "__main__":

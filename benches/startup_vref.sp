@@ -39,14 +39,15 @@ Rc2 c2 cell 100
 Rc1 c1 cell 100
 Rc0 c0 cell 100
 
-* OTA bias current (its PMOS diode) and the start-up injector's current
+* OTA bias current (its PMOS diode), the start-up injector's current and the start-up sense branch's current
 .save v(vdda) v(vref) i(vcell) v(xref.gate) v(xref.vgp) v(xref.vgn) v(xref.xob.sx)
-.save @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]
+.save @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 set num_threads=1
 tran 5n 35u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata startup_vref.txt i(vcell) v(vref) @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id] v(xref.gate) v(xref.xob.sx) v(vdda)
+wrdata startup_vref.txt i(vcell) v(vref) @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id] v(xref.gate) v(xref.xob.sx) v(vdda)
 .endc
 .end

@@ -45,39 +45,43 @@ C {lab_pin.sym} 400 260 0 0 {name=l21 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 440 290 0 1 {name=l22 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 440 260 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 T {start-up sense, one I_B copy} 400 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MW[3:0] W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=l24 sig_type=std_logic lab=SX,W3,W2,W1}
+C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MW[31:0] W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 230 0 1 {name=l24 sig_type=std_logic lab=SX,W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1}
 C {lab_pin.sym} 820 260 0 0 {name=l25 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 860 290 0 1 {name=l26 sig_type=std_logic lab=W3,W2,W1,VSSA}
+C {lab_pin.sym} 860 290 0 1 {name=l26 sig_type=std_logic lab=W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1,VSSA}
 C {lab_pin.sym} 860 260 0 1 {name=l27 sig_type=std_logic lab=VSSA}
-T {weak pull-down, 4 in series, below the sense copy at every corner} 820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=MSI W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-down, 32 in series: about 0.1 uA, far below the sense copy} 820 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 260 0 0 {name=MSI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l28 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1240 260 0 0 {name=l29 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1280 290 0 1 {name=l30 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1280 260 0 1 {name=l31 sig_type=std_logic lab=VDDA}
-T {injector into the NMOS diode, off once SX is high; standard Vth for low leakage} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MP4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l32 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -20 520 0 0 {name=l33 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 20 550 0 1 {name=l34 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 20 520 0 1 {name=l35 sig_type=std_logic lab=VDDA}
-T {VCN feed, one I_B copy} -20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 520 0 0 {name=MDC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l36 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 400 520 0 0 {name=l37 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 440 550 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 440 520 0 1 {name=l39 sig_type=std_logic lab=VSSA}
-T {VCN diode, W = 1 um keeps the output cascode saturated at ff, 125 C} 400 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l40 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 820 520 0 0 {name=l41 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 860 550 0 1 {name=l42 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 860 520 0 1 {name=l43 sig_type=std_logic lab=VSSA}
-T {VCP sink, one I_B copy} 820 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 520 0 0 {name=MDP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1240 520 0 0 {name=l45 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1280 550 0 1 {name=l46 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1280 520 0 1 {name=l47 sig_type=std_logic lab=VDDA}
-T {VCP diode, OTA mirror Vsd near 0.25 V at tt} 1240 570 0 0 0.2 0.2 {}
+T {injector into the NMOS diode, off once SX is high; lvt to act at ss, -40 C} 1240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=CSX W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {lab_pin.sym} 0 490 0 1 {name=l32 sig_type=std_logic lab=SX}
+C {lab_pin.sym} 0 550 0 1 {name=l33 sig_type=std_logic lab=VSSA}
+T {0.2 pF holds SX low while VDDA ramps, so the injector fires} -20 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=MP4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 490 0 1 {name=l34 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 400 520 0 0 {name=l35 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 440 550 0 1 {name=l36 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 440 520 0 1 {name=l37 sig_type=std_logic lab=VDDA}
+T {VCN feed, one I_B copy} 400 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MDC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 490 0 1 {name=l38 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 820 520 0 0 {name=l39 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 860 550 0 1 {name=l40 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 520 0 1 {name=l41 sig_type=std_logic lab=VSSA}
+T {VCN diode, W = 1 um keeps the output cascode saturated at ff, 125 C} 820 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 490 0 1 {name=l42 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1240 520 0 0 {name=l43 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 1280 550 0 1 {name=l44 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 520 0 1 {name=l45 sig_type=std_logic lab=VSSA}
+T {VCP sink, one I_B copy} 1240 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MDP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l46 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -20 780 0 0 {name=l47 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 20 810 0 1 {name=l48 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 20 780 0 1 {name=l49 sig_type=std_logic lab=VDDA}
+T {VCP diode, OTA mirror Vsd near 0.25 V at tt} -20 830 0 0 0.2 0.2 {}

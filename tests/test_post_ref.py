@@ -104,7 +104,7 @@ def test_vref_sweep_without_nominal_fails(tmp_path):
 # START WITH A LATE VREF
 
 COLUMNS = ["time", "i(vcell)", "v(vref)", "@m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
-           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]"]
+           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
 def start_waves(bias_start=2e-6, vref_settle=3e-6, inject=10e-6, full=-510e-6, at_zero=-20e-6):
@@ -118,7 +118,8 @@ def start_waves(bias_start=2e-6, vref_settle=3e-6, inject=10e-6, full=-510e-6, a
     full_scale = np.where(time < arrival, at_zero,
                           full + (at_zero - full) * np.exp(-np.clip(time - arrival, 0, None) / tau))
     vref = np.where(time < arrival, 0.0, 0.5)
-    return [time, full_scale, vref, bias, injector]
+    sense = np.where(time >= bias_start, -0.4e-6, 0.0)
+    return [time, full_scale, vref, bias, injector, sense]
 
 
 def test_startup_vref_known_answer(tmp_path):
@@ -129,6 +130,7 @@ def test_startup_vref_known_answer(tmp_path):
     assert figures["i_inject_peak_ua"] == pytest.approx(10.0, rel=1e-6)
     assert figures["i_inject_after_na"] == pytest.approx(1e-3, rel=1e-3)
     assert figures["ifs_vref0_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["i_sense_ua"] == pytest.approx(0.4, rel=1e-6)
     # the band is final/255 and the start sits (510-20) uA away: 1 LSB is reached a little before 3 us
     expected = 3e-6 / np.log(255) * np.log((510 - 20) / 2.0) * 1e6
     assert figures["t_vref_us"] == pytest.approx(expected, abs=0.01)
@@ -158,7 +160,7 @@ def test_startup_vref_bias_that_never_starts_fails(tmp_path):
 
 def test_startup_vref_missing_column_fails(tmp_path):
     waves = start_waves()
-    write(tmp_path / "startup_vref.txt", COLUMNS[:4], waves[:4])
+    write(tmp_path / "startup_vref.txt", COLUMNS[:5], waves[:5])
     code, figures = run_post("post_startup_vref.py", tmp_path)
     assert code != 0 and not figures
 
@@ -170,7 +172,7 @@ def test_startup_vref_missing_file(tmp_path):
 
 # SLOW RAMPS AND BROWN-OUT
 
-SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8[id]"]
+SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
 def run_slow(folder, *arguments):
@@ -187,7 +189,8 @@ def recovery_waves(event, delay):
     time = np.linspace(0, 60e-6, 60001)
     full = np.where((time >= 20e-6) & (time < event + delay), 0.0, -510e-6)
     injector = np.where((time > 21e-6) & (time < 22e-6), -5e-6, -1e-13)
-    return [time, full, np.full_like(time, 1.8), injector]
+    supply = np.where((time >= 20e-6) & (time < event), 0.6, 1.8)   # the supply returns at `event`
+    return [time, full, supply, injector]
 
 
 @pytest.mark.parametrize("delay", [2e-6, 4e-6])
@@ -196,6 +199,7 @@ def test_slowramp_known_answer_and_factor_two(tmp_path, delay):
     code, figures = run_slow(tmp_path, "brownout.txt", "32e-6")
     assert code == 0
     assert figures["t_settle_us"] == pytest.approx(delay * 1e6, abs=0.01)
+    assert figures["t_after_supply_us"] == pytest.approx(delay * 1e6, abs=0.01)
     assert figures["i_inject_peak_ua"] == pytest.approx(5.0)
     assert figures["i_inject_end_na"] == pytest.approx(1e-4, rel=1e-3)
 
@@ -203,6 +207,14 @@ def test_slowramp_known_answer_and_factor_two(tmp_path, delay):
 def test_slowramp_event_after_the_run_fails(tmp_path):
     write(tmp_path / "brownout.txt", SLOW_COLUMNS, recovery_waves(32e-6, 2e-6))
     code, figures = run_slow(tmp_path, "brownout.txt", "70e-6")
+    assert code != 0 and not figures
+
+
+def test_slowramp_supply_without_a_rise_fails(tmp_path):
+    waves = recovery_waves(32e-6, 2e-6)
+    waves[2] = np.full_like(waves[0], 1.8)   # a supply that never moved has no rise to count from
+    write(tmp_path / "brownout.txt", SLOW_COLUMNS, waves)
+    code, figures = run_slow(tmp_path, "brownout.txt", "32e-6")
     assert code != 0 and not figures
 
 

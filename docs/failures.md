@@ -18,6 +18,50 @@ simulations unless an entry says otherwise.
 - **OTA phase margin fell to 65 deg at tt and 61 deg at ff.** A load mirror of W = 20 um, L = 4 um put
   its pole near 5 MHz. With W = 10 um, L = 2 um the loop bench gives 76 deg at tt and 63 deg at ff.
 
+- **The OTA was biased from I_REF, so VREF = 0 V was also its dead state.** A start-up that sleeps left
+  full scale at 0 when VREF came late; one that stayed armed injected current at VREF = 0. The OTA now has
+  its own self-starting reference (`ota_bias`: a beta multiplier of 8:1 NMOS units over 40 kohm of
+  res_high_po, 1.8 to 3.8 uA a unit over the CI corners, with a sense copy, a weak pull-down and a PMOS injector
+  into the NMOS diode). `startup_vref` shows the injector acting (7 to 12 uA peak) and then carrying
+  1e-8 nA or less at tt and ss and 1.6e-4 nA at ff_125C_1v98 (schematic, tt/ss/ff and the six crossings).
+- **With its own bias the OTA lost gain at ff_125C_1v98** (a0 48 dB against 65 dB before): the unit bias
+  current rises to about 3.8 uA hot, VCN rose with it and left the output cascode in triode at a 0.56 V
+  output. The VCN diode is now W = 1 um (was 0.5 um): a0 65.7 dB at ff.
+- **Phase margin fell to 58.3 deg at ff_125C_1v98 with the new bias** (the tail current rises hot, and with
+  it the OTA's g_m and unity-gain frequency), and the gain margin was 10.7 dB at tt. CC is now 2.1 pF
+  (32 x 32 um MIM, was 1.3 pF): PM 68.6 deg and GM 29.6 dB at ff, GM 14.9 dB at tt and 12.6 dB at
+  xt_tt_27C_1v80_reslow, where the 20-50 MHz notch sits (was 8.2 dB there).
+- **The mirror diode sat at about 0.77 V at 1.62 V at ss, -40 C, res low**, leaving the native follower
+  in triode at the 1.52 V trough. The reference unit is now W/L = 20/2 um (was 5/4 um), so the diode node
+  (the follower's drain) reads 0.857 V at 1.62 V at xa_ss_n40C_1v62_reslow and the follower keeps 145 mV
+  above V_dsat at 1.52 V.
+- **A plain (uncascoded) diode gave IBN 6 to 11 % below I_REF** (first attempt at headroom): the diode's
+  V_SD (0.45 to 0.68 V) differs from the output units' (about 0.2 V) and the lvt devices' output
+  conductance turns that into current. The diode branch is cascoded again, with its cascode bias VCR from a
+  replica: one cascode unit (MDR, body on VDDA like the cascodes) under I_REF/8 x RX, so the mirror's V_SD
+  is VREF x RX / (8 R_REF), about 0.2 V at every corner, independent of process and temperature.
+- **Headroom at ff, 125 C, 1.52 V: the cascoded diode cannot keep both its devices 50 mV above V_dsat.**
+  The diode node is VDDA - V_SG(MR) and the diode branch must hold V_SD(MR) + V_SD(MRC) = V_SG(MR); the lvt
+  threshold spans 0.19 V (ff, 125 C) to 0.69 V (ss, -40 C), so a diode W/L large enough for 0.8 V at
+  ss/-40 C/1.62 V/res low leaves V_SG(MR) = 0.31 V at ff/125 C, against V_dsat(MR) + V_dsat(MRC) + 0.1 V.
+  Attempts, each at xa_ss_n40C_1v62_reslow and xb_ff_125C_1v62_reslow with the pins at 1.07 V and VDDA
+  at 1.52 V (schematic, operating points): (1) reference unit W/L from 12/2 to 20/2 um and RX from 140 to
+  170 um: the sum of both margins stays at 0.04 to 0.05 V at (b); (2) cascode units W = 40 um (was 20):
+  margins 46 and 7 mV at (b); (3) a plain diode: margins met but the mirror error of the entry above. Kept:
+  W/L 20/2 um, cascode 40/1 um, RX 145 um. `vref` reads 41.6 mV (MR) and 17.4 mV (MRC) at ff_125C_1v98 and
+  at (b); every output mirror and cascode keeps 50 mV or more. Open, in `signoff/pending`.
+- **A native follower of L = 4 um has no model at W = 10 um** ("could not find a valid modelname"), so a
+  longer follower could not be tried against its leakage at VREF = 0 (entry below).
+- **Full scale at VREF = 0 V is not zero: the native follower conducts.** The OTA holds the follower's gate
+  at 34 mV (tt) to 72 mV (ff, 125 C), its output floor, and the native device still carries 3 to 7 uA at
+  V_GS near 0 V. `vref` and `startup_vref` read 75 uA at tt, 22 to 26 uA at ss_n40C_1v62 and 201 uA at
+  ff_125C_1v98 (schematic). Two natives in series, or one of W = 3 um, lowered the sense level only from
+  170 to 134-137 mV at ff (subthreshold: a factor of 3 in current is about 40 mV hot), so neither was kept.
+  Stated in the datasheet figures, not a limit of the specification.
+- **Bracketed device names could not be probed with @.** `@m.xhr.xvi.xmr[0]...[vdsat]` is not found in
+  ngspice 45, and `.save` of it writes nothing. The `vref` bench copies each kind of mirror device's four
+  terminal voltages onto a probe device of the same size outside the block and reads V_DS and V_dsat there.
+
 ## Bias and unit array
 
 - **Every mismatch seed drew the same array.** A `.option seed` placed after a header that already set
