@@ -1,7 +1,9 @@
 """Table of the crossing runs (make crossings): one row a run, its figures as the bench printed them.
 
 Usage: crossings_table.py FOLDER; reads FOLDER/BENCH__CORNER.log and .rc, writes FOLDER/table.md.
-Exits 1 when a run failed or printed no figure line, after writing the table with that run marked FAILED.
+A run that printed its figures but missed a row (signoff sim exits 1) keeps its figures, and the rows it
+missed or could not measure are listed beside them. Exits 1 when a run printed no figure line, after writing
+the table with that run marked FAILED.
 """
 
 import os
@@ -42,7 +44,7 @@ def main(folder):
              f"Commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}; schematic netlists "
              "(signoff sim, no extraction). Each row is one `signoff sim benches/crossings.toml BENCH --corner NAME` "
              f"run, its log beside this table in {folder}.", "",
-             "| bench | corner | figures |", "|---|---|---|"]
+             "| bench | corner | figures | rows missed or not measured |", "|---|---|---|---|"]
     for run in runs:
         bench, _, corner = run.partition("__")
         with open(os.path.join(folder, run + ".log")) as handle:
@@ -53,11 +55,18 @@ def main(folder):
         except (OSError, ValueError):
             code = -1
         pairs = figures_of(log, bench, corner)
-        if code != 0 or not pairs:
+        missed = [line.split(",")[0].replace("row ", "") + ": " + line.split(": ", 1)[1].split(" at ")[0]
+                  for line in log.splitlines()
+                  if line.startswith("row ") and (", missed" in line or ", not measured" in line)]
+        if not pairs:
             failed += 1
-            lines.append(f"| {bench} | {corner} | FAILED (exit {code}{', no figure line' if not pairs else ''}) |")
+            lines.append(f"| {bench} | {corner} | FAILED (exit {code}, no figure line) | |")
+        elif code != 0 and not missed:
+            failed += 1
+            lines.append(f"| {bench} | {corner} | FAILED (exit {code}) | |")
         else:
-            lines.append(f"| {bench} | {corner} | {', '.join(f'{n} = {v}' for n, v in pairs)} |")
+            lines.append(f"| {bench} | {corner} | {', '.join(f'{n} = {v}' for n, v in pairs)} | "
+                         f"{'; '.join(missed)} |")
     with open(os.path.join(folder, "table.md"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     if failed:

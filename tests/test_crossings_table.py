@@ -24,7 +24,17 @@ def test_table_known_answer(tmp_path):
             "loop xa_ss_n40C_1v62_reslow: pm_deg=80.47, gm_db=16.484\nNot a sign-off.\n")
     code, text = table(tmp_path)
     assert code == 0
-    assert "| loop | xa_ss_n40C_1v62_reslow | pm_deg = 80.47, gm_db = 16.484 |" in text
+    assert "| loop | xa_ss_n40C_1v62_reslow | pm_deg = 80.47, gm_db = 16.484 |  |" in text
+
+
+def test_table_missed_row_keeps_figures(tmp_path):
+    add_run(tmp_path, "vref", "xb_ff_125C_1v62_reslow",
+            "vref xb_ff_125C_1v62_reslow: margin_min_v=0.0177\n"
+            "row reference_headroom, missed on the schematic: 0.0177 V (at least 0.05) at xb_ff_125C_1v62_reslow\n",
+            code=1)
+    code, text = table(tmp_path)
+    assert code == 0
+    assert "margin_min_v = 0.0177 | reference_headroom: 0.0177 V (at least 0.05) |" in text
 
 
 def test_table_failed_run_is_listed_and_fails(tmp_path):

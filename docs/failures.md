@@ -23,7 +23,13 @@ simulations unless an entry says otherwise.
   its own self-starting reference (`ota_bias`: a beta multiplier of 8:1 NMOS units over 40 kohm of
   res_high_po, 1.8 to 3.8 uA a unit over the CI corners, with a sense copy, a weak pull-down and a PMOS injector
   into the NMOS diode). `startup_vref` shows the injector acting (7 to 12 uA peak) and then carrying
-  1e-8 nA or less at tt and ss and 1.6e-4 nA at ff_125C_1v98 (schematic, tt/ss/ff and the six crossings).
+  0.034 nA at tt, 4e-6 nA at ss_n40C_1v62 and 23 nA at ff_125C_1v98 (schematic); its sense branch, a bias
+  copy into 32 long NMOS in series, keeps 0.09 to 0.11 uA.
+- **The start-up's sense branch carried 0.86 uA at tt** with four long pull-downs in series. With 32 in
+  series it carries 0.09 to 0.11 uA, but the OTA bias then took 10.4 us (tt) to 12.2 us (ss_n40C_1v62) to
+  start: the weak pull-down let SX follow the ramp, and the standard-Vth injector hardly conducted at ss,
+  -40 C (0.48 uA peak). SX now has 0.2 pF of MIM to VSSA and the injector is lvt, W/L = 2/1 um: the bias
+  starts in 1.0 to 1.4 us at the three CI corners and the injector peaks at 4.6 to 7.9 uA (`startup_vref`).
 - **With its own bias the OTA lost gain at ff_125C_1v98** (a0 48 dB against 65 dB before): the unit bias
   current rises to about 3.8 uA hot, VCN rose with it and left the output cascode in triode at a 0.56 V
   output. The VCN diode is now W = 1 um (was 0.5 um): a0 65.7 dB at ff.
@@ -31,10 +37,11 @@ simulations unless an entry says otherwise.
   it the OTA's g_m and unity-gain frequency), and the gain margin was 10.7 dB at tt. CC is now 2.1 pF
   (32 x 32 um MIM, was 1.3 pF): PM 68.6 deg and GM 29.6 dB at ff, GM 14.9 dB at tt and 12.6 dB at
   xt_tt_27C_1v80_reslow, where the 20-50 MHz notch sits (was 8.2 dB there).
-- **The mirror diode sat at about 0.77 V at 1.62 V at ss, -40 C, res low**, leaving the native follower
-  in triode at the 1.52 V trough. The reference unit is now W/L = 20/2 um (was 5/4 um), so the diode node
-  (the follower's drain) reads 0.857 V at 1.62 V at xa_ss_n40C_1v62_reslow and the follower keeps 145 mV
-  above V_dsat at 1.52 V.
+- **The native follower sat in triode at the 1.52 V trough of ss, -40 C, 1.62 V, res low** (V_DS about
+  0.05 V at 24 uA, design review round 2): its drain is the mirror diode node, VDDA - V_SG, and the diode
+  units (W/L = 5/4 um) needed a large V_SG cold. The reference unit is now W/L = 20/2 um, so the diode node
+  reads 0.857 V at 1.62 V at xa_ss_n40C_1v62_reslow and the follower keeps 145 mV above V_dsat at 1.52 V
+  (`vref`, schematic).
 - **A plain (uncascoded) diode gave IBN 6 to 11 % below I_REF** (first attempt at headroom): the diode's
   V_SD (0.45 to 0.68 V) differs from the output units' (about 0.2 V) and the lvt devices' output
   conductance turns that into current. The diode branch is cascoded again, with its cascode bias VCR from a
@@ -48,7 +55,7 @@ simulations unless an entry says otherwise.
   at 1.52 V (schematic, operating points): (1) reference unit W/L from 12/2 to 20/2 um and RX from 140 to
   170 um: the sum of both margins stays at 0.04 to 0.05 V at (b); (2) cascode units W = 40 um (was 20):
   margins 46 and 7 mV at (b); (3) a plain diode: margins met but the mirror error of the entry above. Kept:
-  W/L 20/2 um, cascode 40/1 um, RX 145 um. `vref` reads 41.6 mV (MR) and 17.4 mV (MRC) at ff_125C_1v98 and
+  W/L 20/2 um, cascode 40/1 um, RX 145 um. `vref` reads 41.3 mV (MR) and 17.8 mV (MRC) at ff_125C_1v98 and
   at (b); every output mirror and cascode keeps 50 mV or more. Open, in `signoff/pending`.
 - **A native follower of L = 4 um has no model at W = 10 um** ("could not find a valid modelname"), so a
   longer follower could not be tried against its leakage at VREF = 0 (entry below).
