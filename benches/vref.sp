@@ -62,7 +62,7 @@ Emrc_d pmrc_d 0 xhr.xvi.vgr 0 1
 Emrc_g pmrc_g 0 xhr.xvi.vcr 0 1
 Emrc_s pmrc_s 0 xhr.xvi.pr 0 1
 Emrc_b pmrc_b 0 vdda_hr 0 1
-XPMRC pmrc_d pmrc_g pmrc_s pmrc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMRC pmrc_d pmrc_g pmrc_s pmrc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Emn_d pmn_d 0 xhr.xvi.pn 0 1
 Emn_g pmn_g 0 xhr.xvi.vgr 0 1
 Emn_s pmn_s 0 vdda_hr 0 1
@@ -72,7 +72,7 @@ Emnc_d pmnc_d 0 ibn_hr 0 1
 Emnc_g pmnc_g 0 xhr.xvi.vcr 0 1
 Emnc_s pmnc_s 0 xhr.xvi.pn 0 1
 Emnc_b pmnc_b 0 vdda_hr 0 1
-XPMNC pmnc_d pmnc_g pmnc_s pmnc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMNC pmnc_d pmnc_g pmnc_s pmnc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Emc_d pmc_d 0 xhr.xvi.pc 0 1
 Emc_g pmc_g 0 xhr.xvi.vgr 0 1
 Emc_s pmc_s 0 vdda_hr 0 1
@@ -82,7 +82,7 @@ Emcc_d pmcc_d 0 ibc_hr 0 1
 Emcc_g pmcc_g 0 xhr.xvi.vcr 0 1
 Emcc_s pmcc_s 0 xhr.xvi.pc 0 1
 Emcc_b pmcc_b 0 vdda_hr 0 1
-XPMCC pmcc_d pmcc_g pmcc_s pmcc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMCC pmcc_d pmcc_g pmcc_s pmcc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Ems_d pms_d 0 xhr.xvi.ps 0 1
 Ems_g pms_g 0 xhr.xvi.vgr 0 1
 Ems_s pms_s 0 vdda_hr 0 1
@@ -92,7 +92,7 @@ Emsc_d pmsc_d 0 ibs_hr 0 1
 Emsc_g pmsc_g 0 xhr.xvi.vcr 0 1
 Emsc_s pmsc_s 0 xhr.xvi.ps 0 1
 Emsc_b pmsc_b 0 vdda_hr 0 1
-XPMSC pmsc_d pmsc_g pmsc_s pmsc_b sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMSC pmsc_d pmsc_g pmsc_s pmsc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
 Emf_d pmf_d 0 xhr.xvi.vgr 0 1
 Emf_g pmf_g 0 xhr.gate 0 1
 Emf_s pmf_s 0 xhr.sense 0 1
