@@ -55,8 +55,18 @@ simulations unless an entry says otherwise.
   at 1.52 V (schematic, operating points): (1) reference unit W/L from 12/2 to 20/2 um and RX from 140 to
   170 um: the sum of both margins stays at 0.04 to 0.05 V at (b); (2) cascode units W = 40 um (was 20):
   margins 46 and 7 mV at (b); (3) a plain diode: margins met but the mirror error of the entry above. Kept:
-  W/L 20/2 um, cascode 40/1 um, RX 145 um. `vref` reads 41.3 mV (MR) and 17.8 mV (MRC) at ff_125C_1v98 and
-  at (b); every output mirror and cascode keeps 50 mV or more. Open, in `signoff/pending`.
+  W/L 20/2 um, cascode 40/2 um with nf = 2 (entry below), RX 150 um. `vref` reads 45.5 mV (MR) and -14.5 mV
+  (MRC) at ff_125C_1v98 and at (b); every output mirror and cascode keeps 50 mV or more. Open, in
+  `signoff/pending`.
+- **Ripple and supply shift grew with the reference's new cascodes.** The output cascodes' drain junction to
+  their n-well (on VDDA) couples supply ripple straight into IBN, and a short cascode's DIBL moves the
+  mirror with VDDA. Whole-circuit `ripple` at tt_27C_1v80 (schematic): 0.71 LSB in the first cut (cascodes
+  20/4 um, 5.8 um2 of drain), 0.83 LSB with 40/1 um (11.6 um2), 1.07 LSB with 80/2 um (23 um2, the row
+  missed), 0.75 LSB with 40/2 um and nf = 2 (5.8 um2), kept. `supply` at ss_n40C_1v62: 0.61 LSB with
+  the 40/1 um cascodes against 0.33 LSB in the first cut; an operating point of the reference alone
+  (IBN into 0.8 V) gives +0.21 % over 1.62 to 1.98 V with L = 1 um and +0.10 % with L = 2 um; 0.30 LSB
+  now. The rest of the ripple increase is the reference loop's lower gain at 1 MHz with CC = 2.1 pF: the
+  sense node moves 0.53 LSB-equivalent against 0.38 in the first cut (reference alone, 100 mV at 1 MHz).
 - **A native follower of L = 4 um has no model at W = 10 um** ("could not find a valid modelname"), so a
   longer follower could not be tried against its leakage at VREF = 0 (entry below).
 - **Full scale at VREF = 0 V is not zero: the native follower conducts.** The OTA holds the follower's gate
