@@ -71,7 +71,7 @@ simulations unless an entry says otherwise.
   longer follower could not be tried against its leakage at VREF = 0 (entry below).
 - **Full scale at VREF = 0 V is not zero: the native follower conducts.** The OTA holds the follower's gate
   at 34 mV (tt) to 72 mV (ff, 125 C), its output floor, and the native device still carries 3 to 7 uA at
-  V_GS near 0 V. `vref` and `startup_vref` read 75 uA at tt, 22 to 26 uA at ss_n40C_1v62 and 201 uA at
+  V_GS near 0 V. `vref` and `startup_vref` read 73 uA at tt, 22 to 26 uA at ss_n40C_1v62 and 195 to 200 uA at
   ff_125C_1v98 (schematic). Two natives in series, or one of W = 3 um, lowered the sense level only from
   170 to 134-137 mV at ff (subthreshold: a factor of 3 in current is about 40 mV hot), so neither was kept.
   Stated in the datasheet figures, not a limit of the specification.
