@@ -23,6 +23,26 @@ Ecell probe_cell 0 xdut.c0 0 1
 Xprobe_unit probe_unit_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
 Xprobe_casc probe_cell xdut.vbc probe_unit_drain 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
+* BIAS PROBES
+* Copies of the bias devices that sit in buses (REPLICA, VOV_DIODE, FOLLOWER), at their terminal voltages
+Erep_d probe_rep_d 0 xdut.xbias.replica_drain 0 1
+Erep_g probe_rep_g 0 xdut.ibn 0 1
+Xprobe_replica probe_rep_d probe_rep_g 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
+Evov_d probe_vov_d 0 xdut.xbias.vov_foot 0 1
+Xprobe_vov_diode probe_vov_d probe_vov_d 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
+Efol_d probe_fol_d 0 vdda 0 1
+Efol_g probe_fol_g 0 xdut.xbias.vov_top 0 1
+Efol_s probe_fol_s 0 xdut.xbias.vbc_src 0 1
+Xprobe_follower probe_fol_d probe_fol_g probe_fol_s 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
+* SWITCH PROBE
+* A copy of a 16-unit cell's on switch at cell 18's terminal voltages, read for V_GS - V_th at code FF
+Esw_d probe_sw_d 0 ioutp 0 1
+Esw_g probe_sw_g 0 xdut.xbank.xcell18.gate_p 0 1
+Esw_s probe_sw_s 0 xdut.c18 0 1
+Xprobe_switch probe_sw_d probe_sw_g probe_sw_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=7.16 ps=10.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+.save @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat]
+
 .save i(vrp) i(vrn) v(clk)
 .save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl)
 .save @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
@@ -45,5 +65,23 @@ wrdata function_stack.txt v(xdut.vbn) v(xdut.vbc) vth_unit vth_casc
 wrdata function_driver.txt v(clk) v(xdut.vswl) v(xdut.xbank.xcell11.clk_b) v(xdut.xbank.xcell11.master_q)
 + v(xdut.xbank.xcell18.gate_p) v(xdut.xbank.xcell17.gate_p) v(xdut.xbank.xcell16.gate_p) v(xdut.xbank.xcell15.gate_p) v(xdut.xbank.xcell14.gate_p) v(xdut.xbank.xcell13.gate_p) v(xdut.xbank.xcell12.gate_p) v(xdut.xbank.xcell11.gate_p) v(xdut.xbank.xcell10.gate_p) v(xdut.xbank.xcell9.gate_p) v(xdut.xbank.xcell8.gate_p) v(xdut.xbank.xcell7.gate_p) v(xdut.xbank.xcell6.gate_p) v(xdut.xbank.xcell5.gate_p) v(xdut.xbank.xcell4.gate_p) v(xdut.xbank.xcell3.gate_p) v(xdut.xbank.xcell2.gate_p) v(xdut.xbank.xcell1.gate_p) v(xdut.xbank.xcell0.gate_p)
 + v(xdut.xbank.xcell18.gate_n) v(xdut.xbank.xcell17.gate_n) v(xdut.xbank.xcell16.gate_n) v(xdut.xbank.xcell15.gate_n) v(xdut.xbank.xcell14.gate_n) v(xdut.xbank.xcell13.gate_n) v(xdut.xbank.xcell12.gate_n) v(xdut.xbank.xcell11.gate_n) v(xdut.xbank.xcell10.gate_n) v(xdut.xbank.xcell9.gate_n) v(xdut.xbank.xcell8.gate_n) v(xdut.xbank.xcell7.gate_n) v(xdut.xbank.xcell6.gate_n) v(xdut.xbank.xcell5.gate_n) v(xdut.xbank.xcell4.gate_n) v(xdut.xbank.xcell3.gate_n) v(xdut.xbank.xcell2.gate_n) v(xdut.xbank.xcell1.gate_n) v(xdut.xbank.xcell0.gate_n)
+* V_DS - V_dsat of every bias device, |V| for the PMOS
+let bias_replica_casc = abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nic_in = abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nic_out = abs(@m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_pic_in = abs(@m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_pic_vbc = abs(@m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_pic_vov = abs(@m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_nic_sink = abs(@m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_vbc_replica = abs(@m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nis_in = abs(@m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nis_shift = abs(@m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_swl_replica = abs(@m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let bias_nis_sink = abs(@m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_replica = abs(@m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_vov_diode = abs(@m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_follower = abs(@m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat])
+let switch_vov = @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vth]
+wrdata function_bias.txt switch_vov bias_replica_casc bias_nic_in bias_nic_out bias_pic_in bias_pic_vbc bias_pic_vov bias_nic_sink bias_vbc_replica bias_nis_in bias_nis_shift bias_swl_replica bias_nis_sink bias_replica bias_vov_diode bias_follower
 .endc
 .end

@@ -163,6 +163,16 @@ def peak_deviation(time, value, start, stop):
     return float(np.max(np.abs(value[inside] - mean))), mean
 
 
+def peak_to_peak(time, value, start, stop):
+    """Largest minus smallest sample over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g}..{stop:.4g} s outside the run {time[0]:.4g}..{time[-1]:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few samples in the window")
+    return float(np.max(value[inside]) - np.min(value[inside]))
+
+
 def lsb_of(full_scale, codes=255):
     """The corner's own LSB from its full-scale current."""
     if not math.isfinite(full_scale) or full_scale <= 0:

@@ -18,6 +18,8 @@ PROBE_CELL = 11        # thermometer cell T[7]: on at 80, off at 7F and 33
 ON_EDGE = 1150e-9      # falling edge that moves 7F to 80
 OFF_EDGE = 1250e-9     # falling edge that moves 80 to 33
 DATA_EDGE = 1100e-9    # rising edge that loads 80 into the register
+BIAS = ["replica_casc", "replica", "nic_in", "nic_out", "pic_in", "pic_vbc", "pic_vov", "vov_diode", "follower",
+        "nic_sink", "vbc_replica", "nis_in", "nis_shift", "swl_replica", "nis_sink"]   # every device of bias_casc
 
 
 def at(table, name, time):
@@ -106,11 +108,25 @@ def driver_figures(folder):
     return figures
 
 
+def bias_figures(folder):
+    """Least V_DS - V_dsat over the bias devices at both stack times, with the device that sets it,
+    and the on switch's V_GS - V_th at code FF."""
+    columns = ["time", "switch_vov"] + [f"bias_{name}" for name in BIAS]
+    table = read_table(os.path.join(folder, "function_bias.txt"), columns)
+    least = {name: min(at(table, f"bias_{name}", time) for time in STACK_TIMES.values()) for name in BIAS}
+    device = min(least, key=least.get)
+    return {"bias_vds_margin_v": least[device],
+            "switch_vov_v": at(table, "switch_vov", STACK_TIMES[0xFF])}, device
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     figures = output_figures(folder)
     figures.update(stack_figures(folder))
     figures.update(driver_figures(folder))
+    bias, device = bias_figures(folder)
+    figures.update(bias)
+    print(f"bias_vds_margin_device: {device.upper()}")
     return figures
 
 

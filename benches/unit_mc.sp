@@ -175,10 +175,12 @@ let vov_casc = v(vbc) - v(probe_unit_drain) - vth_casc
 let vds_unit_margin = vds_min - vov_unit - 0.1
 let vds_casc_margin = v(cell0) - vds_max - vov_casc - 0.1
 
-* PIN COMPLIANCE OF THE REFERENCE MIRRORS, 0.3 V TO VDDA - 0.35 V
-let ibn_margin = min(v(ibn) - 0.3, v(vdda) - 0.35 - v(ibn))
-let ibc_margin = min(v(ibc) - 0.3, v(vdda) - 0.35 - v(ibc))
-let ibs_margin = min(v(ibs) - 0.3, v(vdda) - 0.35 - v(ibs))
+* PIN COMPLIANCE OF THE REFERENCE MIRRORS
+* Each pin at least 0.3 V above VSSA, and low enough that the cascoded PMOS mirror feeding it keeps
+* V_SD >= 0.45 V at the ripple trough 0.1 V below VDDA (1.07 V at 1.62 V).
+let ibn_margin = min(v(ibn) - 0.3, v(vdda) - 0.1 - 0.45 - v(ibn))
+let ibc_margin = min(v(ibc) - 0.3, v(vdda) - 0.1 - 0.45 - v(ibc))
+let ibs_margin = min(v(ibs) - 0.3, v(vdda) - 0.1 - 0.45 - v(ibs))
 
 * A unit current far from 2 uA means the operating point failed: print nothing then.
 if i_mean < 1.4e-6 or i_mean > 2.8e-6

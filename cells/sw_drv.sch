@@ -408,13 +408,95 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {weak keeper, long L} 1420 1130 0 0 0.2 0.2 {}
+T {ISOLATION INVERTERS} 1220 1260 0 0 0.4 0.4 {}
+N 1360 1370 1360 1350 {lab=drv_p}
+C {lab_pin.sym} 1360 1350 0 1 {name=l120 sig_type=std_logic lab=drv_p}
+N 1360 1430 1360 1450 {lab=VSSA}
+C {lab_pin.sym} 1360 1450 0 1 {name=l121 sig_type=std_logic lab=VSSA}
+N 1320 1400 1300 1400 {lab=slave}
+C {lab_pin.sym} 1300 1400 0 0 {name=l122 sig_type=std_logic lab=slave}
+N 1360 1400 1390 1400 {lab=VSSA}
+C {lab_pin.sym} 1390 1400 0 1 {name=l123 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1400 0 0 {name=Miso_p_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {slave to drv_p: the clock charge that the slave pass gates leave
+on slave (75 mV) no longer reaches the output stage and the on-gates} 1420 1410 0 0 0.2 0.2 {}
+N 1360 1530 1360 1510 {lab=VDDA}
+C {lab_pin.sym} 1360 1510 0 1 {name=l124 sig_type=std_logic lab=VDDA}
+N 1360 1590 1360 1610 {lab=drv_p}
+C {lab_pin.sym} 1360 1610 0 1 {name=l125 sig_type=std_logic lab=drv_p}
+N 1320 1560 1300 1560 {lab=slave}
+C {lab_pin.sym} 1300 1560 0 0 {name=l126 sig_type=std_logic lab=slave}
+N 1360 1560 1390 1560 {lab=VDDA}
+C {lab_pin.sym} 1390 1560 0 1 {name=l127 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1560 0 0 {name=Miso_p_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {minimum inverter} 1420 1570 0 0 0.2 0.2 {}
+N 1360 1690 1360 1670 {lab=drv_n}
+C {lab_pin.sym} 1360 1670 0 1 {name=l128 sig_type=std_logic lab=drv_n}
+N 1360 1750 1360 1770 {lab=VSSA}
+C {lab_pin.sym} 1360 1770 0 1 {name=l129 sig_type=std_logic lab=VSSA}
+N 1320 1720 1300 1720 {lab=slave_b}
+C {lab_pin.sym} 1300 1720 0 0 {name=l130 sig_type=std_logic lab=slave_b}
+N 1360 1720 1390 1720 {lab=VSSA}
+C {lab_pin.sym} 1390 1720 0 1 {name=l131 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1720 0 0 {name=Miso_n_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {slave_b to drv_n, twin of the one above} 1420 1730 0 0 0.2 0.2 {}
+N 1360 1850 1360 1830 {lab=VDDA}
+C {lab_pin.sym} 1360 1830 0 1 {name=l132 sig_type=std_logic lab=VDDA}
+N 1360 1910 1360 1930 {lab=drv_n}
+C {lab_pin.sym} 1360 1930 0 1 {name=l133 sig_type=std_logic lab=drv_n}
+N 1320 1880 1300 1880 {lab=slave_b}
+C {lab_pin.sym} 1300 1880 0 0 {name=l134 sig_type=std_logic lab=slave_b}
+N 1360 1880 1390 1880 {lab=VDDA}
+C {lab_pin.sym} 1390 1880 0 1 {name=l135 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 1880 0 0 {name=Miso_n_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {minimum inverter} 1420 1890 0 0 0.2 0.2 {}
 T {LOW-SWING OUTPUT STAGE} 1640 -160 0 0 0.4 0.4 {}
 N 1780 -30 1780 -50 {lab=VDDA}
 C {lab_pin.sym} 1780 -50 0 1 {name=l81 sig_type=std_logic lab=VDDA}
 N 1780 30 1780 50 {lab=gate_p}
 C {lab_pin.sym} 1780 50 0 1 {name=l82 sig_type=std_logic lab=gate_p}
-N 1740 0 1720 0 {lab=slave_b}
-C {lab_pin.sym} 1720 0 0 0 {name=l83 sig_type=std_logic lab=slave_b}
+N 1740 0 1720 0 {lab=drv_p}
+C {lab_pin.sym} 1720 0 0 0 {name=l83 sig_type=std_logic lab=drv_p}
 N 1780 0 1810 0 {lab=VDDA}
 C {lab_pin.sym} 1810 0 0 1 {name=l84 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=Mup_p
@@ -433,8 +515,8 @@ N 1780 130 1780 110 {lab=gate_p}
 C {lab_pin.sym} 1780 110 0 1 {name=l85 sig_type=std_logic lab=gate_p}
 N 1780 190 1780 210 {lab=VSWL}
 C {lab_pin.sym} 1780 210 0 1 {name=l86 sig_type=std_logic lab=VSWL}
-N 1740 160 1720 160 {lab=slave_b}
-C {lab_pin.sym} 1720 160 0 0 {name=l87 sig_type=std_logic lab=slave_b}
+N 1740 160 1720 160 {lab=drv_p}
+C {lab_pin.sym} 1720 160 0 0 {name=l87 sig_type=std_logic lab=drv_p}
 N 1780 160 1810 160 {lab=VSSA}
 C {lab_pin.sym} 1810 160 0 1 {name=l88 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 160 0 0 {name=Mdown_p
@@ -453,8 +535,8 @@ N 1780 290 1780 270 {lab=VDDA}
 C {lab_pin.sym} 1780 270 0 1 {name=l89 sig_type=std_logic lab=VDDA}
 N 1780 350 1780 370 {lab=gate_n}
 C {lab_pin.sym} 1780 370 0 1 {name=l90 sig_type=std_logic lab=gate_n}
-N 1740 320 1720 320 {lab=slave}
-C {lab_pin.sym} 1720 320 0 0 {name=l91 sig_type=std_logic lab=slave}
+N 1740 320 1720 320 {lab=drv_n}
+C {lab_pin.sym} 1720 320 0 0 {name=l91 sig_type=std_logic lab=drv_n}
 N 1780 320 1810 320 {lab=VDDA}
 C {lab_pin.sym} 1810 320 0 1 {name=l92 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 320 0 0 {name=Mup_n
@@ -473,8 +555,8 @@ N 1780 450 1780 430 {lab=gate_n}
 C {lab_pin.sym} 1780 430 0 1 {name=l93 sig_type=std_logic lab=gate_n}
 N 1780 510 1780 530 {lab=VSWL}
 C {lab_pin.sym} 1780 530 0 1 {name=l94 sig_type=std_logic lab=VSWL}
-N 1740 480 1720 480 {lab=slave}
-C {lab_pin.sym} 1720 480 0 0 {name=l95 sig_type=std_logic lab=slave}
+N 1740 480 1720 480 {lab=drv_n}
+C {lab_pin.sym} 1720 480 0 0 {name=l95 sig_type=std_logic lab=drv_n}
 N 1780 480 1810 480 {lab=VSSA}
 C {lab_pin.sym} 1810 480 0 1 {name=l96 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 480 0 0 {name=Mdown_n
@@ -490,10 +572,10 @@ spiceprefix=X
 }
 T {L=0.35 for a lower threshold: 0.34 V overdrive at ss cold} 1840 490 0 0 0.2 0.2 {}
 T {SWITCH PAIR} 2060 -160 0 0 0.4 0.4 {}
-N 2200 -30 2200 -50 {lab=OUTP}
-C {lab_pin.sym} 2200 -50 0 1 {name=l97 sig_type=std_logic lab=OUTP}
-N 2200 30 2200 50 {lab=C}
-C {lab_pin.sym} 2200 50 0 1 {name=l98 sig_type=std_logic lab=C}
+N 2200 -30 2200 -50 {lab=C}
+C {lab_pin.sym} 2200 -50 0 1 {name=l97 sig_type=std_logic lab=C}
+N 2200 30 2200 50 {lab=OUTP}
+C {lab_pin.sym} 2200 50 0 1 {name=l98 sig_type=std_logic lab=OUTP}
 N 2160 0 2140 0 {lab=gate_p}
 C {lab_pin.sym} 2140 0 0 0 {name=l99 sig_type=std_logic lab=gate_p}
 N 2200 0 2230 0 {lab=VSSA}
@@ -501,7 +583,7 @@ C {lab_pin.sym} 2230 0 0 1 {name=l100 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 0 0 0 {name=Msteer_p
 W=wsw
 L=0.15
-nf=1
+nf=nfsw
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -509,11 +591,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W scales with the cell current, V_ov about 0.1 V} 2260 10 0 0 0.2 0.2 {}
-N 2200 130 2200 110 {lab=OUTN}
-C {lab_pin.sym} 2200 110 0 1 {name=l101 sig_type=std_logic lab=OUTN}
-N 2200 190 2200 210 {lab=C}
-C {lab_pin.sym} 2200 210 0 1 {name=l102 sig_type=std_logic lab=C}
+T {W scales with the cell current: V_GS - V_th <= 0.13 V at 1.52 V;
+C on the inner fingers, half the junction of one finger} 2260 10 0 0 0.2 0.2 {}
+N 2200 130 2200 110 {lab=C}
+C {lab_pin.sym} 2200 110 0 1 {name=l101 sig_type=std_logic lab=C}
+N 2200 190 2200 210 {lab=OUTN}
+C {lab_pin.sym} 2200 210 0 1 {name=l102 sig_type=std_logic lab=OUTN}
 N 2160 160 2140 160 {lab=gate_n}
 C {lab_pin.sym} 2140 160 0 0 {name=l103 sig_type=std_logic lab=gate_n}
 N 2200 160 2230 160 {lab=VSSA}
@@ -521,7 +604,7 @@ C {lab_pin.sym} 2230 160 0 1 {name=l104 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 160 0 0 {name=Msteer_n
 W=wsw
 L=0.15
-nf=1
+nf=nfsw
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -529,7 +612,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W scales with the cell current, V_ov about 0.1 V} 2260 170 0 0 0.2 0.2 {}
+T {W scales with the cell current: V_GS - V_th <= 0.13 V at 1.52 V;
+C on the inner fingers, half the junction of one finger} 2260 170 0 0 0.2 0.2 {}
 C {iopin.sym} -200 1500 0 0 {name=p1 lab=VDDA sim_pinnumber=1}
 C {iopin.sym} -200 1540 0 0 {name=p2 lab=VSSA sim_pinnumber=2}
 C {iopin.sym} -200 1580 0 0 {name=p3 lab=VSWL sim_pinnumber=3}
@@ -538,5 +622,5 @@ C {ipin.sym} -200 1660 0 0 {name=p5 lab=D sim_pinnumber=5}
 C {iopin.sym} -200 1700 0 0 {name=p6 lab=C sim_pinnumber=6}
 C {iopin.sym} -200 1740 0 0 {name=p7 lab=OUTP sim_pinnumber=7}
 C {iopin.sym} -200 1780 0 0 {name=p8 lab=OUTN sim_pinnumber=8}
-C {code_shown.sym} 0 1500 0 0 {name=SIZE only_toplevel=false value=".param wsw=3"}
-T {Switch width in um, set per cell by the bank} 0 1560 0 0 0.25 0.25 {}
+C {code_shown.sym} 0 1500 0 0 {name=SIZE only_toplevel=false value=".param wsw=10 nfsw=4"}
+T {Switch width in um and fingers, set per cell by the bank} 0 1560 0 0 0.25 0.25 {}

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import (MeasureError, code_errors, edge_times, endpoint_linearity, lsb_of, peak_deviation,
+from measure import (MeasureError, code_errors, edge_times, endpoint_linearity, lsb_of, peak_deviation, peak_to_peak,
                      read_table, sample_codes, settling_time, window_mean, worst)
 
 
@@ -204,6 +204,24 @@ def test_peak_deviation_sign_both_ways():
     high_spike = -low_spike
     assert peak_deviation(time, low_spike, 0, 1e-6)[0] == pytest.approx(2e-6, rel=0.01)
     assert peak_deviation(time, high_spike, 0, 1e-6)[0] == pytest.approx(2e-6, rel=0.01)
+
+
+def test_peak_to_peak_of_sine():
+    time = np.linspace(0, 4e-6, 40001)
+    value = 1.0 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    assert peak_to_peak(time, value, 1e-6, 4e-6) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_peak_to_peak_only_inside_window():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time < 0.3e-6, 5.0, 0.0) + 1e-3 * np.sin(2 * np.pi * 1e7 * time)
+    assert peak_to_peak(time, value, 0.5e-6, 1e-6) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_peak_to_peak_outside_run():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        peak_to_peak(time, time, 0.5e-6, 2e-6)
 
 
 def test_lsb_rejects_nonpositive():

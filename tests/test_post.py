@@ -16,8 +16,9 @@ def run_post(script, folder, *arguments, vdd="1.8"):
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
+        name, equals, value = line.partition(" = ")
+        if equals:                      # a figure; other lines (a device's name) are words
+            figures[name.strip()] = float(value)
     return result.returncode, figures
 
 
@@ -43,8 +44,12 @@ FUNCTION_CODES = [0x00, 0xFF, 0x00, 0x0F, 0xF0, 0x55, 0xAA, 0x7F, 0x80, 0x33, 0x
 CELLS = range(19)
 
 
+BIAS_DEVICES = ["replica_casc", "replica", "nic_in", "nic_out", "pic_in", "pic_vbc", "pic_vov", "vov_diode", "follower",
+                "nic_sink", "vbc_replica", "nis_in", "nis_shift", "swl_replica", "nis_sink"]
+
+
 def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross_delay=0.8e-9, master_delay=0.6e-9,
-                  off_delay=None):
+                  off_delay=None, bias_low=None, switch_vov=0.1):
     """Synthetic function run: 0.27 V unit overdrive, cells at 0.9 V, VBC 1.2 V, cascode V_th 0.6 V."""
     time = np.arange(0, 1560e-9, 0.1e-9)
     levels = [1e-9 + code * LSB for code in FUNCTION_CODES]
@@ -78,6 +83,13 @@ def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross
     names += [f"v(xdut.xbank.xcell{k}.gate_p)" for k in CELLS] + [f"v(xdut.xbank.xcell{k}.gate_n)" for k in CELLS]
     write(folder / "function_driver.txt", names,
           [time, clock, off_gate * flat, clock_b, master] + gate_p_all + gate_n_all)
+
+    # every bias device 0.2 V above V_dsat, one lower where asked; on switch 0.1 V above V_th
+    bias = {name: 0.2 * flat for name in BIAS_DEVICES}
+    for name, level in (bias_low or {}).items():
+        bias[name] = level * flat
+    write(folder / "function_bias.txt", ["time", "switch_vov"] + [f"bias_{name}" for name in BIAS_DEVICES],
+          [time, switch_vov * flat] + [bias[name] for name in BIAS_DEVICES])
 
 
 def test_function_known_answer(tmp_path):
@@ -122,6 +134,56 @@ def test_function_driver_delay_worst_of_both_edges(tmp_path, on_delay, off_delay
 
 
 def test_function_missing_file(tmp_path):
+    code, figures = run_post("post_function.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def run_post_text(script, folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_function_bias_known_answer(tmp_path):
+    function_case(tmp_path, bias_low={"nic_sink": 0.06}, switch_vov=0.13)
+    result = run_post_text("post_function.py", tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["bias_vds_margin_v"]) == pytest.approx(0.06, abs=1e-4)
+    assert float(figures["switch_vov_v"]) == pytest.approx(0.13, abs=1e-4)
+    assert "bias_vds_margin_device: NIC_SINK" in result.stdout
+
+
+@pytest.mark.parametrize("first, second", [("pic_vbc", "follower"), ("follower", "pic_vbc")])
+def test_function_bias_worst_of_two(tmp_path, first, second):
+    function_case(tmp_path, bias_low={first: 0.03, second: 0.07})
+    result = run_post_text("post_function.py", tmp_path)
+    assert result.returncode == 0
+    assert "bias_vds_margin_v = 0.03\n" in result.stdout
+    assert f"bias_vds_margin_device: {first.upper()}" in result.stdout
+
+
+def test_function_bias_negative_margin(tmp_path):
+    function_case(tmp_path, bias_low={"replica_casc": -0.04})
+    code, figures = run_post("post_function.py", tmp_path)
+    assert code == 0
+    assert figures["bias_vds_margin_v"] == pytest.approx(-0.04, abs=1e-4)
+
+
+def test_function_missing_bias_file(tmp_path):
+    function_case(tmp_path)
+    (tmp_path / "function_bias.txt").unlink()
+    code, figures = run_post("post_function.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_function_bias_file_without_a_device(tmp_path):
+    function_case(tmp_path)
+    path = tmp_path / "function_bias.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [k for k, name in enumerate(header) if name != "bias_follower"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
     code, figures = run_post("post_function.py", tmp_path)
     assert code != 0 and not figures
 
@@ -195,23 +257,86 @@ def test_settle_without_clock_fails(tmp_path):
 
 # RIPPLE
 
+RIPPLE_COLUMNS = ["time", "i(vrp)", "i(vip)", "v(vsup)", "v(xdut.c18)", "v(xdut.vbc)", "v(xdut.xarray.unit_drain18)"]
+
+
+def ripple_case(folder, stop=4e-6, end=5e-6, amplitude=1.5e-6, glitch=0.2e-6, still=0.0, c18=0.1, vbc=0.5e-3,
+                drain=0.4e-3, frequency=1e6):
+    """Sine ripple until `stop`, then a flat supply with one clock glitch of `glitch` at stop + 0.75 us."""
+    time = np.arange(0, end, 0.5e-9)
+    on = time < stop
+    wave = np.where(on, np.sin(2 * np.pi * frequency * time), 0.0)
+    current = 510e-6 + amplitude * wave
+    current += np.where(np.abs(time - (stop + 0.75e-6)) < 1e-9, glitch, 0.0)
+    supply = 1.8 + 0.1 * wave + np.where(time > stop + 0.6e-6, still, 0.0)
+    write(folder / "ripple.txt", RIPPLE_COLUMNS,
+          [time, current, 2 * current - 510e-6, supply, 1.0 + c18 * wave, 1.2 + vbc * wave, 0.5 + drain * wave])
+
+
 def test_ripple_known_answer(tmp_path):
-    time = np.linspace(0, 4e-6, 8001)
-    current = 510e-6 + 1.5e-6 * np.sin(2 * np.pi * 1e6 * time)
-    supply = 1.8 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
-    write(tmp_path / "ripple.txt", ["time", "i(vrp)", "i(vip)", "v(vsup)"], [time, current, 2 * current - 510e-6, supply])
+    ripple_case(tmp_path)
     code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
     assert code == 0
     assert figures["ifs_ripple_lsb"] == pytest.approx(0.75, abs=0.005)
     assert figures["pin_ripple_lsb"] == pytest.approx(1.5, abs=0.01)
+    assert figures["c18_pp_mv"] == pytest.approx(200, abs=0.5)
+    assert figures["vbc_pp_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["unit_drain_pp_mv"] == pytest.approx(0.8, abs=0.01)
+    assert figures["static_glitch_lsb"] == pytest.approx(0.1, abs=0.002)
+
+
+@pytest.mark.parametrize("glitch", [0.4e-6, -0.4e-6])
+def test_ripple_static_glitch_either_sign(tmp_path, glitch):
+    ripple_case(tmp_path, glitch=glitch)
+    code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
+    assert code == 0
+    assert figures["static_glitch_lsb"] == pytest.approx(0.2, abs=0.004)
+
+
+def test_ripple_glitch_outside_static_window_is_not_counted(tmp_path):
+    # a glitch during the ripple belongs to the ripple figure, not to the static one
+    ripple_case(tmp_path, glitch=0.0)
+    code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
+    assert code == 0
+    assert figures["static_glitch_lsb"] < 1e-3
+
+
+def test_ripple10_window(tmp_path):
+    ripple_case(tmp_path, stop=1.5e-6, end=2.5e-6, frequency=1e7, amplitude=3e-6)
+    code, figures = run_post("post_ripple.py", tmp_path, "0.5e-6", "1.5e-6")
+    assert code == 0
+    assert figures["ifs_ripple_lsb"] == pytest.approx(1.5, abs=0.02)
+    assert figures["static_glitch_lsb"] == pytest.approx(0.1, abs=0.002)
 
 
 def test_ripple_without_ripple_fails(tmp_path):
-    time = np.linspace(0, 4e-6, 8001)
-    flat = time * 0 + 510e-6
-    write(tmp_path / "ripple.txt", ["time", "i(vrp)", "i(vip)", "v(vsup)"], [time, flat, flat, time * 0 + 1.8])
+    ripple_case(tmp_path)
+    path = tmp_path / "ripple.txt"
+    time = np.arange(0, 5e-6, 0.5e-9)
+    flat = time * 0
+    write(path, RIPPLE_COLUMNS, [time, flat + 510e-6, flat + 510e-6, flat + 1.8, flat + 1, flat + 1.2, flat + 0.5])
     code, _ = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
     assert code != 0
+
+
+def test_ripple_run_too_short_for_static_window(tmp_path):
+    ripple_case(tmp_path, end=4.9e-6)
+    code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
+    assert code != 0 and not figures
+
+
+def test_ripple_supply_still_moving_fails(tmp_path):
+    ripple_case(tmp_path, still=5e-3)
+    code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
+    assert code != 0 and not figures
+
+
+def test_ripple_missing_node_column(tmp_path):
+    time = np.linspace(0, 5e-6, 10001)
+    current = 510e-6 + 1.5e-6 * np.sin(2 * np.pi * 1e6 * time)
+    write(tmp_path / "ripple.txt", ["time", "i(vrp)", "i(vip)", "v(vsup)"], [time, current, current, 1.8 + 0 * time])
+    code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
+    assert code != 0 and not figures
 
 
 def test_ripple_needs_window(tmp_path):
