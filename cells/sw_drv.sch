@@ -418,7 +418,7 @@ C {lab_pin.sym} 1300 1400 0 0 {name=l122 sig_type=std_logic lab=slave}
 N 1360 1400 1390 1400 {lab=VSSA}
 C {lab_pin.sym} 1390 1400 0 1 {name=l123 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1400 0 0 {name=Miso_p_n
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -429,7 +429,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {slave to drv_p: the clock charge that the slave pass gates leave
-on slave (75 mV) no longer reaches the output stage and the on-gates} 1420 1410 0 0 0.2 0.2 {}
+on slave (75 mV) no longer reaches the output stage and the on-gates;
+strong pull-down: drv falls fast and turns Mup on early} 1420 1410 0 0 0.2 0.2 {}
 N 1360 1530 1360 1510 {lab=VDDA}
 C {lab_pin.sym} 1360 1510 0 1 {name=l124 sig_type=std_logic lab=VDDA}
 N 1360 1590 1360 1610 {lab=drv_p}
@@ -439,7 +440,7 @@ C {lab_pin.sym} 1300 1560 0 0 {name=l126 sig_type=std_logic lab=slave}
 N 1360 1560 1390 1560 {lab=VDDA}
 C {lab_pin.sym} 1390 1560 0 1 {name=l127 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 1560 0 0 {name=Miso_p_p
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -449,7 +450,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {minimum inverter} 1420 1570 0 0 0.2 0.2 {}
+T {weak pull-up: drv rises slowly, so Mdown turns the
+falling gate late and the gates still cross high} 1420 1570 0 0 0.2 0.2 {}
 N 1360 1690 1360 1670 {lab=drv_n}
 C {lab_pin.sym} 1360 1670 0 1 {name=l128 sig_type=std_logic lab=drv_n}
 N 1360 1750 1360 1770 {lab=VSSA}
@@ -459,7 +461,7 @@ C {lab_pin.sym} 1300 1720 0 0 {name=l130 sig_type=std_logic lab=slave_b}
 N 1360 1720 1390 1720 {lab=VSSA}
 C {lab_pin.sym} 1390 1720 0 1 {name=l131 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 1720 0 0 {name=Miso_n_n
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -479,7 +481,7 @@ C {lab_pin.sym} 1300 1880 0 0 {name=l134 sig_type=std_logic lab=slave_b}
 N 1360 1880 1390 1880 {lab=VDDA}
 C {lab_pin.sym} 1390 1880 0 1 {name=l135 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 1880 0 0 {name=Miso_n_p
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -489,7 +491,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {minimum inverter} 1420 1890 0 0 0.2 0.2 {}
+T {weak pull-up, as above} 1420 1890 0 0 0.2 0.2 {}
 T {LOW-SWING OUTPUT STAGE} 1640 -160 0 0 0.4 0.4 {}
 N 1780 -30 1780 -50 {lab=VDDA}
 C {lab_pin.sym} 1780 -50 0 1 {name=l81 sig_type=std_logic lab=VDDA}

@@ -58,3 +58,47 @@ simulations unless an entry says otherwise.
   current, which is also what the settling budget (tau = 1 kohm x 2.4 pF) assumes.
 - **Coarse time steps showed false code errors.** With a 2 ns maximum step, the function bench read
   0.049 LSB of code error where a 1 ns step reads 0.008 LSB. The code-level benches keep a 1 ns cap.
+
+## Revision 2: bias headroom, switches and ripple
+
+Figures from schematic runs of `signoff sim` (whole circuit) or of small decks of the bias, array and switch
+pairs alone, as each entry says.
+
+- **Unit V_DS margin fell to 3.5 mV hot.** VBC was a unit's V_GS plus a fixed 0.4 V, so the unit drain sat
+  at V_th(unit) - V_GS(cascode) + 0.4 V above the unit's V_ov, a difference of two thresholds that shrinks
+  hot. VBC is now a cascode replica at the array's density sitting on vbc_src = unit V_GS + I*R - V_GS of a
+  low-density unit-type follower, which is V_ov + about 0.2 V at every corner, and the on switches are 10 um
+  wide (V_GS - V_th <= 0.13 V against 0.19 V at 3 um) for the headroom. Bias, array and switch deck: unit
+  margin 0.08 V at ss/125 C/1.62 V/res low, 0.16 V at ss/-40 C/1.62 V/res low.
+- **A triode replica for V_ov was rejected.** Five unit replicas at 80 % of their saturation current with
+  their gates on VBN gave V_DS = 0.55 V_ov, tracking only half of the 0.17 V swing of V_ov from cold to hot,
+  and left a bias device out of saturation by design. The follower above replaced it.
+- **The IBC pin sat at 1.2 to 1.3 V.** IBC fed VBC's resistor and diode directly, so its PMOS mirror in the
+  reference lost saturation at the 1.52 V ripple trough. Every pin now sinks into an NMOS diode (IBN 0.78 to
+  0.85 V, IBC and IBS 0.72 to 0.82 V), and VBC and the V_ov source are fed from VDDA through a turned-around
+  PMOS mirror.
+- **A regular-threshold PMOS diode starved its NMOS source.** At ss/-40 C/1.52 V/res low the pfet_01v8
+  diode needed V_SG = 1.29 V, leaving 0.23 V across NIC_OUT, 0.07 V above V_dsat. The mirror is now
+  pfet_01v8_lvt: 0.34 V above V_dsat there.
+- **The VBN replica cascode ran out of V_DS at ff/125 C.** With the unit drains raised to V_ov + 0.2 V the
+  replica cascode, whose drain is the unit's V_GS, kept 0.02 V above V_dsat at 1.88 V (a 40 um replica did
+  worse: its V_GS fell more than its V_dsat). At 12 um (5/3 of the array's density) it keeps 0.09 V and its
+  drain sits about 20 mV below the unit drains.
+- **VSWL from a fixed diode left the off switch at -0.194 V.** VSWL is now the source of a replica of a
+  16-unit switch at its current density whose gate sits 0.3 V below VDDA, so VSWL = cell node - 0.3 V and
+  rides the supply with the cell nodes; its decoupling goes to VDDA. Off V_GS -0.23 to -0.33 V in the deck.
+- **VBC moved 23 mV p-p under 200 mV p-p of 1 MHz ripple.** The PMOS that feeds the 55 kohm shift of the V_ov
+  source had L = 2 um; its current moved about 4 % with the supply, 17 mV on vov_top, which the follower
+  passes to VBC; the cascodes' C_gd adds about 4 mV through the replica's 1/g_m. Attempts, whole circuit at
+  tt: L = 2 um, 23.4 mV p-p; L = 4 um with 3.6 pF on vov_top, vbc_src and VBC, 5.7 mV (bias deck); L = 8 um
+  with the same caps and 7.2 pF on VBC, 4.6 mV. The budget is 1 mV p-p, still missed, and about 10 mV p-p at
+  1.62 V (bias deck at ss/125 C and ss/-40 C, res low), where the PMOS sources have 0.3 V of V_SD. Its share
+  of the 1 MHz ripple figure is small (unit drains' capacitance, about 0.02 LSB); meeting 1 mV needs a
+  buffer on VBC or about 30 pF of MIM.
+- **Capacitors on the slave latch broke the register.** 35 fF MIMs on slave and slave_b, meant to hold them
+  against the clock's charge, pulled master_q through the opening slave pass gates at the falling edge and
+  flipped the master: the function bench read no switching. They were removed.
+- **Clock feedthrough at a static code was 0.24 LSB at tt.** At each rising clock edge the slave pass gates
+  moved slave and slave_b by about 75 mV; through the output stage's C_gd that moved both switch gates by
+  5 to 7 mV and the cell node by 2.5 mV, and the cell-node capacitance put about 1 fC into the output.
+  Minimum inverters between the slave latch and the output stage (drv_p, drv_n) stop it: 0.016 LSB at tt.
