@@ -101,4 +101,20 @@ pairs alone, as each entry says.
 - **Clock feedthrough at a static code was 0.24 LSB at tt.** At each rising clock edge the slave pass gates
   moved slave and slave_b by about 75 mV; through the output stage's C_gd that moved both switch gates by
   5 to 7 mV and the cell node by 2.5 mV, and the cell-node capacitance put about 1 fC into the output.
-  Minimum inverters between the slave latch and the output stage (drv_p, drv_n) stop it: 0.016 LSB at tt.
+  Minimum inverters between the slave latch and the output stage (drv_p, drv_n) stop it: 0.014 LSB at tt
+  (`ripple`), at most 0.023 LSB at the CI corners and the crossings. With equal inverters the gates crossed at
+  1.14 V on the off edge at tt; a weak pull-up (0.42 um) and a strong pull-down (0.84 um) bring it to 1.58 V
+  (0.89 to 0.92 V at ss -40 C, where settling is still 13.0 ns).
+- **The unit_mc cascode margin was read at a fixed 0.8 V cell node.** That is the cell level at ss -40 C only;
+  at ff 125 C 1.98 V it printed 0.033 V where the cell sits at 1.33 V. The bench now holds each cell node with
+  its own on switch, sized as in sw_bank, from the full-scale output level.
+- **C[ ] stays above 0.5 pF, and the 10 MHz stretch row stays missed at ss.** A 16-unit cell node carries
+  42 fF (bias, array and switch deck, AC at 100 MHz, tt): the cascode's drain junction 8.5 fF and C_gd about
+  9 fF, the two switch junctions 4.3 fF, the switch gates about 10 fF (these ride the supply with the
+  on-gate and VSWL and draw no ripple current), plus the 12 fF track estimate. The cascodes and tracks alone
+  are about 0.49 pF over the 19 cells, so the budget cannot be met without changing cs_array or the tracks.
+  ripple10 (whole circuit): 1.94 LSB at tt, 2.29 at ss_n40C_1v62, 1.67 at ff_125C_1v98 against the 2 LSB
+  stretch (first cut 2.02, 2.34, 1.71); 2.54 at ss/125 C/1.62 V/res high. An AC deck of the bias, array and
+  switches at ss -40 C gives 0.41 pF of supply-to-output capacitance at 10 MHz with 10 um, 4-finger switches,
+  0.407 pF with 8 fingers and 0.373 pF with 6 um, 2-finger switches: narrower switches would buy 9 % and give
+  back the headroom above.
