@@ -22,7 +22,7 @@ C {lab_pin.sym} -180 -280 0 1 {name=l1 lab=IBN}
 C {lab_pin.sym} -220 -250 0 0 {name=l2 lab=VBC}
 C {lab_pin.sym} -180 -220 0 1 {name=l3 lab=replica_drain}
 C {lab_pin.sym} -180 -250 0 1 {name=l4 lab=VSSA}
-T {cascode replica at 5/3 of the array's density:\nits drain sits about 20 mV below the\nunit drains and it keeps 70 mV above\nV_dsat at ff 125 C} -260 -205 0 0 0.20 0.20 {}
+T {cascode replica at 5/3 of the array's density:\nits drain sits about 20 mV below the\nunit drains and it keeps 90 mV above\nV_dsat at ff 125 C 1.98 V} -260 -205 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -50 0 0 {name=REPLICA[9:0] W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {lab_pin.sym} 680 150 0 0 {name=l29 lab=pdiode}
 C {lab_pin.sym} 720 180 0 1 {name=l30 lab=vov_top}
 C {lab_pin.sym} 720 150 0 1 {name=l31 lab=VDDA}
 T {8 uA into the V_ov source; L = 8 um: at\nL = 2 um its current moved 4 % with 0.2 V\nof ripple, 18 mV p-p on vov_top} 640 195 0 0 0.20 0.20 {}
-T {UNIT V_OV PLUS 0.47 V} 950 -420 0 0 0.30 0.30 {}
+T {UNIT V_OV PLUS ABOUT 0.25 V} 950 -420 0 0 0.30 0.30 {}
 C {sky130_fd_pr/res_high_po.sym} 1050 -250 0 0 {name=RVOV W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 -280 0 1 {name=l32 lab=vov_top}
 C {lab_pin.sym} 1050 -220 0 1 {name=l33 lab=vov_foot}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1050 120 0 1 {name=l39 lab=VDDA}
 C {lab_pin.sym} 1010 150 0 0 {name=l40 lab=vov_top}
 C {lab_pin.sym} 1050 180 0 1 {name=l41 lab=vbc_src}
 C {lab_pin.sym} 1050 150 0 1 {name=l42 lab=VSSA}
-T {20 units at 0.15 uA each, near V_th:\nvbc_src = unit V_GS + I*R - V_th\n= V_ov + about 0.2 V, hot and cold} 970 195 0 0 0.20 0.20 {}
+T {20 units at about 0.17 uA each, near V_th:\nvbc_src = unit V_GS + I*R - V_GS(follower)\n= V_ov + 0.19 to 0.28 V over the corners} 970 195 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=NIC_SINK W=4.8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 -250 0 0 {name=RSHIFT W=1.41 L=150 model=r
 C {lab_pin.sym} 2100 -280 0 1 {name=l61 lab=VDDA}
 C {lab_pin.sym} 2100 -220 0 1 {name=l62 lab=swl_gate}
 C {lab_pin.sym} 2080 -250 0 0 {name=l63 lab=VSSA}
-T {35 kohm: the replica gate 0.3 V\nbelow VDDA, where the on-gates sit} 2040 -205 0 0 0.20 0.20 {}
+T {35 kohm: the replica gate 0.35 V\nbelow VDDA, where the on-gates sit} 2040 -205 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -50 0 0 {name=SWL_REPLICA W=5 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2100 -80 0 1 {name=l64 lab=VDDA}
 C {lab_pin.sym} 2060 -50 0 0 {name=l65 lab=swl_gate}
 C {lab_pin.sym} 2100 -20 0 1 {name=l66 lab=VSWL}
 C {lab_pin.sym} 2100 -50 0 1 {name=l67 lab=VSSA}
-T {half a 16-unit switch at half its\ncurrent: VSWL = cell node - 0.3 V,\noff V_GS -0.23 to -0.33 V} 2020 -5 0 0 0.20 0.20 {}
+T {half a 16-unit switch at half its\ncurrent: VSWL = cell node - 0.3 V,\noff V_GS -0.23 to -0.33 V over corners} 2020 -5 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1830 150 0 0 {name=NIS_SINK W=6 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
