@@ -94,7 +94,10 @@ pairs alone, as each entry says.
   with the same caps and 7.2 pF on VBC, 4.6 mV. The budget is 1 mV p-p, still missed, and about 10 mV p-p at
   1.62 V (bias deck at ss/125 C and ss/-40 C, res low), where the PMOS sources have 0.3 V of V_SD. Its share
   of the 1 MHz ripple figure is small (unit drains' capacitance, about 0.02 LSB); meeting 1 mV needs a
-  buffer on VBC or about 30 pF of MIM.
+  buffer on VBC or about 30 pF of MIM. A fourth step, 7.2 pF more on VBC and 3.6 pF more on vov_top, was
+  tried in the bias deck and not kept: 2.3 mV p-p at tt and 6.0 mV at ss/-40 C/1.62 V/res low for 5400 um2
+  more MIM. With the reference's IBC mirror now far from its trough limit, the ripple figure itself is
+  0.33 to 0.54 LSB over the CI corners and crossings.
 - **Capacitors on the slave latch broke the register.** 35 fF MIMs on slave and slave_b, meant to hold them
   against the clock's charge, pulled master_q through the opening slave pass gates at the falling edge and
   flipped the master: the function bench read no switching. They were removed.
