@@ -261,13 +261,15 @@ RIPPLE_COLUMNS = ["time", "i(vrp)", "i(vip)", "v(vsup)", "v(xdut.c18)", "v(xdut.
 
 
 def ripple_case(folder, stop=4e-6, end=5e-6, amplitude=1.5e-6, glitch=0.2e-6, still=0.0, c18=0.1, vbc=0.5e-3,
-                drain=0.4e-3, frequency=1e6):
-    """Sine ripple until `stop`, then a flat supply with one clock glitch of `glitch` at stop + 0.75 us."""
+                drain=0.4e-3, frequency=1e6, glitch_time=None):
+    """Sine ripple until `stop`, then a flat supply with one clock glitch of `glitch` at stop + 0.75 us
+    (or at `glitch_time`)."""
+    glitch_time = stop + 0.75e-6 if glitch_time is None else glitch_time
     time = np.arange(0, end, 0.5e-9)
     on = time < stop
     wave = np.where(on, np.sin(2 * np.pi * frequency * time), 0.0)
     current = 510e-6 + amplitude * wave
-    current += np.where(np.abs(time - (stop + 0.75e-6)) < 1e-9, glitch, 0.0)
+    current += np.where(np.abs(time - glitch_time) < 1e-9, glitch, 0.0)
     supply = 1.8 + 0.1 * wave + np.where(time > stop + 0.6e-6, still, 0.0)
     write(folder / "ripple.txt", RIPPLE_COLUMNS,
           [time, current, 2 * current - 510e-6, supply, 1.0 + c18 * wave, 1.2 + vbc * wave, 0.5 + drain * wave])
@@ -295,7 +297,7 @@ def test_ripple_static_glitch_either_sign(tmp_path, glitch):
 
 def test_ripple_glitch_outside_static_window_is_not_counted(tmp_path):
     # a glitch during the ripple belongs to the ripple figure, not to the static one
-    ripple_case(tmp_path, glitch=0.0)
+    ripple_case(tmp_path, glitch=0.4e-6, glitch_time=2.3e-6)
     code, figures = run_post("post_ripple.py", tmp_path, "1e-6", "4e-6")
     assert code == 0
     assert figures["static_glitch_lsb"] < 1e-3
