@@ -125,14 +125,14 @@ C {lab_pin.sym} 1010 350 0 0 {name=l44 lab=IBC}
 C {lab_pin.sym} 1050 380 0 1 {name=l45 lab=VSSA}
 C {lab_pin.sym} 1050 350 0 1 {name=l46 lab=VSSA}
 T {sinks 12 uA: 8 uA of the replica,\n3-4 uA of the follower} 970 395 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1230 -50 0 0 {name=CVOV[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1230 -80 0 1 {name=l200 lab=vov_top}
-C {lab_pin.sym} 1230 -20 0 1 {name=l201 lab=VSSA}
-T {2 x 1.8 pF: with RVOV a pole at\n0.8 MHz on the supply's path in} 1170 -5 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1230 150 0 0 {name=CSRC[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1230 120 0 1 {name=l202 lab=vbc_src}
-C {lab_pin.sym} 1230 180 0 1 {name=l203 lab=VSSA}
-T {2 x 1.8 pF on the follower's\n12 kohm output} 1170 195 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 550 0 0 {name=CVOV[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 520 0 1 {name=l200 lab=vov_top}
+C {lab_pin.sym} 1050 580 0 1 {name=l201 lab=VSSA}
+T {2 x 1.8 pF: with RVOV a pole at\n0.8 MHz on the supply's path in} 990 595 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 750 0 0 {name=CSRC[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1050 720 0 1 {name=l202 lab=vbc_src}
+C {lab_pin.sym} 1050 780 0 1 {name=l203 lab=VSSA}
+T {2 x 1.8 pF on the follower's\n12 kohm output} 990 795 0 0 0.20 0.20 {}
 T {CASCODE BIAS VBC} 1350 -420 0 0 0.30 0.30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1430 -250 0 0 {name=VBC_REPLICA W=8 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,4 +198,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 150 0 0 {name=CSWL[2:0] model=cap_mim_m3_
 C {lab_pin.sym} 2100 120 0 1 {name=l72 lab=VSWL}
 C {lab_pin.sym} 2100 180 0 1 {name=l73 lab=VDDA}
 T {3 x 1.8 pF to VDDA: VSWL\nrides the supply as the cell\nnodes do, and takes gate charge} 2040 195 0 0 0.20 0.20 {}
-T {Every input pin sinks into an NMOS diode (IBN, IBC, IBS at 0.72-0.85 V), so the reference's PMOS mirrors keep their\nV_SD at the 1.52 V ripple trough. VBC and VSWL are sourced from VDDA through saturated mirrors and replicas.} -300 500 0 0 0.20 0.20 {}
+T {Every input pin sinks into an NMOS diode (IBN, IBC, IBS at 0.72-0.85 V), so the reference's PMOS mirrors keep their\nV_SD at the 1.52 V ripple trough. VBC and VSWL are sourced from VDDA through saturated mirrors and replicas.} -300 950 0 0 0.20 0.20 {}
