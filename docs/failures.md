@@ -133,3 +133,65 @@ simulations unless an entry says otherwise.
 - **Drain buses ended flush with their last via.** The metal3 buses stopped at the edge of the outermost
   track, leaving 0.05 um of metal3 around 15 via2 cuts against the 0.065 um rule (KLayout m3.4, Magic
   met3.4). The buses now run 0.1 um past their end tracks.
+## Revision 2: bias headroom, switches and ripple
+
+Figures from schematic runs of `signoff sim` (whole circuit) or of small decks of the bias, array and switch
+pairs alone, as each entry says.
+
+- **Unit V_DS margin fell to 3.5 mV hot.** VBC was a unit's V_GS plus a fixed 0.4 V, so the unit drain sat
+  at V_th(unit) - V_GS(cascode) + 0.4 V above the unit's V_ov, a difference of two thresholds that shrinks
+  hot. VBC is now a cascode replica at the array's density sitting on vbc_src = unit V_GS + I*R - V_GS of a
+  low-density unit-type follower, which is V_ov + about 0.2 V at every corner, and the on switches are 10 um
+  wide (V_GS - V_th <= 0.13 V against 0.19 V at 3 um) for the headroom. Bias, array and switch deck: unit
+  margin 0.08 V at ss/125 C/1.62 V/res low, 0.16 V at ss/-40 C/1.62 V/res low.
+- **A triode replica for V_ov was rejected.** Five unit replicas at 80 % of their saturation current with
+  their gates on VBN gave V_DS = 0.55 V_ov, tracking only half of the 0.17 V swing of V_ov from cold to hot,
+  and left a bias device out of saturation by design. The follower above replaced it.
+- **The IBC pin sat at 1.2 to 1.3 V.** IBC fed VBC's resistor and diode directly, so its PMOS mirror in the
+  reference lost saturation at the 1.52 V ripple trough. Every pin now sinks into an NMOS diode (IBN 0.78 to
+  0.85 V, IBC and IBS 0.72 to 0.82 V), and VBC and the V_ov source are fed from VDDA through a turned-around
+  PMOS mirror.
+- **A regular-threshold PMOS diode starved its NMOS source.** At ss/-40 C/1.52 V/res low the pfet_01v8
+  diode needed V_SG = 1.29 V, leaving 0.23 V across NIC_OUT, 0.07 V above V_dsat. The mirror is now
+  pfet_01v8_lvt: 0.34 V above V_dsat there.
+- **The VBN replica cascode ran out of V_DS at ff/125 C.** With the unit drains raised to V_ov + 0.2 V the
+  replica cascode, whose drain is the unit's V_GS, kept 0.02 V above V_dsat at 1.88 V (a 40 um replica did
+  worse: its V_GS fell more than its V_dsat). At 12 um (5/3 of the array's density) it keeps 0.09 V and its
+  drain sits about 20 mV below the unit drains.
+- **VSWL from a fixed diode left the off switch at -0.194 V.** VSWL is now the source of a replica of a
+  16-unit switch at its current density whose gate sits 0.3 V below VDDA, so VSWL = cell node - 0.3 V and
+  rides the supply with the cell nodes; its decoupling goes to VDDA. Off V_GS -0.23 to -0.33 V in the deck.
+- **VBC moved 23 mV p-p under 200 mV p-p of 1 MHz ripple.** The PMOS that feeds the 55 kohm shift of the V_ov
+  source had L = 2 um; its current moved about 4 % with the supply, 17 mV on vov_top, which the follower
+  passes to VBC; the cascodes' C_gd adds about 4 mV through the replica's 1/g_m. Attempts, whole circuit at
+  tt: L = 2 um, 23.4 mV p-p; L = 4 um with 3.6 pF on vov_top, vbc_src and VBC, 5.7 mV (bias deck); L = 8 um
+  with the same caps and 7.2 pF on VBC, 4.6 mV. The budget is 1 mV p-p, still missed, and about 10 mV p-p at
+  1.62 V (bias deck at ss/125 C and ss/-40 C, res low), where the PMOS sources have 0.3 V of V_SD. Its share
+  of the 1 MHz ripple figure is small (unit drains' capacitance, about 0.02 LSB); meeting 1 mV needs a
+  buffer on VBC or about 30 pF of MIM. A fourth step, 7.2 pF more on VBC and 3.6 pF more on vov_top, was
+  tried in the bias deck and not kept: 2.3 mV p-p at tt and 6.0 mV at ss/-40 C/1.62 V/res low for 5400 um2
+  more MIM. With the reference's IBC mirror now far from its trough limit, the ripple figure itself is
+  0.33 to 0.54 LSB over the CI corners and crossings.
+- **Capacitors on the slave latch broke the register.** 35 fF MIMs on slave and slave_b, meant to hold them
+  against the clock's charge, pulled master_q through the opening slave pass gates at the falling edge and
+  flipped the master: the function bench read no switching. They were removed.
+- **Clock feedthrough at a static code was 0.24 LSB at tt.** At each rising clock edge the slave pass gates
+  moved slave and slave_b by about 75 mV; through the output stage's C_gd that moved both switch gates by
+  5 to 7 mV and the cell node by 2.5 mV, and the cell-node capacitance put about 1 fC into the output.
+  Minimum inverters between the slave latch and the output stage (drv_p, drv_n) stop it: 0.014 LSB at tt
+  (`ripple`), at most 0.023 LSB at the CI corners and the crossings. With equal inverters the gates crossed at
+  1.14 V on the off edge at tt; a weak pull-up (0.42 um) and a strong pull-down (0.84 um) bring it to 1.58 V
+  (0.89 to 0.92 V at ss -40 C, where settling is still 13.0 ns).
+- **The unit_mc cascode margin was read at a fixed 0.8 V cell node.** That is the cell level at ss -40 C only;
+  at ff 125 C 1.98 V it printed 0.033 V where the cell sits at 1.33 V. The bench now holds each cell node with
+  its own on switch, sized as in sw_bank, from the full-scale output level.
+- **C[ ] stays above 0.5 pF, and the 10 MHz stretch row stays missed at ss.** A 16-unit cell node carries
+  42 fF (bias, array and switch deck, AC at 100 MHz, tt): the cascode's drain junction 8.5 fF and C_gd about
+  9 fF, the two switch junctions 4.3 fF, the switch gates about 10 fF (these ride the supply with the
+  on-gate and VSWL and draw no ripple current), plus the 12 fF track estimate. The cascodes and tracks alone
+  are about 0.49 pF over the 19 cells, so the budget cannot be met without changing cs_array or the tracks.
+  ripple10 (whole circuit): 1.94 LSB at tt, 2.29 at ss_n40C_1v62, 1.67 at ff_125C_1v98 against the 2 LSB
+  stretch (first cut 2.02, 2.34, 1.71); 2.54 at ss/125 C/1.62 V/res high. An AC deck of the bias, array and
+  switches at ss -40 C gives 0.41 pF of supply-to-output capacitance at 10 MHz with 10 um, 4-finger switches,
+  0.407 pF with 8 fingers and 0.373 pF with 6 um, 2-finger switches: narrower switches would buy 9 % and give
+  back the headroom above.
