@@ -95,6 +95,3 @@ slowramps: build
 
 clean:
 	rm -rf build
-
-clean:
-	rm -rf build
