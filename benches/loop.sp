@@ -55,8 +55,11 @@ end
 let gm_found = 0
 let gm_db = 1e3
 let index = 1
+if found = 0
+  let index = points
+end
 while index < points
-  if found = 1 & frequency_hz[index] > ugb
+  if frequency_hz[index] > ugb
     let p0 = phase_deg[index-1]
     let p1 = phase_deg[index]
     let crossed = 0
@@ -81,8 +84,19 @@ while index < points
   let index = index+1
 end
 
+* A negative-feedback loop starts at 0 deg. The phase at the crossing is taken into (-360, 0] so that a
+* loop whose sign is inverted (starting at 180 deg) reads a negative margin, not one above 180 deg.
 if found = 1 & gain_db[0] > 0
-  let pm_deg = 180+phase_ugb
+  let phase_wrapped = phase_ugb
+  while phase_wrapped > 0
+    let phase_wrapped = phase_wrapped - 360
+  end
+  while phase_wrapped <= -360
+    let phase_wrapped = phase_wrapped + 360
+  end
+  let pm_deg = 180+phase_wrapped
+  let dc_phase_deg = phase_deg[0]
+  echo "dc_phase_deg = $&dc_phase_deg"
   let ugb_mhz = ugb/1e6
   let a0_db = gain_db[0]
   echo "pm_deg = $&pm_deg"
