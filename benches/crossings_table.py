@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 
 def figures_of(log, bench, corner):
@@ -28,7 +29,17 @@ def figures_of(log, bench, corner):
     return None
 
 
-def main(folder):
+def drawn_cells(config):
+    """Cells that a configuration (and what it includes) simulates from their layout, extracted."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    if data.get("include"):
+        cells += drawn_cells(data["include"])
+    return cells
+
+
+def main(folder, config="benches/crossings.toml"):
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()
@@ -40,9 +51,12 @@ def main(folder):
         print(f"{folder}: no run logs", file=sys.stderr)
         return 1
     failed = 0
+    drawn = drawn_cells(config)
+    netlists = (f"{', '.join(drawn)} extracted from its layout, the other blocks schematic" if drawn
+                else "schematic netlists, no extraction")
     lines = ["# Crossings", "",
-             f"Commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}; schematic netlists "
-             "(signoff sim, no extraction). Each row is one `signoff sim benches/crossings.toml BENCH --corner NAME` "
+             f"Commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}; {netlists} "
+             "(signoff sim). Each row is one `signoff sim benches/crossings.toml BENCH --corner NAME` "
              f"run, its log beside this table in {folder}.", "",
              "| bench | corner | figures | rows missed or not measured |", "|---|---|---|---|"]
     for run in runs:
