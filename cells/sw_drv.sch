@@ -502,7 +502,7 @@ C {lab_pin.sym} 1720 0 0 0 {name=l83 sig_type=std_logic lab=drv_p}
 N 1780 0 1810 0 {lab=VDDA}
 C {lab_pin.sym} 1810 0 0 1 {name=l84 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=Mup_p
-W=1.0
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -512,7 +512,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {strong pull-up: gates cross high} 1840 10 0 0 0.2 0.2 {}
+T {2.5x the pull-down: gates cross high into 10 um switches} 1840 10 0 0 0.2 0.2 {}
 N 1780 130 1780 110 {lab=gate_p}
 C {lab_pin.sym} 1780 110 0 1 {name=l85 sig_type=std_logic lab=gate_p}
 N 1780 190 1780 210 {lab=VSWL}
@@ -542,7 +542,7 @@ C {lab_pin.sym} 1720 320 0 0 {name=l91 sig_type=std_logic lab=drv_n}
 N 1780 320 1810 320 {lab=VDDA}
 C {lab_pin.sym} 1810 320 0 1 {name=l92 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 320 0 0 {name=Mup_n
-W=1.0
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -552,7 +552,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {strong pull-up: gates cross high} 1840 330 0 0 0.2 0.2 {}
+T {2.5x the pull-down: gates cross high into 10 um switches} 1840 330 0 0 0.2 0.2 {}
 N 1780 450 1780 430 {lab=gate_n}
 C {lab_pin.sym} 1780 430 0 1 {name=l93 sig_type=std_logic lab=gate_n}
 N 1780 510 1780 530 {lab=VSWL}

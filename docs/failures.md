@@ -195,3 +195,10 @@ pairs alone, as each entry says.
   switches at ss -40 C gives 0.41 pF of supply-to-output capacitance at 10 MHz with 10 um, 4-finger switches,
   0.407 pF with 8 fingers and 0.373 pF with 6 um, 2-finger switches: narrower switches would buy 9 % and give
   back the headroom above.
+
+- **Switch gates crossed low at ss cold after the switches were widened.** With 10 um switches on the same
+  1.0/0.15 um pull-ups, the falling gate outran the rising one at ss_n40C_1v62 and at crossing (a): the
+  gates crossed at 0.88 V on the off edge (`function`, gate_cross_off_v), leaving both switches nearly off
+  for a moment, the case the first review warned about. Settling still read 13.0 ns. Pull-ups of 2.5 um
+  bring the off-edge crossing to 1.40 V at ss_n40C_1v62 and 1.38 V at (a); driver delay 1.20 ns, settling
+  13.1 ns at ss, ripple_1mhz 0.37 LSB and static glitch 0.013 LSB at tt (schematic with the extracted array).
