@@ -64,7 +64,8 @@ CROSS_SAMPLES ?= 5
 CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)__$(c).log))
 
 crossings: build
-	rm -rf build/crossings
+	rm -rf build/crossings; mkdir -p build/crossings
+	git describe --always --abbrev=12 --dirty > build/crossings/commit
 	$(MAKE) -k -j$(CROSS_JOBS) $(CROSS_LOGS); \
 	$(PYTHON) benches/crossings_table.py build/crossings
 

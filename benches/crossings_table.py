@@ -8,7 +8,6 @@ the table with that run marked FAILED.
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -40,9 +39,12 @@ def drawn_cells(config):
 
 
 def main(folder, config="benches/crossings.toml"):
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True).stdout.strip()
+    # The commit the runs were made at, as make crossings recorded it before they started.
+    try:
+        with open(os.path.join(folder, "commit")) as handle:
+            made_at = handle.read().strip()
+    except OSError:
+        made_at = "unknown (no commit file in the folder)"
     if not os.path.isdir(folder):
         print(f"{folder}: no such folder", file=sys.stderr)
         return 1
@@ -55,7 +57,7 @@ def main(folder, config="benches/crossings.toml"):
     netlists = (f"{', '.join(drawn)} extracted from its layout, the other blocks schematic" if drawn
                 else "schematic netlists, no extraction")
     lines = ["# Crossings", "",
-             f"Commit {commit or 'unknown'}{' with uncommitted changes' if dirty else ''}; {netlists} "
+             f"Commit {made_at}; {netlists} "
              "(signoff sim). Each row is one `signoff sim benches/crossings.toml BENCH --corner NAME` "
              f"run, its log beside this table in {folder}.", "",
              "| bench | corner | figures | rows missed or not measured |", "|---|---|---|---|"]

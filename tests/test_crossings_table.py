@@ -60,3 +60,13 @@ def test_table_garbled_figure_fails(tmp_path):
 def test_table_missing_folder_fails(tmp_path):
     code, _ = table(tmp_path / "none")
     assert code != 0
+
+
+def test_table_names_the_commit_the_runs_were_made_at(tmp_path):
+    add_run(tmp_path, "loop", "xa_ss_n40C_1v62_reslow", "loop xa_ss_n40C_1v62_reslow: pm_deg=80.47\n")
+    code, text = table(tmp_path)
+    assert code == 0 and "Commit unknown (no commit file in the folder)" in text
+    (tmp_path / "commit").write_text("0123456789ab-dirty\n")
+    code, text = table(tmp_path)
+    assert code == 0 and "Commit 0123456789ab-dirty;" in text
+    assert "cs_array extracted" in text
