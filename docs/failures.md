@@ -202,3 +202,13 @@ pairs alone, as each entry says.
   for a moment, the case the first review warned about. Settling still read 13.0 ns. Pull-ups of 2.5 um
   bring the off-edge crossing to 1.40 V at ss_n40C_1v62 and 1.38 V at (a); driver delay 1.20 ns, settling
   13.1 ns at ss, ripple_1mhz 0.37 LSB and static glitch 0.013 LSB at tt (schematic with the extracted array).
+
+## Benches
+
+- **The loop bench passed an inverted loop.** With the OTA's inputs swapped on a copy, `loop` printed
+  pm_deg = 260.7 at tt and met the 60 deg row, because the margin was 180 deg plus the phase at the
+  unity-gain frequency with the phase as unwrapped from DC, where an inverted loop starts at 180 deg. At ss
+  and ff the gain-margin search read a vector that only exists after a unity crossing and voided the run.
+  The margins are now taken by `benches/post_loop.py` from the loop gain that the deck writes: the phase at
+  the crossing is brought into (-360, 0], so the swapped loop reads -99.3 deg, and the gain-margin search
+  starts only above a unity crossing. Its tests use closed-form two- and three-pole loops.
