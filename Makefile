@@ -52,6 +52,7 @@ pytest:
 signoff: build
 	signoff run signoff/cs_array.toml
 	signoff run signoff/idac8.toml
+	$(PYTHON) benches/check_extracted.py build/signoff/idac8 cs_array
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at the six crossings of benches/crossings.toml. Every run has its own small

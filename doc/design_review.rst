@@ -1,0 +1,178 @@
+Design review record
+====================
+
+The plan was reviewed twice: once before design work (R1 to R7), and once after the first cut had been
+read, re-run with its inner nodes saved and run at the crossings of the specification's ranges (R8 to R13),
+with the revised plan read again (Q1 to Q5). Each finding is listed with its severity, the fix or the reason
+for none, the test or run that covers it, and its result now.
+
+Unless a row says otherwise, results come from the sign-off run of commit 9141f7a
+(``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
+ss_n40C_1v62 and ff_125C_1v98 with the drawn array extracted and the other blocks as schematics. Crossing
+figures come from ``make crossings`` at commit 99f6a344aa3f (``docs/crossings.md``), with the drawn array
+extracted. The crossings are (a) ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62
+V/res high, (f) ss/125 C/1.62 V/res low, and tt with res high and with res low.
+
+Severity: *high* breaks a binding row or the function at some corner, *medium* eats a budget or a margin
+that a row depends on, *low* costs time or clarity only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 26 24 20 18
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+     - result now
+   * - R1
+     - high
+     - Register and driver latches acted on the same CLK edge; at ss/-40 C/1.62 V the analog clock path
+       slows and the latch hold margin vanishes.
+     - Master-slave drivers: data taken while CLK is high, switches move at the falling edge.
+     - ``function`` prints ``hold_margin_ns`` at every corner in CI.
+     - met: 0.52, 0.56 and 0.47 ns at tt, ss, ff.
+   * - R2
+     - high
+     - The low-swing latch between VDDA and VSWL hardly flips at ss cold and the switch gates cross low.
+     - Latches on full rails; low swing only in the output stage; pull-ups 2.5 times the pull-downs so the
+       gates cross high into the 10 um switches.
+     - ``function`` prints the gate crossings, driver delay and off-switch V_GS at every corner in CI and at
+       the crossings.
+     - met: off-edge crossing 1.78, 1.40 and 1.97 V at tt, ss, ff (0.88 V at ss before the pull-ups were
+       widened, ``docs/failures.md``), 1.38 V at (a); driver delay 0.84, 1.20 and 0.70 ns.
+   * - R3
+     - high
+     - Minimum-L nfet_01v8 switches pull the cell node down and the cascode out of saturation (load INL
+       0.65 LSB).
+     - nfet_01v8_lvt switches, 10 um for a 16-unit cell (V_GS - V_th at most 0.13 V); VBC from a replica
+       that tracks V_ov; margins printed.
+     - ``function`` margins at every corner in CI; ``staircase`` and ``supply`` at ss_n40C_1v62 in CI;
+       ``unit_mc`` with 5 seeds at the crossings.
+     - met: unit V_DS margin 0.166, 0.179 and 0.131 V and cascode margin 0.415, 0.229 and 0.579 V at tt, ss, ff; at least 83 mV
+       and 151 mV over the crossings and seeds.
+   * - R4
+     - medium
+     - The 1 MHz ripple budget was in the 2 uA LSB and missed the switch common nodes.
+     - One cascode per cell in a row at the array edge, VBN filtered, budget in the corner's smallest LSB.
+     - ``ripple`` at every corner in CI on the extracted array; ``ripple10`` printed.
+     - met: ripple_1mhz 0.37, 0.47 and 0.30 LSB at tt, ss, ff; ripple10 1.47, 1.80 and 1.22 (1.99 at (c)) LSB, within the 2 LSB stretch.
+   * - R5
+     - high
+     - Standard-threshold PMOS in the OTA pair and mirror diode leave no headroom at 1.62 V, -40 C.
+     - pfet_01v8_lvt pair, diode and mirrors; native follower nfet_03v3_nvt.
+     - ``loop``, ``startup``, ``supply`` and ``vref`` at ss_n40C_1v62 in CI.
+     - met: phase margin 83.4 deg, start 8.2 us, supply shift 0.34 LSB at ss;
+       follower drain 0.875 V at 1.62 V.
+   * - R6
+     - medium
+     - The R_REF head resistance left full scale at 504.3 uA, under fs_current_tt.
+     - R_REF of 25.0 kohm including its heads, set by a tt operating point and reset after each change to
+       the mirror.
+     - ``function`` (fs_current_tt) in CI.
+     - met: 510.57 uA at tt.
+   * - R7
+     - low
+     - The CPU time of the whole-circuit runs was not shown.
+     - Per-cell cascodes, only judged nodes saved, run times recorded.
+     - The README's run-time table, from the CI run.
+     - recorded: ``.ci/run`` 18.3 min on 8 cores; the staircase is the critical path.
+   * - R8
+     - medium
+     - With the on-gates at VDDA, 100 mV of 1 MHz ripple moved C18 by 193 mV p-p and VBC by 10.9 mV p-p;
+       clock feedthrough was 0.29 LSB at a static code.
+     - VBC from a V_ov-tracking replica with MIM; isolation inverters between the slave latch and the
+       output stage; on-gates stay at VDDA (Q1).
+     - ``ripple`` and ``ripple10`` print C18, VBC and unit-drain p-p and ``static_glitch_lsb`` at every
+       corner in CI and at the crossings.
+     - met in part: static glitch 0.013, 0.011 and 0.006 LSB (budget 0.15); VBC 4.8, 6.1 and 4.4 mV p-p at tt, ss, ff and up
+       to 11 mV at (a), against the 1 mV design budget, which stays open (``signoff/pending``); its share
+       of ripple_1mhz is about 0.02 LSB.
+   * - R9
+     - high
+     - Unit V_DS margin 3.5 mV at (f) (-2.7 mV in a seed): the fixed 0.4 V VBC shift does not follow V_ov
+       hot.
+     - VBC = unit V_GS + a fixed drop - the V_GS of a low-density follower, which is V_ov + 0.2 V at every
+       corner; headroom from wider switches.
+     - ``function`` margins in CI; ``make crossings`` with 5 seeds of ``unit_mc``.
+     - met: 85.8 mV at (f), 83.1 mV in its worst seed.
+   * - R10
+     - high
+     - ripple_1mhz 1.008 to 1.394 LSB at four 1.62 V crossings: the IBC mirror left saturation at the
+       1.52 V trough.
+     - Every bias pin sinks into an NMOS diode (0.72 to 0.85 V), so the reference mirrors keep their V_SD;
+       every bias device saturated at the trough.
+     - ``ripple`` at the crossings; project row ``ripple_1mhz_ff_1v62`` (crossing (b)) in CI;
+       ``function`` prints ``bias_vds_margin_v``.
+     - met: ripple_1mhz at most 0.497 LSB over the crossings, 0.38 LSB for the (b) row; least bias
+       margin 106 mV at (b).
+   * - R11
+     - medium
+     - Off-switch V_GS -0.194 V at (a): VSWL from a diode that runs hot on res low.
+     - VSWL from a replica of a 16-unit switch with its gate 0.3 V below VDDA, decoupled to VDDA.
+     - ``function`` at every corner in CI and at the crossings.
+     - met: -0.28, -0.29 and -0.24 V at tt, ss, ff; at most -0.230 V over the crossings.
+   * - R12
+     - high
+     - The start-up injector conducts only on fast cold ramps; at VREF = 0 V the DAC sinks 16 to 30 % of
+       full scale.
+     - The OTA biased from its own self-starting reference (``ota_bias``); see Q4.
+     - ``startup`` (1 us ramp, whole circuit) and ``startup_vref`` in CI; ``make slowramps``.
+     - met: start 6.3, 8.2 and 5.0 us at tt, ss, ff; slow ramps to 1 ms and a brown-out start (``docs/crossings.md``).
+       Full scale at VREF = 0 is still 73.6, 25.8 and 195.9 uA at tt, ss, ff (the native follower conducts with its
+       gate at the OTA's output floor): stated, not fixed.
+   * - R13
+     - medium
+     - Reference loop gain margin 8.2 dB at tt/res low: a notch at 20 to 50 MHz.
+     - Larger compensation capacitor (2.1 pF) and the OTA's own bias; ``loop`` prints ``gm_db``; project row
+       ``reference_gain_margin`` at least 10 dB.
+     - ``loop`` at every corner in CI and at the crossings.
+     - met: 15.0, 21.2 and 29.6 dB at tt, ss, ff; 12.6 dB at tt/res low, the least of the crossings.
+   * - Q1
+     - medium
+     - A quiet on-gate rail below VDDA does not fit the stack at (a), (b), (f).
+     - On-gates stay at VDDA; headroom from the switch width; the 10 MHz stretch is fought with C[ ].
+     - ``function`` margins; ``ripple10``.
+     - the 10 MHz stretch is met with the drawn array (1.80 LSB at ss, 1.99 LSB at (c), the thinnest);
+       C[ ] about 0.6 pF against the 0.5 pF design budget, listed in ``signoff/pending``.
+   * - Q2
+     - medium
+     - The revised ripple budget dropped the output node and used the 2 uA LSB: 0.96 to 1.01 LSB at (c).
+     - Rebudgeted at (c) with feedthrough at most 0.15 LSB: 0.89 LSB.
+     - ``ripple`` at (c) in ``make crossings``.
+     - met: 0.408 LSB at (c).
+   * - Q3
+     - medium
+     - The reference follower's drain fell into triode at the 1.52 V trough of (a).
+     - Cascoded lvt mirror diode with a tracking cascode bias: follower drain at least 0.8 V at 1.62 V.
+     - ``vref`` prints the drain level and every reference device's V_DS - V_dsat at 1.52 V; project rows
+       ``reference_drain_level`` and ``reference_headroom``.
+     - met for the follower (0.857 V at (a)) and every output mirror; the diode's cascode misses 50 mV at
+       ff/125 C (-14.5 mV), open in ``signoff/pending`` with three attempts in
+       ``docs/failures.md``.
+   * - Q4
+     - high
+     - Every OTA bias was mirrored from I_REF, so VREF = 0 was also the dead state; a late VREF left I_FS at 0.
+     - ``ota_bias``: a self-starting reference for the OTA whose injector turns off once running.
+     - ``startup_vref`` in CI (VREF 20 us after VDDA); ``vref``.
+     - met: OTA bias up 1.17, 1.36 and 1.01 us after VDDA, full scale 4.2, 6.1 and 4.0 us after VREF arrives, injector
+       0.03, 0.000004 and 22.9 nA once started, at tt, ss, ff.
+   * - Q5
+     - low
+     - A 100 us whole-circuit ramp would cost about 70 min.
+     - 1 us whole-circuit ramp in CI; other start cases on reference, bias and array with the clock held;
+       slow ramps in ``make slowramps``.
+     - The README's run-time table.
+     - recorded.
+
+Departures from the plan
+------------------------
+
+- ``unit_mc`` holds each cell node with its own on switch, sized as in ``sw_bank``, from the full-scale
+  output level, rather than running the whole bank at code 1 and code 255.
+- VBC ripple and the cell-node capacitance stay above their design budgets (1 mV p-p and 0.5 pF); every row
+  that depends on them is met, and both are listed in ``signoff/pending``.
+- The array's own sign-off (``signoff/cs_array.toml``) judges the drawn array alone with a 50-seed unit sigma
+  row; a swap of two units in the placement table is caught by the layout script's own centroid check, not
+  by LVS, because the script draws each unit's via from the same table.

@@ -143,3 +143,11 @@ Commit 99f6a344aa3f; cs_array extracted from its layout, the other blocks schema
 | unit_mc | xf_ss_125C_1v62_reslow | unit_err_pct = -0.73586..0.45677(sigma 0.48), i_unit_ua = 2.1864..2.2504(sigma 0.0251), i_fs_ua = 557.53..573.85(sigma 6.4), vds_unit_margin_v = 0.083125..0.092192(sigma 0.00357), vds_casc_margin_v = 0.15093..0.17181(sigma 0.0091), vov_unit_v = 0.37114..0.37787(sigma 0.00274), ibn_pin_margin_v = 0.24697..0.25207(sigma 0.00201), ibc_pin_margin_v = 0.3118..0.31527(sigma 0.00133), ibs_pin_margin_v = 0.30969..0.31552(sigma 0.00233), vbn_v = 0.81793..0.82303(sigma 0.00201), vbc_v = 1.2946..1.314(sigma 0.00722), vswl_v = 0.59476..0.61533(sigma 0.00773) |  |
 | unit_mc | xt_tt_27C_1v80_reshigh | unit_err_pct = -1.0155..0.64455(sigma 0.668), i_unit_ua = 1.7165..1.7751(sigma 0.023), i_fs_ua = 437.7..452.65(sigma 5.88), vds_unit_margin_v = 0.17025..0.18393(sigma 0.00549), vds_casc_margin_v = 0.41211..0.43066(sigma 0.00836), vov_unit_v = 0.24553..0.25139(sigma 0.00242), ibn_pin_margin_v = 0.46807..0.47231(sigma 0.00167), ibc_pin_margin_v = 0.44056..0.44368(sigma 0.00122), ibs_pin_margin_v = 0.44036..0.44557(sigma 0.00214), vbn_v = 0.77769..0.78193(sigma 0.00167), vbc_v = 1.2679..1.2915(sigma 0.00895), vswl_v = 0.76913..0.79144(sigma 0.00858) |  |
 | unit_mc | xt_tt_27C_1v80_reslow | unit_err_pct = -0.87728..0.55374(sigma 0.576), i_unit_ua = 2.2956..2.3694(sigma 0.0289), i_fs_ua = 585.38..604.19(sigma 7.38), vds_unit_margin_v = 0.14731..0.15935(sigma 0.00476), vds_casc_margin_v = 0.36944..0.38667(sigma 0.00809), vov_unit_v = 0.2851..0.29137(sigma 0.00258), ibn_pin_margin_v = 0.42808..0.43273(sigma 0.00183), ibc_pin_margin_v = 0.47023..0.47352(sigma 0.00127), ibs_pin_margin_v = 0.47002..0.47446(sigma 0.00193), vbn_v = 0.81727..0.82192(sigma 0.00183), vbc_v = 1.3029..1.325(sigma 0.00827), vswl_v = 0.7595..0.78079(sigma 0.00809) |  |
+
+## 10 MHz ripple at the crossings
+
+`ripple10` (stretch row, 2 LSB) at the three crossings where the schematic with estimated wire loads read
+highest, run one at a time as `signoff sim` of a configuration that includes `benches/crossings.toml`, at
+commit 9141f7a with the drawn array extracted: 1.99 LSB at (c) ss/125 C/1.62 V/res high, 1.67 LSB at tt
+with res high, 1.36 LSB at (a). With the array's estimated tracks (12 fF a cell node against 5.8 fF drawn)
+(c) had read 2.54 LSB. The CI corners read 1.47, 1.80 and 1.22 LSB (tt, ss, ff).
