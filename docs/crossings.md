@@ -146,8 +146,18 @@ Commit 99f6a344aa3f; cs_array extracted from its layout, the other blocks schema
 
 ## 10 MHz ripple at the crossings
 
-`ripple10` (stretch row, 2 LSB) at the three crossings where the schematic with estimated wire loads read
-highest, run one at a time as `signoff sim` of a configuration that includes `benches/crossings.toml`, at
-commit 9141f7a with the drawn array extracted: 1.99 LSB at (c) ss/125 C/1.62 V/res high, 1.67 LSB at tt
-with res high, 1.36 LSB at (a). With the array's estimated tracks (12 fF a cell node against 5.8 fF drawn)
-(c) had read 2.54 LSB. The CI corners read 1.47, 1.80 and 1.22 LSB (tt, ss, ff).
+`ripple10` (stretch row, 2 LSB) at the six crossings, run as `signoff sim` of a configuration that includes
+`benches/crossings.toml`, at commit 9141f7a (the first three) and f20cf70 (the last three, same circuits),
+with the drawn array extracted. The CI corners read 1.47, 1.80 and 1.22 LSB (tt, ss, ff).
+
+| crossing | ripple10 ifs_ripple_lsb | VBC p-p | static glitch |
+|---|---|---|---|
+| (a) ss/-40 C/1.62 V/res low | 1.357 | 4.6 mV | 0.014 LSB |
+| (b) ff/125 C/1.62 V/res low | 1.327 | 5.6 mV | 0.005 LSB |
+| (c) ss/125 C/1.62 V/res high | 1.986 | 4.7 mV | 0.018 LSB |
+| (f) ss/125 C/1.62 V/res low | 1.534 | 5.7 mV | 0.011 LSB |
+| tt, res high | 1.667 | 3.9 mV | 0.019 LSB |
+| tt, res low | 1.250 | 4.4 mV | 0.013 LSB |
+
+(c), the smallest LSB, is the thinnest at 0.014 LSB under the stretch limit. With the array's estimated
+tracks (12 fF a cell node against 5.8 fF drawn) it had read 2.54 LSB there.
