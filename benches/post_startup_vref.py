@@ -41,8 +41,8 @@ def start_figures(time, full_scale, bias, injector, sense):
     injector_after = window_mean(time, injector, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
     # the sense branch (a bias copy into a weak pull-down) is the start-up's only standing current
     sense_after = window_mean(time, sense, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
-    # full scale: at VREF = 0 before arrival, then the time from arrival to within 1 LSB of the final value
-    ifs_vref0 = window_mean(time, full_scale, VREF_ARRIVAL - FINAL_WINDOW, VREF_ARRIVAL)
+    # full scale after power-up with VREF at 0, just before arrival (the DC figure at VREF = 0 is vref's), then the time from arrival to within 1 LSB of the final value
+    ifs_before_vref = window_mean(time, full_scale, VREF_ARRIVAL - FINAL_WINDOW, VREF_ARRIVAL)
     final = window_mean(time, full_scale, end - FINAL_WINDOW, end)
     band = lsb_of(final)
     t_vref = settling_time(time, full_scale, VREF_ARRIVAL, end - FINAL_WINDOW, final, band)
@@ -52,7 +52,7 @@ def start_figures(time, full_scale, bias, injector, sense):
         "i_inject_after_na": injector_after * 1e9,
         "i_sense_ua": sense_after * 1e6,
         "i_ota_bias_ua": bias_final * 1e6,
-        "ifs_vref0_ua": ifs_vref0 * 1e6,
+        "ifs_before_vref_ua": ifs_before_vref * 1e6,
         "t_vref_us": t_vref * 1e6,
         "ifs_final_ua": final * 1e6,
     }

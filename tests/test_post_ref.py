@@ -129,7 +129,7 @@ def test_startup_vref_known_answer(tmp_path):
     assert figures["t_bias_us"] == pytest.approx(2.0, abs=0.01)
     assert figures["i_inject_peak_ua"] == pytest.approx(10.0, rel=1e-6)
     assert figures["i_inject_after_na"] == pytest.approx(1e-3, rel=1e-3)
-    assert figures["ifs_vref0_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["ifs_before_vref_ua"] == pytest.approx(20.0, rel=1e-6)
     assert figures["i_sense_ua"] == pytest.approx(0.4, rel=1e-6)
     # the band is final/255 and the start sits (510-20) uA away: 1 LSB is reached a little before 3 us
     expected = 3e-6 / np.log(255) * np.log((510 - 20) / 2.0) * 1e6
