@@ -41,7 +41,8 @@ def start_figures(time, full_scale, bias, injector, sense):
     injector_after = window_mean(time, injector, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
     # the sense branch (a bias copy into a weak pull-down) is the start-up's only standing current
     sense_after = window_mean(time, sense, VREF_ARRIVAL - 2 * FINAL_WINDOW, VREF_ARRIVAL)
-    # full scale after power-up with VREF at 0, just before arrival (the DC figure at VREF = 0 is vref's), then the time from arrival to within 1 LSB of the final value
+    # full scale after power-up with VREF at 0, just before it arrives (vref's DC figure is another state),
+    # then the time from arrival to within 1 LSB of the final value
     ifs_before_vref = window_mean(time, full_scale, VREF_ARRIVAL - FINAL_WINDOW, VREF_ARRIVAL)
     final = window_mean(time, full_scale, end - FINAL_WINDOW, end)
     band = lsb_of(final)
