@@ -57,24 +57,25 @@ signoff: build
 # DECODER BENCHES AND FLOW
 # Icarus, as in the whole-circuit runs: four-state, so an unknown output is a mismatch, not a silent 0.
 .PHONY: logic_tb logic_reset flow
-LOGIC_RTL := rtl/idac8_dec.sv
+LOGIC_RTL   ?= rtl/idac8_dec.sv
+LOGIC_BUILD ?= build/logic
 
-build/logic/idac8_dec_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_tb.sv
-	@mkdir -p build/logic
+$(LOGIC_BUILD)/idac8_dec_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
-build/logic/idac8_dec_reset_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_reset_tb.sv
-	@mkdir -p build/logic
+$(LOGIC_BUILD)/idac8_dec_reset_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_reset_tb.sv
+	@mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
 # A run that stops before its last line fails, whatever vvp returns.
-logic_tb: build/logic/idac8_dec_tb.vvp
-	vvp -n $< > build/logic/logic_tb.log; status=$$?; cat build/logic/logic_tb.log; \
-	  [ $$status = 0 ] && grep -q '^logic_tb: done' build/logic/logic_tb.log
+logic_tb: $(LOGIC_BUILD)/idac8_dec_tb.vvp
+	vvp -n $< > $(LOGIC_BUILD)/logic_tb.log; status=$$?; cat $(LOGIC_BUILD)/logic_tb.log; \
+	  [ $$status = 0 ] && grep -q '^logic_tb: done' $(LOGIC_BUILD)/logic_tb.log
 
-logic_reset: build/logic/idac8_dec_reset_tb.vvp
-	vvp -n $< > build/logic/logic_reset.log; status=$$?; cat build/logic/logic_reset.log; \
-	  [ $$status = 0 ] && grep -q '^logic_reset: done' build/logic/logic_reset.log
+logic_reset: $(LOGIC_BUILD)/idac8_dec_reset_tb.vvp
+	vvp -n $< > $(LOGIC_BUILD)/logic_reset.log; status=$$?; cat $(LOGIC_BUILD)/logic_reset.log; \
+	  [ $$status = 0 ] && grep -q '^logic_reset: done' $(LOGIC_BUILD)/logic_reset.log
 
 # The stock OpenROAD flow in build/flow, timing at each corner, and the routed netlist in both benches.
 flow:
