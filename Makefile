@@ -56,7 +56,7 @@ signoff: build
 
 # DECODER BENCHES AND FLOW
 # Icarus, as in the whole-circuit runs: four-state, so an unknown output is a mismatch, not a silent 0.
-.PHONY: logic_tb logic_reset flow
+.PHONY: logic_tb logic_reset flow flow_png
 LOGIC_RTL   ?= rtl/idac8_dec.sv
 LOGIC_BUILD ?= build/logic
 
@@ -80,6 +80,14 @@ logic_reset: $(LOGIC_BUILD)/idac8_dec_reset_tb.vvp
 # The stock OpenROAD flow in build/flow, timing at each corner, and the routed netlist in both benches.
 flow:
 	flow/run.sh
+
+# docs/idac8_dec_routed.png: the flow's own picture of the routed block, halved, in 64 colours. Outside CI.
+FLOW_PICTURE := build/flow/reports/sky130hd/idac8_dec/base/final_routing.webp.png
+flow_png:
+	@test -s $(FLOW_PICTURE) || { echo "no $(FLOW_PICTURE): run make flow first"; exit 1; }
+	$(PYTHON) -c "import sys; from PIL import Image; image = Image.open(sys.argv[1]); \
+	  image.convert('RGB').resize((image.width // 2, image.height // 2), Image.LANCZOS).quantize(64).save(sys.argv[2], optimize=True)" \
+	  $(FLOW_PICTURE) docs/idac8_dec_routed.png
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at the six crossings of benches/crossings.toml. Every run has its own small
