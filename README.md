@@ -58,8 +58,8 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | model_fs_agreement: model against transistors | <= 2 % | not built (model) | | model |
 | fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.57 uA | typical corner only | extracted array |
 | function: code error over twelve codes | <= 0.5 LSB | 0.005 LSB | 0.011 LSB (ff_125C_1v98) | extracted array |
-| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | not built | | logic |
-| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | not built | | flow |
+| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 (`signoff sim`, see Decoder) | no corners | RTL |
+| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0, 6.44 ns, 0.32 ns (`signoff sim`, see Decoder) | own slow and fast corners | routed netlist |
 | inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | not built (model) | | model |
 | ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.80 LSB (ss_n40C_1v62) | extracted array |
 
@@ -105,6 +105,71 @@ VSSA drop to the farthest unit is 0.44 mV, computed by the script from the drawn
 sheet resistance, since the extraction carries capacitance only. `signoff run signoff/cs_array.toml` passes
 DRC (KLayout and Magic), LVS and extraction, and holds the array alone to the unit-sigma row (0.68 % at
 ss_n40C_1v62, 50 seeds). Extracted, a 16-unit cell node C[ ] carries 5.8 fF of wiring and VBN 1.55 pF.
+
+## Decoder
+
+`idac8_dec` turns the code into 15 thermometer lines, T[i] = 1 while D[7:4] > i, and passes D[3:0] to the
+binary cells. A retiming register loads both on the rising CLK edge, half a period before the drivers' master
+latches close on the falling edge. RST_N clears the register at once and is released through a two-stage
+synchroniser, so the register holds code 0 for two rising edges after RST_N rises and loads from the third.
+
+Its benches run in Icarus (`iverilog -g2012`), the simulator of the whole-circuit runs, because a four-state
+simulator shows an unknown output as a mismatch where Verilator's two states would hide it.
+
+| bench | what it does | figures |
+|---|---|---|
+| `logic_tb` (`rtl/tb/idac8_dec_tb.sv`) | 10 MHz clock, D moved at each falling edge; every code up and down, each thermometer boundary k*16-1 <-> k*16 both ways and from far codes, far jumps, 552 LFSR codes; three resets asserted and released between edges (in the high phase for three periods, within one low phase, across an edge). Outputs are compared with the bench's own model (a mask of D[7:4] ones) at each falling edge and just before each rising edge, and 0.5 ns after each reset edge | `mismatches = 0`, `vectors = 1444` (words compared), `checks = 2925` |
+| `logic_reset` (`rtl/tb/idac8_dec_reset_tb.sv`) | power-up with RST_N, D and every register unknown and the clock running; RST_N asserted in the high phase; in reset D toggles between unknown and random codes and CLK is held unknown for 250 ns; release in the low phase; every output bit checked 10 ns after and 1 ns before each clock edge | `x_outputs = 0` in 63 checks |
+
+A scratch copy of the RTL with the compare off by one (`msb >= i`) gave `mismatches = 2688`, the binary bits
+reversed 1984, the thermometer rotated by one line 2464, the register's reset made synchronous 10 and a
+one-stage synchroniser 6 (`logic_tb`, 1444 vectors each). The last two are invisible to the reset test;
+a register without reset on B gave `x_outputs = 148` there and the synchronous register reset 57.
+
+### Flow
+
+`flow/run.sh` (`make flow`) takes the RTL through the kit's stock OpenROAD flow for sky130hd in
+`build/flow` on at most two cores with `OR_SEED = 4711`, in a fixed 70 x 70 um die, then times the routed
+block with OpenSTA one corner at a time from `6_final.odb` and the flow's `6_final.spef`, with a 5 % derate
+(`set_timing_derate -early 0.95 -late 1.05`) and propagated clocks. The flow repairs with
+`CORNERS = slow fast` and a 0.2 ns hold and setup margin.
+
+- Slow corner: `ss_n40C_1v60`, the kit's nearest view below the 1.62 V supply floor. At 1.60 V the cold view
+  is the slower one: the same routed block has 6.44 ns of setup slack there and 6.66 ns at `ss_100C_1v60`
+  (`flow/sta.tcl` with each view, run once outside the bench).
+- Fast corner: `ff_n40C_1v95`, the nearest view to the 1.98 V ceiling. Hold slack is 0.32 ns there, 0.34 ns at
+  `ff_100C_1v95` and 0.45 ns at `ff_n40C_1v76` (same runs). The 5 % derate covers the 30 mV between 1.95 V and
+  1.98 V.
+- Period: 20 ns against 100 ns in use (10 MHz). D changes at the falling edge and the outputs are captured at
+  the next falling edge, so every path from or to a pin has half a period. Closing at 20 ns keeps that
+  budget for a CLK duty cycle anywhere from 10 % to 90 %.
+- Ports: D has an input delay of 0 to 1 ns after the falling edge (source edge and logic bridge); each output
+  has 1 ns of output delay before the falling edge (bridge and kit buffer ahead of the master latch, the
+  latch's own clock buffer delay not credited), 20 fF of load, 0.25 ns of clock uncertainty. RST_N is a
+  false path into the synchroniser; the synchroniser's output is timed as recovery and removal at the
+  register.
+
+| figure | value | from |
+|---|---|---|
+| detailed router violations | 0 | `5_route_drc.rpt` and the router's last pass in `5_2_route.log` |
+| worst setup slack, ss_n40C_1v60, derated | 6.44 ns (D to T[0]) | `sta_slow.log` |
+| worst hold slack, ff_n40C_1v95, derated | 0.32 ns (synchroniser, first to second stage) | `sta_fast.log` |
+| cells / with taps and fill | 74 / 346 | `sta_slow.log` |
+| standard cell area | 1046 um2, 43 % of the 50 x 50 um core | `sta_slow.log` |
+| routed netlist in the reset test, kit cell models, unit delays | `gate_x_outputs = 0` | `gate_reset.log` |
+| routed netlist in the self-checking bench, same models | `gate_mismatches = 0`, `gate_vectors = 1444` | `gate_tb.log` |
+| flow run time, 2 cores | 63 to 69 s; 71 s for the whole bench | `flow_seconds` |
+
+Every figure above comes from `signoff sim signoff/idac8.toml flow --corner tt_27C_1v80` (and the
+`logic_tb` and `logic_reset` benches in the same way), run on commit f74d058's sources; the flow's own
+`6_finish.rpt` gives the same 6.44 ns of setup slack. The flow inserted 3 hold buffers on the synchroniser's
+output and no setup repair was needed. `flow/flow_figures.py` reads the reports and fails on a missing
+report, an unread line of the router's report, a constraint warning or a disagreement between the router's
+report and log. The GDS is not checked by KLayout's DRC or by LVS here.
+
+![idac8_dec routed](docs/idac8_dec_routed.png)
+
+`docs/idac8_dec_routed.png` is the flow's own `final_routing` picture, halved by `make flow_png`.
 
 ## Blocks
 

@@ -212,3 +212,24 @@ pairs alone, as each entry says.
   The margins are now taken by `benches/post_loop.py` from the loop gain that the deck writes: the phase at
   the crossing is brought into (-360, 0], so the swapped loop reads -99.3 deg, and the gain-margin search
   starts only above a unity crossing. Its tests use closed-form two- and three-pole loops.
+
+## Decoder benches and flow
+
+- **The reset test passed a register without reset on B.** With RST_N unknown at power-up the synchroniser
+  still shifted ones in (an unknown `if` condition takes the else branch), the register loaded D, and since D
+  already toggled between unknown and known codes, B held a known code when reset came. Power-up now keeps
+  D unknown until RST_N falls and stops the run unless every output is unknown before reset; the same slip
+  on a scratch copy now gives `x_outputs = 148`.
+- **The routed netlist failed the reset test by 19 bits.** The first check came 0.5 ns after RST_N fell,
+  which holds in RTL but not with the kit's cell models at one unit delay a cell: the reset reaches the
+  outputs through seven cells (input buffer, synchroniser, three buffers, register, output buffer). The reset
+  test checks 10 ns after each reset edge and clock edge; `logic_tb` keeps 0.5 ns for the RTL and takes 10 ns
+  for the netlist (`SETTLE`).
+- **Setup slack read 0.0000 where the paths showed 6.44 ns.** `sta::worst_slack_cmd` gave zero at both
+  corners while `report_checks` showed positive slack on every path; it does not return the worst slack of a
+  met design. `flow/sta.tcl` now prints `report_worst_slack`, which agrees with the flow's own
+  `6_finish.rpt` (6.44 ns).
+- **Hold missed after the clock tree at 20 endpoints.** With 0.25 ns of clock uncertainty and a 0.2 ns hold
+  margin, the synchroniser's second stage and the removal checks of the 19 register bits fell short at the
+  fast corner. The flow's repair inserted three delay cells on the synchroniser's output; hold slack is now
+  0.32 ns at ff_n40C_1v95 with the 5 % derate.
