@@ -225,10 +225,9 @@ pairs alone, as each entry says.
   outputs through seven cells (input buffer, synchroniser, three buffers, register, output buffer). The reset
   test checks 10 ns after each reset edge and clock edge; `logic_tb` keeps 0.5 ns for the RTL and takes 10 ns
   for the netlist (`SETTLE`).
-- **Setup slack read 0.0000 where the paths showed 6.44 ns.** `sta::worst_slack_cmd` gave zero at both
-  corners while `report_checks` showed positive slack on every path; it does not return the worst slack of a
-  met design. `flow/sta.tcl` now prints `report_worst_slack`, which agrees with the flow's own
-  `6_finish.rpt` (6.44 ns).
+- **Setup and hold slack read 0.0000 where the paths showed 6.44 and 0.32 ns.** `sta::worst_slack_cmd`
+  returns seconds (6.44e-9), which the script printed with `%.4f`. `flow/sta.tcl` now prints
+  `report_worst_slack`, in ns, which agrees with the flow's own `6_finish.rpt` (6.44 ns).
 - **Hold missed after the clock tree at 20 endpoints.** With 0.25 ns of clock uncertainty and a 0.2 ns hold
   margin, the synchroniser's second stage and the removal checks of the 19 register bits fell short at the
   fast corner. The flow's repair inserted three delay cells on the synchroniser's output; hold slack is now
