@@ -26,7 +26,7 @@ def one(pattern, text, source):
 
 def no_errors(text, source):
     for line in text.splitlines():
-        if re.match(r"\s*(\[ERROR|Error)", line):
+        if re.match(r"\s*(\[ERROR|Error|\[WARNING|Warning)", line):
             raise ReportError(f"{source}: {line.strip()}")
 
 
@@ -66,7 +66,7 @@ def route_violations(report, log):
 
 
 # TIMING
-# One corner a log: the constraint check must be empty and the worst slack a number.
+# One corner a log: no error or warning, the constraint check empty and the worst slack a number.
 def timing(text, check, source):
     no_errors(text, source)
     block = re.search(r"^== check_setup\n(.*?)^== end check_setup$", text, re.MULTILINE | re.DOTALL)

@@ -116,8 +116,15 @@ def test_bad_timing_log_fails(name):
         ff.timing(case(name), "min", "case")
 
 
-def test_timing_log_with_an_error_fails():
-    text = case("flow_run_met/sta_fast.log") + "[ERROR STA-0001] cannot read file.\n"
+# flow_sta_no_output_delay.log: flow/sta.tcl on the routed block with the SDC's output delays left out.
+def test_unconstrained_outputs_fail():
+    with pytest.raises(ff.ReportError, match="unconstrained endpoints"):
+        ff.timing(case("flow_sta_no_output_delay.log"), "min", "case")
+
+
+@pytest.mark.parametrize("line", ["[ERROR STA-0001] cannot read file.", "Warning: constraint.sdc line 12, no port d."])
+def test_timing_log_with_an_error_or_warning_fails(line):
+    text = line + "\n" + case("flow_run_met/sta_fast.log")
     with pytest.raises(ff.ReportError):
         ff.timing(text, "min", "case")
 
