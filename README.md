@@ -158,10 +158,10 @@ block with OpenSTA one corner at a time from `6_final.odb` and the flow's `6_fin
 | standard cell area | 1046 um2, 43 % of the 50 x 50 um core | `sta_slow.log` |
 | routed netlist in the reset test, kit cell models, unit delays | `gate_x_outputs = 0` | `gate_reset.log` |
 | routed netlist in the self-checking bench, same models | `gate_mismatches = 0`, `gate_vectors = 1444` | `gate_tb.log` |
-| flow run time, 2 cores | 63 to 69 s; 71 s for the whole bench | `flow_seconds` |
+| flow run time, 2 cores | 63 to 69 s in four runs; 71 s for the whole bench | `flow_seconds` |
 
 Every figure above comes from `signoff sim signoff/idac8.toml flow --corner tt_27C_1v80` (and the
-`logic_tb` and `logic_reset` benches in the same way), run on commit f74d058's sources; the flow's own
+`logic_tb` and `logic_reset` benches in the same way), run on commit 2b44ebe; the flow's own
 `6_finish.rpt` gives the same 6.44 ns of setup slack. The flow inserted 3 hold buffers on the synchroniser's
 output and no setup repair was needed. `flow/flow_figures.py` reads the reports and fails on a missing
 report, an unread line of the router's report, a constraint warning or a disagreement between the router's
