@@ -152,16 +152,16 @@ block with OpenSTA one corner at a time from `6_final.odb` and the flow's `6_fin
 | figure | value | from |
 |---|---|---|
 | detailed router violations | 0 | `5_route_drc.rpt` and the router's last pass in `5_2_route.log` |
-| worst setup slack, ss_n40C_1v60, derated | 6.44 ns (D to T[0]) | `sta_slow.log` |
+| worst setup slack, ss_n40C_1v60, derated | 6.44 ns (D[6] to the T[0] register) | `sta_slow.log` |
 | worst hold slack, ff_n40C_1v95, derated | 0.32 ns (synchroniser, first to second stage) | `sta_fast.log` |
-| cells / with taps and fill | 74 / 346 | `sta_slow.log` |
-| standard cell area | 1046 um2, 43 % of the 50 x 50 um core | `sta_slow.log` |
+| cells, with port and clock buffers / with taps and fill too | 74 / 346 | `sta_slow.log` |
+| standard cell area | 1046 um2, 43 % of the core (about 50 x 50 um) | `sta_slow.log` |
 | routed netlist in the reset test, kit cell models, unit delays | `gate_x_outputs = 0` | `gate_reset.log` |
 | routed netlist in the self-checking bench, same models | `gate_mismatches = 0`, `gate_vectors = 1444` | `gate_tb.log` |
 | flow run time, 2 cores | 63 to 69 s in four runs; 71 s for the whole bench | `flow_seconds` |
 
-Every figure above comes from `signoff sim signoff/idac8.toml flow --corner tt_27C_1v80` (and the
-`logic_tb` and `logic_reset` benches in the same way), run on commit 2b44ebe; the flow's own
+The table's figures come from `signoff sim signoff/idac8.toml flow --corner tt_27C_1v80`, and the bench
+table's from the `logic_tb` and `logic_reset` benches in the same way, run on commit 2b44ebe. The flow's own
 `6_finish.rpt` gives the same 6.44 ns of setup slack. The flow inserted 3 hold buffers on the synchroniser's
 output and no setup repair was needed. `flow/flow_figures.py` reads the reports and fails on a missing
 report, an unread line of the router's report, a constraint warning or a disagreement between the router's
