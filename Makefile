@@ -60,22 +60,19 @@ signoff: build
 LOGIC_RTL   ?= rtl/idac8_dec.sv
 LOGIC_BUILD ?= build/logic
 
-$(LOGIC_BUILD)/idac8_dec_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_tb.sv
+# Compiled on every call, which takes well under a second, so a patched copy of the RTL is never stale. A
+# run that stops before its last line fails, whatever vvp returns.
+logic_tb:
 	@mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/idac8_dec_tb.vvp $(LOGIC_RTL) rtl/tb/idac8_dec_tb.sv
+	vvp -n $(LOGIC_BUILD)/idac8_dec_tb.vvp > $(LOGIC_BUILD)/logic_tb.log; status=$$?; \
+	  cat $(LOGIC_BUILD)/logic_tb.log; [ $$status = 0 ] && grep -q '^logic_tb: done' $(LOGIC_BUILD)/logic_tb.log
 
-$(LOGIC_BUILD)/idac8_dec_reset_tb.vvp: $(LOGIC_RTL) rtl/tb/idac8_dec_reset_tb.sv
+logic_reset:
 	@mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -Wall -o $@ $^
-
-# A run that stops before its last line fails, whatever vvp returns.
-logic_tb: $(LOGIC_BUILD)/idac8_dec_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/logic_tb.log; status=$$?; cat $(LOGIC_BUILD)/logic_tb.log; \
-	  [ $$status = 0 ] && grep -q '^logic_tb: done' $(LOGIC_BUILD)/logic_tb.log
-
-logic_reset: $(LOGIC_BUILD)/idac8_dec_reset_tb.vvp
-	vvp -n $< > $(LOGIC_BUILD)/logic_reset.log; status=$$?; cat $(LOGIC_BUILD)/logic_reset.log; \
-	  [ $$status = 0 ] && grep -q '^logic_reset: done' $(LOGIC_BUILD)/logic_reset.log
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/idac8_dec_reset_tb.vvp $(LOGIC_RTL) rtl/tb/idac8_dec_reset_tb.sv
+	vvp -n $(LOGIC_BUILD)/idac8_dec_reset_tb.vvp > $(LOGIC_BUILD)/logic_reset.log; status=$$?; \
+	  cat $(LOGIC_BUILD)/logic_reset.log; [ $$status = 0 ] && grep -q '^logic_reset: done' $(LOGIC_BUILD)/logic_reset.log
 
 # The stock OpenROAD flow in build/flow, timing at each corner, and the routed netlist in both benches.
 flow:
