@@ -136,7 +136,8 @@ block with OpenSTA one corner at a time from `6_final.odb` and the flow's `6_fin
 
 - Slow corner: `ss_n40C_1v60`, the kit's nearest view below the 1.62 V supply floor. At 1.60 V the cold view
   is the slower one: the same routed block has 6.44 ns of setup slack there and 6.66 ns at `ss_100C_1v60`
-  (`flow/sta.tcl` with each view, run once outside the bench).
+  (`flow/sta.tcl` with each view, run once outside the bench). The kit has no Liberty view above 100 C, so the
+  top of the 125 C range is not timed.
 - Fast corner: `ff_n40C_1v95`, the nearest view to the 1.98 V ceiling. Hold slack is 0.32 ns there, 0.34 ns at
   `ff_100C_1v95` and 0.45 ns at `ff_n40C_1v76` (same runs). The 5 % derate covers the 30 mV between 1.95 V and
   1.98 V.
