@@ -1,0 +1,134 @@
+"""ngspice decks of the model's block runs: refgen, bias_casc and the array, each cell's on switch held."""
+from model import design
+
+# On switches as sw_drv sizes them for a cell of 16, 8, 4, 2 and 1 units (benches/unit_mc.sp has the same)
+SWITCH = {16: "W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029",
+          8: "W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.04833 nrs=0.04833",
+          4: "W=3.5 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16 nrd=0.08286 nrs=0.08286",
+          2: "W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145",
+          1: "W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145"}
+CELLS = len(design.CELL_UNITS)
+HOLD_STEP_V = 0.05       # output level steps of the Z_u sweep
+SUPPLY_STEP_V = 0.02     # VDDA steps of the bias-rejection sweep
+NOISE_BAND_HZ = (10.0, design.UPDATE_RATE_HZ / 2)
+
+
+def cell_names():
+    return [f"m_cell_{cell}" for cell in range(CELLS)]
+
+
+def circuit(title, header, netlist, root, seed=None, nominal=False):
+    """Reference, bias and one extracted array; every switch drain held V_HOLD below VDDA, read in VOUTi."""
+    lines = [f"* model: {title}"]
+    if seed is not None:
+        # A further array draw of the sample: ngspice keeps the first seed option, so this one goes
+        # ahead of the header's.
+        lines.append(f".option seed={seed}")
+    lines += [f".include {header}",
+              f".include {netlist}",
+              f".include {root}/spice/refgen.spice"]
+    if nominal:
+        # The devices as the kit has them at the corner, without a mismatch draw: the last value counts.
+        lines.append(".param MC_MM_SWITCH=0")
+    lines += ["",
+              "* SUPPLY, REFERENCE AND BIAS",
+              "VDDA vdda 0 {vdd}",
+              "VREF vref_source 0 {vref} ac 1",
+              "RREF vref_source vref 1k",
+              "XREF vdda 0 vref ibn ibc ibs refgen",
+              "XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc",
+              "",
+              "* OUTPUT LEVEL",
+              "* VSENSE carries the full-scale current; HSENSE turns it into a node voltage for .noise.",
+              f"VHOLD vdda hold_top {design.V_HOLD_DROP_V}",
+              "VSENSE hold_top hold 0",
+              "HSENSE sense 0 VSENSE 1",
+              "",
+              "* ARRAY AND ON SWITCHES",
+              "XARRAY 0 vbn vbc " + " ".join(f"c{cell}" for cell in range(CELLS - 1, -1, -1)) + " cs_array"]
+    for cell, units in enumerate(design.CELL_UNITS):
+        lines.append(f"XSW{cell} c{cell} vdda out{cell} 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 {SWITCH[units]} "
+                     "sa=0 sb=0 sd=0 mult=1 m=1")
+        lines.append(f"VOUT{cell} hold out{cell} 0")
+    return "\n".join(lines) + "\n"
+
+
+def print_cells():
+    lines = [f"let m_cell_{cell} = i(VOUT{cell})" for cell in range(CELLS)]
+    return "\n".join(lines) + "\nprint " + " ".join(cell_names()) + "\n"
+
+
+def mismatch(header, netlist, root, seed=None):
+    """Operating point of one array draw, the header's own seed or a further one: the cell currents."""
+    title = "array draw, the sample's seed" if seed is None else f"array draw, seed {seed}"
+    return (circuit(title, header, netlist, root, seed) +
+            ".control\nop\n" + print_cells() + "let m_done = 1\nprint m_done\nquit 0\n.endc\n.end\n")
+
+
+def mismatch_expected():
+    return cell_names() + ["m_done"]
+
+
+def main(header, netlist, root, vdd):
+    """Without mismatch: full scale, Z_u sweep, bias rejection, R_REF's resistor, .noise."""
+    hold = design.V_HOLD_DROP_V
+    length = design.R_REF_LENGTH_UM
+    text = circuit("block runs at the corner", header, netlist, root, nominal=True)
+    text += f"""
+* LONE RESISTORS OF R_REF'S WIDTH
+* The drawn length and twice it, each at VREF's field, so that the pair gives the length's share and the
+* heads' share of R_REF at the corner.
+VRA ra 0 {{vref}}
+XRA 0 ra 0 sky130_fd_pr__res_high_po_1p41 L={length}
+VRB rb 0 {{2 * vref}}
+XRB 0 rb 0 sky130_fd_pr__res_high_po_1p41 L={2 * length}
+
+.control
+op
+let m_ifs = i(VSENSE)
+let m_vbn = v(vbn)
+let m_vbc = v(vbc)
+let m_r_a = v(ra) / -i(VRA)
+let m_r_b = v(rb) / -i(VRB)
+print m_ifs m_vbn m_vbc m_r_a m_r_b
+
+* OUTPUT IMPEDANCE
+* Tight tolerances: the full-scale current moves by a few ppm over the sweep.
+option reltol=1e-7 abstol=1e-15 vntol=1e-9
+dc VHOLD {hold - HOLD_STEP_V} {hold + HOLD_STEP_V} {HOLD_STEP_V}
+let m_ifs_hold_low = i(VSENSE)[0]
+let m_ifs_hold_high = i(VSENSE)[2]
+print m_ifs_hold_low m_ifs_hold_high
+
+* BIAS REJECTION
+dc VDDA {vdd - SUPPLY_STEP_V:.4f} {vdd + SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}
+let m_ifs_supply_low = i(VSENSE)[0]
+let m_ifs_supply_high = i(VSENSE)[2]
+print m_ifs_supply_low m_ifs_supply_high
+
+* NOISE
+* KLU has no .noise in ngspice: the default solver takes over from here, its own operating point first.
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
+option sparse
+op
+noise v(sense) VREF dec 20 {NOISE_BAND_HZ[0]} {NOISE_BAND_HZ[1]} 1
+* The integrated plot is current after .noise; the spectrum's plot is the one before it.
+let m_onoise_total = onoise_total
+let m_rref_thermal = onoise_total_r.xref.xvi.xrref.x0.rbody_thermal
+let m_rfilt_thermal = onoise_total_r.xbias.xrfilt.rbody_thermal
+print m_onoise_total m_rref_thermal m_rfilt_thermal
+setplot previous
+wrdata noise_spectrum.txt onoise_spectrum
+let m_done = 1
+print m_done
+quit 0
+.endc
+.end
+"""
+    return text
+
+
+def main_expected():
+    return ["m_ifs", "m_vbn", "m_vbc", "m_r_a", "m_r_b", "m_ifs_hold_low", "m_ifs_hold_high",
+                           "m_ifs_supply_low", "m_ifs_supply_high", "m_onoise_total", "m_rref_thermal",
+                           "m_rfilt_thermal", "m_done"]
