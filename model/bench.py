@@ -31,20 +31,24 @@ def environment():
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
     seed = os.environ.get("SIGNOFF_SEED", "")
-    if not seed.isdigit():
-        raise BenchError("no mismatch seed (SIGNOFF_SEED): the model's rows run with samples, "
-                         "for example signoff sim CONFIG model --samples 3")
+    if seed and not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED is not a seed: {seed!r}")
     return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vref": float(os.environ["SIGNOFF_VREF"]), "seed": int(seed),
+            "vref": float(os.environ["SIGNOFF_VREF"]), "seed": int(seed) if seed else None,
             "root": os.getcwd()}
 
 
 def block_runs(env):
-    """Raw figures of the main deck and of every further array draw."""
+    """Raw figures of the corner deck and of every array draw."""
+    spectrum = os.path.join(env["folder"], "noise_spectrum.txt")
+    if os.path.exists(spectrum):
+        os.remove(spectrum)
     main = spice.run(decks.main(env["header"], env["netlist"], env["root"], env["vdd"]), "model_blocks",
                      env["folder"], decks.main_expected())
     draws = []
+    if env["seed"] is None:
+        return main, draws
     for draw in range(ARRAY_DRAWS):
         seed = None if draw == 0 else env["seed"] * 1000 + draw
         cells = spice.run(decks.mismatch(env["header"], env["netlist"], env["root"], seed),
@@ -53,14 +57,13 @@ def block_runs(env):
     return main, draws
 
 
-def figures(env, main, draws, spectrum):
-    sigma_u, sigma_error = blockruns.pooled_sigma(draws)
+def corner_figures(env, main, spectrum):
+    """What the block runs give without mismatch, and the model's full scale against the transistors'."""
     z_unit = blockruns.output_impedance(main["m_ifs_hold_low"], main["m_ifs_hold_high"])
     sheet, heads = blockruns.resistor(main["m_r_a"], main["m_r_b"])
     r_ref = blockruns.r_ref(sheet, heads)
     ifs_model = design.full_scale_a(env["vref"], r_ref)
     ifs_transistor = main["m_ifs"]
-    ifs_sample = sum(draws[0])
     lsb = ifs_model / design.UNITS
     slope = blockruns.supply_slope(main["m_ifs_supply_low"], main["m_ifs_supply_high"])
     if main["m_rref_thermal"] <= 0:
@@ -69,28 +72,14 @@ def figures(env, main, draws, spectrum):
     noise_rms = noise.integrated(frequency, density)
     if abs(noise_rms / main["m_onoise_total"] - 1) > 0.02:
         raise BenchError(f"integrated noise {noise_rms:.4g} A against ngspice's {main['m_onoise_total']:.4g} A")
-
-    # MONTE CARLO
     i_unit = ifs_model / design.UNITS
-    population = montecarlo.run(sigma_u, i_unit, z_unit, design.R_LOAD_OHM, design.V_HOLD_DROP_V, DACS,
-                                 [MC_SEED, env["seed"]])
     nominal = transfer.output_current(montecarlo.cell_sums(np.zeros((1, design.UNITS))), i_unit, z_unit,
                                       design.R_LOAD_OHM, design.V_HOLD_DROP_V)
-    mid = design.CODES // 2
-    inl_yield = population.inl_yield(INL_LIMIT_LSB)
     values = {
-        "inl_yield_pct": 100 * inl_yield,
-        "dnl_yield_pct": 100 * population.dnl_yield(DNL_LIMIT_LSB),
-        "inl025_yield_pct": 100 * population.inl_yield(INL_STRETCH_LSB),
-        "inl_yield_error_pct": 100 * montecarlo.yield_error(inl_yield, DACS),
         "fs_error_pct": 100 * abs(ifs_model - ifs_transistor) / ifs_transistor,
         "fs_error_signed_pct": 100 * (ifs_model - ifs_transistor) / ifs_transistor,
-        "fs_error_sample_pct": 100 * (ifs_model - ifs_sample) / ifs_sample,
         "ifs_model_ua": 1e6 * ifs_model,
         "ifs_transistor_ua": 1e6 * ifs_transistor,
-        "ifs_sample_ua": 1e6 * ifs_sample,
-        "sigma_u_pct": 100 * sigma_u,
-        "sigma_u_sampling_error_pct": 100 * sigma_error * sigma_u,
         "z_u_gohm": 1e-9 * z_unit,
         "inl_load_lsb": float(np.abs(transfer.inl(nominal)).max()),
         "r_ref_kohm": 1e-3 * r_ref,
@@ -101,9 +90,30 @@ def figures(env, main, draws, spectrum):
         "noise_rms_lsb_10hz_5mhz": noise_rms / lsb,
         "noise_density_pa_rthz_1khz": 1e12 * noise.spot(frequency, density, NOISE_SPOT_HZ),
         "noise_rref_share_pct_10hz_5mhz": 100 * (main["m_rref_thermal"] / noise_rms) ** 2,
+    }
+    return values, {"ifs_model": ifs_model, "i_unit": i_unit, "z_unit": z_unit}
+
+
+def mismatch_figures(env, draws, corner):
+    """Unit sigma pooled over the sample's array draws, then the Monte Carlo of model DACs it feeds."""
+    sigma_u, sigma_error = blockruns.pooled_sigma(draws)
+    ifs_sample = sum(draws[0])
+    population = montecarlo.run(sigma_u, corner["i_unit"], corner["z_unit"], design.R_LOAD_OHM,
+                                design.V_HOLD_DROP_V, DACS, [MC_SEED, env["seed"]])
+    mid = design.CODES // 2
+    inl_yield = population.inl_yield(INL_LIMIT_LSB)
+    values = {
+        "inl_yield_pct": 100 * inl_yield,
+        "dnl_yield_pct": 100 * population.dnl_yield(DNL_LIMIT_LSB),
+        "inl025_yield_pct": 100 * population.inl_yield(INL_STRETCH_LSB),
+        "inl_yield_error_pct": 100 * montecarlo.yield_error(inl_yield, DACS),
+        "sigma_u_pct": 100 * sigma_u,
+        "sigma_u_sampling_error_pct": 100 * sigma_error * sigma_u,
         "inl_sigma_mid_lsb": float(population.inl[:, mid].std()),
         "dnl_sigma_carry_lsb": float(population.dnl[:, mid - 1].std()),
         "dnl_sigma_unit_step_lsb": float(population.dnl[:, mid].std()),
+        "ifs_sample_ua": 1e6 * ifs_sample,
+        "fs_error_sample_pct": 100 * (corner["ifs_model"] - ifs_sample) / ifs_sample,
     }
     return values, population
 
@@ -120,13 +130,19 @@ def main():
         env = environment()
         main_figures, draws = block_runs(env)
         spectrum = noise.read_spectrum(os.path.join(env["folder"], "noise_spectrum.txt"))
-        values, population = figures(env, main_figures, draws, spectrum)
-        write_distribution(os.path.join(env["folder"], "model_mc.txt"), population)
+        values, corner = corner_figures(env, main_figures, spectrum)
+        if draws:
+            more, population = mismatch_figures(env, draws, corner)
+            values.update(more)
+            write_distribution(os.path.join(env["folder"], "model_mc.txt"), population)
     except (BenchError, spice.SimulationError, blockruns.BlockRunError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("model: noise figures are estimates from .noise at a static full-scale code; "
           "ngspice has no periodic noise analysis")
+    if not draws:
+        print("model: no mismatch seed, so no unit sigma and no Monte Carlo in this run; "
+              "the yield figures come from the mismatch samples")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
