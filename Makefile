@@ -95,5 +95,12 @@ slowramps: build
 	done; \
 	grep -h ': t_settle_us' build/slowramps/*.log | tee build/slowramps/table.txt; exit $$status
 
+# MODEL: GRADIENT TABLE FOR THE DATASHEET
+# Worst INL and DNL from threshold gradients, drawn placement against a row-by-row one.
+.PHONY: gradient
+gradient:
+	@mkdir -p build/model
+	$(PYTHON) -m model.gradient build/model/gradient.md
+
 clean:
 	rm -rf build

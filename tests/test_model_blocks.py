@@ -1,0 +1,164 @@
+import os
+
+import numpy as np
+import pytest
+
+from model import bench, blockruns, design, noise, spice
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+EXPECTED = ["m_ifs", "m_r_a", "m_done"]
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# LOG PARSER
+
+def test_parser_reads_a_good_log():
+    values = spice.parse(read("model_log_good.txt"), EXPECTED)
+    assert values["m_ifs"] == pytest.approx(510.57e-6)
+    assert values["m_r_a"] == pytest.approx(25043)
+
+
+@pytest.mark.parametrize("case", ["model_log_missing.txt", "model_log_garbled.txt", "model_log_nan.txt",
+                                  "model_log_twice.txt", "model_log_failed.txt"])
+def test_parser_refuses_a_bad_log(case):
+    with pytest.raises(spice.SimulationError):
+        spice.parse(read(case), EXPECTED)
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    deck = "* broken\n.include nokit_models.spice\nV1 a 0 1\n.control\nop\nlet m_done = 1\nprint m_done\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "broken", str(tmp_path), ["m_done"])
+
+
+def test_ngspice_garbled_figure_fails_the_run(tmp_path):
+    deck = "* garbled\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho m_ifs = 1.0e-3x\nlet m_done = 1\nprint m_done\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "garbled", str(tmp_path), ["m_ifs", "m_done"])
+
+
+def test_ngspice_good_figure(tmp_path):
+    deck = "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet m_i = -i(V1)\nprint m_i\n.endc\n.end\n"
+    assert spice.run(deck, "good", str(tmp_path), ["m_i"])["m_i"] == pytest.approx(1e-3)
+
+
+# BLOCK-RUN FIGURES
+
+def test_pooled_sigma_known_answer():
+    rng = np.random.default_rng(3)
+    units = np.array(design.CELL_UNITS)
+    draws = []
+    for _ in range(400):
+        eps = rng.normal(0, 0.01, size=design.UNITS)
+        bounds = np.cumsum((0,) + design.CELL_UNITS)
+        draws.append([2e-6 * np.sum(1 + eps[lo:hi]) for lo, hi in zip(bounds[:-1], bounds[1:])])
+    sigma, error = blockruns.pooled_sigma(draws)
+    assert error == pytest.approx(1 / np.sqrt(2 * 400 * 18))
+    assert abs(sigma / 0.01 - 1) < 3 * error
+    assert units.sum() == 255
+
+
+def test_unit_errors_of_equal_units_are_zero():
+    cells = 2e-6 * np.array(design.CELL_UNITS)
+    assert np.allclose(blockruns.unit_errors(cells), 0)
+
+
+def test_unit_error_of_one_high_cell():
+    cells = 2e-6 * np.array(design.CELL_UNITS, dtype=float)
+    cells[18] *= 1.01
+    errors = blockruns.unit_errors(cells)
+    assert errors[18] > 0 > errors[4]
+
+
+@pytest.mark.parametrize("cells", [[1e-6] * 18, [1e-6] * 18 + [-1e-6]])
+def test_unit_errors_refuse_a_wrong_draw(cells):
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.unit_errors(cells)
+
+
+def test_output_impedance_known_answer():
+    # 255 units of 40 Gohm: 6.375 nA/V at full scale, 0.6375 nA over the 0.1 V sweep
+    assert blockruns.output_impedance(510e-6 + 0.31875e-9, 510e-6 - 0.31875e-9) == pytest.approx(40e9)
+
+
+def test_output_impedance_refuses_a_rising_current():
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.output_impedance(510e-6 - 1e-9, 510e-6 + 1e-9)
+
+
+def test_resistor_sheet_and_heads():
+    sheet, heads = blockruns.resistor(25000.0, 49000.0)
+    assert sheet == pytest.approx(24000.0 / design.R_REF_LENGTH_UM * design.R_REF_WIDTH_UM)
+    assert heads == pytest.approx(1000.0)
+    assert blockruns.r_ref(sheet, heads) == pytest.approx(25000.0)
+
+
+def test_resistor_refuses_swapped_lengths():
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.resistor(49000.0, 25000.0)
+
+
+def test_supply_slope_sign():
+    assert blockruns.supply_slope(510e-6, 510.1e-6) > 0 > blockruns.supply_slope(510.1e-6, 510e-6)
+
+
+# NOISE
+
+def test_flat_spectrum_integrates_to_density_times_root_band():
+    frequency = np.logspace(1, 6, 101)
+    assert noise.integrated(frequency, np.full(101, 1e-12)) == pytest.approx(1e-12 * np.sqrt(1e6 - 10), rel=1e-9)
+
+
+def test_flicker_spectrum_integrates_to_log_band():
+    frequency = np.logspace(1, 6, 11)
+    density = np.sqrt(1e-20 / frequency)
+    assert noise.integrated(frequency, density) == pytest.approx(np.sqrt(1e-20 * np.log(1e5)), rel=1e-9)
+
+
+def test_spot_density():
+    frequency = np.logspace(1, 6, 11)
+    assert noise.spot(frequency, np.sqrt(1e-20 / frequency), 1e3) == pytest.approx(np.sqrt(1e-23))
+
+
+@pytest.mark.parametrize("case", ["model_noise_short.txt", "model_noise_garbled.txt", "model_noise_absent.txt"])
+def test_bad_spectrum_fails(case):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(os.path.join(CASES, case))
+
+
+# BENCH
+
+def test_bench_fails_without_its_environment(monkeypatch, capsys):
+    for name in ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]:
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys):
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
+                        "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(name, value)
+
+    def failed(*args):
+        raise spice.SimulationError("simulation reported: doAnalyses: Too many iterations without convergence")
+    monkeypatch.setattr(spice, "run", failed)
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "Too many iterations" in output.err
+    assert "=" not in output.out
+
+
+def test_distribution_file(tmp_path):
+    population = bench.montecarlo.run(0.01, 2e-6, np.inf, 0.0, 0.0, 5, 1)
+    path = tmp_path / "model_mc.txt"
+    bench.write_distribution(str(path), population)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "inl_max_lsb dnl_max_lsb"
+    assert len(lines) == 6
+    assert np.allclose(np.loadtxt(str(path), skiprows=1)[:, 0], population.inl_max, rtol=1e-5)
