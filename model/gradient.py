@@ -60,7 +60,7 @@ def table(layout="layout/cs_array.tcl"):
 def markdown(rows):
     lines = [f"Worst |INL| and |DNL| in LSB from a threshold gradient alone: {GRADIENT_MV:g} mV across the "
              f"units (linear) or from the centre to a corner (quadratic), g_m/I_D = {design.UNIT_GM_OVER_ID:g} /V "
-             "(model, placement read from layout/cs_array.tcl).",
+             "(model, written by make gradient from the placement in layout/cs_array.tcl).",
              "",
              "| gradient | common centroid (drawn) INL | DNL | row by row INL | DNL |",
              "|---|---|---|---|---|"]

@@ -40,8 +40,8 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.48 % | 0.60 % (ss_n40C_1v62) | extracted array |
 | inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0008 LSB | 0.0018 LSB (ff_125C_1v98) | extracted array |
 | dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0003 LSB | 0.0004 LSB (ff_125C_1v98) | extracted array |
-| inl_yield: INL <= 0.5 LSB at 99 % yield | >= 99 % | not built (model) | | model |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield | >= 99 % | not built (model) | | model |
+| inl_yield: INL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
 | supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.31 LSB | 0.40 LSB (ff_125C_1v98) | extracted array |
 | ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.47 LSB (ss_n40C_1v62) | extracted array |
 | ripple_1mhz_ff_1v62: the same at ff, 125 C, 1.62 V (crossing (b)) | <= 1 LSB | | 0.38 LSB | extracted array |
@@ -55,12 +55,12 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 22.9 nA (ff_125C_1v98) | extracted array |
 | reference_drain_level: follower drain at VDDA 1.62 V | >= 0.8 V | 1.07 V | 0.87 V (ss_n40C_1v62) | extracted array |
 | reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 84 mV | -14.5 mV (ff_125C_1v98), missed | extracted array |
-| model_fs_agreement: model against transistors | <= 2 % | not built (model) | | model |
+| model_fs_agreement: model against transistors | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
 | fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.57 uA | typical corner only | extracted array |
 | function: code error over twelve codes | <= 0.5 LSB | 0.005 LSB | 0.011 LSB (ff_125C_1v98) | extracted array |
 | logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | not built | | logic |
 | flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | not built | | flow |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | not built (model) | | model |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
 | ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.80 LSB (ss_n40C_1v62) | extracted array |
 
 Every binding transistor row is met at the three corners with the extracted array. The rows named
@@ -91,6 +91,90 @@ The stack, bias and driver figures are printed by `function` at every corner:
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
 and recorded in `docs/crossings.md`: every row is met there with the drawn array, and the least unit margin
 is 86 mV (83 mV in the worst of 5 seeds) at ss/125 C/1.62 V/res low.
+
+## Error and yield model
+
+`model/` is the DAC's error and noise model in Python (numpy, scipy). It runs as the command bench `model`
+of `signoff/idac8.toml`: at each corner it simulates the reference, the bias and the extracted array with
+every cell's on switch held, takes the device figures from those runs, and feeds them to a Monte Carlo of
+10,000 model DACs. Its equations:
+
+- I(k) = sum over the units on of I_u (1 + eps_j) (1 - (V_OUT(k) - V_0) / (Z_u I_u)), eps_j ~ N(0, sigma_u^2).
+  V_OUT(k) = R_L I(k) is the output's drop below VDDA in the 1 kohm load, and V_0 = 0.51 V the drop at
+  which the block runs hold the switches, where I_u is defined. Codes turn on C[4 + i] for D[7:4] > i and
+  the binary cells C[3:0] of 8, 4, 2 and 1 units.
+- INL and DNL are endpoint figures in the code's own LSB, (I(255) - I(0)) / 255.
+- I_FS = VREF / R_REF x 1 (IBN mirror) x 255 / 10 (array over replica), with R_REF = R_sq L / W + R_heads.
+- Supply shift = |dI_FS / dVDDA| x 0.36 V in the corner's LSB.
+- Output noise is the .noise spectrum of the full-scale current, integrated from 10 Hz to 5 MHz. ngspice has
+  no periodic noise analysis, so this is an estimate at a static code; the bench says so wherever it prints it.
+
+| parameter | value | from |
+|---|---|---|
+| segmentation | 15 cells of 16 units, binary 8/4/2/1 | architecture, "Blocks" (cs_array) |
+| replica units | 10 (array gain 25.5) | architecture, "Blocks" (bias_casc) |
+| IBN mirror | 1:1 | architecture, "Block diagram" |
+| R_REF geometry | res_high_po, W = 1.41 um, L = 107.53 um | architecture, "Blocks" (vi_ref, about 107 um, tuned at tt) |
+| load, V_0 | 1 kohm to VDDA, 0.51 V | architecture, "Ports of idac8" |
+| sigma_u | pooled over 8 array draws, 144 degrees of freedom | block run, mismatch at the sample's seed |
+| Z_u | full scale over the held output level +-50 mV | block run, no mismatch |
+| R_sq, R_heads | lone resistors of W = 1.41 um, L and 2L, at VREF's field | block run, no mismatch |
+| dI_FS / dVDDA | full scale over VDDA +-20 mV | block run, no mismatch |
+| noise | .noise of the full-scale current, default solver | block run, no mismatch |
+| transistor full scale | the same deck's operating point | block run, no mismatch |
+
+sigma_u pools e_i = (I_cell,i / (n_i I_u) - 1) sqrt(n_i) over the 19 cells of each draw, whose variance is
+sigma_u^2 (1 - n_i / 255) about the draw's own mean, so the estimate has 18 degrees of freedom a draw and a
+relative sampling error of 1 / sqrt(2 x 144) = 5.9 %. Draw 0 has the sample's own seed; draws 1 to 7 have
+seed 1000 x sample + d. A rerun of sample 1 at tt gave the same `model_mc.txt` byte for byte, and the three
+seeds gave sigma_u of 0.474, 0.540 and 0.525 %. The Monte Carlo draws from numpy's default_rng([20261222,
+sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
+Each sample run writes `model_mc.txt` (worst |INL| and |DNL| of each model DAC) into its run folder.
+
+Figures of `signoff sim signoff/idac8.toml model --corner CORNER` at commit 85efcb3, one corner at a time
+with its three samples (`--samples 3` at tt): the model fed with block runs on the extracted array and the
+other blocks' schematics. A range is over the three samples.
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|
+| inl_yield_pct (row >= 99) | 100 | 100 | 100 |
+| dnl_yield_pct (row >= 99) | 100 | 100 | 100 |
+| inl025_yield_pct (stretch, >= 99) | 100 | 100 | 100 |
+| fs_error_pct (row <= 2) | 0.28 | 0.14 | 1.42 |
+| full scale, model / transistors | 509.1 / 510.6 uA | 463.9 / 464.5 uA | 558.5 / 566.6 uA |
+| sigma_u_pct | 0.47 to 0.54 | 0.59 to 0.67 | 0.37 to 0.42 |
+| inl_sigma_mid_lsb | 0.038 to 0.043 | 0.047 to 0.054 | 0.030 to 0.034 |
+| dnl_sigma_carry_lsb | 0.026 to 0.030 | 0.033 to 0.037 | 0.021 to 0.024 |
+| z_u_gohm | 35.2 | 38.5 | 12.3 |
+| inl_load_lsb (Z_u and the load alone) | 0.0005 | 0.0004 | 0.0013 |
+| r_ref_sheet_ohm_sq, r_ref_kohm | 324.7, 25.04 | 356.4, 27.49 | 296.1, 22.83 |
+| supply_shift_lsb | 0.26 | 0.32 | 0.33 |
+| noise_rms_lsb_10hz_5mhz (estimate) | 0.041 | 0.042 | 0.040 |
+| noise_density_pa_rthz_1khz (estimate) | 396 | 398 | 394 |
+| fs_error_sample_pct, against the sample's transistors | -0.06 to 2.11 | 0.11 to 2.78 | -1.23 to 0.57 |
+
+`fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
+mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`docs/failures.md`), which
+the model leaves out. Slips made on a scratch copy and run at tt without samples moved `fs_error_pct` from
+-0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8), -4.9 % (R_REF 102.53 um)
+and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
+a resistor slip shows once it passes about 2 %, less at ff, where the model already reads 1.4 % low.
+
+A bench run at one corner takes about 18 s for a sample (nine decks on one thread) and 6 s without one.
+`make gradient` writes `build/model/gradient.md`, the INL and DNL that threshold gradients leave with the
+drawn placement and with a row-by-row one:
+
+| gradient (1 mV) | drawn INL | drawn DNL | row by row INL | row by row DNL |
+|---|---|---|---|---|
+| linear x | 0.0003 | 0.0003 | 0.0167 | 0.0296 |
+| linear y | 0.0003 | 0.0003 | 0.2711 | 0.1240 |
+| linear diagonal | 0.0000 | 0.0000 | 0.1345 | 0.0600 |
+| quadratic | 0.0210 | 0.0135 | 0.0203 | 0.0142 |
+
+The tests (`tests/test_model*.py`) hold the model to the specification's three known answers: Var INL(k) =
+(N - k) k / N sigma^2 from its own Monte Carlo within sampling error (Cong and Geiger, "Formulation of INL
+and DNL Yield Estimation in Current-Steering D/A Converters", section 2, eq. 5a), 0.15 % unit sigma from the
+closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+4 segmentation.
 
 ## Layout of the core
 
@@ -147,6 +231,7 @@ make test             # measurement tests (pytest), then signoff run on signoff/
 make layout           # build/gds/cs_array.gds and the VSSA drop at full scale
 make crossings        # each block's shortest bench at the six crossings, outside CI (CROSS_JOBS=2)
 make slowramps        # 10 us, 100 us and 1 ms supply ramps and a brown-out, outside CI
+make gradient         # build/model/gradient.md: INL from threshold gradients, drawn and row-by-row placement
 signoff sim signoff/idac8.toml staircase --corner tt_27C_1v80    # one bench at one corner
 $PYTHON_EXE layout/cs_array_png.py                               # docs/cs_array.png from the GDS
 ```

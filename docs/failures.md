@@ -212,3 +212,31 @@ pairs alone, as each entry says.
   The margins are now taken by `benches/post_loop.py` from the loop gain that the deck writes: the phase at
   the crossing is brought into (-360, 0], so the swapped loop reads -99.3 deg, and the gain-margin search
   starts only above a unity crossing. Its tests use closed-form two- and three-pole loops.
+
+## Error and yield model
+
+- **.noise stopped under KLU.** The configuration sets `options = "klu"` for every run, and ngspice 45
+  answers "Noise simulation is not (yet) supported with 'option KLU'". The model's corner deck runs its DC
+  analyses under KLU, then sets `option sparse` and takes a fresh operating point before `noise`. Without
+  that operating point, the noise analysis after a VDDA sweep stopped with "Too many iterations without
+  convergence". Under the default solver the kit's poly resistors make thermal noise (R_REF's body gives
+  1.6 to 2.8 % of the output noise power, RFILT more), which the bench checks on every run.
+- **Further array draws were copies of the first.** A `.option seed=N` placed after the header left every
+  draw with the header's seed (ngspice keeps the first seed option), so eight decks gave one array eight
+  times. The bench's own seed line now goes ahead of the header; the draws differ, and draw 0, which has no
+  seed line, reproduces `unit_mc` of the same sample (451.29 uA at ss_n40C_1v62, seed 1).
+- **Several arrays in one deck did not pay.** ngspice's subcircuit and parameter expansion grew faster than
+  the square of the array count: 4.7, 13.4, 38.5 and 75.3 s for one to four extracted arrays with their
+  switches, and about 300 s for eight (one thread, ss header with mismatch). Each array draw is now its own
+  deck of about 2 s.
+- **Full scale moves with mismatch by about 1.5 % sigma, mostly in the IBN mirror.** The 1:1 lvt mirror of
+  vi_ref (eight W/L = 20/2 um units a side at 2.5 uA each) sits near weak inversion. Over eleven seeds at
+  ss_n40C_1v62, IBN / I_REF read 0.968 to 1.024, and the OTA input 497.6 to 503.1 mV over nine of them (schematic blocks,
+  extracted array, operating points). A model without mismatch cannot follow one draw: against the sample's
+  own transistors it reads 0.1 to 2.8 % (ss_n40C_1v62, seeds 1 to 3). The model row compares the model with
+  the transistors at the corner without mismatch, and the bench prints the sample's figure beside it as
+  `fs_error_sample_pct`. No row of the specification bounds full scale away from tt.
+- **The IBN mirror reads 1.1 % high at ff_125C_1v98 without mismatch.** With the OTA's +0.96 mV offset and
+  the array's 25.53 to 25.5 ratio, the transistor full scale is 566.6 uA against the model's 558.5 uA, so
+  `model_fs_agreement` reads 1.42 % there against 2 %. It is met, with less margin than at tt (0.28 %) and
+  ss_n40C_1v62 (0.14 %).
