@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from model import bench, blockruns, design, noise, spice
+from model import bench, blockruns, decks, design, noise, spice
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 EXPECTED = ["m_ifs", "m_r_a", "m_done"]
@@ -162,3 +162,87 @@ def test_distribution_file(tmp_path):
     assert lines[0] == "inl_max_lsb dnl_max_lsb"
     assert len(lines) == 6
     assert np.allclose(np.loadtxt(str(path), skiprows=1)[:, 0], population.inl_max, rtol=1e-5)
+
+
+# DECKS
+
+def test_further_draw_seed_goes_ahead_of_the_header():
+    deck = decks.mismatch("HEADER.spice", "CELLS.spice", "/root", seed=5).splitlines()
+    assert deck.index(".option seed=5") < deck.index(".include HEADER.spice")
+
+
+def test_sample_draw_keeps_the_header_seed():
+    assert ".option seed" not in decks.mismatch("HEADER.spice", "CELLS.spice", "/root")
+
+
+def test_corner_deck_turns_mismatch_off_after_the_header():
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", 1.8).splitlines()
+    assert deck.index(".param MC_MM_SWITCH=0") > deck.index(".include HEADER.spice")
+
+
+def test_corner_deck_leaves_klu_before_noise():
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", 1.8).splitlines()
+    noise = next(index for index, line in enumerate(deck) if line.startswith("noise "))
+    assert deck.index("option sparse") < deck.index("op", deck.index("option sparse")) < noise
+
+
+# BENCH AGAINST A STAND-IN NGSPICE
+# The stand-in prints a log of the tt run (sample 1) for each deck, or a spoilt copy, and writes the
+# noise spectrum where the corner deck would.
+
+FAKE = """#!/bin/sh
+case "$2" in
+  model_blocks.sp) cat {blocks}; cp {spectrum} noise_spectrum.txt ;;
+  *) cat {array} ;;
+esac
+exit {status}
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, blocks, status=0):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (tmp_path / "blocks.log").write_text(blocks)
+    script = folder / "ngspice"
+    script.write_text(FAKE.format(blocks=tmp_path / "blocks.log", array=os.path.join(CASES, "model_array_tt.log"),
+                                  spectrum=os.path.join(CASES, "model_noise_tt.txt"), status=status))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    for name, value in {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
+                        "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(name, value)
+    return run
+
+
+def test_bench_reads_good_block_runs(tmp_path, monkeypatch, capsys):
+    run = fake_ngspice(tmp_path, monkeypatch, read("model_blocks_tt.log"))
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["fs_error_pct"]) == pytest.approx(0.28294, rel=1e-4)
+    assert float(figures["z_u_gohm"]) == pytest.approx(35.151, rel=1e-4)
+    assert "estimate" in out and "periodic noise" in out
+    assert (run / "model_mc.txt").read_text().startswith("inl_max_lsb dnl_max_lsb\n")
+
+
+@pytest.mark.parametrize("spoil, status, says", [
+    (lambda log: log.replace("m_r_a = 2.504279313215e+04", "m_r_a = 2.504279313215e+0.4"), 0, "not a number"),
+    (lambda log: log.replace("m_done = 1.000000000000e+00\n", ""), 0, "missing"),
+    (lambda log: log.replace("m_onoise_total = 8.089310095442e-08", "m_onoise_total = nan"), 0, "not finite"),
+    (lambda log: log, 1, "exited 1"),
+    (lambda log: "doAnalyses: Too many iterations without convergence\n" + log, 0, "Too many iterations"),
+    (lambda log: log.replace("m_ifs_hold_low = 5.105734560915e-04", "m_ifs_hold_low = 5.105720000000e-04"), 0,
+     "does not fall"),
+    (lambda log: log.replace("m_rref_thermal = 1.182427972245e-08", "m_rref_thermal = 0.0"), 0, "no thermal noise"),
+    (lambda log: log.replace("m_onoise_total = 8.089310095442e-08", "m_onoise_total = 4.0e-08"), 0,
+     "integrated noise"),
+])
+def test_bench_fails_on_a_bad_block_run(tmp_path, monkeypatch, capsys, spoil, status, says):
+    fake_ngspice(tmp_path, monkeypatch, spoil(read("model_blocks_tt.log")), status)
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert says in output.err
+    assert "=" not in output.out
