@@ -1,7 +1,7 @@
 """Command bench `model`: block runs at the corner, then a Monte Carlo of 10,000 model DACs.
 
 Runs from the project root under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the
-extracted array with the other blocks), SIGNOFF_VDD, SIGNOFF_VREF and, for a mismatch sample,
+extracted array with the other blocks), SIGNOFF_VREF and, for a mismatch sample,
 SIGNOFF_SEED. Prints its figures as `name = number`; exits non-zero when a simulation fails or a figure
 is missing or garbled.
 """
@@ -26,7 +26,7 @@ class BenchError(RuntimeError):
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VREF"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -34,7 +34,7 @@ def environment():
     if seed and not seed.isdigit():
         raise BenchError(f"SIGNOFF_SEED is not a seed: {seed!r}")
     return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "netlist": os.environ["SIGNOFF_NETLIST"],
             "vref": float(os.environ["SIGNOFF_VREF"]), "seed": int(seed) if seed else None,
             "root": os.getcwd()}
 
@@ -44,7 +44,7 @@ def block_runs(env):
     spectrum = os.path.join(env["folder"], "noise_spectrum.txt")
     if os.path.exists(spectrum):
         os.remove(spectrum)
-    main = spice.run(decks.main(env["header"], env["netlist"], env["root"], env["vdd"]), "model_blocks",
+    main = spice.run(decks.main(env["header"], env["netlist"], env["root"]), "model_blocks",
                      env["folder"], decks.main_expected())
     draws = []
     if env["seed"] is None:

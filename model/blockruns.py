@@ -54,6 +54,6 @@ def r_ref(sheet, heads, length=design.R_REF_LENGTH_UM, width=design.R_REF_WIDTH_
     return sheet * length / width + heads
 
 
-def supply_slope(ifs_low, ifs_high, step=decks.SUPPLY_STEP_V):
-    """dI_FS / dVDDA."""
-    return (ifs_high - ifs_low) / (2 * step)
+def supply_slope(ifs_low, ifs_high, span=design.VDDA_RANGE_V):
+    """dI_FS / dVDDA, the chord over the supply range."""
+    return (ifs_high - ifs_low) / (span[1] - span[0])

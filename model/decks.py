@@ -9,7 +9,6 @@ SWITCH = {16: "W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029"
           1: "W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145"}
 CELLS = len(design.CELL_UNITS)
 HOLD_STEP_V = 0.05       # output level steps of the Z_u sweep
-SUPPLY_STEP_V = 0.02     # VDDA steps of the bias-rejection sweep
 NOISE_BAND_HZ = (10.0, design.UPDATE_RATE_HZ / 2)
 
 
@@ -69,7 +68,7 @@ def mismatch_expected():
     return cell_names() + ["m_done"]
 
 
-def main(header, netlist, root, vdd):
+def main(header, netlist, root):
     """Without mismatch: full scale, Z_u sweep, bias rejection, R_REF's resistor, .noise."""
     hold = design.V_HOLD_DROP_V
     length = design.R_REF_LENGTH_UM
@@ -101,7 +100,9 @@ let m_ifs_hold_high = i(VSENSE)[2]
 print m_ifs_hold_low m_ifs_hold_high
 
 * BIAS REJECTION
-dc VDDA {vdd - SUPPLY_STEP_V:.4f} {vdd + SUPPLY_STEP_V:.4f} {SUPPLY_STEP_V}
+* Over the whole supply range at the corner's process and temperature: full scale bows with VDDA, so the
+* slope at one end would miss part of the shift.
+dc VDDA {design.VDDA_RANGE_V[0]} {design.VDDA_RANGE_V[1]} {(design.VDDA_RANGE_V[1] - design.VDDA_RANGE_V[0]) / 2:.4f}
 let m_ifs_supply_low = i(VSENSE)[0]
 let m_ifs_supply_high = i(VSENSE)[2]
 print m_ifs_supply_low m_ifs_supply_high

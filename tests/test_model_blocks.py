@@ -176,12 +176,12 @@ def test_sample_draw_keeps_the_header_seed():
 
 
 def test_corner_deck_turns_mismatch_off_after_the_header():
-    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", 1.8).splitlines()
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root").splitlines()
     assert deck.index(".param MC_MM_SWITCH=0") > deck.index(".include HEADER.spice")
 
 
 def test_corner_deck_leaves_klu_before_noise():
-    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", 1.8).splitlines()
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root").splitlines()
     noise = next(index for index, line in enumerate(deck) if line.startswith("noise "))
     assert deck.index("option sparse") < deck.index("op", deck.index("option sparse")) < noise
 
