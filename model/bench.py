@@ -1,10 +1,4 @@
-"""Command bench `model`: block runs at the corner, then a Monte Carlo of 10,000 model DACs.
-
-Runs from the project root under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the
-extracted array with the other blocks), SIGNOFF_VREF and, for a mismatch sample,
-SIGNOFF_SEED. Prints its figures as `name = number`; exits non-zero when a simulation fails or a figure
-is missing or garbled.
-"""
+"""Command bench `model`: block runs at the corner, then a Monte Carlo of 10,000 model DACs."""
 import os
 import sys
 
@@ -33,9 +27,12 @@ def environment():
     seed = os.environ.get("SIGNOFF_SEED", "")
     if seed and not seed.isdigit():
         raise BenchError(f"SIGNOFF_SEED is not a seed: {seed!r}")
+    try:
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VREF is not a voltage: {os.environ['SIGNOFF_VREF']!r}") from None
     return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vref": float(os.environ["SIGNOFF_VREF"]), "seed": int(seed) if seed else None,
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vref": vref, "seed": int(seed) if seed else None,
             "root": os.getcwd()}
 
 

@@ -40,8 +40,8 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.48 % | 0.60 % (ss_n40C_1v62) | extracted array |
 | inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0008 LSB | 0.0018 LSB (ff_125C_1v98) | extracted array |
 | dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0003 LSB | 0.0004 LSB (ff_125C_1v98) | extracted array |
-| inl_yield: INL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
+| inl_yield: INL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
 | supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.31 LSB | 0.40 LSB (ff_125C_1v98) | extracted array |
 | ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.47 LSB (ss_n40C_1v62) | extracted array |
 | ripple_1mhz_ff_1v62: the same at ff, 125 C, 1.62 V (crossing (b)) | <= 1 LSB | | 0.38 LSB | extracted array |
@@ -55,12 +55,12 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 22.9 nA (ff_125C_1v98) | extracted array |
 | reference_drain_level: follower drain at VDDA 1.62 V | >= 0.8 V | 1.07 V | 0.87 V (ss_n40C_1v62) | extracted array |
 | reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 84 mV | -14.5 mV (ff_125C_1v98), missed | extracted array |
-| model_fs_agreement: model against transistors | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
+| model_fs_agreement: model against transistors | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model, `signoff sim` at 269032a, see "Error and yield model" |
 | fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.57 uA | typical corner only | extracted array |
 | function: code error over twelve codes | <= 0.5 LSB | 0.005 LSB | 0.011 LSB (ff_125C_1v98) | extracted array |
 | logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | not built | | logic |
 | flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | not built | | flow |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 85efcb3, see "Error and yield model" |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
 | ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.80 LSB (ss_n40C_1v62) | extracted array |
 
 Every binding transistor row is met at the three corners with the extracted array. The rows named
@@ -105,7 +105,8 @@ every cell's on switch held, takes the device figures from those runs, and feeds
   the binary cells C[3:0] of 8, 4, 2 and 1 units.
 - INL and DNL are endpoint figures in the code's own LSB, (I(255) - I(0)) / 255.
 - I_FS = VREF / R_REF x 1 (IBN mirror) x 255 / 10 (array over replica), with R_REF = R_sq L / W + R_heads.
-- Supply shift = |dI_FS / dVDDA| x 0.36 V in the corner's LSB.
+- Supply shift = |dI_FS / dVDDA| x 0.36 V in the corner's LSB, the slope taken as the chord over the
+  supply range because full scale bows with VDDA (2.7 uA/V at 1.5 V, 2.0 uA/V at 2.0 V at ff_125C_1v98).
 - Output noise is the .noise spectrum of the full-scale current, integrated from 10 Hz to 5 MHz. ngspice has
   no periodic noise analysis, so this is an estimate at a static code; the bench says so wherever it prints it.
 
@@ -117,9 +118,9 @@ every cell's on switch held, takes the device figures from those runs, and feeds
 | R_REF geometry | res_high_po, W = 1.41 um, L = 107.53 um | architecture, "Blocks" (vi_ref, about 107 um, tuned at tt) |
 | load, V_0 | 1 kohm to VDDA, 0.51 V | architecture, "Ports of idac8" |
 | sigma_u | pooled over 8 array draws, 144 degrees of freedom | block run, mismatch at the sample's seed |
-| Z_u | full scale over the held output level +-50 mV | block run, no mismatch |
+| Z_u | full scale over the held output level +-50 mV, where it is lowest | block run, no mismatch |
 | R_sq, R_heads | lone resistors of W = 1.41 um, L and 2L, at VREF's field | block run, no mismatch |
-| dI_FS / dVDDA | full scale over VDDA +-20 mV | block run, no mismatch |
+| dI_FS / dVDDA | chord of full scale over VDDA 1.62 to 1.98 V | block run, no mismatch |
 | noise | .noise of the full-scale current, default solver | block run, no mismatch |
 | transistor full scale | the same deck's operating point | block run, no mismatch |
 
@@ -131,7 +132,7 @@ seeds gave sigma_u of 0.474, 0.540 and 0.525 %. The Monte Carlo draws from numpy
 sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
 Each sample run writes `model_mc.txt` (worst |INL| and |DNL| of each model DAC) into its run folder.
 
-Figures of `signoff sim signoff/idac8.toml model --corner CORNER` at commit 85efcb3, one corner at a time
+Figures of `signoff sim signoff/idac8.toml model --corner CORNER` at commit 269032a, one corner at a time
 with its three samples (`--samples 3` at tt): the model fed with block runs on the extracted array and the
 other blocks' schematics. A range is over the three samples.
 
@@ -148,17 +149,21 @@ other blocks' schematics. A range is over the three samples.
 | z_u_gohm | 35.2 | 38.5 | 12.3 |
 | inl_load_lsb (Z_u and the load alone) | 0.0005 | 0.0004 | 0.0013 |
 | r_ref_sheet_ohm_sq, r_ref_kohm | 324.7, 25.04 | 356.4, 27.49 | 296.1, 22.83 |
-| supply_shift_lsb | 0.26 | 0.32 | 0.33 |
+| supply_shift_lsb | 0.26 | 0.27 | 0.37 |
 | noise_rms_lsb_10hz_5mhz (estimate) | 0.041 | 0.042 | 0.040 |
 | noise_density_pa_rthz_1khz (estimate) | 396 | 398 | 394 |
 | fs_error_sample_pct, against the sample's transistors | -0.06 to 2.11 | 0.11 to 2.78 | -1.23 to 0.57 |
 
 `fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
 mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`docs/failures.md`), which
-the model leaves out. Slips made on a scratch copy and run at tt without samples moved `fs_error_pct` from
+the model leaves out. Slips made on a scratch copy of commit 85efcb3 and run at tt without samples moved `fs_error_pct` from
 -0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8), -4.9 % (R_REF 102.53 um)
 and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
 a resistor slip shows once it passes about 2 %, less at ff, where the model already reads 1.4 % low.
+
+Z_u is read where the output sits lowest. Over the whole swing (0 to 0.51 V below VDDA) full scale moves
+4.6 nA at ff_125C_1v98 in a DC sweep of the held level, so the single Z_u overstates the load's INL,
+itself 0.0013 LSB there.
 
 A bench run at one corner takes about 18 s for a sample (nine decks on one thread) and 6 s without one.
 `make gradient` writes `build/model/gradient.md`, the INL and DNL that threshold gradients leave with the
