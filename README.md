@@ -110,6 +110,9 @@ every cell's on switch held, takes the device figures from those runs, and feeds
 - Output noise is the .noise spectrum of the full-scale current, integrated from 10 Hz to 5 MHz. ngspice has
   no periodic noise analysis, so this is an estimate at a static code; the bench says so wherever it prints it.
 
+The design's intent is typed in `model/design.py` from the plan, "idac8 - architecture", by section; what
+the devices do at the corner comes from the block runs.
+
 | parameter | value | from |
 |---|---|---|
 | segmentation | 15 cells of 16 units, binary 8/4/2/1 | architecture, "Blocks" (cs_array) |
@@ -156,9 +159,9 @@ other blocks' schematics. A range is over the three samples.
 
 `fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
 mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`docs/failures.md`), which
-the model leaves out. Slips made on a scratch copy of commit 85efcb3 and run at tt without samples moved `fs_error_pct` from
--0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8), -4.9 % (R_REF 102.53 um)
-and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
+the model leaves out. Slips made on a scratch copy of commit 85efcb3 and run at tt without samples moved
+`fs_error_pct` from -0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8),
+-4.9 % (R_REF 102.53 um) and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
 a resistor slip shows once it passes about 2 %, less at ff, where the model already reads 1.4 % low.
 
 Z_u is read where the output sits lowest. Over the whole swing (0 to 0.51 V below VDDA) full scale moves
@@ -167,7 +170,9 @@ itself 0.0013 LSB there.
 
 A bench run at one corner takes about 18 s for a sample (nine decks on one thread) and 6 s without one.
 `make gradient` writes `build/model/gradient.md`, the INL and DNL that threshold gradients leave with the
-drawn placement and with a row-by-row one:
+placement of `layout/cs_array.tcl` and with a row-by-row one. The threshold moves 1 mV across the units
+(linear) or from the centre to a corner (quadratic), and g_m/I_D = 8 /V from the plan's V_ov of 0.25 V.
+Model figures, `make gradient` at 269032a:
 
 | gradient (1 mV) | drawn INL | drawn DNL | row by row INL | row by row DNL |
 |---|---|---|---|---|
