@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: all build typical netlists cosim layout test pytest signoff clean crossings slowramps
+.PHONY: sheets-equal datasheet
 all: build typical
 
 build: netlists cosim layout
@@ -24,6 +25,26 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# LEAF SHEETS AGAINST A REVISION
+# Netlists the leaves of REF and of the work tree, one xschem at a time, and compares them device for device.
+# A sheet whose labels short two nets fails here even when the netlists agree.
+REF        ?= main
+SHEETS_DIR := build/sheets_equal
+XSCHEM_NET := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' --pipe
+sheets-equal:
+	@rm -rf $(SHEETS_DIR); mkdir -p $(SHEETS_DIR)/ref $(SHEETS_DIR)/work $(HOME)/.xschem
+	@for cell in $(CELLS); do \
+	  git show $(REF):cells/$$cell.sch > $(SHEETS_DIR)/ref/$$cell.sch || exit 1; \
+	  cp cells/$$cell.sch $(SHEETS_DIR)/work/$$cell.sch; \
+	  for side in ref work; do \
+	    $(XSCHEM_NET) -o $(SHEETS_DIR)/$$side -N $$cell.spice $(SHEETS_DIR)/$$side/$$cell.sch \
+	      < /dev/null > $(SHEETS_DIR)/$$side/$$cell.log 2>&1 \
+	      || { cat $(SHEETS_DIR)/$$side/$$cell.log; echo "xschem failed on $$side/$$cell.sch"; exit 1; }; \
+	    if grep -i -E 'short|error' $(SHEETS_DIR)/$$side/$$cell.log; then echo "in $$side/$$cell.sch"; exit 1; fi; \
+	  done; \
+	done
+	$(PYTHON) tools/netlist_norm.py $(SHEETS_DIR)/ref $(SHEETS_DIR)/work $(CELLS)
 
 # DECODER FOR D_COSIM
 cosim: build/rtl/idac8_dec.vvp

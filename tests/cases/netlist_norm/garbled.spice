@@ -1,0 +1,3 @@
++ nf=1
+.subckt cell A
+.ends
