@@ -4,84 +4,109 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -100 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -400 -70 0 0 {name=p2 lab=VSSA}
-C {opin.sym} -400 -40 0 0 {name=p3 lab=VGP}
-C {opin.sym} -400 -10 0 0 {name=p4 lab=VCP}
-C {opin.sym} -400 20 0 0 {name=p5 lab=VGN}
-C {opin.sym} -400 50 0 0 {name=p6 lab=VCN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDDA}
-T {PMOS diode, the OTA's tail unit at I_B} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MP2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-T {matched to MP1, feeds the NMOS diode} 400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MN1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=VSSA}
-T {NMOS diode, the OTA's folding-sink unit} 820 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2[7:0] W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-T {K = 8 units: dVgs across RB sets I_B} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 260 0 0 {name=RB L=170 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 230 0 1 {name=l17 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 0 290 0 1 {name=l18 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -20 260 0 0 {name=l19 sig_type=std_logic lab=VSSA}
-T {about 40 kOhm: I_B 2.2 to 4.7 uA over corners} -20 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=MP3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 400 260 0 0 {name=l21 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 440 290 0 1 {name=l22 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 440 260 0 1 {name=l23 sig_type=std_logic lab=VDDA}
-T {start-up sense, one I_B copy} 400 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MW[31:0] W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=l24 sig_type=std_logic lab=SX,W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1}
-C {lab_pin.sym} 820 260 0 0 {name=l25 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 860 290 0 1 {name=l26 sig_type=std_logic lab=W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1,VSSA}
-C {lab_pin.sym} 860 260 0 1 {name=l27 sig_type=std_logic lab=VSSA}
-T {weak pull-down, 32 in series: about 0.1 uA, far below the sense copy} 820 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 260 0 0 {name=MSI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1240 260 0 0 {name=l29 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 1280 290 0 1 {name=l30 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 1280 260 0 1 {name=l31 sig_type=std_logic lab=VDDA}
-T {injector into the NMOS diode, off once SX is high; lvt to act at ss, -40 C} 1240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=CSX W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
-C {lab_pin.sym} 0 490 0 1 {name=l32 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 0 550 0 1 {name=l33 sig_type=std_logic lab=VSSA}
-T {0.2 pF holds SX low while VDDA ramps, so the injector fires} -20 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=MP4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l34 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 400 520 0 0 {name=l35 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 440 550 0 1 {name=l36 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 440 520 0 1 {name=l37 sig_type=std_logic lab=VDDA}
-T {VCN feed, one I_B copy} 400 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 520 0 0 {name=MDC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l38 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 820 520 0 0 {name=l39 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 860 550 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 860 520 0 1 {name=l41 sig_type=std_logic lab=VSSA}
-T {VCN diode, W = 1 um keeps the output cascode saturated at ff, 125 C} 820 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 520 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=l42 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1240 520 0 0 {name=l43 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 1280 550 0 1 {name=l44 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1280 520 0 1 {name=l45 sig_type=std_logic lab=VSSA}
-T {VCP sink, one I_B copy} 1240 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MDP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l46 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} -20 780 0 0 {name=l47 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 20 810 0 1 {name=l48 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 20 780 0 1 {name=l49 sig_type=std_logic lab=VDDA}
-T {VCP diode, OTA mirror Vsd near 0.25 V at tt} -20 830 0 0 0.2 0.2 {}
+C {iopin.sym} -500 -380 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} -500 60 0 1 {name=p2 lab=VSSA}
+C {opin.sym} -200 -180 0 1 {name=p3 lab=VGP}
+C {opin.sym} 2450 -190 0 0 {name=p4 lab=VCP}
+C {opin.sym} 300 -240 0 0 {name=p5 lab=VGN}
+C {opin.sym} 1600 -230 0 0 {name=p6 lab=VCN}
+N -500 -380 2020 -380 {}
+N -500 60 2020 60 {}
+T {SELF-BIASED CORE} -100 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 1 {name=MP1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N -20 -300 -20 -330 {}
+N -20 -330 -20 -380 {}
+T {PMOS diode, the OTA's tail unit at I_B} -160 -315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 220 -300 220 -330 {}
+N 220 -330 220 -380 {}
+T {matched to MP1, feeds the NMOS diode} 340 -315 0 0 0.2 0.2 {}
+N 20 -300 180 -300 {}
+N 80 -300 80 -220 {}
+N 80 -220 -20 -220 {}
+N -20 -270 -20 -150 {}
+N -20 -180 -200 -180 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 1 {name=MN2[7:0] W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -20 -120 -140 -120 {}
+N -140 -120 -140 60 {}
+T {K = 8 units: dVgs across RB sets I_B} -160 -135 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MN1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 -120 220 -90 {}
+N 220 -90 220 60 {}
+T {NMOS diode, the OTA's folding-sink unit} 340 -135 0 0 0.2 0.2 {}
+N 20 -120 180 -120 {}
+N 120 -120 120 -200 {}
+N 120 -200 220 -200 {}
+N 220 -270 220 -150 {}
+N 220 -240 300 -240 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} -20 -30 0 0 {name=RB L=170 model=res_high_po_1p41 spiceprefix=X mult=1}
+N -20 -90 -20 -60 {}
+C {lab_wire.sym} -20 -75 0 0 {name=l1 sig_type=std_logic lab=RS}
+N -20 0 -20 60 {}
+N -40 -30 -140 -30 {}
+T {about 40 kOhm: I_B 2.2 to 4.7 uA over corners} -160 -45 0 1 0.2 0.2 {}
+T {START-UP} 680 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MP3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 -300 0 0 {name=l2 sig_type=std_logic lab=VGP}
+N 720 -300 720 -330 {}
+N 720 -330 720 -380 {}
+T {start-up sense, one I_B copy} 820 -315 0 0 0.2 0.2 {}
+N 720 -270 720 -200 {}
+N 720 -200 1030 -200 {}
+C {lab_wire.sym} 900 -200 0 0 {name=l3 sig_type=std_logic lab=SX}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -120 0 0 {name=CSX W=10 L=10 model=cap_mim_m3_1 spiceprefix=X MF=1}
+N 800 -150 800 -200 {}
+N 800 -90 800 60 {}
+T {0.2 pF holds SX low while VDDA ramps,
+so the injector fires} 900 -135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -300 0 0 {name=MSI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1030 -200 1030 -300 {}
+N 1070 -300 1070 -330 {}
+N 1070 -330 1070 -380 {}
+N 1070 -270 1070 -230 {}
+C {lab_pin.sym} 1070 -230 0 1 {name=l4 sig_type=std_logic lab=VGN}
+T {injector into the NMOS diode, off once SX is high;
+lvt to act at ss, -40 C} 1170 -315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MW[31:0] W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 720 170 720 150 {}
+N 720 150 840 150 {}
+C {lab_pin.sym} 840 150 0 1 {name=l5 sig_type=std_logic lab=SX,W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1}
+N 720 230 720 250 {}
+N 720 250 840 250 {}
+C {lab_pin.sym} 840 250 0 1 {name=l6 sig_type=std_logic lab=W31,W30,W29,W28,W27,W26,W25,W24,W23,W22,W21,W20,W19,W18,W17,W16,W15,W14,W13,W12,W11,W10,W9,W8,W7,W6,W5,W4,W3,W2,W1,VSSA}
+N 720 200 840 200 {}
+C {lab_pin.sym} 840 200 0 1 {name=l7 sig_type=std_logic lab=VSSA}
+N 680 200 640 200 {}
+C {lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
+T {weak pull-down, 32 in series: about 0.1 uA, far below the sense copy} 560 290 0 0 0.2 0.2 {}
+T {VCN LEG} 1480 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MP4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 -300 0 0 {name=l9 sig_type=std_logic lab=VGP}
+N 1520 -300 1520 -330 {}
+N 1520 -330 1520 -380 {}
+T {VCN feed, one I_B copy} 1640 -315 0 0 0.2 0.2 {}
+N 1520 -270 1520 -150 {}
+N 1520 -230 1600 -230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -120 0 0 {name=MDC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1480 -120 1450 -120 {}
+N 1450 -120 1450 -200 {}
+N 1450 -200 1520 -200 {}
+N 1520 -120 1520 -90 {}
+N 1520 -90 1520 60 {}
+T {VCN diode, W = 1 um keeps the output
+cascode saturated at ff, 125 C} 1640 -135 0 0 0.2 0.2 {}
+T {VCP LEG} 1980 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MDP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1980 -300 1950 -300 {}
+N 1950 -300 1950 -220 {}
+N 1950 -220 2020 -220 {}
+N 2020 -300 2020 -330 {}
+N 2020 -330 2020 -380 {}
+T {VCP diode, OTA mirror Vsd near 0.25 V at tt} 2140 -315 0 0 0.2 0.2 {}
+N 2020 -270 2020 -150 {}
+N 2020 -190 2450 -190 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -120 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -120 0 0 {name=l10 sig_type=std_logic lab=VGN}
+N 2020 -120 2020 -90 {}
+N 2020 -90 2020 60 {}
+T {VCP sink, one I_B copy} 2140 -135 0 0 0.2 0.2 {}
