@@ -212,3 +212,10 @@ pairs alone, as each entry says.
   The margins are now taken by `benches/post_loop.py` from the loop gain that the deck writes: the phase at
   the crossing is brought into (-360, 0], so the swapped loop reads -99.3 deg, and the gain-margin search
   starts only above a unity crossing. Its tests use closed-form two- and three-pole loops.
+
+## Schematic sheets
+
+- **A shorted label passed silently in batch.** With `-q`, xschem netlisted a sheet whose label tied VSSA
+  onto the VDDA rail, wrote a netlist with a garbled `.subckt` line and printed nothing; only its exit code
+  (10) told. `make sheets-equal` runs xschem with `--pipe`, which prints "Error: Net shorted: VDDA - VSSA",
+  and fails on that line or on a non-zero exit, before it compares the netlists.
