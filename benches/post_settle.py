@@ -1,4 +1,4 @@
-"""Settling time of the mid-scale steps."""
+"""Settling time of the mid-scale steps, and the glitch impulse at the major carry."""
 
 import os
 
@@ -12,11 +12,32 @@ WINDOW = 10e-9
 GUARD = 2e-9
 CODES = [0xFF, 0x00, 0x80, 0x00, 0x7F, 0x80, 0x7F]
 STEPS = {"t_00_80_ns": 2, "t_80_00_ns": 3, "t_7f_80_ns": 5, "t_80_7f_ns": 6}
+GLITCHES = {"glitch_7f_80": 5, "glitch_80_7f": 6}
+R_LOAD = 1e3            # the load resistor of each output; the glitch is the voltage across it
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"), ["time", "i(vrp)", "v(clk)"])
+def lobes(time, value, start, stop, final):
+    """Areas of value - final above and below zero over [start, stop], piecewise linear.
+
+    Returns (positive area, negative area); the second is zero or negative.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"glitch window {start:.4g}..{stop:.4g} s outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    e = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)])) - final
+    # split each segment that changes sign at its zero crossing
+    change = np.nonzero(e[:-1] * e[1:] < 0)[0]
+    crossing = t[change] - e[change] * (t[change + 1] - t[change]) / (e[change + 1] - e[change])
+    t = np.insert(t, change + 1, crossing)
+    e = np.insert(e, change + 1, 0.0)
+    positive = float(np.trapezoid(np.maximum(e, 0.0), t))
+    negative = float(np.trapezoid(np.minimum(e, 0.0), t))
+    return positive, negative
+
+
+def measure(path, vdd):
+    table = read_table(path, ["time", "i(vrp)", "v(clk)"])
     time, current = table["time"], table["i(vrp)"]
     falling = edge_times(time, table["v(clk)"], vdd / 2, falling=True)
 
@@ -24,21 +45,35 @@ def main():
         end = FIRST_SWITCH + (index + 1) * HOLD - GUARD
         return window_mean(time, current, end - WINDOW, end)
 
-    lsb = (final(0) - final(1)) / 255
-    if lsb <= 0:
-        raise MeasureError("full-scale level is not above the zero-code level")
-    results = {}
-    for name, index in STEPS.items():
+    def switching_edge(index):
         nominal = FIRST_SWITCH + index * HOLD
+        if falling.size == 0:
+            raise MeasureError("no falling clock edge")
         nearest = falling[np.argmin(np.abs(falling - nominal))]
         if abs(nearest - nominal) > 5e-9:
             raise MeasureError(f"no falling clock edge near {nominal * 1e9:.0f} ns")
-        stop = FIRST_SWITCH + (index + 1) * HOLD - GUARD
-        results[name] = settling_time(time, current, nearest, stop, final(index), 0.5 * lsb)
+        return nearest, FIRST_SWITCH + (index + 1) * HOLD - GUARD
 
-    figures = {name: value * 1e9 for name, value in results.items()}
+    lsb = (final(0) - final(1)) / 255
+    if lsb <= 0:
+        raise MeasureError("full-scale level is not above the zero-code level")
+    figures = {}
+    for name, index in STEPS.items():
+        edge, stop = switching_edge(index)
+        figures[name] = settling_time(time, current, edge, stop, final(index), 0.5 * lsb) * 1e9
     figures["t_settle_ns"] = max(figures.values())
+
+    # glitch impulse: area of the load voltage's deviation from its final value after the edge, in pV s
+    for name, index in GLITCHES.items():
+        edge, stop = switching_edge(index)
+        positive, negative = lobes(time, R_LOAD * current, edge, stop, R_LOAD * final(index))
+        figures[name + "_pos_pvs"] = positive * 1e12
+        figures[name + "_neg_pvs"] = negative * 1e12
     return figures
+
+
+def main():
+    return measure(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"), float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":
