@@ -1,0 +1,858 @@
+#!/usr/bin/env python3
+"""Write docs/datasheet.md and its plots from a sign-off run folder of idac8.
+
+Usage: datasheet.py [--run build/signoff/idac8] [--out docs/datasheet.md]. Fails only when the run folder or
+its report.json is missing or unreadable, or when the pin table disagrees with the top's .subckt line; every
+other missing figure or file is written into the datasheet as missing and said on stderr.
+"""
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import check_extracted  # noqa: E402
+import post_settle  # noqa: E402
+from measure import MeasureError, read_table  # noqa: E402
+
+PLOT_PREFIX = "ds_"
+R_LOAD = 1e3
+CORNER_ORDER = ["tt_27C_1v80", "ss_n40C_1v62", "ff_125C_1v98"]
+
+# Pins of idac8, as the architecture's ports table gives them; checked against the .subckt line.
+PINS = [
+    ("VDDA", "supply", "1.62 to 1.98 V", "one supply for analog, drivers and logic"),
+    ("VSSA", "supply", "0 V", "ground"),
+    ("VREF", "input", "0.5 V", "reference voltage, gate load only"),
+    ("CLK", "input", "CMOS, 10 MHz", "register loads on the rising edge, switches move on the falling edge"),
+    ("RST_N", "input", "CMOS", "asynchronous assert, synchronous release; the register then holds code 0"),
+    ("D[7:0]", "input", "CMOS", "sampled on the rising CLK edge"),
+    ("IOUTP", "output", ">= 1.0 V", "sinks code x I_LSB; load 1 kohm || 2 pF to VDDA"),
+    ("IOUTN", "output", ">= 1.0 V", "sinks the rest of the full-scale current; load as IOUTP"),
+]
+
+OPERATING = [
+    ("supply VDDA", "1.62", "1.80", "1.98", "V"),
+    ("junction temperature", "-40", "27", "125", "C"),
+    ("update rate", "", "10", "10", "MS/s"),
+    ("reference voltage VREF", "", "0.5", "", "V"),
+    ("full-scale current, typical corner, untrimmed", "504.9", "510", "515.1", "uA"),
+    ("load on each output, to VDDA", "", "1 kohm || 2 pF", "", ""),
+]
+
+
+class DatasheetError(Exception):
+    """An input that the datasheet cannot be written from."""
+
+
+def warn(message):
+    print(f"datasheet: {message}", file=sys.stderr)
+
+
+# READERS
+
+def read_report(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no report")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: unreadable: {error}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a report")
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path}: no spec check with items")
+    return report
+
+
+def read_values(path):
+    """spec/values.csv: one row per row, corner (and sample statistic) and value."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"row", "where", "value", "unit"}
+        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: header lacks {', '.join(sorted(needed))}")
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if not record["row"] or not record["where"]:
+                raise DatasheetError(f"{path}:{number}: row or where is empty")
+            rows.append({"row": record["row"], "where": record["where"], "value": value,
+                         "unit": record["unit"], "netlist": record.get("netlist", "")})
+    return rows
+
+
+def read_figures(path):
+    """A post script's log: "name = number" lines; other lines are words and are left alone."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            name, equals, value = line.partition(" = ")
+            if not equals:
+                continue
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {value.strip()!r} is not a number") from None
+    return figures
+
+
+def read_pending(path):
+    """signoff/pending: KEY, white space, reason."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    pending = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            key, _, reason = line.strip().partition(" ")
+            if not reason.strip():
+                raise DatasheetError(f"{path}:{number}: {key} has no reason")
+            pending[key] = reason.strip()
+    return pending
+
+
+def read_config(path):
+    """The sign-off configuration with its includes: corners and spec rows, in the order written."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: unreadable: {error}") from None
+    corners, rows = [], []
+    include = config.get("include")
+    if include:
+        base = os.path.dirname(os.path.dirname(os.path.abspath(path)))
+        included = include if os.path.isabs(include) else os.path.join(base, include)
+        corners, rows = read_config(included)
+    corners += config.get("corner", [])
+    rows += config.get("spec", [])
+    for row in rows:
+        if "name" not in row or "figure" not in row:
+            raise DatasheetError(f"{path}: a spec row without name or figure")
+    return corners, rows
+
+
+def read_model_mc(path):
+    """model_mc.txt: header inl_max_lsb dnl_max_lsb, one model DAC a line."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["inl_max_lsb", "dnl_max_lsb"]:
+            raise DatasheetError(f"{path}: header {' '.join(header)!r}, expected 'inl_max_lsb dnl_max_lsb'")
+        values = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values.append([float(field) for field in fields])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: not a number") from None
+            if len(fields) != 2:
+                raise DatasheetError(f"{path}:{number}: {len(fields)} fields")
+    if not values:
+        raise DatasheetError(f"{path}: no model DAC")
+    data = np.array(values)
+    if not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{path}: non-finite value")
+    return data[:, 0], data[:, 1]
+
+
+def read_linearity(path):
+    """staircase linearity.txt: code, current, INL and DNL; the last code has no DNL."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 4:
+                raise DatasheetError(f"{path}:{number}: {len(fields)} fields")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: not a number") from None
+    if len(rows) < 3:
+        raise DatasheetError(f"{path}: fewer than three codes")
+    data = np.array(rows)
+    return data[:, 0], data[:, 2], data[:, 3]
+
+
+def subckt_ports(path, name):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise DatasheetError(f"{path}: no .subckt {name}")
+
+
+def expand_pin(name):
+    match = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+    if not match:
+        return [name]
+    base, high, low = match.group(1), int(match.group(2)), int(match.group(3))
+    step = -1 if high >= low else 1
+    return [f"{base}{bit}" for bit in range(high, low + step, step)]
+
+
+def check_pins(ports):
+    typed = [port for name, *_ in PINS for port in expand_pin(name)]
+    if typed != ports:
+        raise DatasheetError(f"pin table {' '.join(typed)} differs from the .subckt line {' '.join(ports)}")
+
+
+def layout_size(path):
+    """The layout script's log: "cs_array: W x H um"."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"cs_array: ([\d.]+) x ([\d.]+) um\s*$", line)
+            if match:
+                return float(match.group(1)), float(match.group(2))
+    raise DatasheetError(f"{path}: no 'cs_array: W x H um' line")
+
+
+# RUN FOLDER
+
+class Run:
+    def __init__(self, folder, root, config):
+        self.folder = folder
+        self.root = root
+        self.report = read_report(os.path.join(folder, "report.json"))
+        self.corners, self.rows = read_config(config)
+        self.missing = []
+        try:
+            self.values = read_values(os.path.join(folder, "spec", "values.csv"))
+        except DatasheetError as error:
+            if os.path.isfile(os.path.join(folder, "spec", "values.csv")):
+                raise
+            self.note_missing(str(error))
+            self.values = []
+        try:
+            self.pending = read_pending(os.path.join(root, "signoff", "pending"))
+        except DatasheetError as error:
+            self.note_missing(str(error))
+            self.pending = {}
+        self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
+        self.notes = self.report["checks"]["spec"].get("notes", [])
+
+    def note_missing(self, message):
+        self.missing.append(message)
+        warn(message)
+
+    def corner_names(self):
+        names = [corner["name"] for corner in self.corners]
+        return sorted(names, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 99)
+
+    def vdd(self, corner):
+        for entry in self.corners:
+            if entry["name"] == corner:
+                return float(entry["vdd"])
+        raise DatasheetError(f"no corner {corner}")
+
+    def bench_dir(self, bench, corner):
+        return os.path.join(self.folder, "spec", bench, corner)
+
+    def post_figures(self, bench, corner):
+        path = os.path.join(self.bench_dir(bench, corner), "post.log")
+        try:
+            return read_figures(path)
+        except DatasheetError as error:
+            if os.path.isfile(path):
+                raise
+            self.note_missing(str(error))
+            return None
+
+    def row_values(self, name):
+        return {corner_of(record["where"]): record for record in self.values if record["row"] == name}
+
+    def commit(self):
+        try:
+            head = subprocess.run(["git", "-C", self.root, "rev-parse", "--short=12", "HEAD"],
+                                  capture_output=True, text=True, check=True).stdout.strip()
+            dirty = subprocess.run(["git", "-C", self.root, "status", "--porcelain", "--untracked-files=no"],
+                                   capture_output=True, text=True, check=True).stdout.strip()
+        except (OSError, subprocess.CalledProcessError):
+            self.note_missing(f"{self.root}: no git commit")
+            return "unknown"
+        return head + (" with local changes" if dirty else "")
+
+    def date(self):
+        stamp = os.path.getmtime(os.path.join(self.folder, "report.json"))
+        return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    def source(self, row):
+        """Where a row's figure comes from: the model, the logic's own benches, or transistors."""
+        bench = row["figure"].split(".")[0]
+        if bench == "model":
+            return "model, fed block runs with the extracted array"
+        if bench in ("logic_tb", "logic_reset"):
+            return "logic, the decoder's own bench"
+        if bench == "flow":
+            return "logic, the decoder's OpenROAD flow"
+        folder = os.path.join(self.folder, "spec", bench)
+        if not os.path.isdir(folder):
+            return "no run"
+        kinds = set()
+        for corner in sorted(os.listdir(folder)):
+            path = os.path.join(folder, corner, "cells.spice")
+            if not os.path.isfile(path):
+                continue
+            with open(path) as handle:
+                body = check_extracted.subcircuit(handle.read(), "cs_array")
+            if body is None:
+                kinds.add("schematic")
+            else:
+                kinds.add("extracted array" if check_extracted.extracted(body, 100)[0] else "schematic array")
+        if not kinds:
+            return "no run"
+        if kinds == {"extracted array"}:
+            return "extracted array, other blocks schematic"
+        return ", ".join(sorted(kinds))
+
+
+# FORMATTING
+
+def number(value, digits=4):
+    if value is None or not math.isfinite(value):
+        return "n/a"
+    if value == 0:
+        return "0"
+    magnitude = math.floor(math.log10(abs(value)))
+    decimals = max(0, digits - 1 - magnitude)
+    return f"{value:.{decimals}f}" if magnitude >= -4 else f"{value:.{digits - 1}e}"
+
+
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "max" in row:
+        return f"<= {row['max']:g} {unit}"
+    if "min" in row:
+        return f">= {row['min']:g} {unit}"
+    return "none"
+
+
+def verdict(run, row):
+    name = row["name"]
+    if row.get("stretch"):
+        for note in run.notes:
+            match = re.match(rf"stretch row {re.escape(name)}, ([^:]+):", note)
+            if match:
+                return f"stretch, {match.group(1).replace(' on the schematic', '')}"
+        return "stretch, not in the report"
+    item = run.items.get(name)
+    if item is None:
+        return "not in the report"
+    if item["status"] == "pass":
+        return "met"
+    return "missed" if run.row_values(name) else "not measured"
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where)[0]
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+# PLOTS
+
+def plot_setup():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.0})
+    return plt
+
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return os.path.basename(path)
+
+
+def plot_linearity(run, plt, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 2.8))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("staircase", corner), "linearity.txt")
+        try:
+            codes, inl, dnl = read_linearity(path)
+        except DatasheetError as error:
+            run.note_missing(str(error))
+            continue
+        axes[0].plot(codes, inl, label=corner)
+        axes[1].plot(codes[:-1], dnl[:-1], label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axes[0].set(xlabel="code", ylabel="INL (LSB)", title="endpoint INL, 256-code staircase")
+    axes[1].set(xlabel="code", ylabel="DNL (LSB)", title="DNL, same staircase")
+    axes[0].legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "linearity.png"))
+
+
+def plot_settle(run, plt, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 2.8))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("settle", corner), "settle.txt")
+        try:
+            table = read_table(path, ["time", "i(vrp)", "v(clk)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        time, current = table["time"], table["i(vrp)"]
+        step = post_settle.FIRST_SWITCH + 2 * post_settle.HOLD
+        inside = (time >= step - 5e-9) & (time <= step + 40e-9)
+        axes[0].plot((time[inside] - step) * 1e9, current[inside] * 1e6, label=corner)
+        carry = post_settle.FIRST_SWITCH + 5 * post_settle.HOLD
+        end = carry + post_settle.HOLD - post_settle.GUARD
+        final = np.mean(current[(time > end - post_settle.WINDOW) & (time < end)])
+        inside = (time >= carry - 5e-9) & (time <= carry + 30e-9)
+        axes[1].plot((time[inside] - carry) * 1e9, (current[inside] - final) * R_LOAD * 1e3, label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axes[0].set(xlabel="ns from the switching clock edge", ylabel="IOUTP load current (uA)", title="step 0x00 to 0x80")
+    axes[1].set(xlabel="ns from the switching clock edge", ylabel="load voltage - final (mV)",
+                title="major carry 0x7F to 0x80")
+    axes[0].legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "settle.png"))
+
+
+def plot_ripple(run, plt, out):
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("ripple", corner), "ripple.txt")
+        try:
+            table = read_table(path, ["time", "i(vrp)", "v(vsup)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        time, current = table["time"], table["i(vrp)"]
+        inside = (time >= 1e-6) & (time <= 4e-6)
+        mean = np.mean(current[inside])
+        axis.plot(time[inside] * 1e6, (current[inside] - mean) / (mean / 255), label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    for level in (-1, 1):
+        axis.axhline(level, color="k", linestyle="--", linewidth=0.8)
+    axis.set(xlabel="us", ylabel="I_FS - mean (LSB of the corner)",
+             title="full scale under 100 mV, 1 MHz on VDDA, clock running (limit dashed)")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "ripple.png"))
+
+
+def plot_startup(run, plt, out):
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("startup", corner), "startup.txt")
+        try:
+            table = read_table(path, ["time", "i(vrp)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        stride = max(1, table["time"].size // 4000)
+        axis.plot(table["time"][::stride] * 1e6, table["i(vrp)"][::stride] * 1e6, label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axis.set(xlabel="us from the start of the 1 us VDDA ramp", ylabel="IOUTP load current (uA)",
+             title="start-up")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "startup.png"))
+
+
+def plot_vref(run, plt, out):
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("vref", corner), "vref.txt")
+        try:
+            table = read_table(path, ["v-sweep", "i(vcell)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        axis.plot(table["v-sweep"], -table["i(vcell)"] * 1e6, label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axis.set(xlabel="VREF (V)", ylabel="full-scale current (uA)", title="full scale against VREF")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "vref.png"))
+
+
+def plot_model(run, plt, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("model", corner), "model_mc.txt")
+        try:
+            inl, dnl = read_model_mc(path)
+        except DatasheetError as error:
+            if os.path.isfile(path):
+                raise
+            run.note_missing(str(error))
+            continue
+        axes[0].hist(np.abs(inl), bins=60, histtype="step", label=corner)
+        axes[1].hist(np.abs(dnl), bins=60, histtype="step", label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    for axis, what in zip(axes, ("INL", "DNL")):
+        axis.axvline(0.5, color="k", linestyle="--", linewidth=0.8)
+        axis.set(xlabel=f"worst |{what}| of a model DAC (LSB)", ylabel="model DACs")
+    axes[0].axvline(0.25, color="k", linestyle=":", linewidth=0.8)
+    axes[0].set_title("INL: 0.5 LSB row (dashed), 0.25 LSB stretch (dotted)")
+    axes[1].set_title("DNL: 0.5 LSB row (dashed)")
+    axes[0].legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "model_mc.png"))
+
+
+# SECTIONS
+
+def section_rows(run, lines):
+    corners = run.corner_names()
+    lines += ["| row | limit | " + " | ".join(corners) + " | verdict | source | run |",
+              "|---" * (len(corners) + 5) + "|"]
+    empty = []
+    for row in run.rows:
+        values = run.row_values(row["name"])
+        cells = []
+        for corner in corners:
+            record = values.get(corner)
+            statistic = record["where"][len(corner):].strip(" ,") if record else ""
+            cells.append(f"{number(record['value'])} {record['unit']}" + (f" ({statistic})" if statistic else "")
+                         if record else "")
+        if not values:
+            reason = (run.items.get(row["name"]) or {}).get("pending") or run.pending.get(f"idac8:spec:{row['name']}")
+            cells[0] = "no figure in this run" + (f" ({reason})" if reason else "")
+            empty.append(row["name"])
+        extra = [record["where"] for record in values.values() if corner_of(record["where"]) not in corners]
+        name = f"{row['name']}" + (" (stretch)" if row.get("stretch") else "")
+        if "at" in row:
+            name += " at " + ", ".join(f"{key} = {value}" for key, value in row["at"].items())
+        lines.append(f"| {cell(name + ': ' + row.get('about', ''))} | {limit_text(row)} | "
+                     + " | ".join(cell(text) for text in cells)
+                     + f" | {verdict(run, row)} | {run.source(row)} | `spec/{bench_of(row)}/` |")
+        for where in extra:
+            warn(f"{row['name']}: value at {where} not under a corner column")
+    return empty
+
+
+def section_unmet(run, lines):
+    unmet = [row for row in run.rows if not row.get("stretch") and verdict(run, row) != "met"]
+    stretch = [row for row in run.rows if row.get("stretch")]
+    if unmet:
+        lines += ["Rows not met in this run:", ""]
+        for row in unmet:
+            item = run.items.get(row["name"], {})
+            text = item.get("text", "not in the report")
+            reason = item.get("pending") or run.pending.get(f"idac8:spec:{row['name']}", "no pending entry")
+            lines.append(f"- `{row['name']}`, {verdict(run, row)}: {text}. Pending: {reason}.")
+        lines.append("")
+    if stretch:
+        lines += ["Stretch rows, printed and gating nothing:", ""]
+        for row in stretch:
+            values = run.row_values(row["name"])
+            worst = ", ".join(f"{number(r['value'])} {r['unit']} at {c}" for c, r in values.items()) or "no figure"
+            lines.append(f"- `{row['name']}` ({limit_text(row)}): {verdict(run, row)}; {worst}.")
+        lines.append("")
+    others = {key: reason for key, reason in run.pending.items() if not key.startswith("idac8:spec:")}
+    if others:
+        lines += ["Other entries of `signoff/pending` in the run's checkout (cells, faults, budgets, tools):", ""]
+        lines += [f"- `{key}`: {reason}" for key, reason in others.items()]
+        lines.append("")
+
+
+def section_vref(run, lines):
+    corners = run.corner_names()
+    figures = {corner: run.post_figures("vref", corner) for corner in corners}
+    before = {corner: run.post_figures("startup_vref", corner) for corner in corners}
+    if not any(figures.values()):
+        lines += ["No vref run in this run folder.", ""]
+        return
+    lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    entries = [("lowest VREF with I_FS/VREF within 1 % of its value at 0.5 V (V)", figures, "vref_min_v"),
+               ("highest VREF of the sweep (V)", figures, "vref_max_v"),
+               ("full scale at VREF = 0 V, DC sweep (uA)", figures, "ifs_vref0_ua"),
+               ("full scale before VREF arrives, clock held (uA)", before, "ifs_before_vref_ua"),
+               ("slope I_FS/VREF (uA/V)", figures, "ifs_per_vref_ua_per_v")]
+    for label, source, key in entries:
+        cells = [number((source[c] or {}).get(key)) if source[c] and key in source[c] else "" for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+
+def section_glitch(run, lines):
+    corners = run.corner_names()
+    results = {}
+    for corner in corners:
+        path = os.path.join(run.bench_dir("settle", corner), "settle.txt")
+        try:
+            results[corner] = post_settle.measure(path, run.vdd(corner))
+        except MeasureError as error:
+            run.note_missing(str(error))
+    if not results:
+        lines += ["No settle waveform in this run folder.", ""]
+        return
+    lines += ["| lobe (pV s) | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for carry, label in (("glitch_7f_80", "0x7F to 0x80"), ("glitch_80_7f", "0x80 to 0x7F")):
+        for part, word in (("pos", "above"), ("neg", "below")):
+            cells = [number(results[c][f"{carry}_{part}_pvs"], 3) if c in results else "" for c in corners]
+            lines.append(f"| {label}, {word} the final value | " + " | ".join(cells) + " |")
+        cells = [number(results[c][f"{carry}_pos_pvs"] + results[c][f"{carry}_neg_pvs"], 3) if c in results else ""
+                 for c in corners]
+        lines.append(f"| {label}, net | " + " | ".join(cells) + " |")
+    lines.append("")
+
+
+def section_model(run, lines):
+    corners = run.corner_names()
+    names = ["inl_yield_pct", "dnl_yield_pct", "inl025_yield_pct", "fs_error_pct", "sigma_u_pct", "z_u_gohm",
+             "supply_shift_lsb"]
+    figures = {}
+    for corner in corners:
+        path = os.path.join(run.bench_dir("model", corner), "post.log")
+        if os.path.isfile(path):
+            figures[corner] = read_figures(path)
+    if not figures:
+        run.note_missing(f"{os.path.join(run.folder, 'spec', 'model')}: no model run")
+        lines += ["The model bench has no run in this run folder, so the model's figures and its output noise "
+                  "estimate are not given here.", ""]
+        return
+    keys = names + sorted({key for f in figures.values() for key in f if "noise" in key and key not in names})
+    lines += ["| model figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for key in keys:
+        cells = [number(figures[c][key]) if c in figures and key in figures[c] else "" for c in corners]
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+
+# DOCUMENT
+
+def write_datasheet(run, out, plots_dir, config_name):
+    plt = plot_setup()
+    plots = {}
+    for key, function in (("linearity", plot_linearity), ("settle", plot_settle), ("ripple", plot_ripple),
+                          ("startup", plot_startup), ("vref", plot_vref), ("model", plot_model)):
+        plots[key] = function(run, plt, plots_dir)
+
+    def image(key, caption):
+        if plots[key]:
+            return [f"![{caption}]({plots[key]})", ""]
+        warn(f"plot {key} left out: no data in this run")
+        return [f"The plot of {caption} is left out: its data file is not in this run.", ""]
+
+    relative = os.path.relpath(run.folder, run.root)
+    lines = [
+        "# idac8 datasheet",
+        "",
+        f"This file is generated by `make datasheet` (`python3 docs/datasheet.py --run RUN`) from the sign-off run "
+        f"folder `{relative}` of commit {run.commit()}, whose report.json was written {run.date()} "
+        f"(verdict {run.report['verdict']}). Edit the generator, not this file.",
+        "",
+        "idac8 is an 8-bit current-steering DAC on SKY130 (sky130A) that sets the excitation current of a "
+        "resistive sensor bridge: 255 steps of 2 uA, 510 uA full scale at the typical corner, updated at 10 MS/s, "
+        "on one 1.62 to 1.98 V supply over -40 to 125 C. Four thermometer-coded MSBs drive 15 cells of 16 units "
+        "and four binary LSBs drive cells of 8, 4, 2 and 1 units. A folded-cascode OTA forces VREF across a "
+        "res_high_po resistor to set the reference current, which the cascoded unit array copies. Every figure "
+        "is before trim, since the DAC has no trim.",
+        "",
+        "## Pins",
+        "",
+        "| pin | direction | level | function |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {direction} | {cell(level)} | {cell(note)} |" for name, direction, level, note in PINS]
+    lines += ["", "The table is checked against the `.subckt idac8` line of `spice/idac8.spice` when this file is "
+              "generated.", "", "## Operating range", "",
+              "| parameter | min | typ | max | unit |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {low} | {cell(typical)} | {high} | {unit} |" for name, low, typical, high, unit in OPERATING]
+    lines += ["", "## Specification rows", "",
+              f"Every row of `{config_name}` and its locked limits, at the run's corners. The verdict is the "
+              "sign-off's own for the row (its table calls every transistor row \"on the schematic\", since the "
+              "configuration is of kind models). The source column says whether a bench's runs hold `cs_array` "
+              "from its extracted layout (capacitance only), read from each run's `cells.spice`; every other block "
+              "is simulated from its schematic. Model rows come from the error model fed the block runs; logic and "
+              "flow rows from the decoder's own benches. Each run's deck, log and waveforms are under the run "
+              "folder's `spec/BENCH/CORNER/`.", ""]
+    empty = section_rows(run, lines)
+    lines += ["", f"{len(empty)} of {len(run.rows)} rows have no figure in this run.", ""]
+    section_unmet(run, lines)
+
+    lines += ["## Static linearity", "",
+              "Endpoint INL and DNL of the 256-code staircase at 10 MS/s, whole circuit with the extracted array "
+              "(bench `staircase`). These are the systematic errors; mismatch is in `unit_sigma` and the model's "
+              "yield rows.", ""]
+    lines += image("linearity", "the staircase's INL and DNL")
+
+    lines += ["## Dynamic behaviour", "",
+              "A mid-scale step and the major carry, whole circuit with the extracted array (bench `settle`), "
+              "current in the 1 kohm load of IOUTP.", ""]
+    lines += image("settle", "the mid-scale step")
+    lines += ["The glitch impulse at the major carry is the area of the load voltage's deviation from its final "
+              "value, across the 1 kohm load of IOUTP, from the clock edge that moves the switches to the end of "
+              "the code (298 ns later), each lobe apart. It includes the 1 LSB step's own settling through the "
+              "load's RC: an ideal 1 LSB step through 1 kohm and 2.4 pF alone gives one lobe of about 4.8 pV s "
+              "(2 mV x 2.4 ns), below the final value on the way up and above it on the way down, and the "
+              "switching glitch is what departs from that. `benches/post_settle.py` prints it as "
+              "`glitch_7f_80_pos_pvs`, `glitch_7f_80_neg_pvs`, `glitch_80_7f_pos_pvs` and `glitch_80_7f_neg_pvs`; "
+              "no row reads it. The figures below are computed by the generator with the same function from "
+              "each corner's `settle.txt`.", ""]
+    section_glitch(run, lines)
+
+    lines += ["## Supply rejection", "",
+              "Full-scale load current under 100 mV, 1 MHz sine ripple on VDDA, clock running, whole circuit with "
+              "the extracted array (bench `ripple`); the rows `supply_shift`, `ripple_1mhz`, `ripple_1mhz_ff_1v62` "
+              "and the stretch row `ripple_10mhz` are in the table above.", ""]
+    lines += image("ripple", "full scale under 1 MHz ripple")
+
+    lines += ["## Start-up", "",
+              "Full-scale load current after a 1 us ramp of VDDA from 0 V, whole circuit with the extracted array "
+              "(bench `startup`).", ""]
+    lines += image("startup", "start-up")
+
+    lines += ["## Reference input", "",
+              "Full scale against VREF from the `vref` bench (reference, bias and extracted array, DC sweep of VREF "
+              "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. Full scale at "
+              "VREF = 0 V is not zero: the native follower still conducts with its gate at the OTA's output floor.",
+              ""]
+    section_vref(run, lines)
+    lines += image("vref", "full scale against VREF")
+
+    lines += ["## Power and area", ""]
+    power = run.row_values("power")
+    lines.append("Power at full-scale code and 10 MS/s, loads included: " + (
+        ", ".join(f"{number(r['value'])} {r['unit']} at {c}" for c, r in power.items()) or "no figure in this run")
+        + " (bench `power`, extracted array).")
+    try:
+        width, height = layout_size(os.path.join(run.root, "build", "gds", "cs_array.log"))
+        lines.append(f"The drawn core `cs_array` is {number(width)} x {number(height)} um, "
+                     f"{number(width * height / 1e6, 3)} mm2, from the layout script's log of the run's checkout "
+                     "(`build/gds/cs_array.log`). The other blocks are not drawn yet.")
+    except DatasheetError as error:
+        run.note_missing(str(error))
+        lines.append("The drawn core's size is not given: the layout script's log is not in the run's checkout.")
+    lines += ["", "![cs_array](cs_array.png)", ""]
+    array = os.path.join(os.path.dirname(run.folder), "cs_array", "report.json")
+    try:
+        array_report = read_report(array)
+        statuses = ", ".join(f"{name} {check['status']}" for name, check in array_report["checks"].items()
+                             if check.get("status") not in (None, "n/a"))
+        lines += [f"The array's own sign-off run (`{os.path.relpath(array, run.root)}`): verdict "
+                  f"{array_report['verdict']}; {statuses}.", ""]
+    except DatasheetError as error:
+        run.note_missing(str(error))
+        lines += ["The array's own sign-off run (`build/signoff/cs_array`) is not beside this run folder, so its "
+                  "DRC, LVS and unit-sigma figures are not given here.", ""]
+
+    lines += ["## Model", "",
+              "The error model runs 10,000 model DACs a corner, fed the unit sigma, output impedance and supply "
+              "rejection that the block runs measure, and estimates the output noise from `.noise`. ngspice has no "
+              "periodic noise analysis, so the noise of the clocked circuit is an estimate from `.noise` of the "
+              "quiescent circuit.", ""]
+    section_model(run, lines)
+    lines += image("model", "the model's INL and DNL distributions")
+    gradient = os.path.join(run.root, "build", "model", "gradient.md")
+    if os.path.isfile(gradient):
+        with open(gradient) as handle:
+            lines += ["INL under linear and quadratic gradients (`make gradient`):", "", handle.read().strip(), ""]
+    else:
+        run.note_missing(f"{gradient}: missing")
+        lines += ["The gradient table (`make gradient`, `build/model/gradient.md`) is not in the run's checkout.",
+                  ""]
+
+    with open(out, "w") as handle:
+        handle.write("\n".join(lines).rstrip() + "\n")
+    return empty
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser.add_argument("--run", default=os.path.join("build", "signoff", "idac8"), help="sign-off run folder")
+    parser.add_argument("--root", help="checkout the run was made from (default: three levels above the run)")
+    parser.add_argument("--config", help="sign-off configuration (default: signoff/idac8.toml of the checkout)")
+    parser.add_argument("--out", default=os.path.join(HERE, "datasheet.md"))
+    parser.add_argument("--top", help="SPICE top for the pins (default: spice/idac8.spice of the checkout)")
+    arguments = parser.parse_args(argv)
+    folder = os.path.abspath(arguments.run)
+    try:
+        if not os.path.isdir(folder):
+            raise DatasheetError(f"{folder}: no run folder")
+        root = os.path.abspath(arguments.root or os.path.join(folder, "..", "..", ".."))
+        config = arguments.config or os.path.join(root, "signoff", "idac8.toml")
+        check_pins(subckt_ports(arguments.top or os.path.join(root, "spice", "idac8.spice"), "idac8"))
+        run = Run(folder, root, config)
+        empty = write_datasheet(run, arguments.out, os.path.dirname(os.path.abspath(arguments.out)),
+                                os.path.relpath(config, root))
+    except (DatasheetError, MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {arguments.out}; {len(empty)} of {len(run.rows)} rows have no figure in this run"
+          + (f" ({', '.join(empty)})" if empty else ""))
+    if run.missing:
+        print(f"datasheet: {len(run.missing)} inputs missing, each named above and in the file", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

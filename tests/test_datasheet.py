@@ -1,0 +1,158 @@
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "datasheet")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def generate(tmp_path, run=None, top="top.spice", report=None):
+    folder = tmp_path / "run"
+    shutil.copytree(run or case("run"), folder)
+    if report is not None:
+        shutil.copy(case(report), folder / "report.json")
+    out = tmp_path / "docs" / "datasheet.md"
+    os.makedirs(out.parent)
+    code = datasheet.main(["--run", str(folder), "--root", case("checkout"), "--top", case(top), "--out", str(out)])
+    return code, (out.read_text() if out.exists() else "")
+
+
+# READERS
+
+def test_values_read_with_their_corner():
+    rows = datasheet.read_values(case("run/spec/values.csv"))
+    assert [row["row"] for row in rows] == ["settling", "settling", "extra_row", "ripple_10mhz"]
+    assert rows[1]["value"] == pytest.approx(13.1)
+    assert datasheet.corner_of(rows[2]["where"]) == "tt_27C_1v80"
+
+
+@pytest.mark.parametrize("name", ["garbled_values.csv", "headless_values.csv", "no_such_values.csv"])
+def test_values_garbled_or_missing_fail(name):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(case(name))
+
+
+@pytest.mark.parametrize("name", ["garbled_report.json", "report_without_checks.json", "no_such_report.json"])
+def test_report_garbled_or_missing_fails(name):
+    with pytest.raises(DatasheetError):
+        datasheet.read_report(case(name))
+
+
+def test_figures_skip_words_and_read_numbers():
+    figures = datasheet.read_figures(case("run/spec/vref/tt_27C_1v80/post.log"))
+    assert figures == {"vref_min_v": 0.2, "vref_max_v": 0.6, "ifs_vref0_ua": 73.6, "ifs_per_vref_ua_per_v": 1021}
+
+
+def test_figures_garbled_fail():
+    with pytest.raises(DatasheetError):
+        datasheet.read_figures(case("garbled_post.log"))
+
+
+def test_model_mc_read():
+    inl, dnl = datasheet.read_model_mc(case("model_mc.txt"))
+    assert list(inl) == [0.12, 0.31, 0.27] and list(dnl) == [0.05, 0.08, 0.11]
+
+
+@pytest.mark.parametrize("name", ["model_mc_bad_header.txt", "model_mc_garbled.txt", "no_such_model_mc.txt"])
+def test_model_mc_garbled_or_missing_fails(name):
+    with pytest.raises(DatasheetError):
+        datasheet.read_model_mc(case(name))
+
+
+def test_linearity_read_with_the_last_code_without_dnl():
+    codes, inl, dnl = datasheet.read_linearity(case("linearity.txt"))
+    assert list(codes) == [0, 1, 2, 3] and inl[1] == pytest.approx(0.01) and np.isnan(dnl[-1])
+
+
+def test_linearity_garbled_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.read_linearity(case("linearity_garbled.txt"))
+
+
+def test_pending_without_reason_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.read_pending(case("garbled_pending"))
+
+
+def test_config_with_its_include_in_order():
+    corners, rows = datasheet.read_config(case("checkout/signoff/idac8.toml"))
+    assert [corner["name"] for corner in corners] == ["tt_27C_1v80", "ss_n40C_1v62"]
+    assert [row["name"] for row in rows] == ["settling", "inl_yield", "ripple_10mhz", "extra_row"]
+
+
+def test_layout_size():
+    assert datasheet.layout_size(case("layout.log")) == (427.0, 126.9)
+    with pytest.raises(DatasheetError):
+        datasheet.layout_size(case("garbled_post.log"))
+
+
+def test_pins_match_the_top_and_a_swap_is_caught():
+    datasheet.check_pins(datasheet.subckt_ports(case("top.spice"), "idac8"))
+    with pytest.raises(DatasheetError):
+        datasheet.check_pins(datasheet.subckt_ports(case("top_swapped.spice"), "idac8"))
+
+
+def test_pin_bus_expands_msb_first():
+    assert datasheet.expand_pin("D[3:0]") == ["D3", "D2", "D1", "D0"]
+
+
+# WHOLE DATASHEET
+
+def test_datasheet_of_a_small_run(tmp_path, capsys):
+    code, text = generate(tmp_path)
+    assert code == 0
+    out = capsys.readouterr()
+    assert "1 of 4 rows have no figure in this run (inl_yield)" in out.out
+    assert "no figure in this run (the error model is not built yet)" in text
+    assert "| 12.70 ns | 13.10 ns | met |" in text
+    assert "0.01000 V (sigma of 5 samples)" in text
+    assert "stretch, met" in text
+    assert "`extra_row`, missed" in text
+    assert "`fault_logic`: no planted logic fault yet" in text
+    assert "The plot of the staircase's INL and DNL is left out" in text
+    assert "| share of model DACs with \\|INL\\| <= 0.5 LSB" not in text   # the row's name comes first
+    assert "inl_yield: share of model DACs with \\|INL\\| <= 0.5 LSB" in text
+    assert "plot linearity left out" in out.err
+
+
+def test_missing_run_folder_fails(tmp_path):
+    code = datasheet.main(["--run", str(tmp_path / "none"), "--root", case("checkout"), "--top", case("top.spice"),
+                           "--out", str(tmp_path / "datasheet.md")])
+    assert code == 1 and not (tmp_path / "datasheet.md").exists()
+
+
+@pytest.mark.parametrize("report", ["garbled_report.json", "report_without_checks.json"])
+def test_unreadable_report_fails(tmp_path, report):
+    code, text = generate(tmp_path, report=report)
+    assert code == 1 and text == ""
+
+
+def test_missing_report_fails(tmp_path):
+    folder = tmp_path / "bare"
+    os.makedirs(folder / "spec")
+    code, text = generate(tmp_path, run=folder)
+    assert code == 1 and text == ""
+
+
+def test_garbled_values_fail(tmp_path):
+    folder = tmp_path / "garbled"
+    shutil.copytree(case("run"), folder)
+    shutil.copy(case("garbled_values.csv"), folder / "spec" / "values.csv")
+    code, text = generate(tmp_path, run=folder)
+    assert code == 1 and text == ""
+
+
+def test_pin_table_against_a_swapped_top_fails(tmp_path):
+    code, text = generate(tmp_path, top="top_swapped.spice")
+    assert code == 1 and text == ""

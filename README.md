@@ -149,6 +149,7 @@ make crossings        # each block's shortest bench at the six crossings, outsid
 make slowramps        # 10 us, 100 us and 1 ms supply ramps and a brown-out, outside CI
 signoff sim signoff/idac8.toml staircase --corner tt_27C_1v80    # one bench at one corner
 $PYTHON_EXE layout/cs_array_png.py                               # docs/cs_array.png from the GDS
+make datasheet SIGNOFF_RUN=build/signoff/idac8                 # docs/datasheet.md and docs/ds_*.png from a sign-off run
 ```
 
 `make test` is the test command that CI runs (`.ci/run`).
