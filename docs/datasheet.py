@@ -120,6 +120,21 @@ def read_figures(path):
     return figures
 
 
+def read_named_figures(path, names):
+    """Figures of the given names, and any whose name holds "noise", from a log that has other lines too."""
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            match = re.match(r"\s*(\w+)\s*=\s*(.*?)\s*$", line)
+            if not match or not (match.group(1) in names or "noise" in match.group(1)):
+                continue
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+    return figures
+
+
 def read_pending(path):
     """signoff/pending: KEY, white space, reason."""
     if not os.path.isfile(path):
@@ -304,7 +319,22 @@ class Run:
             return None
 
     def row_values(self, name):
-        return {corner_of(record["where"]): record for record in self.values if record["row"] == name}
+        """Records of a row by corner column; a record at no corner of the run goes under the first."""
+        corners = self.corner_names()
+        values = {}
+        for record in self.values:
+            if record["row"] == name:
+                corner = corner_of(record["where"])
+                values.setdefault(corner if corner in corners else corners[0], []).append(record)
+        return values
+
+    def run_dirs(self, bench, corner):
+        """A bench's run folders at a corner: the corner's own, or one for each mismatch sample."""
+        folder = os.path.join(self.folder, "spec", bench)
+        if not os.path.isdir(folder):
+            return []
+        return [os.path.join(folder, name) for name in sorted(os.listdir(folder))
+                if name == corner or re.fullmatch(re.escape(corner) + r"_sample_\d+", name)]
 
     def commit(self):
         try:
@@ -392,6 +422,19 @@ def verdict(run, row):
     if item["status"] == "pass":
         return "met"
     return "missed" if run.row_values(name) else "not measured"
+
+
+def value_text(records, corner):
+    """One record as value, unit and what else its place says; several as their range and count."""
+    if not records:
+        return ""
+    unit = records[0]["unit"]
+    if len(records) == 1:
+        where = records[0]["where"]
+        rest = where[len(corner):].strip(" ,") if where.startswith(corner) else where
+        return f"{number(records[0]['value'])} {unit}" + (f" ({rest})" if rest else "")
+    values = [record["value"] for record in records]
+    return f"{number(min(values))} to {number(max(values))} {unit} ({len(values)} values)"
 
 
 def corner_of(where):
@@ -543,14 +586,14 @@ def plot_model(run, plt, out):
     figure, axes = plt.subplots(1, 2, figsize=(8, 2.6))
     drawn = 0
     for corner in run.corner_names():
-        path = os.path.join(run.bench_dir("model", corner), "model_mc.txt")
-        try:
-            inl, dnl = read_model_mc(path)
-        except DatasheetError as error:
-            if os.path.isfile(path):
-                raise
-            run.note_missing(str(error))
+        paths = [os.path.join(folder, "model_mc.txt") for folder in run.run_dirs("model", corner)]
+        paths = [path for path in paths if os.path.isfile(path)]
+        if not paths:
+            run.note_missing(f"{os.path.join(run.folder, 'spec', 'model', corner)}*/model_mc.txt: missing")
             continue
+        read = [read_model_mc(path) for path in paths]
+        inl = np.concatenate([pair[0] for pair in read])
+        dnl = np.concatenate([pair[1] for pair in read])
         axes[0].hist(np.abs(inl), bins=60, histtype="step", label=corner)
         axes[1].hist(np.abs(dnl), bins=60, histtype="step", label=corner)
         drawn += 1
@@ -578,23 +621,17 @@ def section_rows(run, lines):
         values = run.row_values(row["name"])
         cells = []
         for corner in corners:
-            record = values.get(corner)
-            statistic = record["where"][len(corner):].strip(" ,") if record else ""
-            cells.append(f"{number(record['value'])} {record['unit']}" + (f" ({statistic})" if statistic else "")
-                         if record else "")
+            cells.append(value_text(values.get(corner, []), corner))
         if not values:
             reason = (run.items.get(row["name"]) or {}).get("pending") or run.pending.get(f"idac8:spec:{row['name']}")
             cells[0] = "no figure in this run" + (f" ({reason})" if reason else "")
             empty.append(row["name"])
-        extra = [record["where"] for record in values.values() if corner_of(record["where"]) not in corners]
         name = f"{row['name']}" + (" (stretch)" if row.get("stretch") else "")
         if "at" in row:
             name += " at " + ", ".join(f"{key} = {value}" for key, value in row["at"].items())
         lines.append(f"| {cell(name + ': ' + row.get('about', ''))} | {limit_text(row)} | "
                      + " | ".join(cell(text) for text in cells)
                      + f" | {verdict(run, row)} | {run.source(row)} | `spec/{bench_of(row)}/` |")
-        for where in extra:
-            warn(f"{row['name']}: value at {where} not under a corner column")
     return empty
 
 
@@ -613,7 +650,7 @@ def section_unmet(run, lines):
         lines += ["Stretch rows, printed and gating nothing:", ""]
         for row in stretch:
             values = run.row_values(row["name"])
-            worst = ", ".join(f"{number(r['value'])} {r['unit']} at {c}" for c, r in values.items()) or "no figure"
+            worst = ", ".join(f"{value_text(r, c)} at {c}" for c, r in values.items()) or "no figure"
             lines.append(f"- `{row['name']}` ({limit_text(row)}): {verdict(run, row)}; {worst}.")
         lines.append("")
     others = {key: reason for key, reason in run.pending.items() if not key.startswith("idac8:spec:")}
@@ -671,20 +708,30 @@ def section_model(run, lines):
              "supply_shift_lsb"]
     figures = {}
     for corner in corners:
-        path = os.path.join(run.bench_dir("model", corner), "post.log")
-        if os.path.isfile(path):
-            figures[corner] = read_figures(path)
+        for folder in run.run_dirs("model", corner):
+            for log in ("post.log", "run.log"):
+                path = os.path.join(folder, log)
+                if os.path.isfile(path):
+                    found = read_named_figures(path, names)
+                    for key, value in found.items():
+                        figures.setdefault(corner, {}).setdefault(key, []).append(value)
     if not figures:
         run.note_missing(f"{os.path.join(run.folder, 'spec', 'model')}: no model run")
         lines += ["The model bench has no run in this run folder, so the model's figures and its output noise "
                   "estimate are not given here.", ""]
         return
-    keys = names + sorted({key for f in figures.values() for key in f if "noise" in key and key not in names})
+    keys = names + sorted({key for f in figures.values() for key in f if key not in names})
     lines += ["| model figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for key in keys:
-        cells = [number(figures[c][key]) if c in figures and key in figures[c] else "" for c in corners]
+        cells = []
+        for corner in corners:
+            values = figures.get(corner, {}).get(key, [])
+            cells.append(" / ".join(number(value) for value in values))
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
-    lines.append("")
+    lines += ["", "Several values in a cell are the corner's mismatch samples, in the order of their folders. "
+              "Figures whose name holds `noise` are the output noise estimate from `.noise`.", ""]
+    if not any("noise" in key for key in keys):
+        lines += ["The model's runs print no noise figure.", ""]
 
 
 # DOCUMENT
@@ -782,7 +829,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines += ["## Power and area", ""]
     power = run.row_values("power")
     lines.append("Power at full-scale code and 10 MS/s, loads included: " + (
-        ", ".join(f"{number(r['value'])} {r['unit']} at {c}" for c, r in power.items()) or "no figure in this run")
+        ", ".join(f"{value_text(r, c)} at {c}" for c, r in power.items()) or "no figure in this run")
         + " (bench `power`, extracted array).")
     try:
         width, height = layout_size(os.path.join(run.root, "build", "gds", "cs_array.log"))

@@ -156,3 +156,34 @@ def test_garbled_values_fail(tmp_path):
 def test_pin_table_against_a_swapped_top_fails(tmp_path):
     code, text = generate(tmp_path, top="top_swapped.spice")
     assert code == 1 and text == ""
+
+
+def model_run(tmp_path):
+    folder = tmp_path / "with_model"
+    shutil.copytree(case("run"), folder)
+    shutil.copytree(case("model"), folder / "spec" / "model")
+    shutil.copy(case("model_values.csv"), folder / "spec" / "values.csv")
+    return folder
+
+
+def test_model_figures_of_each_sample_and_its_noise(tmp_path):
+    code, text = generate(tmp_path, run=model_run(tmp_path))
+    assert code == 0
+    assert "| inl_yield_pct | 99.70 / 99.50 |" in text
+    assert "| noise_out_na_rms | 12.50 / 12.90 |" in text
+    assert "99.50 to 99.70 % (2 values)" in text
+    assert (tmp_path / "docs" / "ds_model_mc.png").exists()
+
+
+def test_named_figures_skip_other_lines_and_fail_on_a_garbled_one():
+    figures = datasheet.read_named_figures(case("model/tt_27C_1v80_sample_1/run.log"), ["inl_yield_pct"])
+    assert figures == {"inl_yield_pct": 99.7, "noise_out_na_rms": 12.5}
+    with pytest.raises(DatasheetError):
+        datasheet.read_named_figures(case("garbled_model_run.log"), ["inl_yield_pct"])
+
+
+def test_garbled_model_distribution_fails(tmp_path):
+    folder = model_run(tmp_path)
+    shutil.copy(case("model_mc_garbled.txt"), folder / "spec" / "model" / "tt_27C_1v80_sample_2" / "model_mc.txt")
+    code, text = generate(tmp_path, run=folder)
+    assert code == 1 and text == ""
