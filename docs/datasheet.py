@@ -62,7 +62,8 @@ def warn(message):
 
 # READERS
 
-def read_report(path):
+def read_report(path, spec=True):
+    """report.json of a sign-off run: verdict, figures and checks; a run with rows needs its spec items."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: no report")
     try:
@@ -75,8 +76,10 @@ def read_report(path):
     for key in ("verdict", "figures", "checks"):
         if key not in report:
             raise DatasheetError(f"{path}: no {key}")
-    spec = report["checks"].get("spec")
-    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+    if not isinstance(report["checks"], dict):
+        raise DatasheetError(f"{path}: checks is not a table")
+    check = report["checks"].get("spec")
+    if spec and (not isinstance(check, dict) or not isinstance(check.get("items"), list)):
         raise DatasheetError(f"{path}: no spec check with items")
     return report
 
@@ -841,14 +844,17 @@ def write_datasheet(run, out, plots_dir, config_name):
         lines.append("The drawn core's size is not given: the layout script's log is not in the run's checkout.")
     lines += ["", "![cs_array](cs_array.png)", ""]
     array = os.path.join(os.path.dirname(run.folder), "cs_array", "report.json")
-    try:
-        array_report = read_report(array)
-        statuses = ", ".join(f"{name} {check['status']}" for name, check in array_report["checks"].items()
-                             if check.get("status") not in (None, "n/a"))
-        lines += [f"The array's own sign-off run (`{os.path.relpath(array, run.root)}`): verdict "
-                  f"{array_report['verdict']}; {statuses}.", ""]
-    except DatasheetError as error:
-        run.note_missing(str(error))
+    if os.path.isfile(array):
+        array_report = read_report(array, spec=False)
+        statuses = ", ".join(f"{name} {check.get('status')}" for name, check in array_report["checks"].items()
+                             if isinstance(check, dict) and check.get("status") not in (None, "n/a"))
+        figures = ", ".join(f"{name[5:]} = {number(value)}" for name, value in array_report["figures"].items()
+                            if name.startswith("spec.") and isinstance(value, (int, float)))
+        lines += [f"The array's own sign-off run (`{os.path.relpath(array, run.root)}`, extracted layout alone): "
+                  f"verdict {array_report['verdict']}; checks {statuses}"
+                  + (f"; worst figures {figures}" if figures else "") + ".", ""]
+    else:
+        run.note_missing(f"{array}: missing")
         lines += ["The array's own sign-off run (`build/signoff/cs_array`) is not beside this run folder, so its "
                   "DRC, LVS and unit-sigma figures are not given here.", ""]
 

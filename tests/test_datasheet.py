@@ -187,3 +187,24 @@ def test_garbled_model_distribution_fails(tmp_path):
     shutil.copy(case("model_mc_garbled.txt"), folder / "spec" / "model" / "tt_27C_1v80_sample_2" / "model_mc.txt")
     code, text = generate(tmp_path, run=folder)
     assert code == 1 and text == ""
+
+
+def test_the_array_run_beside_is_summed_up(tmp_path):
+    os.makedirs(tmp_path / "runs")
+    shutil.copytree(case("run"), tmp_path / "runs" / "idac8")
+    shutil.copytree(case("cs_array"), tmp_path / "runs" / "cs_array")
+    out = tmp_path / "datasheet.md"
+    code = datasheet.main(["--run", str(tmp_path / "runs" / "idac8"), "--root", case("checkout"),
+                           "--top", case("top.spice"), "--out", str(out)])
+    text = out.read_text()
+    assert code == 0
+    assert "verdict PASS; checks drc pass, lvs pass, spec pass; worst figures unit_sigma = 0.6800" in text
+
+
+def test_garbled_array_report_fails(tmp_path):
+    os.makedirs(tmp_path / "runs" / "cs_array")
+    shutil.copytree(case("run"), tmp_path / "runs" / "idac8")
+    shutil.copy(case("garbled_report.json"), tmp_path / "runs" / "cs_array" / "report.json")
+    code = datasheet.main(["--run", str(tmp_path / "runs" / "idac8"), "--root", case("checkout"),
+                           "--top", case("top.spice"), "--out", str(tmp_path / "datasheet.md")])
+    assert code == 1
