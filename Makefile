@@ -75,12 +75,6 @@ signoff: build
 	signoff run signoff/idac8.toml
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 cs_array
 
-# DATASHEET
-# docs/datasheet.md and its plots from a sign-off run folder, by default the last one here.
-SIGNOFF_RUN ?= build/signoff/idac8
-datasheet:
-	$(PYTHON) docs/datasheet.py --run $(SIGNOFF_RUN)
-
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at the six crossings of benches/crossings.toml. Every run has its own small
 # configuration (and so its own run folder, build/signoff/x-BENCH-CORNER.sim.BENCH); CROSS_JOBS run at once.
@@ -124,3 +118,9 @@ slowramps: build
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# docs/datasheet.md and its plots from a sign-off run folder, by default the last one here.
+SIGNOFF_RUN ?= build/signoff/idac8
+datasheet:
+	$(PYTHON) docs/datasheet.py --run $(SIGNOFF_RUN)

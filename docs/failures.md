@@ -120,6 +120,13 @@ simulations unless an entry says otherwise.
 - **Coarse time steps showed false code errors.** With a 2 ns maximum step, the function bench read
   0.049 LSB of code error where a 1 ns step reads 0.008 LSB. The code-level benches keep a 1 ns cap.
 
+## Schematic sheets
+
+- **A shorted label passed silently in batch.** With `-q`, xschem netlisted a sheet whose label tied VSSA
+  onto the VDDA rail, wrote a netlist with a garbled `.subckt` line and printed nothing; only its exit code
+  (10) told. `make sheets-equal` runs xschem with `--pipe`, which prints "Error: Net shorted: VDDA - VSSA",
+  and fails on that line or on a non-zero exit, before it compares the netlists.
+
 ## Layout of the core
 
 - **Every device of the first array landed on the origin.** The kit's Magic generator
@@ -212,10 +219,3 @@ pairs alone, as each entry says.
   The margins are now taken by `benches/post_loop.py` from the loop gain that the deck writes: the phase at
   the crossing is brought into (-360, 0], so the swapped loop reads -99.3 deg, and the gain-margin search
   starts only above a unity crossing. Its tests use closed-form two- and three-pole loops.
-
-## Schematic sheets
-
-- **A shorted label passed silently in batch.** With `-q`, xschem netlisted a sheet whose label tied VSSA
-  onto the VDDA rail, wrote a netlist with a garbled `.subckt` line and printed nothing; only its exit code
-  (10) told. `make sheets-equal` runs xschem with `--pipe`, which prints "Error: Net shorted: VDDA - VSSA",
-  and fails on that line or on a non-zero exit, before it compares the netlists.
