@@ -708,7 +708,7 @@ def section_glitch(run, lines):
 def section_model(run, lines):
     corners = run.corner_names()
     names = ["inl_yield_pct", "dnl_yield_pct", "inl025_yield_pct", "fs_error_pct", "sigma_u_pct", "z_u_gohm",
-             "supply_shift_lsb"]
+             "supply_shift_lsb", "inl_sigma_mid_lsb", "dnl_sigma_carry_lsb", "inl_load_lsb"]
     figures = {}
     for corner in corners:
         for folder in run.run_dirs("model", corner):
