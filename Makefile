@@ -161,5 +161,5 @@ clean:
 # DATASHEET
 # docs/datasheet.md and its plots from a sign-off run folder, by default the last one here.
 SIGNOFF_RUN ?= build/signoff/idac8
-datasheet:
+datasheet: gradient
 	$(PYTHON) docs/datasheet.py --run $(SIGNOFF_RUN)

@@ -663,6 +663,25 @@ def section_unmet(run, lines):
         lines.append("")
 
 
+def section_startup(run, lines):
+    corners = run.corner_names()
+    figures = {corner: run.post_figures("startup", corner) for corner in corners}
+    if not any(figures.values()):
+        lines += ["No startup run in this run folder.", ""]
+        return
+    lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    entries = [("time to full scale within 1 LSB (us)", "t_start_us"),
+               ("final full scale (uA)", "ifs_final_ua"),
+               ("highest load current on the way (uA)", "ifs_peak_ua"),
+               ("overshoot above the final full scale (%)", "overshoot_pct")]
+    for label, key in entries:
+        cells = [number(figures[c][key]) if figures[c] and key in figures[c] else "" for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "The full scale overshoots while the reference loop and the VBN filter start: no row of the "
+              "specification bounds it, and a sensor bridge on IOUTP carries that current for a few us after "
+              "power-up.", ""]
+
+
 def section_vref(run, lines):
     corners = run.corner_names()
     figures = {corner: run.post_figures("vref", corner) for corner in corners}
@@ -821,6 +840,7 @@ def write_datasheet(run, out, plots_dir, config_name):
               "Full-scale load current after a 1 us ramp of VDDA from 0 V, whole circuit with the extracted array "
               "(bench `startup`).", ""]
     lines += image("startup", "start-up")
+    section_startup(run, lines)
 
     lines += ["## Reference input", "",
               "Full scale against VREF from the `vref` bench (reference, bias and extracted array, DC sweep of VREF "

@@ -355,6 +355,20 @@ def test_startup_known_answer(tmp_path):
     code, figures = run_post("post_startup.py", tmp_path)
     assert code == 0
     assert figures["t_start_us"] == pytest.approx(math.log(255), abs=0.01)
+    assert figures["ifs_peak_ua"] == pytest.approx(510, abs=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_startup_overshoot_known_answer(tmp_path):
+    # A bump of 255 uA (half the final value) centred at 3 us on the way to 510 uA: the peak is 765 uA.
+    time = np.arange(0, 15e-6, 1e-9)
+    current = 510e-6 * (1 - np.exp(-time / 0.2e-6)) + 255e-6 * np.exp(-((time - 3e-6) / 0.3e-6) ** 2)
+    write(tmp_path / "startup.txt", ["time", "i(vrp)"], [time, current])
+    code, figures = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["ifs_peak_ua"] == pytest.approx(765, abs=1)
+    assert figures["overshoot_pct"] == pytest.approx(50, abs=0.3)
+    assert figures["t_start_us"] > 3
 
 
 def test_startup_garbled_file(tmp_path):
