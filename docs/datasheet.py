@@ -731,7 +731,7 @@ def section_model(run, lines):
     figures = {}
     for corner in corners:
         for folder in run.run_dirs("model", corner):
-            for log in ("post.log", "run.log"):
+            for log in ("post.log", "command.log"):
                 path = os.path.join(folder, log)
                 if os.path.isfile(path):
                     found = read_named_figures(path, names)

@@ -176,10 +176,10 @@ def test_model_figures_of_each_sample_and_its_noise(tmp_path):
 
 
 def test_named_figures_skip_other_lines_and_fail_on_a_garbled_one():
-    figures = datasheet.read_named_figures(case("model/tt_27C_1v80_sample_1/run.log"), ["inl_yield_pct"])
+    figures = datasheet.read_named_figures(case("model/tt_27C_1v80_sample_1/command.log"), ["inl_yield_pct"])
     assert figures == {"inl_yield_pct": 99.7, "noise_out_na_rms": 12.5}
     with pytest.raises(DatasheetError):
-        datasheet.read_named_figures(case("garbled_model_run.log"), ["inl_yield_pct"])
+        datasheet.read_named_figures(case("garbled_model_command.log"), ["inl_yield_pct"])
 
 
 def test_garbled_model_distribution_fails(tmp_path):
