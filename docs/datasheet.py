@@ -727,7 +727,8 @@ def section_glitch(run, lines):
 def section_model(run, lines):
     corners = run.corner_names()
     names = ["inl_yield_pct", "dnl_yield_pct", "inl025_yield_pct", "fs_error_pct", "sigma_u_pct", "z_u_gohm",
-             "supply_shift_lsb", "inl_sigma_mid_lsb", "dnl_sigma_carry_lsb", "inl_load_lsb"]
+             "supply_shift_lsb", "inl_sigma_mid_lsb", "dnl_sigma_carry_lsb", "inl_load_lsb", "ifs_sample_ua",
+             "fs_error_sample_pct"]
     figures = {}
     for corner in corners:
         for folder in run.run_dirs("model", corner):
@@ -748,10 +749,17 @@ def section_model(run, lines):
         cells = []
         for corner in corners:
             values = figures.get(corner, {}).get(key, [])
+            # A figure of the corner without mismatch repeats in every sample's folder: give it once.
+            if values and all(value == values[0] for value in values):
+                values = values[:1]
             cells.append(" / ".join(number(value) for value in values))
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
-    lines += ["", "Several values in a cell are the corner's mismatch samples, in the order of their folders. "
-              "Figures whose name holds `noise` are the output noise estimate from `.noise`.", ""]
+    lines += ["", "Several values in a cell are the corner's mismatch samples, in the order of their folders; a "
+              "figure taken without mismatch is given once. Figures whose name holds `noise` are the output noise "
+              "estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors "
+              "without mismatch. `ifs_sample_ua` is the transistors' full scale in one mismatch sample and "
+              "`fs_error_sample_pct` the model against it: one draw moves the untrimmed full scale by a few "
+              "percent, mostly through the reference's 1:1 IBN mirror, which the model leaves out.", ""]
     if not any("noise" in key for key in keys):
         lines += ["The model's runs print no noise figure.", ""]
 

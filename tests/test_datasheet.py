@@ -171,6 +171,8 @@ def test_model_figures_of_each_sample_and_its_noise(tmp_path):
     assert code == 0
     assert "| inl_yield_pct | 99.70 / 99.50 |" in text
     assert "| noise_out_na_rms | 12.50 / 12.90 |" in text
+    # dnl_yield_pct reads 100 in both samples: given once
+    assert "| dnl_yield_pct | 100.0 |" in text
     assert "99.50 to 99.70 % (2 values)" in text
     assert (tmp_path / "docs" / "ds_model_mc.png").exists()
 
