@@ -266,3 +266,12 @@ pairs alone, as each entry says.
   the array's 25.53 to 25.5 ratio, the transistor full scale is 566.6 uA against the model's 558.5 uA, so
   `model_fs_agreement` reads 1.42 % there against 2 %. It is met, with less margin than at tt (0.28 %) and
   ss_n40C_1v62 (0.14 %).
+
+## Planted faults after the sheets were redrawn
+
+- **The phase-margin fault no longer applied.** `tests/faults/ota_compensation_shrunk.patch` was a diff of the
+  old grid-of-devices `cells/ota_fc.sch`; once the sheet was redrawn by branch (the netlist equal device for
+  device), its hunk's context was gone, and the sign-off's fault check stopped with "1 out of 1 hunk FAILED"
+  (CI run of cc320dd, SIGNOFF FAIL on `faults`). The patch is now made against the redrawn sheet and makes the
+  same change, CC from 32 x 32 um to 3.2 x 3.2 um. Every patch in `tests/faults/` was checked with
+  `git apply --check` after the change.
