@@ -28,11 +28,15 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 9141f7a
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit cc320dd
 (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the drawn
 `cs_array` is simulated from its extraction (capacitance only) and every other block from its schematic.
-signoff's own table calls these rows "met on the schematic" because the configuration is of kind models;
-`benches/check_extracted.py` confirms after each run that all 179 runs simulated the extracted array
+That run failed only on the planted-fault check, whose phase-margin patch no longer applied to the redrawn
+OTA sheet (`docs/failures.md`); the patch was remade, and no circuit, bench or model changed since. The
+model rows are the error model fed block runs of the same corner (extracted array, other blocks schematic);
+the logic and flow rows are the decoder's own benches, which have no analog corner.
+signoff's own table calls the transistor rows "met on the schematic" because the configuration is of kind
+models; `benches/check_extracted.py` confirms after each run that every run simulated the extracted array
 (`signoff/pending`, row `extracted_label`). The limits are the specification's.
 
 | row | limit | tt_27C_1v80 | worst of the three corners | from |
@@ -40,8 +44,8 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.48 % | 0.60 % (ss_n40C_1v62) | extracted array |
 | inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0008 LSB | 0.0018 LSB (ff_125C_1v98) | extracted array |
 | dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0003 LSB | 0.0004 LSB (ff_125C_1v98) | extracted array |
-| inl_yield: INL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
+| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % (all three, every seed) | model |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % (all three, every seed) | model |
 | supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.31 LSB | 0.40 LSB (ff_125C_1v98) | extracted array |
 | ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.47 LSB (ss_n40C_1v62) | extracted array |
 | ripple_1mhz_ff_1v62: the same at ff, 125 C, 1.62 V (crossing (b)) | <= 1 LSB | | 0.38 LSB | extracted array |
@@ -55,12 +59,12 @@ signoff's own table calls these rows "met on the schematic" because the configur
 | reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 22.9 nA (ff_125C_1v98) | extracted array |
 | reference_drain_level: follower drain at VDDA 1.62 V | >= 0.8 V | 1.07 V | 0.87 V (ss_n40C_1v62) | extracted array |
 | reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 84 mV | -14.5 mV (ff_125C_1v98), missed | extracted array |
-| model_fs_agreement: model against transistors | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model, `signoff sim` at 269032a, see "Error and yield model" |
+| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model |
 | fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.57 uA | typical corner only | extracted array |
 | function: code error over twelve codes | <= 0.5 LSB | 0.005 LSB | 0.011 LSB (ff_125C_1v98) | extracted array |
-| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 (`signoff sim`, see Decoder) | no corners | RTL |
-| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0, 6.44 ns, 0.32 ns (`signoff sim`, see Decoder) | own slow and fast corners | routed netlist |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three) | model, `signoff sim` at 269032a, see "Error and yield model" |
+| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | no analog corner | RTL in Icarus |
+| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | the flow's own slow and fast corners | routed decoder |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three, every seed) | model |
 | ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.80 LSB (ss_n40C_1v62) | extracted array |
 
 Every binding transistor row is met at the three corners with the extracted array. The rows named
@@ -308,6 +312,11 @@ make layout           # build/gds/cs_array.gds and the VSSA drop at full scale
 make crossings        # each block's shortest bench at the six crossings, outside CI (CROSS_JOBS=2)
 make slowramps        # 10 us, 100 us and 1 ms supply ramps and a brown-out, outside CI
 make gradient         # build/model/gradient.md: INL from threshold gradients, drawn and row-by-row placement
+make logic_tb         # the decoder's self-checking bench in Icarus
+make logic_reset      # the decoder's reset test in Icarus
+make flow             # the decoder through the stock OpenROAD flow, then OpenSTA at the slow and fast corners
+make flow_png         # docs/idac8_dec_routed.png from the flow's routing picture
+make sheets-equal REF=<commit>   # each leaf sheet's netlist against the same sheet at REF, device by device
 signoff sim signoff/idac8.toml staircase --corner tt_27C_1v80    # one bench at one corner
 $PYTHON_EXE layout/cs_array_png.py                               # docs/cs_array.png from the GDS
 make datasheet SIGNOFF_RUN=build/signoff/idac8                 # docs/datasheet.md and docs/ds_*.png from a sign-off run
@@ -320,8 +329,11 @@ waveforms and leave the figure to a short Python script beside them (`benches/po
 `benches/measure.py`); `tests/` checks those scripts on signals with known answers. Every bench reads the
 current in the 1 kohm of the load (`Vrp`), which is the bridge's own current; the pin current adds the
 edge currents of the 2 pF and is printed by `ripple` as `pin_ripple_lsb` for reference. Planted faults live
-in `tests/faults/`: a layout slip that the array's LVS must catch and a circuit slip that the phase-margin
-row must catch.
+in `tests/faults/`, each a patch whose first lines say it is a deliberate test bug, applied by `signoff` to a
+copy: a drain via left out of the array, which the array's LVS must catch (`signoff/cs_array.toml`); the
+OTA's compensation capacitor drawn a tenth of its side, which `ota_phase_margin` must catch; the VBN replica
+one unit short, in a block that is not drawn, which `model_fs_agreement` must catch; and the decoder's
+thermometer compare off by one, which `logic_bench` must catch (the last three in `signoff/idac8.toml`).
 
 ## Run times
 
@@ -356,6 +368,8 @@ since the clock edges set the step. On a 2-core machine the run would take about
 ## Documents
 
 - `doc/design_review.rst`: the design review findings, their severity, fix and the run that covers each.
+- `docs/datasheet.md`: the datasheet, generated by `make datasheet` from the last sign-off run, with its plots
+  `docs/ds_*.png`.
 - `docs/crossings.md`: the crossings of the specification's ranges and the slow supply ramps.
 - `docs/failures.md`: design failures met, with cause and fix.
 - `signoff/pending`: every row, cell and fault of the specification not met or not built yet.
