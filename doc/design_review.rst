@@ -6,7 +6,7 @@ read, re-run with its inner nodes saved and run at the crossings of the specific
 with the revised plan read again (Q1 to Q5). Each finding is listed with its severity, the fix or the reason
 for none, the test or run that covers it, and its result now.
 
-Unless a row says otherwise, results come from the sign-off run of commit 9141f7a
+Unless a row says otherwise, results come from the sign-off run of commit 244be00
 (``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
 ss_n40C_1v62 and ff_125C_1v98 with the drawn array extracted and the other blocks as schematics. Crossing
 figures come from ``make crossings`` at commit 99f6a344aa3f (``docs/crossings.md``), with the drawn array
@@ -31,8 +31,12 @@ that a row depends on, *low* costs time or clarity only.
      - Register and driver latches acted on the same CLK edge; at ss/-40 C/1.62 V the analog clock path
        slows and the latch hold margin vanishes.
      - Master-slave drivers: data taken while CLK is high, switches move at the falling edge.
-     - ``function`` prints ``hold_margin_ns`` at every corner in CI.
-     - met: 0.52, 0.56 and 0.47 ns at tt, ss, ff.
+     - ``function`` prints ``hold_margin_ns`` at every corner in CI; ``settle`` moves the switches at the
+       falling edge at every corner in CI; on the digital side, ``flow`` times the routed decoder at its
+       slow and fast corners with a 5 % derate, and ``logic_tb`` checks its outputs at both edges.
+     - met: 0.52, 0.56 and 0.47 ns at tt, ss, ff; decoder setup slack 6.44 ns at ss_n40C_1v60 and hold
+       slack 0.32 ns at ff_n40C_1v95, closed at a 20 ns clock against the 100 ns in use; 0 mismatches in
+       1444 vectors.
    * - R2
      - high
      - The low-swing latch between VDDA and VSWL hardly flips at ss cold and the switch gates cross low.
@@ -77,7 +81,8 @@ that a row depends on, *low* costs time or clarity only.
      - The CPU time of the whole-circuit runs was not shown.
      - Per-cell cascodes, only judged nodes saved, run times recorded.
      - The README's run-time table, from the CI run.
-     - recorded: ``.ci/run`` 18.3 min on 8 cores; the staircase is the critical path.
+     - recorded: ``.ci/run`` 18.0 min on 8 cores, 125 min of simulation in all; the staircase is the
+       critical path (946 to 950 s a corner).
    * - R8
      - medium
      - With the on-gates at VDDA, 100 mV of 1 MHz ripple moved C18 by 193 mV p-p and VBC by 10.9 mV p-p;

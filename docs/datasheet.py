@@ -343,7 +343,10 @@ class Run:
         try:
             head = subprocess.run(["git", "-C", self.root, "rev-parse", "--short=12", "HEAD"],
                                   capture_output=True, text=True, check=True).stdout.strip()
-            dirty = subprocess.run(["git", "-C", self.root, "status", "--porcelain", "--untracked-files=no"],
+            # The generator's own outputs do not count as local changes: CI writes them after the run.
+            dirty = subprocess.run(["git", "-C", self.root, "status", "--porcelain", "--untracked-files=no",
+                                    "--", ".", ":(exclude)docs/datasheet.md",
+                                    ":(exclude,glob)docs/" + PLOT_PREFIX + "*.png"],
                                    capture_output=True, text=True, check=True).stdout.strip()
         except (OSError, subprocess.CalledProcessError):
             self.note_missing(f"{self.root}: no git commit")

@@ -210,3 +210,30 @@ def test_garbled_array_report_fails(tmp_path):
     code = datasheet.main(["--run", str(tmp_path / "runs" / "idac8"), "--root", case("checkout"),
                            "--top", case("top.spice"), "--out", str(tmp_path / "datasheet.md")])
     assert code == 1
+
+
+# COMMIT OF THE RUN'S CHECKOUT
+
+def _git(root, *args):
+    import subprocess
+    subprocess.run(["git", "-C", str(root), *args], check=True, capture_output=True,
+                   env={**os.environ, "GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t",
+                        "GIT_COMMITTER_NAME": "t", "GIT_COMMITTER_EMAIL": "t@t"})
+
+
+def test_commit_ignores_the_generators_own_outputs_only(tmp_path):
+    root = tmp_path / "checkout"
+    (root / "docs").mkdir(parents=True)
+    for name in ("docs/datasheet.md", "docs/ds_settle.png", "README.md"):
+        (root / name).write_text("old\n")
+    _git(root, "init", "-q")
+    _git(root, "add", ".")
+    _git(root, "commit", "-qm", "c")
+    run = datasheet.Run.__new__(datasheet.Run)
+    run.root, run.missing = str(root), []
+    assert "local changes" not in run.commit()
+    (root / "docs/datasheet.md").write_text("new\n")
+    (root / "docs/ds_settle.png").write_text("new\n")
+    assert "local changes" not in run.commit()
+    (root / "README.md").write_text("new\n")
+    assert run.commit().endswith(" with local changes")

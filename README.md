@@ -28,12 +28,11 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit cc320dd
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 244be00
 (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the drawn
 `cs_array` is simulated from its extraction (capacitance only) and every other block from its schematic.
-That run failed only on the planted-fault check, whose phase-margin patch no longer applied to the redrawn
-OTA sheet (`docs/failures.md`); the patch was remade, and no circuit, bench or model changed since. The
-model rows are the error model fed block runs of the same corner (extracted array, other blocks schematic);
+The run ended SIGNOFF OPEN with `reference_headroom` its only open row, and its three planted faults
+caught. The model rows are the error model fed block runs of the same corner (extracted array, other blocks schematic);
 the logic and flow rows are the decoder's own benches, which have no analog corner.
 signoff's own table calls the transistor rows "met on the schematic" because the configuration is of kind
 models; `benches/check_extracted.py` confirms after each run that every run simulated the extracted array
@@ -73,7 +72,12 @@ the lvt threshold falls to 0.19 V there and the cascoded mirror diode cannot kee
 above V_dsat (`docs/failures.md`); it stays in `signoff/pending`. Full scale at VREF = 0 V is not zero,
 because the native follower still conducts with its gate at the OTA's output floor: the `vref` bench reads
 73.6, 25.8 and 195.9 uA at tt, ss and ff; I_FS/VREF stays within 1 % of its value at 0.5 V from VREF =
-0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end.
+0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end. During the 1 us supply ramp of `startup`, full
+scale overshoots before it settles: it peaks at 750, 1265 and 567 uA at tt, ss and ff (47 %, 172 % and
+0 % above the final value, `ifs_peak_ua` and `overshoot_pct`); it stays above 110 % of the final value
+from 2.2 to 3.7 us at tt and from 2.8 to 5.5 us at ss after the ramp starts (read from `startup.txt`). The
+specification has no row for it; a bridge that must not see it wants its supply ramped with the DAC at
+code 0 or its output held until the start time has passed.
 
 The stack, bias and driver figures are printed by `function` at every corner:
 
@@ -135,12 +139,12 @@ sigma_u pools e_i = (I_cell,i / (n_i I_u) - 1) sqrt(n_i) over the 19 cells of ea
 sigma_u^2 (1 - n_i / 255) about the draw's own mean, so the estimate has 18 degrees of freedom a draw and a
 relative sampling error of 1 / sqrt(2 x 144) = 5.9 %. Draw 0 has the sample's own seed; draws 1 to 7 have
 seed 1000 x sample + d. A rerun of sample 1 at tt gave the same `model_mc.txt` byte for byte, and the three
-seeds gave sigma_u of 0.474, 0.540 and 0.525 %. The Monte Carlo draws from numpy's default_rng([20261222,
+seeds gave sigma_u of 0.475, 0.540 and 0.527 % in the run of the table below. The Monte Carlo draws from numpy's default_rng([20261222,
 sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
 Each sample run writes `model_mc.txt` (worst |INL| and |DNL| of each model DAC) into its run folder.
 
-Figures of `signoff sim signoff/idac8.toml model --corner CORNER` at commit 269032a, one corner at a time
-with its three samples (`--samples 3` at tt): the model fed with block runs on the extracted array and the
+Figures of the bench `model` in the sign-off run of the results above (commit 244be00), each corner once
+without mismatch and with its three samples: the model fed with block runs on the extracted array and the
 other blocks' schematics. A range is over the three samples.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
@@ -152,14 +156,14 @@ other blocks' schematics. A range is over the three samples.
 | full scale, model / transistors | 509.1 / 510.6 uA | 463.9 / 464.5 uA | 558.5 / 566.6 uA |
 | sigma_u_pct | 0.47 to 0.54 | 0.59 to 0.67 | 0.37 to 0.42 |
 | inl_sigma_mid_lsb | 0.038 to 0.043 | 0.047 to 0.054 | 0.030 to 0.034 |
-| dnl_sigma_carry_lsb | 0.026 to 0.030 | 0.033 to 0.037 | 0.021 to 0.024 |
+| dnl_sigma_carry_lsb | 0.026 to 0.030 | 0.033 to 0.038 | 0.021 to 0.024 |
 | z_u_gohm | 35.2 | 38.5 | 12.3 |
 | inl_load_lsb (Z_u and the load alone) | 0.0005 | 0.0004 | 0.0013 |
 | r_ref_sheet_ohm_sq, r_ref_kohm | 324.7, 25.04 | 356.4, 27.49 | 296.1, 22.83 |
 | supply_shift_lsb | 0.26 | 0.27 | 0.37 |
 | noise_rms_lsb_10hz_5mhz (estimate) | 0.041 | 0.042 | 0.040 |
 | noise_density_pa_rthz_1khz (estimate) | 396 | 398 | 394 |
-| fs_error_sample_pct, against the sample's transistors | -0.06 to 2.11 | 0.11 to 2.78 | -1.23 to 0.57 |
+| fs_error_sample_pct, against the sample's transistors | -0.01 to 3.12 | -0.01 to 4.05 | -1.09 to 1.35 |
 
 `fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
 mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`docs/failures.md`), which
@@ -338,24 +342,28 @@ thermometer compare off by one, which `logic_bench` must catch (the last three i
 ## Run times
 
 Wall time of each simulation in the sign-off run of the results above, inside `.ci/run` on 8 cores with
-every bench's corners side by side, the kit's model set-up included. `.ci/run` took 18 min 20 s on a clean
-clone with an empty HOME (`make test` 1093 s, of which pytest about 30 s and the array's own sign-off about
-40 s). The simulations add up to 7266 s (121 min) of CPU.
+every bench's corners side by side, the kit's model set-up included (from the run folders' file times).
+`.ci/run` took 18 min 1 s on a clean clone with an empty HOME (`make test` 1068 s, of which pytest 29 s,
+the array's own sign-off about 50 s and the idac8 rows 988 s). The simulations add up to 7491 s (125 min)
+of CPU.
 
 | bench | simulated | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| staircase | 25.95 us | 991 s | 991 s | 982 s |
-| startup | 15 us | 421 s | 454 s | 436 s |
-| supply | 10 us | 236 s | 250 s | 230 s |
-| settle | 2.46 us | 162 s | 180 s | 183 s |
-| ripple | 5 us | 134 s | 139 s | 121 s (151 s at 1.62 V) |
-| ripple10 | 2.5 us | 122 s | 122 s | 118 s |
-| vref | DC sweep | 115 s | 139 s | 75 s |
-| function | 1.56 us | 54 s | 60 s | 50 s |
-| power | 1.5 us | 40 s | | |
-| startup_vref | 35 us, clock held | 19 s | 13 s | 19 s |
-| loop | .ac | 1 s | 1 s | 1 s |
-| unit_mc | operating point, 50 seeds a corner | 256 s for all 150 runs | | |
+| staircase | 25.95 us | 946 s | 950 s | 946 s |
+| startup | 15 us | 428 s | 423 s | 448 s |
+| supply | 10 us | 257 s | 251 s | 223 s |
+| settle | 2.46 us | 169 s | 187 s | 191 s |
+| ripple | 5 us | 141 s | 144 s | 139 s (139 s at 1.62 V) |
+| ripple10 | 2.5 us | 109 s | 118 s | 119 s |
+| vref | DC sweep | 92 s | 144 s | 78 s |
+| function | 1.56 us | 73 s | 76 s | 63 s |
+| power | 1.5 us | 46 s | | |
+| startup_vref | 35 us, clock held | 15 s | 11 s | 19 s |
+| loop | .ac | 1 s | 1 s | 0 s |
+| model | nine block decks a sample, then 10,000 model DACs | 5 s, samples 19 to 23 s | 8 s, 23 to 24 s | 5 s, 17 to 20 s |
+| unit_mc | operating point, 50 seeds a corner | 260 s for all 150 runs | | |
+| flow | the decoder through OpenROAD and OpenSTA | 67 s, no corner | | |
+| logic_tb, logic_reset | Icarus | under 1 s each, no corner | | |
 
 The staircase is the critical path. A run of its first 2.65 us alone at tt (schematic array, `rusage all`)
 took 53 s: 71 % in device evaluation (matrix load) of about 650 transistors, 11 % in LU factorisation, 3 %
