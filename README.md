@@ -98,7 +98,9 @@ The stack, bias and driver figures are printed by `function` at every corner:
 
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
 and recorded in `docs/crossings.md`: every row is met there with the drawn array, and the least unit margin
-is 86 mV (83 mV in the worst of 5 seeds) at ss/125 C/1.62 V/res low.
+is 86 mV (83 mV in the worst of 5 seeds) at ss/125 C/1.62 V/res low. The model bench, run there with two
+samples at commit 95cece0, keeps every yield at 100 % (largest worst |INL| 0.21 LSB of 120,000 model DACs)
+and `model_fs_agreement` at 1.28 % or less (ff/125 C/1.62 V).
 
 ## Error and yield model
 

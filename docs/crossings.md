@@ -13,8 +13,8 @@ except `unit_mc`, which runs 5 fixed seeds.
 
 `make crossings` gives every run its own configuration (`build/crossings/config/x-BENCH-CORNER.toml`, which
 includes `benches/crossings.toml`) and so its own run folder, runs `CROSS_JOBS` of them at once (2 by
-default), `unit_mc` with `CROSS_SAMPLES` seeds (5 by default), and writes `build/crossings/table.md` with
-`benches/crossings_table.py`. The table keeps the figures of a run that missed a row, lists the rows it
+default), `unit_mc` with `CROSS_SAMPLES` seeds (5 by default), `model` with two samples, and writes
+`build/crossings/table.md` with `benches/crossings_table.py`. The table keeps the figures of a run that missed a row, lists the rows it
 missed, and fails the target when a run printed no figures.
 
 ## The reference: three CI corners and six crossings
@@ -166,3 +166,27 @@ with the drawn array extracted. The CI corners read 1.47, 1.80 and 1.22 LSB (tt,
 
 (c), the smallest LSB, is the thinnest at 0.014 LSB under the stretch limit. With the array's estimated
 tracks (12 fF a cell node against 5.8 fF drawn) it had read 2.54 LSB there.
+
+## The error model at the crossings
+
+`make crossings CROSS_BENCHES=model` at commit 95cece0 (27 s a crossing on two jobs, 65 s in all): the
+bench `model` with two mismatch samples at each crossing, its block runs on the extracted array and the
+other blocks' schematics, 10,000 model DACs a sample. Figures from `build/crossings/table.md`; the 99th
+percentile of the worst |INL| and |DNL| was read from each sample's `model_mc.txt` (the larger of the
+two samples). Model figures, not transistor ones, except the transistor full scale.
+
+| crossing | INL / DNL / INL 0.25 yield | 99th pct worst INL, DNL | fs_error_pct | transistor full scale | sigma_u | Z_u | supply shift | noise (estimate) |
+|---|---|---|---|---|---|---|---|---|
+| (a) ss/-40 C/1.62 V/res low | 100 / 100 / 100 % | 0.152, 0.108 LSB | 0.13 % | 620.2 uA | 0.51 to 0.58 % | 27.9 GOhm | 0.27 LSB | 0.038 LSB rms |
+| (b) ff/125 C/1.62 V/res low | 100 / 100 / 100 % | 0.111, 0.078 LSB | 1.28 % | 565.8 uA | 0.37 to 0.42 % | 7.1 GOhm | 0.37 LSB | 0.040 LSB rms |
+| (c) ss/125 C/1.62 V/res high | 100 / 100 / 100 % | 0.127, 0.089 LSB | 0.32 % | 426.2 uA | 0.43 to 0.48 % | 29.4 GOhm | 0.25 LSB | 0.043 LSB rms |
+| (f) ss/125 C/1.62 V/res low | 100 / 100 / 100 % | 0.108, 0.076 LSB | 0.32 % | 569.1 uA | 0.36 to 0.41 % | 18.9 GOhm | 0.29 LSB | 0.039 LSB rms |
+| tt, res high | 100 / 100 / 100 % | 0.150, 0.106 LSB | 0.29 % | 448.5 uA | 0.51 to 0.58 % | 39.7 GOhm | 0.25 LSB | 0.042 LSB rms |
+| tt, res low | 100 / 100 / 100 % | 0.130, 0.092 LSB | 0.28 % | 598.9 uA | 0.44 to 0.50 % | 29.9 GOhm | 0.27 LSB | 0.038 LSB rms |
+
+Every model row holds at the crossings, the 0.25 LSB stretch row too; the largest worst |INL| of the
+120,000 model DACs is 0.208 LSB, at (a). `model_fs_agreement` is thinnest at (b), 1.28 % against 2 %, as at
+ff_125C_1v98 in CI (1.42 %). Z_u is lowest at (b), 7.1 GOhm, where the load's own INL is 0.0023 LSB. The
+supply shift is the model's chord over 1.62 to 1.98 V whatever the crossing's supply, so (b) reads the same
+as ff_125C_1v98. One mismatch draw moves the transistor full scale by up to 3.8 % against the model at (a)
+(`fs_error_sample_pct`), the IBN mirror's share, as at the CI corners.
