@@ -114,7 +114,9 @@ CROSS_CORNERS ?= xa_ss_n40C_1v62_reslow xb_ff_125C_1v62_reslow xc_ss_125C_1v62_r
                  xf_ss_125C_1v62_reslow xt_tt_27C_1v80_reshigh xt_tt_27C_1v80_reslow
 CROSS_BENCHES ?= loop unit_mc function startup_vref ripple
 CROSS_JOBS    ?= 2
-CROSS_SAMPLES ?= 5   # unit_mc seeds a crossing; the model runs two (signoff sim takes 0 or 2 or more)
+# Mismatch samples a crossing: unit_mc seeds, and the model's (signoff sim takes no samples, or 2 or more).
+CROSS_SAMPLES ?= 5
+CROSS_MODEL_SAMPLES ?= 2
 CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)__$(c).log))
 
 crossings: build
@@ -130,7 +132,7 @@ build/crossings/%.log:
 	config=build/crossings/config/x-$$bench-$$corner.toml; \
 	printf 'include = "benches/crossings.toml"\nname = "x-%s-%s"\n' $$bench $$corner > $$config; \
 	samples=; [ $$bench = unit_mc ] && samples="--samples $(CROSS_SAMPLES)"; \
-	[ $$bench = model ] && samples="--samples 2"; \
+	[ $$bench = model ] && samples="--samples $(CROSS_MODEL_SAMPLES)"; \
 	echo "signoff sim $$config $$bench --corner $$corner $$samples"; \
 	signoff sim $$config $$bench --corner $$corner $$samples > $@ 2>&1; echo $$? > build/crossings/$*.rc
 

@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -215,7 +216,6 @@ def test_garbled_array_report_fails(tmp_path):
 # COMMIT OF THE RUN'S CHECKOUT
 
 def _git(root, *args):
-    import subprocess
     subprocess.run(["git", "-C", str(root), *args], check=True, capture_output=True,
                    env={**os.environ, "GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t",
                         "GIT_COMMITTER_NAME": "t", "GIT_COMMITTER_EMAIL": "t@t"})

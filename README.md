@@ -32,8 +32,8 @@ Every figure below comes from the sign-off run inside `.ci/run` on a clean clone
 (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the drawn
 `cs_array` is simulated from its extraction (capacitance only) and every other block from its schematic.
 The run ended SIGNOFF OPEN with `reference_headroom` its only open row, and its three planted faults
-caught. The model rows are the error model fed block runs of the same corner (extracted array, other blocks schematic);
-the logic and flow rows are the decoder's own benches, which have no analog corner.
+caught. The model rows are the error model fed block runs of the same corner (extracted array, other
+blocks schematic); the logic and flow rows are the decoder's own benches, which have no analog corner.
 signoff's own table calls the transistor rows "met on the schematic" because the configuration is of kind
 models; `benches/check_extracted.py` confirms after each run that every run simulated the extracted array
 (`signoff/pending`, row `extracted_label`). The limits are the specification's.
@@ -75,9 +75,9 @@ because the native follower still conducts with its gate at the OTA's output flo
 0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end. During the 1 us supply ramp of `startup`, full
 scale overshoots before it settles: it peaks at 750, 1265 and 567 uA at tt, ss and ff (47 %, 172 % and
 0 % above the final value, `ifs_peak_ua` and `overshoot_pct`); it stays above 110 % of the final value
-from 2.2 to 3.7 us at tt and from 2.8 to 5.5 us at ss after the ramp starts (read from `startup.txt`). The
-specification has no row for it; a bridge that must not see it wants its supply ramped with the DAC at
-code 0 or its output held until the start time has passed.
+from 2.2 to 3.7 us at tt and from 2.8 to 5.5 us at ss after the ramp starts (read once from the run's
+`startup.txt`, not printed by the bench). The specification has no row for it, and the start was run at
+full-scale code only.
 
 The stack, bias and driver figures are printed by `function` at every corner:
 
@@ -141,8 +141,8 @@ sigma_u pools e_i = (I_cell,i / (n_i I_u) - 1) sqrt(n_i) over the 19 cells of ea
 sigma_u^2 (1 - n_i / 255) about the draw's own mean, so the estimate has 18 degrees of freedom a draw and a
 relative sampling error of 1 / sqrt(2 x 144) = 5.9 %. Draw 0 has the sample's own seed; draws 1 to 7 have
 seed 1000 x sample + d. A rerun of sample 1 at tt gave the same `model_mc.txt` byte for byte, and the three
-seeds gave sigma_u of 0.475, 0.540 and 0.527 % in the run of the table below. The Monte Carlo draws from numpy's default_rng([20261222,
-sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
+seeds gave sigma_u of 0.475, 0.540 and 0.527 % in the run of the table below. The Monte Carlo draws
+from numpy's default_rng([20261222, sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
 Each sample run writes `model_mc.txt` (worst |INL| and |DNL| of each model DAC) into its run folder.
 
 Figures of the bench `model` in the sign-off run of the results above (commit 244be00), each corner once

@@ -13,9 +13,9 @@ except `unit_mc`, which runs 5 fixed seeds.
 
 `make crossings` gives every run its own configuration (`build/crossings/config/x-BENCH-CORNER.toml`, which
 includes `benches/crossings.toml`) and so its own run folder, runs `CROSS_JOBS` of them at once (2 by
-default), `unit_mc` with `CROSS_SAMPLES` seeds (5 by default), `model` with two samples, and writes
-`build/crossings/table.md` with `benches/crossings_table.py`. The table keeps the figures of a run that missed a row, lists the rows it
-missed, and fails the target when a run printed no figures.
+default), `unit_mc` with `CROSS_SAMPLES` seeds (5 by default), `model` with `CROSS_MODEL_SAMPLES` (2),
+and writes `build/crossings/table.md` with `benches/crossings_table.py`. The table keeps the figures of a
+run that missed a row, lists the rows it missed, and fails the target when a run printed no figures.
 
 ## The reference: three CI corners and six crossings
 
@@ -172,8 +172,9 @@ tracks (12 fF a cell node against 5.8 fF drawn) it had read 2.54 LSB there.
 `make crossings CROSS_BENCHES=model` at commit 95cece0 (27 s a crossing on two jobs, 65 s in all): the
 bench `model` with two mismatch samples at each crossing, its block runs on the extracted array and the
 other blocks' schematics, 10,000 model DACs a sample. Figures from `build/crossings/table.md`; the 99th
-percentile of the worst |INL| and |DNL| was read from each sample's `model_mc.txt` (the larger of the
-two samples). Model figures, not transistor ones, except the transistor full scale.
+percentile of the worst |INL| and |DNL| was read once from each sample's `model_mc.txt` with numpy, not
+by a committed script (the larger of the two samples). VBN and VBC in the block runs' logs sit at 0.77 to
+0.85 V and 1.27 to 1.33 V over the crossings, the cascode gate at least 0.29 V below the 1.62 V supply. Model figures, not transistor ones, except the transistor full scale.
 
 | crossing | INL / DNL / INL 0.25 yield | 99th pct worst INL, DNL | fs_error_pct | transistor full scale | sigma_u | Z_u | supply shift | noise (estimate) |
 |---|---|---|---|---|---|---|---|---|
