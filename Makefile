@@ -99,13 +99,13 @@ logic_reset:
 flow:
 	flow/run.sh
 
-# docs/idac8_dec_routed.png: the flow's own picture of the routed block, halved, in 64 colours. Outside CI.
+# doc/idac8_dec_routed.png: the flow's own picture of the routed block, halved, in 64 colours. Outside CI.
 FLOW_PICTURE := build/flow/reports/sky130hd/idac8_dec/base/final_routing.webp.png
 flow_png:
 	@test -s $(FLOW_PICTURE) || { echo "no $(FLOW_PICTURE): run make flow first"; exit 1; }
 	$(PYTHON) -c "import sys; from PIL import Image; image = Image.open(sys.argv[1]); \
 	  image.convert('RGB').resize((image.width // 2, image.height // 2), Image.LANCZOS).quantize(64).save(sys.argv[2], optimize=True)" \
-	  $(FLOW_PICTURE) docs/idac8_dec_routed.png
+	  $(FLOW_PICTURE) doc/idac8_dec_routed.png
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at the six crossings of benches/crossings.toml. Every run has its own small
@@ -162,7 +162,7 @@ clean:
 	rm -rf build
 
 # DATASHEET
-# docs/datasheet.md and its plots from a sign-off run folder, by default the last one here.
+# doc/datasheet.md and its plots from a sign-off run folder, by default the last one here.
 SIGNOFF_RUN ?= build/signoff/idac8
 datasheet: gradient
-	$(PYTHON) docs/datasheet.py --run $(SIGNOFF_RUN)
+	$(PYTHON) doc/datasheet.py --run $(SIGNOFF_RUN)

@@ -9,7 +9,7 @@ for none, the test or run that covers it, and its result now.
 Unless a row says otherwise, results come from the sign-off run of commit 244be00
 (``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
 ss_n40C_1v62 and ff_125C_1v98 with the drawn array extracted and the other blocks as schematics. Crossing
-figures come from ``make crossings`` at commit 99f6a344aa3f (``docs/crossings.md``), with the drawn array
+figures come from ``make crossings`` at commit 99f6a344aa3f (``doc/crossings.md``), with the drawn array
 extracted. The crossings are (a) ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62
 V/res high, (f) ss/125 C/1.62 V/res low, and tt with res high and with res low.
 
@@ -45,7 +45,7 @@ that a row depends on, *low* costs time or clarity only.
      - ``function`` prints the gate crossings, driver delay and off-switch V_GS at every corner in CI and at
        the crossings.
      - met: off-edge crossing 1.78, 1.40 and 1.97 V at tt, ss, ff (0.88 V at ss before the pull-ups were
-       widened, ``docs/failures.md``), 1.38 V at (a); driver delay 0.84, 1.20 and 0.70 ns.
+       widened, ``doc/failures.md``), 1.38 V at (a); driver delay 0.84, 1.20 and 0.70 ns.
    * - R3
      - high
      - Minimum-L nfet_01v8 switches pull the cell node down and the cascode out of saturation (load INL
@@ -124,7 +124,7 @@ that a row depends on, *low* costs time or clarity only.
        full scale.
      - The OTA biased from its own self-starting reference (``ota_bias``); see Q4.
      - ``startup`` (1 us ramp, whole circuit) and ``startup_vref`` in CI; ``make slowramps``.
-     - met: start 6.3, 8.2 and 5.0 us at tt, ss, ff; slow ramps to 1 ms and a brown-out start (``docs/crossings.md``).
+     - met: start 6.3, 8.2 and 5.0 us at tt, ss, ff; slow ramps to 1 ms and a brown-out start (``doc/crossings.md``).
        Full scale at VREF = 0 is still 73.6, 25.8 and 195.9 uA at tt, ss, ff (the native follower conducts with its
        gate at the OTA's output floor): stated, not fixed.
    * - R13
@@ -155,7 +155,7 @@ that a row depends on, *low* costs time or clarity only.
        ``reference_drain_level`` and ``reference_headroom``.
      - met for the follower (0.857 V at (a)) and every output mirror; the diode's cascode misses 50 mV at
        ff/125 C (-14.5 mV), open in ``signoff/pending`` with three attempts in
-       ``docs/failures.md``.
+       ``doc/failures.md``.
    * - Q4
      - high
      - Every OTA bias was mirrored from I_REF, so VREF = 0 was also the dead state; a late VREF left I_FS at 0.

@@ -1,4 +1,4 @@
-"""Render build/gds/cs_array.gds to docs/cs_array.png with the kit's layer colours."""
+"""Render build/gds/cs_array.gds to doc/cs_array.png with the kit's layer colours."""
 import os
 import sys
 
@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/gds/cs_array.gds"
-PNG = "docs/cs_array.png"
+PNG = "doc/cs_array.png"
 WIDTH = 1400
 
 # Drawing layers shown; implants, markers and cut layers would only grey the picture.

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "docs"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
 import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
 
@@ -23,7 +23,7 @@ def generate(tmp_path, run=None, top="top.spice", report=None):
     shutil.copytree(run or case("run"), folder)
     if report is not None:
         shutil.copy(case(report), folder / "report.json")
-    out = tmp_path / "docs" / "datasheet.md"
+    out = tmp_path / "doc" / "datasheet.md"
     os.makedirs(out.parent)
     code = datasheet.main(["--run", str(folder), "--root", case("checkout"), "--top", case(top), "--out", str(out)])
     return code, (out.read_text() if out.exists() else "")
@@ -175,7 +175,7 @@ def test_model_figures_of_each_sample_and_its_noise(tmp_path):
     # dnl_yield_pct reads 100 in both samples: given once
     assert "| dnl_yield_pct | 100.0 |" in text
     assert "99.50 to 99.70 % (2 values)" in text
-    assert (tmp_path / "docs" / "ds_model_mc.png").exists()
+    assert (tmp_path / "doc" / "ds_model_mc.png").exists()
 
 
 def test_named_figures_skip_other_lines_and_fail_on_a_garbled_one():
@@ -223,8 +223,8 @@ def _git(root, *args):
 
 def test_commit_ignores_the_generators_own_outputs_only(tmp_path):
     root = tmp_path / "checkout"
-    (root / "docs").mkdir(parents=True)
-    for name in ("docs/datasheet.md", "docs/ds_settle.png", "README.md"):
+    (root / "doc").mkdir(parents=True)
+    for name in ("doc/datasheet.md", "doc/ds_settle.png", "README.md"):
         (root / name).write_text("old\n")
     _git(root, "init", "-q")
     _git(root, "add", ".")
@@ -232,8 +232,8 @@ def test_commit_ignores_the_generators_own_outputs_only(tmp_path):
     run = datasheet.Run.__new__(datasheet.Run)
     run.root, run.missing = str(root), []
     assert "local changes" not in run.commit()
-    (root / "docs/datasheet.md").write_text("new\n")
-    (root / "docs/ds_settle.png").write_text("new\n")
+    (root / "doc/datasheet.md").write_text("new\n")
+    (root / "doc/ds_settle.png").write_text("new\n")
     assert "local changes" not in run.commit()
     (root / "README.md").write_text("new\n")
     assert run.commit().endswith(" with local changes")

@@ -69,7 +69,7 @@ models; `benches/check_extracted.py` confirms after each run that every run simu
 Every binding transistor row is met at the three corners with the extracted array. The rows named
 `reference_*` and `ripple_1mhz_ff_1v62` are the project's own. `reference_headroom` misses at ff, 125 C:
 the lvt threshold falls to 0.19 V there and the cascoded mirror diode cannot keep both its devices 50 mV
-above V_dsat (`docs/failures.md`); it stays in `signoff/pending`. Full scale at VREF = 0 V is not zero,
+above V_dsat (`doc/failures.md`); it stays in `signoff/pending`. Full scale at VREF = 0 V is not zero,
 because the native follower still conducts with its gate at the OTA's output floor: the `vref` bench reads
 73.6, 25.8 and 195.9 uA at tt, ss and ff; I_FS/VREF stays within 1 % of its value at 0.5 V from VREF =
 0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end. During the 1 us supply ramp of `startup`, full
@@ -97,7 +97,7 @@ The stack, bias and driver figures are printed by `function` at every corner:
 | VBC p-p under the 1 MHz ripple | 4.8 mV | 6.1 mV | 4.4 mV |
 
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
-and recorded in `docs/crossings.md`: every row is met there with the drawn array, and the least unit margin
+and recorded in `doc/crossings.md`: every row is met there with the drawn array, and the least unit margin
 is 86 mV (83 mV in the worst of 5 seeds) at ss/125 C/1.62 V/res low. The model bench, run there with two
 samples at commit 95cece0, keeps every yield at 100 % (largest worst |INL| 0.21 LSB of 120,000 model DACs)
 and `model_fs_agreement` at 1.28 % or less (ff/125 C/1.62 V).
@@ -168,7 +168,7 @@ other blocks' schematics. A range is over the three samples.
 | fs_error_sample_pct, against the sample's transistors | -0.01 to 3.12 | -0.01 to 4.05 | -1.09 to 1.35 |
 
 `fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
-mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`docs/failures.md`), which
+mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`doc/failures.md`), which
 the model leaves out. Slips made on a scratch copy of commit 85efcb3 and run at tt without samples moved
 `fs_error_pct` from -0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8),
 -4.9 % (R_REF 102.53 um) and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
@@ -198,7 +198,7 @@ closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+
 
 ## Layout of the core
 
-![cs_array](docs/cs_array.png)
+![cs_array](doc/cs_array.png)
 
 `layout/cs_array.tcl` draws the array in Magic with the kit's device generators: 16 x 16 unit tiles in a
 ring of dummies, each 16-unit cell point-symmetric about the centre with four tiles a quadrant, bit 3 two a
@@ -272,9 +272,9 @@ output and no setup repair was needed. `flow/flow_figures.py` reads the reports 
 report, an unread line of the router's report, a constraint warning or a disagreement between the router's
 report and log. The GDS is not checked by KLayout's DRC or by LVS here.
 
-![idac8_dec routed](docs/idac8_dec_routed.png)
+![idac8_dec routed](doc/idac8_dec_routed.png)
 
-`docs/idac8_dec_routed.png` is the flow's own `final_routing` picture, halved by `make flow_png`.
+`doc/idac8_dec_routed.png` is the flow's own `final_routing` picture, halved by `make flow_png`.
 
 ## Blocks
 
@@ -321,11 +321,11 @@ make gradient         # build/model/gradient.md: INL from threshold gradients, d
 make logic_tb         # the decoder's self-checking bench in Icarus
 make logic_reset      # the decoder's reset test in Icarus
 make flow             # the decoder through the stock OpenROAD flow, then OpenSTA at the slow and fast corners
-make flow_png         # docs/idac8_dec_routed.png from the flow's routing picture
+make flow_png         # doc/idac8_dec_routed.png from the flow's routing picture
 make sheets-equal REF=<commit>   # each leaf sheet's netlist against the same sheet at REF, device by device
 signoff sim signoff/idac8.toml staircase --corner tt_27C_1v80    # one bench at one corner
-$PYTHON_EXE layout/cs_array_png.py                               # docs/cs_array.png from the GDS
-make datasheet SIGNOFF_RUN=build/signoff/idac8                 # docs/datasheet.md and docs/ds_*.png from a sign-off run
+$PYTHON_EXE layout/cs_array_png.py                               # doc/cs_array.png from the GDS
+make datasheet SIGNOFF_RUN=build/signoff/idac8                 # doc/datasheet.md and doc/ds_*.png from a sign-off run
 ```
 
 `make test` is the test command that CI runs (`.ci/run`).
@@ -378,8 +378,8 @@ since the clock edges set the step. On a 2-core machine the run would take about
 ## Documents
 
 - `doc/design_review.rst`: the design review findings, their severity, fix and the run that covers each.
-- `docs/datasheet.md`: the datasheet, generated by `make datasheet` from the last sign-off run, with its plots
-  `docs/ds_*.png`.
-- `docs/crossings.md`: the crossings of the specification's ranges and the slow supply ramps.
-- `docs/failures.md`: design failures met, with cause and fix.
+- `doc/datasheet.md`: the datasheet, generated by `make datasheet` from the last sign-off run, with its plots
+  `doc/ds_*.png`.
+- `doc/crossings.md`: the crossings of the specification's ranges and the slow supply ramps.
+- `doc/failures.md`: design failures met, with cause and fix.
 - `signoff/pending`: every row, cell and fault of the specification not met or not built yet.

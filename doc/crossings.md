@@ -44,13 +44,13 @@ vref_min_v to vref_max_v (0.6 V is the sweep's end), full scale at VREF = 0 V, t
 | xt_tt_27C_1v80_reslow | 78.78 | 12.572 (27) | 1.1063 | 3.8369 | 6.3067 uA / 0.033162 nA | 0.10557 uA | 84.829 | 0.21232 | 0.6 | 1.0607 | 75.7 mV (MN) |
 
 Full scale at VREF = 0 V is not zero: the OTA holds the native follower's gate at its output floor (34 mV at
-tt, 72 mV at ff, 125 C) and the native device still conducts (`docs/failures.md`). The figures of
+tt, 72 mV at ff, 125 C) and the native device still conducts (`doc/failures.md`). The figures of
 `startup_vref` (transient, 19 to 20 us) and `vref` (DC, 0 V) agree within 4 uA.
 
 V_DS - V_dsat in mV at VDDA = 1.52 V, pins at 1.07 V (`vref`; MR, MN, MC, MS are the mirror units, the C
 suffix their cascodes, MF the native follower). The headroom copy sits at 1.52 V at every corner, so
 ff_125C_1v98 and xb_ff_125C_1v62_reslow read the same. The diode MR and its cascode MRC miss 50 mV at ff,
-125 C (`signoff/pending`, `docs/failures.md`); every output mirror and cascode and the follower keep 50 mV or
+125 C (`signoff/pending`, `doc/failures.md`); every output mirror and cascode and the follower keep 50 mV or
 more.
 
 | corner | MR | MRC | MN | MNC | MC | MCC | MS | MSC | MF (follower) | fdrain_152_v |
@@ -81,7 +81,7 @@ tt_27C_1v80 and 0.84232 LSB at ss_n40C_1v62, and supply_shift 0.29947 LSB at ss_
 
 ## Slow supply ramps and a brown-out
 
-Made by `make slowramps` at commit e230e3a (docs/failures.md had uncommitted edits), schematic. Reference,
+Made by `make slowramps` at commit e230e3a (doc/failures.md had uncommitted edits), schematic. Reference,
 bias and array with the clock held and VREF present from the start (`benches/slowramp.sp`,
 `benches/brownout.sp`). t_settle_us counts from the ramp's start (brown-out: from the supply's return at
 32 us) to full scale within 1 LSB; t_after_supply_us counts from the supply's last rise through 99 % of its
