@@ -1,4 +1,4 @@
-* loop: phase margin of the reference loop, Tian probe between OTA output and follower gate
+* loop: phase margin of the reference loop, probe between the OTA output and the reference's gate line
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -6,10 +6,11 @@ rsupply supply vdda 0.1
 vreference vreference_source 0 {vref}
 rreference vreference_source vref 1k
 
-* REFERENCE LOOP, BROKEN AT THE FOLLOWER GATE
-* refgen's three blocks, instantiated here so that the probe can sit between OTA output and follower gate
-xob vdda 0 vgp vcp vgn vcn ota_bias
-xota vdda 0 vref sense out vgp vcp vgn vcn ota_fc
+* REFERENCE LOOP, BROKEN AT THE GATE LINE
+* refgen's three blocks, instantiated here so that the probe can sit between the OTA output and the gate
+* line of the reference and its mirrors; SENSE on the OTA's non-inverting input, as in refgen
+xob vdda 0 vgp vct vgn vcn vcp vgs ota_bias
+xota vdda 0 sense vref out vgp vcp vct vgn vgs vcn ota_fc
 vprobe out gate dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
 xvi vdda 0 gate sense ibn ibc ibs vi_ref

@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -500 -380 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} -500 60 0 1 {name=p2 lab=VSSA}
 C {opin.sym} -200 -180 0 1 {name=p3 lab=VGP}
-C {opin.sym} 2450 -190 0 0 {name=p4 lab=VCP}
+C {opin.sym} 2450 -190 0 0 {name=p4 lab=VCT}
 C {opin.sym} 300 -240 0 0 {name=p5 lab=VGN}
 C {opin.sym} 1600 -230 0 0 {name=p6 lab=VCN}
 N -500 -380 2020 -380 {}
@@ -91,22 +91,89 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 -120 0 0 {name=MDC W=1 L=4 nf=1 mult=1 ad="'
 N 1480 -120 1450 -120 {}
 N 1450 -120 1450 -200 {}
 N 1450 -200 1520 -200 {}
-N 1520 -120 1520 -90 {}
-N 1520 -90 1520 60 {}
-T {VCN diode, W = 1 um keeps the output
+N 1520 -120 1560 -120 {}
+C {lab_pin.sym} 1560 -120 0 1 {name=l90 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1520 -60 0 0 {name=RCN L=350 model=res_high_po_1p41 spiceprefix=X mult=1}
+N 1520 -30 1520 60 {}
+N 1500 -60 1470 -60 {}
+C {lab_pin.sym} 1470 -60 0 0 {name=l91 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1520 -90 0 1 {name=l92 sig_type=std_logic lab=CNS}
+T {VCN diode over RCN: the folding cascodes' sources
+sit above the degenerated sinks; W = 1 um keeps the output
 cascode saturated at ff, 125 C} 1640 -135 0 0 0.2 0.2 {}
-T {VCP LEG} 1980 -480 0 0 0.3 0.3 {}
+T {TAIL CASCODE LEG} 1980 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MDP W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1980 -300 1950 -300 {}
 N 1950 -300 1950 -220 {}
 N 1950 -220 2020 -220 {}
 N 2020 -300 2020 -330 {}
 N 2020 -330 2020 -380 {}
-T {VCP diode, OTA mirror Vsd near 0.25 V at tt} 2140 -315 0 0 0.2 0.2 {}
+T {VCT diode, the OTA's tail cascode gate} 2140 -315 0 0 0.2 0.2 {}
 N 2020 -270 2020 -150 {}
 N 2020 -190 2450 -190 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -120 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -120 0 0 {name=l10 sig_type=std_logic lab=VGN}
 N 2020 -120 2020 -90 {}
 N 2020 -90 2020 60 {}
-T {VCP sink, one I_B copy} 2140 -135 0 0 0.2 0.2 {}
+T {VCT sink, one I_B copy} 2140 -135 0 0 0.2 0.2 {}
+C {opin.sym} 2450 -620 0 0 {name=p101 lab=VCP}
+C {opin.sym} 2450 -580 0 0 {name=p102 lab=VGS}
+T {WIDE-SWING VCP LEG} 2700 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -330 0 0 {name=RCP L=260 model=res_high_po_1p41 spiceprefix=X mult=1}
+N 2800 -360 2800 -380 {}
+C {lab_pin.sym} 2800 -380 0 1 {name=l103 sig_type=std_logic lab=VDDA}
+N 2800 -300 2800 -280 {}
+C {lab_pin.sym} 2800 -280 0 1 {name=l104 sig_type=std_logic lab=CPS}
+N 2780 -330 2760 -330 {}
+C {lab_pin.sym} 2760 -330 0 0 {name=l105 sig_type=std_logic lab=VSSA}
+T {I_B x 60 kOhm: the load mirror's V_SD, which grows
+with its V_dsat as the beta multiplier's I_B x R does} 2890 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -170 0 0 {name=MDQ W=80 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2780 -170 2760 -170 {}
+C {lab_pin.sym} 2760 -170 0 0 {name=l106 sig_type=std_logic lab=VCP}
+N 2820 -140 2820 -120 {}
+C {lab_pin.sym} 2820 -120 0 1 {name=l107 sig_type=std_logic lab=VCP}
+N 2820 -200 2820 -220 {}
+C {lab_pin.sym} 2820 -220 0 1 {name=l108 sig_type=std_logic lab=CPS}
+N 2820 -170 2860 -170 {}
+C {lab_pin.sym} 2860 -170 0 1 {name=l109 sig_type=std_logic lab=VDDA}
+T {replica of the OTA's load cascode MLCB} 2890 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN5 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2780 0 2760 0 {}
+C {lab_pin.sym} 2760 0 0 0 {name=l110 sig_type=std_logic lab=VGN}
+N 2820 -30 2820 -50 {}
+C {lab_pin.sym} 2820 -50 0 1 {name=l111 sig_type=std_logic lab=VCP}
+N 2820 30 2820 50 {}
+C {lab_pin.sym} 2820 50 0 1 {name=l112 sig_type=std_logic lab=VSSA}
+N 2820 0 2860 0 {}
+C {lab_pin.sym} 2860 0 0 1 {name=l113 sig_type=std_logic lab=VSSA}
+T {VCP sink, one I_B copy} 2890 -15 0 0 0.2 0.2 {}
+T {DEGENERATED SINK BIAS VGS} 3400 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -330 0 0 {name=MP5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 3480 -330 3460 -330 {}
+C {lab_pin.sym} 3460 -330 0 0 {name=l114 sig_type=std_logic lab=VGP}
+N 3520 -300 3520 -280 {}
+C {lab_pin.sym} 3520 -280 0 1 {name=l115 sig_type=std_logic lab=VGS}
+N 3520 -360 3520 -380 {}
+C {lab_pin.sym} 3520 -380 0 1 {name=l116 sig_type=std_logic lab=VDDA}
+N 3520 -330 3560 -330 {}
+C {lab_pin.sym} 3560 -330 0 1 {name=l117 sig_type=std_logic lab=VDDA}
+T {VGS feed, one I_B copy} 3590 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -170 0 0 {name=MNS W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3480 -170 3460 -170 {}
+C {lab_pin.sym} 3460 -170 0 0 {name=l118 sig_type=std_logic lab=VGS}
+N 3520 -200 3520 -220 {}
+C {lab_pin.sym} 3520 -220 0 1 {name=l119 sig_type=std_logic lab=VGS}
+N 3520 -140 3520 -120 {}
+C {lab_pin.sym} 3520 -120 0 1 {name=l120 sig_type=std_logic lab=DS}
+N 3520 -170 3560 -170 {}
+C {lab_pin.sym} 3560 -170 0 1 {name=l121 sig_type=std_logic lab=VSSA}
+T {diode, one unit of the OTA's folding sinks} 3590 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3500 0 0 0 {name=RDS L=350 model=res_high_po_1p41 spiceprefix=X mult=1}
+N 3500 -30 3500 -50 {}
+C {lab_pin.sym} 3500 -50 0 1 {name=l122 sig_type=std_logic lab=DS}
+N 3500 30 3500 50 {}
+C {lab_pin.sym} 3500 50 0 1 {name=l123 sig_type=std_logic lab=VSSA}
+N 3480 0 3460 0 {}
+C {lab_pin.sym} 3460 0 0 0 {name=l124 sig_type=std_logic lab=VSSA}
+T {80 kOhm, three times the sinks' RSA, RSB} 3590 -15 0 0 0.2 0.2 {}

@@ -1,9 +1,10 @@
-* refgen: OTA forcing VREF across R_REF through a native follower; PMOS mirrors source IBN, IBC, IBS.
-* The OTA is biased from its own self-starting reference (ota_bias), not from I_REF, so VREF = 0 gives
-* I_REF = 0 as a proper state and the loop follows VREF whenever it arrives.
+* refgen: the OTA drives the gate line of the degenerated reference PMOS and of its IBN, IBC, IBS mirrors;
+* the reference device and its cascode force VREF across R_REF. The PMOS stage inverts, so SENSE goes to
+* the OTA's non-inverting input. The OTA is biased from its own self-starting reference (ota_bias), so
+* VREF = 0 turns the reference off and the loop follows VREF whenever it arrives.
 
 .subckt refgen VDDA VSSA VREF IBN IBC IBS
-xob VDDA VSSA VGP VCP VGN VCN ota_bias
-xota VDDA VSSA VREF SENSE GATE VGP VCP VGN VCN ota_fc
+xob VDDA VSSA VGP VCT VGN VCN VCP VGS ota_bias
+xota VDDA VSSA SENSE VREF GATE VGP VCP VCT VGN VGS VCN ota_fc
 xvi VDDA VSSA GATE SENSE IBN IBC IBS vi_ref
 .ends refgen
