@@ -8,6 +8,7 @@ from measure import MeasureError, read_table, run
 
 NOMINAL = 0.5       # V, the reference the bench's corners use
 TOLERANCE = 0.01    # 1 % of the transconductance I_FS/VREF at NOMINAL
+CODES = 255         # steps of full scale: the corner's LSB is I_FS(NOMINAL) / 255
 
 
 def range_edge(vref, ratio, reference, start, step):
@@ -43,10 +44,13 @@ def vref_figures(vref, current):
     start = int(np.argmin(np.abs(v - NOMINAL)))
     if abs(ratio[start] / reference - 1) > TOLERANCE:
         raise MeasureError("the sweep point nearest the nominal VREF is itself outside the band")
+    at_zero = float(np.interp(0.0, vref, current))
+    lsb = float(np.interp(NOMINAL, vref, current)) / CODES
     return {
         "vref_min_v": range_edge(v, ratio, reference, start, -1),
         "vref_max_v": range_edge(v, ratio, reference, start, +1),
-        "ifs_vref0_ua": float(np.interp(0.0, vref, current)) * 1e6,
+        "ifs_vref0_ua": at_zero * 1e6,
+        "ifs_vref0_lsb": at_zero / lsb,
         "ifs_per_vref_ua_per_v": reference * 1e6,
     }
 

@@ -1,8 +1,8 @@
 * vref: full-scale current against VREF from 0 to 0.6 V, and the reference's headroom at the ripple trough.
 * Reference, bias and array with the clock held, cell nodes at a fixed drain level through 100 ohm (as
 * startup_vref). A second copy of the reference alone sits at VDDA = 1.52 V, the trough of 100 mV ripple at
-* 1.62 V, with its output pins held at 1.07 V, the highest level the bias block's inputs reach; a third sits at
-* 1.62 V for the follower's drain level. Figures of the sweep come from post_vref.py.
+* 1.62 V, with its output pins held at 1.07 V, the highest level the bias block's inputs reach. Figures of the
+* sweep come from post_vref.py.
 
 .include $ROOT/spice/refgen.spice
 
@@ -42,70 +42,80 @@ Vibn_hr ibn_hr 0 1.07
 Vibc_hr ibc_hr 0 1.07
 Vibs_hr ibs_hr 0 1.07
 
-* DRAIN-LEVEL COPY AT 1.62 V
-Vdd_hd vdda_hd 0 1.62
-Vref_hd vref_hd 0 {vref}
-XHD vdda_hd 0 vref_hd ibn_hd ibc_hd ibs_hd refgen
-Vibn_hd ibn_hd 0 1.07
-Vibc_hd ibc_hd 0 1.07
-Vibs_hd ibs_hd 0 1.07
-
 * SATURATION PROBES
 * One device of each kind outside the copy, its four terminals copied from the copy's nodes, so that the
 * simulator reports its V_DS and V_dsat (the copy's own devices carry bus names that @ cannot reach).
+* Reference branch and mirrors
 Emr_d pmr_d 0 xhr.xvi.pr 0 1
-Emr_g pmr_g 0 xhr.xvi.vgr 0 1
-Emr_s pmr_s 0 vdda_hr 0 1
+Emr_g pmr_g 0 xhr.gate 0 1
+Emr_s pmr_s 0 xhr.xvi.sr 0 1
 Emr_b pmr_b 0 vdda_hr 0 1
-XPMR pmr_d pmr_g pmr_s pmr_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-Emrc_d pmrc_d 0 xhr.xvi.vgr 0 1
+XPMR pmr_d pmr_g pmr_s pmr_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+Emrc_d pmrc_d 0 xhr.sense 0 1
 Emrc_g pmrc_g 0 xhr.xvi.vcr 0 1
 Emrc_s pmrc_s 0 xhr.xvi.pr 0 1
 Emrc_b pmrc_b 0 vdda_hr 0 1
-XPMRC pmrc_d pmrc_g pmrc_s pmrc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMRC pmrc_d pmrc_g pmrc_s pmrc_b sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Emn_d pmn_d 0 xhr.xvi.pn 0 1
-Emn_g pmn_g 0 xhr.xvi.vgr 0 1
-Emn_s pmn_s 0 vdda_hr 0 1
+Emn_g pmn_g 0 xhr.gate 0 1
+Emn_s pmn_s 0 xhr.xvi.sn 0 1
 Emn_b pmn_b 0 vdda_hr 0 1
-XPMN pmn_d pmn_g pmn_s pmn_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XPMN pmn_d pmn_g pmn_s pmn_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Emnc_d pmnc_d 0 ibn_hr 0 1
 Emnc_g pmnc_g 0 xhr.xvi.vcr 0 1
 Emnc_s pmnc_s 0 xhr.xvi.pn 0 1
 Emnc_b pmnc_b 0 vdda_hr 0 1
-XPMNC pmnc_d pmnc_g pmnc_s pmnc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMNC pmnc_d pmnc_g pmnc_s pmnc_b sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Emc_d pmc_d 0 xhr.xvi.pc 0 1
-Emc_g pmc_g 0 xhr.xvi.vgr 0 1
-Emc_s pmc_s 0 vdda_hr 0 1
+Emc_g pmc_g 0 xhr.gate 0 1
+Emc_s pmc_s 0 xhr.xvi.sc 0 1
 Emc_b pmc_b 0 vdda_hr 0 1
-XPMC pmc_d pmc_g pmc_s pmc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XPMC pmc_d pmc_g pmc_s pmc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Emcc_d pmcc_d 0 ibc_hr 0 1
 Emcc_g pmcc_g 0 xhr.xvi.vcr 0 1
 Emcc_s pmcc_s 0 xhr.xvi.pc 0 1
 Emcc_b pmcc_b 0 vdda_hr 0 1
-XPMCC pmcc_d pmcc_g pmcc_s pmcc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
+XPMCC pmcc_d pmcc_g pmcc_s pmcc_b sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Ems_d pms_d 0 xhr.xvi.ps 0 1
-Ems_g pms_g 0 xhr.xvi.vgr 0 1
-Ems_s pms_s 0 vdda_hr 0 1
+Ems_g pms_g 0 xhr.gate 0 1
+Ems_s pms_s 0 xhr.xvi.ss 0 1
 Ems_b pms_b 0 vdda_hr 0 1
-XPMS pms_d pms_g pms_s pms_b sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XPMS pms_d pms_g pms_s pms_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
 Emsc_d pmsc_d 0 ibs_hr 0 1
 Emsc_g pmsc_g 0 xhr.xvi.vcr 0 1
 Emsc_s pmsc_s 0 xhr.xvi.ps 0 1
 Emsc_b pmsc_b 0 vdda_hr 0 1
-XPMSC pmsc_d pmsc_g pmsc_s pmsc_b sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-Emf_d pmf_d 0 xhr.xvi.vgr 0 1
-Emf_g pmf_g 0 xhr.gate 0 1
-Emf_s pmf_s 0 xhr.sense 0 1
-Emf_b pmf_b 0 0 0 1
-XPMF pmf_d pmf_g pmf_s pmf_b sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+XPMSC pmsc_d pmsc_g pmsc_s pmsc_b sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+Emb1_d pmb1_d 0 xhr.xvi.nd 0 1
+Emb1_g pmb1_g 0 xhr.gate 0 1
+Emb1_s pmb1_s 0 xhr.xvi.sb 0 1
+Emb1_b pmb1_b 0 vdda_hr 0 1
+XPMB1 pmb1_d pmb1_g pmb1_s pmb1_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+* OTA output stack: load mirror and cascode above the gate line, folding cascode and sink below
+Emlb_d pmlb_d 0 xhr.xota.lb 0 1
+Emlb_g pmlb_g 0 xhr.xota.xa 0 1
+Emlb_s pmlb_s 0 vdda_hr 0 1
+Emlb_b pmlb_b 0 vdda_hr 0 1
+XPMLB pmlb_d pmlb_g pmlb_s pmlb_b sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+Emlcb_d pmlcb_d 0 xhr.gate 0 1
+Emlcb_g pmlcb_g 0 xhr.vcp 0 1
+Emlcb_s pmlcb_s 0 xhr.xota.lb 0 1
+Emlcb_b pmlcb_b 0 vdda_hr 0 1
+XPMLCB pmlcb_d pmlcb_g pmlcb_s pmlcb_b sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+Emcb_d pmcb_d 0 xhr.gate 0 1
+Emcb_g pmcb_g 0 xhr.vcn 0 1
+Emcb_s pmcb_s 0 xhr.xota.fb 0 1
+Emcb_b pmcb_b 0 0 0 1
+XPMCB pmcb_d pmcb_g pmcb_s pmcb_b sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+Emsb_d pmsb_d 0 xhr.xota.fb 0 1
+Emsb_g pmsb_g 0 xhr.vgs 0 1
+Emsb_s pmsb_s 0 xhr.xota.sb 0 1
+Emsb_b pmsb_b 0 0 0 1
+XPMSB pmsb_d pmsb_g pmsb_s pmsb_b sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1
 op
-let fdrain_162_v = v(xhd.xvi.vgr)
-let fdrain_152_v = v(xhr.xvi.vgr)
-echo "fdrain_162_v = $&fdrain_162_v"
-echo "fdrain_152_v = $&fdrain_152_v"
 let margin_mr_v = @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "margin_mr_v = $&margin_mr_v"
 let margin_mrc_v = @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -122,9 +132,17 @@ let margin_ms_v = @m.xpms.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpms.msky130_fd
 echo "margin_ms_v = $&margin_ms_v"
 let margin_msc_v = @m.xpmsc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmsc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "margin_msc_v = $&margin_msc_v"
-let margin_mf_v = @m.xpmf.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xpmf.msky130_fd_pr__nfet_03v3_nvt[vdsat]
-echo "margin_mf_v = $&margin_mf_v"
-let margins = vector(9)
+let margin_mb1_v = @m.xpmb1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mb1_v = $&margin_mb1_v"
+let margin_mlb_v = @m.xpmlb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmlb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mlb_v = $&margin_mlb_v"
+let margin_mlcb_v = @m.xpmlcb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmlcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_mlcb_v = $&margin_mlcb_v"
+let margin_mcb_v = @m.xpmcb.msky130_fd_pr__nfet_01v8[vds] - @m.xpmcb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin_mcb_v = $&margin_mcb_v"
+let margin_msb_v = @m.xpmsb.msky130_fd_pr__nfet_01v8[vds] - @m.xpmsb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin_msb_v = $&margin_msb_v"
+let margins = vector(13)
 let margins[0] = margin_mr_v
 let margins[1] = margin_mrc_v
 let margins[2] = margin_mn_v
@@ -133,10 +151,20 @@ let margins[4] = margin_mc_v
 let margins[5] = margin_mcc_v
 let margins[6] = margin_ms_v
 let margins[7] = margin_msc_v
-let margins[8] = margin_mf_v
+let margins[8] = margin_mb1_v
+let margins[9] = margin_mlb_v
+let margins[10] = margin_mlcb_v
+let margins[11] = margin_mcb_v
+let margins[12] = margin_msb_v
 let margin_min_v = vecmin(margins)
 echo "margin_min_v = $&margin_min_v"
-
+let ota_margins = vector(4)
+let ota_margins[0] = margin_mlb_v
+let ota_margins[1] = margin_mlcb_v
+let ota_margins[2] = margin_mcb_v
+let ota_margins[3] = margin_msb_v
+let ota_out_margin_v = vecmin(ota_margins)
+echo "ota_out_margin_v = $&ota_out_margin_v"
 * SWEEP
 dc Vref 0 0.6 5m
 set wr_singlescale

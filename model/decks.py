@@ -78,9 +78,9 @@ def main(header, netlist, root):
 * The drawn length and twice it, each at VREF's field, so that the pair gives the length's share and the
 * heads' share of R_REF at the corner.
 VRA ra 0 {{vref}}
-XRA 0 ra 0 sky130_fd_pr__res_high_po_1p41 L={length}
+XRA 0 ra 0 {design.R_REF_CELL} L={length}
 VRB rb 0 {{2 * vref}}
-XRB 0 rb 0 sky130_fd_pr__res_high_po_1p41 L={2 * length}
+XRB 0 rb 0 {design.R_REF_CELL} L={2 * length}
 
 .control
 op

@@ -16,12 +16,16 @@ BITS = 8
 CODES = 2 ** BITS
 
 # FULL-SCALE CHAIN
-# "Block diagram" and "Blocks" table, vi_ref: R_REF of res_high_po, W = 1.41 um, about 107 um long,
-# tuned by a tt operating point (107.53 um); I_REF = VREF / R_REF
-R_REF_WIDTH_UM = 1.41
-R_REF_LENGTH_UM = 107.53
-# "Block diagram": IBN = I_REF (20 uA), a 1:1 lvt mirror
-IBN_MIRROR_GAIN = 1.0
+# "Revision 3": R_REF of res_high_po, 25.0 kohm with heads, W = 5.73 um for matching, length tuned by a tt
+# operating point (440 um); I_REF = VREF / R_REF
+R_REF_WIDTH_UM = 5.73
+R_REF_LENGTH_UM = 440.0
+R_REF_CELL = "sky130_fd_pr__res_high_po_5p73"
+# "Revision 3": the reference and IBN units are source-degenerated with matched res_high_po, so
+# IBN / I_REF is the ratio of the degeneration resistors, RSR / RSN (both W = 5.73 um, L = 109.5 um)
+DEGENERATION_RSR_UM = 109.5
+DEGENERATION_RSN_UM = 109.5
+IBN_MIRROR_GAIN = DEGENERATION_RSR_UM / DEGENERATION_RSN_UM
 # "Blocks" table, bias_casc: 10-unit replica fed 20 uA -> VBN (ratio 255/10)
 REPLICA_UNITS = 10
 ARRAY_GAIN = UNITS / REPLICA_UNITS

@@ -5,6 +5,6 @@
 
 .subckt refgen VDDA VSSA VREF IBN IBC IBS
 xob VDDA VSSA VGP VCT VGN VCN VCP VGS ota_bias
-xota VDDA VSSA SENSE VREF GATE VGP VCP VCT VGN VGS VCN ota_fc
-xvi VDDA VSSA GATE SENSE IBN IBC IBS vi_ref
+xota VDDA VSSA SENSE VREF GATE VGP VCP VCT VGN VGS VCN VLOW ota_fc
+xvi VDDA VSSA GATE SENSE IBN IBC IBS VLOW vi_ref
 .ends refgen

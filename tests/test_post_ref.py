@@ -50,6 +50,8 @@ def test_vref_known_answer(tmp_path):
     assert figures["vref_min_v"] == pytest.approx(expected, abs=0.01)
     assert figures["vref_max_v"] == pytest.approx(0.6)
     assert figures["ifs_vref0_ua"] == pytest.approx(2.0, rel=1e-6)
+    # LSB at 0.5 V: (1e-3 x 0.5 + 2e-6) / 255 = 1.9686 uA, so 2 uA at 0 V is 1.016 LSB
+    assert figures["ifs_vref0_lsb"] == pytest.approx(2e-6 / (502e-6 / 255), rel=1e-5)
     assert figures["ifs_per_vref_ua_per_v"] == pytest.approx(1004, rel=1e-3)
 
 
@@ -58,6 +60,8 @@ def test_vref_factor_two_of_offset_moves_the_edge(tmp_path):
     _, figures = run_post("post_vref.py", tmp_path)
     assert figures["vref_min_v"] == pytest.approx(4e-6 / (0.01 * 1.008e-3 + 8e-6), abs=0.01)
     assert figures["vref_min_v"] > 0.2
+    # twice the offset is about twice the LSBs at 0 V, not the same figure
+    assert figures["ifs_vref0_lsb"] == pytest.approx(4e-6 / (504e-6 / 255), rel=1e-5)
 
 
 def test_vref_upper_edge_and_sign(tmp_path):
