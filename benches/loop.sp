@@ -13,7 +13,8 @@ xob vdda 0 vgp vct vgn vcn vcp vgs ota_bias
 xota vdda 0 sense vref out vgp vcp vct vgn vgs vcn vlow ota_fc
 vprobe out gate dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
-xvi vdda 0 gate sense ibn ibc ibs vlow vi_ref
+xvi vdda 0 gate sense ibn_ref ibc ibs vlow vi_ref
+vibn ibn_ref ibn 0
 
 * NEXT STAGE
 xbias vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
@@ -34,8 +35,19 @@ let loopgain = (tv*ti-1)/(tv+ti+2)
 let frequency_hz = real(ac1.frequency)
 let loop_re = real(loopgain)
 let loop_im = imag(loopgain)
+
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt frequency_hz loop_re loop_im
+
+* SUPPLY RIPPLE INTO IBN, LOOP CLOSED
+* 100 mV at 1 MHz on the supply; IBN's share of full scale in LSB (IBN sets full scale through the replica).
+* The gate line's MIM to VDDA is what keeps V_SG still here.
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter vsupply acmag=0.1
+ac lin 1 1e6 1e6
+let ibn_ripple_1mhz_lsb = abs(ac3.i(vibn)) / abs(op1.i(vibn)) * 255
+echo "ibn_ripple_1mhz_lsb = $&ibn_ripple_1mhz_lsb"
 .endc
 .end

@@ -114,7 +114,8 @@ every cell's on switch held, takes the device figures from those runs, and feeds
   which the block runs hold the switches, where I_u is defined. Codes turn on C[4 + i] for D[7:4] > i and
   the binary cells C[3:0] of 8, 4, 2 and 1 units.
 - INL and DNL are endpoint figures in the code's own LSB, (I(255) - I(0)) / 255.
-- I_FS = VREF / R_REF x 1 (IBN mirror) x 255 / 10 (array over replica), with R_REF = R_sq L / W + R_heads.
+- I_FS = VREF / R_REF x RSR / RSN (IBN mirror, the ratio of its degeneration resistors, 1) x 255 / 10 (array
+  over replica), with R_REF = R_sq L / W + R_heads.
 - Supply shift = |dI_FS / dVDDA| x 0.36 V in the corner's LSB, the slope taken as the chord over the
   supply range because full scale bows with VDDA (2.7 uA/V at 1.5 V, 2.0 uA/V at 2.0 V at ff_125C_1v98).
 - Output noise is the .noise spectrum of the full-scale current, integrated from 10 Hz to 5 MHz. ngspice has
@@ -127,12 +128,12 @@ the devices do at the corner comes from the block runs.
 |---|---|---|
 | segmentation | 15 cells of 16 units, binary 8/4/2/1 | architecture, "Blocks" (cs_array) |
 | replica units | 10 (array gain 25.5) | architecture, "Blocks" (bias_casc) |
-| IBN mirror | 1:1 | architecture, "Block diagram" |
-| R_REF geometry | res_high_po, W = 1.41 um, L = 107.53 um | architecture, "Blocks" (vi_ref, about 107 um, tuned at tt) |
+| IBN mirror | 1:1, the ratio of the degeneration resistors RSR / RSN (W = 5.73 um, L = 109.5 um each) | architecture, "Revision 3" |
+| R_REF geometry | res_high_po, W = 5.73 um, L = 440 um | architecture, "Revision 3" (25.0 kohm with heads, tuned at tt) |
 | load, V_0 | 1 kohm to VDDA, 0.51 V | architecture, "Ports of idac8" |
 | sigma_u | pooled over 8 array draws, 144 degrees of freedom | block run, mismatch at the sample's seed |
 | Z_u | full scale over the held output level +-50 mV, where it is lowest | block run, no mismatch |
-| R_sq, R_heads | lone resistors of W = 1.41 um, L and 2L, at VREF's field | block run, no mismatch |
+| R_sq, R_heads | lone resistors of W = 5.73 um, L and 2L, at VREF's field | block run, no mismatch |
 | dI_FS / dVDDA | chord of full scale over VDDA 1.62 to 1.98 V | block run, no mismatch |
 | noise | .noise of the full-scale current, default solver | block run, no mismatch |
 | transistor full scale | the same deck's operating point | block run, no mismatch |

@@ -275,3 +275,40 @@ pairs alone, as each entry says.
   (CI run of cc320dd, SIGNOFF FAIL on `faults`). The patch is now made against the redrawn sheet and makes the
   same change, CC from 32 x 32 um to 3.2 x 3.2 um. Every patch in `tests/faults/` was checked with
   `git apply --check` after the change.
+
+## Reference, Revision 3: gate line driven by the OTA
+
+Figures from schematic runs of `signoff sim` (the bench named) or of scratch decks of the reference and
+bias alone, as each entry says; mismatch figures are sigma over fixed seeds at tt_27C_1v80.
+
+- **The OTA's output could not reach the gate line at ff, 125 C.** With the follower gone the gate line
+  sits only 0.35 V below VDDA there (I*Rs = 0.125 V plus V_SG of the lvt units, 0.23 V), and the first
+  cut's load mirror (W/L = 10/2 um) and cascode (20/4 um) with the VCP diode kept 0.34 V across the mirror:
+  the output cascode stood 0.18 V inside triode (scratch deck, pins at 1.07 V, VDDA 1.52 V). The load
+  mirror is now 80/2 um, the cascode 80/1 um, and VCP comes from a wide-swing leg (I_B through 60 kohm
+  into a replica of the cascode), so the mirror's V_SD follows its V_dsat; the old diode biases the tail
+  cascode alone (VCT). `vref`: least OTA output margin 69 mV at ff_125C_1v98, 60 mV at ss_n40C_1v62.
+- **The OTA offset stayed near 1.3 mV with the first cut's input pair.** Scratch runs of the reference and
+  bias at tt, 30 to 60 seeds: 1.32 mV with the 4 x 20/2 um pair; degenerating the folding sinks alone gave
+  1.44 and 1.40 mV (no change within the sampling error), so the pair dominated: 8 units 1.2 mV, 16 units
+  0.85 mV. Kept: 8 x 40/2 um a side with degenerated 8/4 um sinks, 0.94 mV over 60 seeds, 0.19 % of full
+  scale against the 0.16 % share planned; a larger pair cost phase margin (next entry).
+- **The larger pair's capacitance put a pole near 3.5 MHz on SENSE.** With 25 kohm of R_REF the input
+  pair's gates and R_REF's own capacitance (W = 5.73 um) made a second pole that left 57 to 60 deg at ff and
+  at crossing (b) with 7.2 pF on the gate line. A 4.9 kohm res_high_po in series with the gate line's MIM
+  puts a zero near that pole: `loop` 67 to 81 deg at the three corners and both headroom crossings.
+- **R_REF's own mismatch was 0.18 %.** At W = 1.41 um (152 um2) the resistor alone moved I_REF by 45.7 ohm
+  sigma of 25 kohm (30 seeds, scratch deck), most of what the full-scale budget leaves besides the OTA, the
+  mirror and the replica. R_REF is now W = 5.73 um, L = 440 um.
+- **The gate line slewed for 4.5 us after a supply ramp.** About 20 pF (unit gates and MIM) from VDDA with
+  the OTA's 5.3 uA at ss_n40C_1v62: the reference came up 5.5 us after the ramp (scratch deck with bias and
+  array, clock held). A slew assist pulls the line down with 8 I_B while SENSE is below VREF by about
+  2.8 nkT/q; it then overshot to 0.32 V (final 0.79 V), because the cascode gates (VCR, about 1900 um2)
+  were charged by one I_REF/8 and SENSE lagged. The cascodes are now 80/0.5 um and VCR comes from four
+  units: the gate line settles within 1.5 us of the ramp's end at ss.
+- **VREF = 0 left 165 uA of full scale at ff, 125 C.** The input pair starves at a common mode near 0 V (its
+  drains sit above its tail) and the slew assist's own pair starved too and pulled the line down. A VREF
+  detector now holds the gate line at VDDA and the assist off while VREF is low: still 26 uA, since the
+  lvt units leak about 1 uA at 125 C with V_SG = 0. IBN is shunted to VSSA while VREF is low: `vref` reads
+  0.007 LSB at ff_125C_1v98 and below 0.001 LSB at tt and ss. The detector releases at about 0.28 V (tt)
+  and 0.36 V (ss, -40 C), so I_FS/VREF holds within 1 % only above those levels (`vref_min_v`).
