@@ -310,5 +310,7 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   drains sit above its tail) and the slew assist's own pair starved too and pulled the line down. A VREF
   detector now holds the gate line at VDDA and the assist off while VREF is low: still 26 uA, since the
   lvt units leak about 1 uA at 125 C with V_SG = 0. IBN is shunted to VSSA while VREF is low: `vref` reads
-  0.007 LSB at ff_125C_1v98 and below 0.001 LSB at tt and ss. The detector releases at about 0.28 V (tt)
-  and 0.36 V (ss, -40 C), so I_FS/VREF holds within 1 % only above those levels (`vref_min_v`).
+  0.007 LSB at ff_125C_1v98 and below 0.001 LSB at tt and ss. I_FS/VREF holds within 1 % of its value at 0.5 V from
+  0.28, 0.36 and 0.36 V at tt, ss and ff (`vref_min_v`; 0.22, 0.13 and 0.33 V before): the detector's
+  release sets it when cold, and when hot the input pair's common-mode floor, since the degenerated sinks
+  raise its drains.
