@@ -254,8 +254,8 @@ N 3620 -450 3620 -430 {}
 C {lab_pin.sym} 3620 -430 0 1 {name=l101 sig_type=std_logic lab=VSSA}
 N 3620 -480 3660 -480 {}
 C {lab_pin.sym} 3660 -480 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-T {VREF detector: sinks far more than MXP once
-VREF passes about 0.1 V (ff, 125 C) to 0.4 V (ss, -40 C)} 3690 -495 0 0 0.2 0.2 {}
+T {VREF detector: sinks far more than MXP once VREF
+is a few tenths of a volt up, well below its 0.5 V} 3690 -495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -640 0 0 {name=MOP W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 4180 -640 4160 -640 {}
 C {lab_pin.sym} 4160 -640 0 0 {name=l103 sig_type=std_logic lab=VGP}

@@ -20,8 +20,8 @@ N 0 -530 0 -510 {}
 C {lab_pin.sym} 0 -510 0 1 {name=l10 sig_type=std_logic lab=SR}
 N -20 -560 -40 -560 {}
 C {lab_pin.sym} -40 -560 0 0 {name=l11 sig_type=std_logic lab=VSSA}
-T {6.25 kohm, a quarter of RREF: I*Rs = VREF/4,
-about 3/gm, so I_REF/IBN is mostly the resistor ratio} 90 -575 0 0 0.2 0.2 {}
+T {6.25 kohm, a quarter of RREF: I*Rs = VREF/4, g_m*Rs
+about 2, so IBN/I_REF is mostly the resistor ratio} 90 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MR[7:0] W=80 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -20 -400 -40 -400 {}
 C {lab_pin.sym} -40 -400 0 0 {name=l12 sig_type=std_logic lab=GATE}
