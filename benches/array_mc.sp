@@ -25,48 +25,51 @@ XRC vbc_diode vbc_diode vbc_source 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1
 RSC vbc_source 0 110k
 RVBC vbc_diode vbc 10k
 
-* ARRAY, CELL NODES AT THE ON-SWITCH SOURCE LEVEL
-XARRAY 0 vbn vbc cell18 cell17 cell16 cell15 cell14 cell13 cell12 cell11 cell10 cell9 cell8 cell7 cell6 cell5 cell4 cell3 cell2 cell1 cell0 cs_array
-.param vcell=0.8
-VCELL18 cell18 0 {vcell}
-VCELL17 cell17 0 {vcell}
-VCELL16 cell16 0 {vcell}
-VCELL15 cell15 0 {vcell}
-VCELL14 cell14 0 {vcell}
-VCELL13 cell13 0 {vcell}
-VCELL12 cell12 0 {vcell}
-VCELL11 cell11 0 {vcell}
-VCELL10 cell10 0 {vcell}
-VCELL9 cell9 0 {vcell}
-VCELL8 cell8 0 {vcell}
-VCELL7 cell7 0 {vcell}
-VCELL6 cell6 0 {vcell}
-VCELL5 cell5 0 {vcell}
-VCELL4 cell4 0 {vcell}
-VCELL3 cell3 0 {vcell}
-VCELL2 cell2 0 {vcell}
-VCELL1 cell1 0 {vcell}
-VCELL0 cell0 0 {vcell}
+* CORE, OUTPUTS AT THE FULL-SCALE LEVEL
+* Cell 0 is on at both codes; cells 18 to 1 follow the steering levels below. Off gates sit at VSSA, since
+* this bench has no VSWL: harder off than the drivers leave them, which only the leakage sees.
+XARRAY 0 vbn vbc
++ steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p vdda
++ steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n 0
++ ioutp ioutn cs_array
+VHOLDP vdda ioutp 0.51
+VHOLDN vdda ioutn 0.51
+
+* STEERING
+* CODE = 0 is code 1 (cells 18 to 1 to IOUTN), CODE = 1 is code 255 (every cell to IOUTP).
+VCODE code 0 0
+BSTEER_P steer_p 0 V = v(code) * v(vdda)
+BSTEER_N steer_n 0 V = (1 - v(code)) * v(vdda)
 
 .control
 set num_threads=1
-op
+* Code 1 and code 255 as two points of one sweep, the second starting from the first; tight tolerances
+* for the bit-0 current, 1/255 of the branch currents around it.
+option reltol=1e-6
+dc VCODE 0 1 1
 
 * CURRENTS
-let i_code1 = -i(VCELL0)
-let i_code255 = -i(VCELL18) - i(VCELL17) - i(VCELL16) - i(VCELL15) - i(VCELL14) - i(VCELL13) - i(VCELL12) - i(VCELL11) - i(VCELL10) - i(VCELL9) - i(VCELL8) - i(VCELL7) - i(VCELL6) - i(VCELL5) - i(VCELL4) - i(VCELL3) - i(VCELL2) - i(VCELL1) - i(VCELL0)
+let i_code1 = i(VHOLDP)[0]
+let i_code255 = i(VHOLDP)[1]
 let i_mean = i_code255 / 255
+let i_total1 = i(VHOLDP)[0] + i(VHOLDN)[0]
 
 * A unit current far from the replica's means the operating point failed: print nothing then.
 if i_mean < 1.2e-6 or i_mean > 3.2e-6
   echo array_mc: operating point out of range, mean unit current $&i_mean
   quit 1
 end
+if abs(i_total1 - i_code255) > 1e-4 * i_code255
+  echo array_mc: the two codes carry different totals, $&i_total1 and $&i_code255
+  quit 1
+end
 
 * UNIT AND CASCODE HEADROOM, BIT-0 AND FULL CELLS
-let vds_unit0 = v(xarray.unit_drain0)
-let vds_unit18 = v(xarray.unit_drain18)
-let vds_casc0 = v(cell0) - v(xarray.unit_drain0)
+let vds_unit0 = v(xarray.unit_drain0)[1]
+let vds_unit18 = v(xarray.unit_drain18)[1]
+let vds_casc0 = v(xarray.c0)[1] - v(xarray.unit_drain0)[1]
+let vbn_v = v(vbn)[1]
+let vbc_v = v(vbc)[1]
 let unit_err = 100 * (i_code1 - i_mean) / i_mean
 let i_unit_ua = i_mean * 1e6
 echo unit_err_pct = $&unit_err
@@ -74,8 +77,8 @@ echo i_unit_ua = $&i_unit_ua
 echo unit_vds0_v = $&vds_unit0
 echo unit_vds18_v = $&vds_unit18
 echo casc_vds0_v = $&vds_casc0
-echo vbn_v = $&v(vbn)
-echo vbc_v = $&v(vbc)
+echo vbn_v = $&vbn_v
+echo vbc_v = $&vbc_v
 .endc
 
 .end

@@ -19,7 +19,7 @@ Vd0 d0_src 0 pwl(0n 0 350n 0 350.5n {vdd} 450n {vdd} 450.5n 0 550n 0 550.5n {vdd
 * STACK PROBES
 * Copies of a unit and a cascode at the bit-0 cell's terminal voltages, read for their thresholds
 Eunit probe_unit_drain 0 xdut.xarray.unit_drain0 0 1
-Ecell probe_cell 0 xdut.c0 0 1
+Ecell probe_cell 0 xdut.xarray.c0 0 1
 Xprobe_unit probe_unit_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
 Xprobe_casc probe_cell xdut.vbc probe_unit_drain 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
@@ -37,8 +37,8 @@ Xprobe_follower probe_fol_d probe_fol_g probe_fol_s 0 sky130_fd_pr__nfet_01v8 L=
 * SWITCH PROBE
 * A copy of a 16-unit cell's on switch at cell 18's terminal voltages, read for V_GS - V_th at code FF
 Esw_d probe_sw_d 0 ioutp 0 1
-Esw_g probe_sw_g 0 xdut.xbank.xcell18.gate_p 0 1
-Esw_s probe_sw_s 0 xdut.c18 0 1
+Esw_g probe_sw_g 0 xdut.gp18 0 1
+Esw_s probe_sw_s 0 xdut.xarray.c18 0 1
 Xprobe_switch probe_sw_d probe_sw_g probe_sw_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=7.16 ps=10.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 .save @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat]
@@ -46,10 +46,10 @@ Xprobe_switch probe_sw_d probe_sw_g probe_sw_s 0 sky130_fd_pr__nfet_01v8_lvt L=0
 .save i(vrp) i(vrn) v(clk)
 .save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl)
 .save @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
-.save v(xdut.c18) v(xdut.c17) v(xdut.c16) v(xdut.c15) v(xdut.c14) v(xdut.c13) v(xdut.c12) v(xdut.c11) v(xdut.c10) v(xdut.c9) v(xdut.c8) v(xdut.c7) v(xdut.c6) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
+.save v(xdut.xarray.c18) v(xdut.xarray.c17) v(xdut.xarray.c16) v(xdut.xarray.c15) v(xdut.xarray.c14) v(xdut.xarray.c13) v(xdut.xarray.c12) v(xdut.xarray.c11) v(xdut.xarray.c10) v(xdut.xarray.c9) v(xdut.xarray.c8) v(xdut.xarray.c7) v(xdut.xarray.c6) v(xdut.xarray.c5) v(xdut.xarray.c4) v(xdut.xarray.c3) v(xdut.xarray.c2) v(xdut.xarray.c1) v(xdut.xarray.c0)
 .save v(xdut.xarray.unit_drain18) v(xdut.xarray.unit_drain17) v(xdut.xarray.unit_drain16) v(xdut.xarray.unit_drain15) v(xdut.xarray.unit_drain14) v(xdut.xarray.unit_drain13) v(xdut.xarray.unit_drain12) v(xdut.xarray.unit_drain11) v(xdut.xarray.unit_drain10) v(xdut.xarray.unit_drain9) v(xdut.xarray.unit_drain8) v(xdut.xarray.unit_drain7) v(xdut.xarray.unit_drain6) v(xdut.xarray.unit_drain5) v(xdut.xarray.unit_drain4) v(xdut.xarray.unit_drain3) v(xdut.xarray.unit_drain2) v(xdut.xarray.unit_drain1) v(xdut.xarray.unit_drain0)
-.save v(xdut.xbank.xcell18.gate_p) v(xdut.xbank.xcell17.gate_p) v(xdut.xbank.xcell16.gate_p) v(xdut.xbank.xcell15.gate_p) v(xdut.xbank.xcell14.gate_p) v(xdut.xbank.xcell13.gate_p) v(xdut.xbank.xcell12.gate_p) v(xdut.xbank.xcell11.gate_p) v(xdut.xbank.xcell10.gate_p) v(xdut.xbank.xcell9.gate_p) v(xdut.xbank.xcell8.gate_p) v(xdut.xbank.xcell7.gate_p) v(xdut.xbank.xcell6.gate_p) v(xdut.xbank.xcell5.gate_p) v(xdut.xbank.xcell4.gate_p) v(xdut.xbank.xcell3.gate_p) v(xdut.xbank.xcell2.gate_p) v(xdut.xbank.xcell1.gate_p) v(xdut.xbank.xcell0.gate_p)
-.save v(xdut.xbank.xcell18.gate_n) v(xdut.xbank.xcell17.gate_n) v(xdut.xbank.xcell16.gate_n) v(xdut.xbank.xcell15.gate_n) v(xdut.xbank.xcell14.gate_n) v(xdut.xbank.xcell13.gate_n) v(xdut.xbank.xcell12.gate_n) v(xdut.xbank.xcell11.gate_n) v(xdut.xbank.xcell10.gate_n) v(xdut.xbank.xcell9.gate_n) v(xdut.xbank.xcell8.gate_n) v(xdut.xbank.xcell7.gate_n) v(xdut.xbank.xcell6.gate_n) v(xdut.xbank.xcell5.gate_n) v(xdut.xbank.xcell4.gate_n) v(xdut.xbank.xcell3.gate_n) v(xdut.xbank.xcell2.gate_n) v(xdut.xbank.xcell1.gate_n) v(xdut.xbank.xcell0.gate_n)
+.save v(xdut.gp18) v(xdut.gp17) v(xdut.gp16) v(xdut.gp15) v(xdut.gp14) v(xdut.gp13) v(xdut.gp12) v(xdut.gp11) v(xdut.gp10) v(xdut.gp9) v(xdut.gp8) v(xdut.gp7) v(xdut.gp6) v(xdut.gp5) v(xdut.gp4) v(xdut.gp3) v(xdut.gp2) v(xdut.gp1) v(xdut.gp0)
+.save v(xdut.gn18) v(xdut.gn17) v(xdut.gn16) v(xdut.gn15) v(xdut.gn14) v(xdut.gn13) v(xdut.gn12) v(xdut.gn11) v(xdut.gn10) v(xdut.gn9) v(xdut.gn8) v(xdut.gn7) v(xdut.gn6) v(xdut.gn5) v(xdut.gn4) v(xdut.gn3) v(xdut.gn2) v(xdut.gn1) v(xdut.gn0)
 .save v(xdut.xbank.xcell11.clk_b) v(xdut.xbank.xcell11.master_q)
 .control
 set num_threads=1
@@ -60,11 +60,11 @@ wrdata function.txt i(vrp) i(vrn) v(clk)
 let vth_unit = @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth]
 let vth_casc = @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
 wrdata function_stack.txt v(xdut.vbn) v(xdut.vbc) vth_unit vth_casc
-+ v(xdut.c18) v(xdut.c17) v(xdut.c16) v(xdut.c15) v(xdut.c14) v(xdut.c13) v(xdut.c12) v(xdut.c11) v(xdut.c10) v(xdut.c9) v(xdut.c8) v(xdut.c7) v(xdut.c6) v(xdut.c5) v(xdut.c4) v(xdut.c3) v(xdut.c2) v(xdut.c1) v(xdut.c0)
++ v(xdut.xarray.c18) v(xdut.xarray.c17) v(xdut.xarray.c16) v(xdut.xarray.c15) v(xdut.xarray.c14) v(xdut.xarray.c13) v(xdut.xarray.c12) v(xdut.xarray.c11) v(xdut.xarray.c10) v(xdut.xarray.c9) v(xdut.xarray.c8) v(xdut.xarray.c7) v(xdut.xarray.c6) v(xdut.xarray.c5) v(xdut.xarray.c4) v(xdut.xarray.c3) v(xdut.xarray.c2) v(xdut.xarray.c1) v(xdut.xarray.c0)
 + v(xdut.xarray.unit_drain18) v(xdut.xarray.unit_drain17) v(xdut.xarray.unit_drain16) v(xdut.xarray.unit_drain15) v(xdut.xarray.unit_drain14) v(xdut.xarray.unit_drain13) v(xdut.xarray.unit_drain12) v(xdut.xarray.unit_drain11) v(xdut.xarray.unit_drain10) v(xdut.xarray.unit_drain9) v(xdut.xarray.unit_drain8) v(xdut.xarray.unit_drain7) v(xdut.xarray.unit_drain6) v(xdut.xarray.unit_drain5) v(xdut.xarray.unit_drain4) v(xdut.xarray.unit_drain3) v(xdut.xarray.unit_drain2) v(xdut.xarray.unit_drain1) v(xdut.xarray.unit_drain0)
 wrdata function_driver.txt v(clk) v(xdut.vswl) v(xdut.xbank.xcell11.clk_b) v(xdut.xbank.xcell11.master_q)
-+ v(xdut.xbank.xcell18.gate_p) v(xdut.xbank.xcell17.gate_p) v(xdut.xbank.xcell16.gate_p) v(xdut.xbank.xcell15.gate_p) v(xdut.xbank.xcell14.gate_p) v(xdut.xbank.xcell13.gate_p) v(xdut.xbank.xcell12.gate_p) v(xdut.xbank.xcell11.gate_p) v(xdut.xbank.xcell10.gate_p) v(xdut.xbank.xcell9.gate_p) v(xdut.xbank.xcell8.gate_p) v(xdut.xbank.xcell7.gate_p) v(xdut.xbank.xcell6.gate_p) v(xdut.xbank.xcell5.gate_p) v(xdut.xbank.xcell4.gate_p) v(xdut.xbank.xcell3.gate_p) v(xdut.xbank.xcell2.gate_p) v(xdut.xbank.xcell1.gate_p) v(xdut.xbank.xcell0.gate_p)
-+ v(xdut.xbank.xcell18.gate_n) v(xdut.xbank.xcell17.gate_n) v(xdut.xbank.xcell16.gate_n) v(xdut.xbank.xcell15.gate_n) v(xdut.xbank.xcell14.gate_n) v(xdut.xbank.xcell13.gate_n) v(xdut.xbank.xcell12.gate_n) v(xdut.xbank.xcell11.gate_n) v(xdut.xbank.xcell10.gate_n) v(xdut.xbank.xcell9.gate_n) v(xdut.xbank.xcell8.gate_n) v(xdut.xbank.xcell7.gate_n) v(xdut.xbank.xcell6.gate_n) v(xdut.xbank.xcell5.gate_n) v(xdut.xbank.xcell4.gate_n) v(xdut.xbank.xcell3.gate_n) v(xdut.xbank.xcell2.gate_n) v(xdut.xbank.xcell1.gate_n) v(xdut.xbank.xcell0.gate_n)
++ v(xdut.gp18) v(xdut.gp17) v(xdut.gp16) v(xdut.gp15) v(xdut.gp14) v(xdut.gp13) v(xdut.gp12) v(xdut.gp11) v(xdut.gp10) v(xdut.gp9) v(xdut.gp8) v(xdut.gp7) v(xdut.gp6) v(xdut.gp5) v(xdut.gp4) v(xdut.gp3) v(xdut.gp2) v(xdut.gp1) v(xdut.gp0)
++ v(xdut.gn18) v(xdut.gn17) v(xdut.gn16) v(xdut.gn15) v(xdut.gn14) v(xdut.gn13) v(xdut.gn12) v(xdut.gn11) v(xdut.gn10) v(xdut.gn9) v(xdut.gn8) v(xdut.gn7) v(xdut.gn6) v(xdut.gn5) v(xdut.gn4) v(xdut.gn3) v(xdut.gn2) v(xdut.gn1) v(xdut.gn0)
 * V_DS - V_dsat of every bias device, |V| for the PMOS
 let bias_replica_casc = abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat])
 let bias_nic_in = abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat])

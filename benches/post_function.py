@@ -52,7 +52,7 @@ def output_figures(folder):
 
 def stack_figures(folder):
     columns = ["time", "v(xdut.vbn)", "v(xdut.vbc)", "vth_unit", "vth_casc"]
-    columns += [f"v(xdut.c{k})" for k in CELLS] + [f"v(xdut.xarray.unit_drain{k})" for k in CELLS]
+    columns += [f"v(xdut.xarray.c{k})" for k in CELLS] + [f"v(xdut.xarray.unit_drain{k})" for k in CELLS]
     table = read_table(os.path.join(folder, "function_stack.txt"), columns)
     unit, cascode = [], []
     for time in STACK_TIMES.values():
@@ -61,7 +61,7 @@ def stack_figures(folder):
         threshold = at(table, "vth_casc", time)
         for k in CELLS:
             drain = at(table, f"v(xdut.xarray.unit_drain{k})", time)
-            cell = at(table, f"v(xdut.c{k})", time)
+            cell = at(table, f"v(xdut.xarray.c{k})", time)
             unit.append(drain - overdrive - MARGIN)
             cascode.append(cell - (gate - threshold) - MARGIN)
     return {"vds_unit_margin_v": min(unit), "vds_casc_margin_v": min(cascode),
@@ -70,9 +70,9 @@ def stack_figures(folder):
 
 def driver_figures(folder):
     stack = read_table(os.path.join(folder, "function_stack.txt"),
-                       ["time"] + [f"v(xdut.c{k})" for k in CELLS])
+                       ["time"] + [f"v(xdut.xarray.c{k})" for k in CELLS])
     columns = ["time", "v(clk)", "v(xdut.vswl)", "v(xdut.xbank.xcell11.clk_b)", "v(xdut.xbank.xcell11.master_q)"]
-    columns += [f"v(xdut.xbank.xcell{k}.gate_p)" for k in CELLS] + [f"v(xdut.xbank.xcell{k}.gate_n)" for k in CELLS]
+    columns += [f"v(xdut.gp{k})" for k in CELLS] + [f"v(xdut.gn{k})" for k in CELLS]
     table = read_table(os.path.join(folder, "function_driver.txt"), columns)
     time = table["time"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -80,13 +80,13 @@ def driver_figures(folder):
     # off switch: OUTP side at code 00, OUTN side at code FF
     off = []
     for code, sample in STACK_TIMES.items():
-        side = "gate_p" if code == 0x00 else "gate_n"
+        side = "gp" if code == 0x00 else "gn"
         for k in CELLS:
-            off.append(at(table, f"v(xdut.xbank.xcell{k}.{side})", sample) - at(stack, f"v(xdut.c{k})", sample))
+            off.append(at(table, f"v(xdut.{side}{k})", sample) - at(stack, f"v(xdut.xarray.c{k})", sample))
 
     # gate crossing and delay from the CLK pin
-    gate_p = table[f"v(xdut.xbank.xcell{PROBE_CELL}.gate_p)"]
-    gate_n = table[f"v(xdut.xbank.xcell{PROBE_CELL}.gate_n)"]
+    gate_p = table[f"v(xdut.gp{PROBE_CELL})"]
+    gate_n = table[f"v(xdut.gn{PROBE_CELL})"]
     difference = gate_p - gate_n
     figures = {}
     delays = []

@@ -11,7 +11,7 @@ from measure import MeasureError, lsb_of, peak_deviation, peak_to_peak, read_tab
 SETTLE = 0.5e-6
 STATIC = 0.45e-6
 FLAT = 1e-3          # the supply must be this still in the static window, V p-p
-NODES = {"c18_pp_mv": "v(xdut.c18)", "vbc_pp_mv": "v(xdut.vbc)", "unit_drain_pp_mv": "v(xdut.xarray.unit_drain18)"}
+NODES = {"c18_pp_mv": "v(xdut.xarray.c18)", "vbc_pp_mv": "v(xdut.vbc)", "unit_drain_pp_mv": "v(xdut.xarray.unit_drain18)"}
 
 
 def main(*window):

@@ -11,12 +11,12 @@ Bsup vsup 0 V = {vdd} + 0.1 * sin(2 * pi * 1e6 * time) * (1 - u(time - 4e-6))
 * FULL SCALE
 .include $ROOT/benches/fullscale.inc
 
-.save i(vrp) i(vip) v(vsup) v(xdut.c18) v(xdut.vbc) v(xdut.xarray.unit_drain18)
+.save i(vrp) i(vip) v(vsup) v(xdut.xarray.c18) v(xdut.vbc) v(xdut.xarray.unit_drain18)
 .control
 set num_threads=1
 tran 1n 5u
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt i(vrp) i(vip) v(vsup) v(xdut.c18) v(xdut.vbc) v(xdut.xarray.unit_drain18)
+wrdata ripple.txt i(vrp) i(vip) v(vsup) v(xdut.xarray.c18) v(xdut.vbc) v(xdut.xarray.unit_drain18)
 .endc
 .end

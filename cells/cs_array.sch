@@ -4,10 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 80 0 1 {name=p1 lab=VSSA}
-C {iopin.sym} -300 0 0 1 {name=p2 lab=VBN}
-C {iopin.sym} -300 -320 0 1 {name=p3 lab=VBC}
-C {iopin.sym} -300 -280 0 1 {name=p4 lab=C[18:0]}
+C {iopin.sym} -300 80 0 1 {name=p1 lab=VSSA sim_pinnumber=1}
+C {iopin.sym} -300 0 0 1 {name=p2 lab=VBN sim_pinnumber=2}
+C {iopin.sym} -300 -320 0 1 {name=p3 lab=VBC sim_pinnumber=3}
+C {ipin.sym} -300 -600 0 0 {name=p4 lab=GP[18:0] sim_pinnumber=4}
+C {ipin.sym} -300 -560 0 0 {name=p5 lab=GN[18:0] sim_pinnumber=5}
+C {iopin.sym} -300 -440 0 1 {name=p6 lab=IOUTP sim_pinnumber=6}
+C {iopin.sym} -300 -400 0 1 {name=p7 lab=IOUTN sim_pinnumber=7}
 T {UNIT SIZING} -300 -760 0 0 0.35 0.35 {}
 T {Closed-form yield: sigma_u <= 1/(2C*sqrt(2^N)), C = inverse-normal((1+Y)/2) = 2.576 for Y = 99 %,
 so 1.21 % for N = 8. Design target 0.7 %.
@@ -17,7 +20,8 @@ sigma_u = (g_m/I_D)*A_VT/sqrt(2*W*L) <= 0.7 % at the worst corner, ss -40 C, whe
 gives W*L >= 20.6 um^2 (12.9 um^2 would do at tt, g_m/I_D = 7.3 /V).
 Unit W/L = 2.5/10 um, 25 um^2, V_ov 0.27 V at 2 uA, tt: the spare area covers the model's narrow-width term.
 Measured at that size, V_DS = 0.45 V, 400 units (seeds 1-4, 100 each): sigma(I)/I = 0.51 % at tt 27 C, 0.64 % at ss -40 C.} -300 -710 0 0 0.22 0.22 {}
-T {CELL CASCODES, ONE ROW AT THE EDGE} -20 -420 0 0 0.30 0.30 {}
+T {CELL CASCODES, ONE ROW AT THE EDGE} -20 -370 0 0 0.30 0.30 {}
+T {SWITCH PAIRS AT THE CASCODE DRAINS} -20 -680 0 0 0.30 0.30 {}
 T {UNIT SOURCES} -300 -80 0 0 0.30 0.30 {}
 N -300 80 4640 80 {}
 N -300 -320 4300 -320 {}
@@ -28,7 +32,37 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 20 -250 20 -280 {}
-C {lab_pin.sym} 20 -280 0 1 {name=l1 sig_type=std_logic lab=C[18]}
+C {lab_pin.sym} 20 -280 0 1 {name=l1 sig_type=std_logic lab=c18}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=SWP18 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 20 -530 20 -560 {}
+C {lab_pin.sym} 20 -560 0 1 {name=l1127 sig_type=std_logic lab=c18}
+N 20 -470 20 -440 {}
+C {lab_pin.sym} 20 -440 0 1 {name=l1128 sig_type=std_logic lab=IOUTP}
+N -20 -500 -40 -500 {}
+C {lab_pin.sym} -40 -500 0 0 {name=l1129 sig_type=std_logic lab=GP[18]}
+N 20 -500 50 -500 {}
+C {lab_pin.sym} 50 -500 0 1 {name=l1130 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -500 0 1 {name=SWN18 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 100 -530 100 -560 {}
+C {lab_pin.sym} 100 -560 0 1 {name=l1131 sig_type=std_logic lab=c18}
+N 100 -470 100 -440 {}
+C {lab_pin.sym} 100 -440 0 1 {name=l1132 sig_type=std_logic lab=IOUTN}
+N 140 -500 160 -500 {}
+C {lab_pin.sym} 160 -500 0 1 {name=l1133 sig_type=std_logic lab=GN[18]}
+N 100 -500 70 -500 {}
+C {lab_pin.sym} 70 -500 0 0 {name=l1518 sig_type=std_logic lab=VSSA}
+T {10 um in 4 fingers: V_GS - V_th of the on
+switch <= 0.13 V at ff 125 C, 1.52 V,
+res low; the cell node on the two
+inner strips keeps its junction small} -20 -640 0 0 0.20 0.20 {}
 N -20 -220 -20 -320 {}
 N 20 -220 125 -220 {}
 N 125 -220 125 80 {}
@@ -52,7 +86,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 260 -250 260 -280 {}
-C {lab_pin.sym} 260 -280 0 1 {name=l3 sig_type=std_logic lab=C[17]}
+C {lab_pin.sym} 260 -280 0 1 {name=l3 sig_type=std_logic lab=c17}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -500 0 0 {name=SWP17 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 260 -530 260 -560 {}
+C {lab_pin.sym} 260 -560 0 1 {name=l1120 sig_type=std_logic lab=c17}
+N 260 -470 260 -440 {}
+C {lab_pin.sym} 260 -440 0 1 {name=l1121 sig_type=std_logic lab=IOUTP}
+N 220 -500 200 -500 {}
+C {lab_pin.sym} 200 -500 0 0 {name=l1122 sig_type=std_logic lab=GP[17]}
+N 260 -500 290 -500 {}
+C {lab_pin.sym} 290 -500 0 1 {name=l1123 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -500 0 1 {name=SWN17 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 340 -530 340 -560 {}
+C {lab_pin.sym} 340 -560 0 1 {name=l1124 sig_type=std_logic lab=c17}
+N 340 -470 340 -440 {}
+C {lab_pin.sym} 340 -440 0 1 {name=l1125 sig_type=std_logic lab=IOUTN}
+N 380 -500 400 -500 {}
+C {lab_pin.sym} 400 -500 0 1 {name=l1126 sig_type=std_logic lab=GN[17]}
+N 340 -500 310 -500 {}
+C {lab_pin.sym} 310 -500 0 0 {name=l1517 sig_type=std_logic lab=VSSA}
 N 220 -220 220 -320 {}
 N 260 -220 365 -220 {}
 N 365 -220 365 80 {}
@@ -77,7 +137,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 500 -250 500 -280 {}
-C {lab_pin.sym} 500 -280 0 1 {name=l6 sig_type=std_logic lab=C[16]}
+C {lab_pin.sym} 500 -280 0 1 {name=l6 sig_type=std_logic lab=c16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -500 0 0 {name=SWP16 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 500 -530 500 -560 {}
+C {lab_pin.sym} 500 -560 0 1 {name=l1113 sig_type=std_logic lab=c16}
+N 500 -470 500 -440 {}
+C {lab_pin.sym} 500 -440 0 1 {name=l1114 sig_type=std_logic lab=IOUTP}
+N 460 -500 440 -500 {}
+C {lab_pin.sym} 440 -500 0 0 {name=l1115 sig_type=std_logic lab=GP[16]}
+N 500 -500 530 -500 {}
+C {lab_pin.sym} 530 -500 0 1 {name=l1116 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -500 0 1 {name=SWN16 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 580 -530 580 -560 {}
+C {lab_pin.sym} 580 -560 0 1 {name=l1117 sig_type=std_logic lab=c16}
+N 580 -470 580 -440 {}
+C {lab_pin.sym} 580 -440 0 1 {name=l1118 sig_type=std_logic lab=IOUTN}
+N 620 -500 640 -500 {}
+C {lab_pin.sym} 640 -500 0 1 {name=l1119 sig_type=std_logic lab=GN[16]}
+N 580 -500 550 -500 {}
+C {lab_pin.sym} 550 -500 0 0 {name=l1516 sig_type=std_logic lab=VSSA}
 N 460 -220 460 -320 {}
 N 500 -220 605 -220 {}
 N 605 -220 605 80 {}
@@ -102,7 +188,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 740 -250 740 -280 {}
-C {lab_pin.sym} 740 -280 0 1 {name=l9 sig_type=std_logic lab=C[15]}
+C {lab_pin.sym} 740 -280 0 1 {name=l9 sig_type=std_logic lab=c15}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -500 0 0 {name=SWP15 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 740 -530 740 -560 {}
+C {lab_pin.sym} 740 -560 0 1 {name=l1106 sig_type=std_logic lab=c15}
+N 740 -470 740 -440 {}
+C {lab_pin.sym} 740 -440 0 1 {name=l1107 sig_type=std_logic lab=IOUTP}
+N 700 -500 680 -500 {}
+C {lab_pin.sym} 680 -500 0 0 {name=l1108 sig_type=std_logic lab=GP[15]}
+N 740 -500 770 -500 {}
+C {lab_pin.sym} 770 -500 0 1 {name=l1109 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -500 0 1 {name=SWN15 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 820 -530 820 -560 {}
+C {lab_pin.sym} 820 -560 0 1 {name=l1110 sig_type=std_logic lab=c15}
+N 820 -470 820 -440 {}
+C {lab_pin.sym} 820 -440 0 1 {name=l1111 sig_type=std_logic lab=IOUTN}
+N 860 -500 880 -500 {}
+C {lab_pin.sym} 880 -500 0 1 {name=l1112 sig_type=std_logic lab=GN[15]}
+N 820 -500 790 -500 {}
+C {lab_pin.sym} 790 -500 0 0 {name=l1515 sig_type=std_logic lab=VSSA}
 N 700 -220 700 -320 {}
 N 740 -220 845 -220 {}
 N 845 -220 845 80 {}
@@ -127,7 +239,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 980 -250 980 -280 {}
-C {lab_pin.sym} 980 -280 0 1 {name=l12 sig_type=std_logic lab=C[14]}
+C {lab_pin.sym} 980 -280 0 1 {name=l12 sig_type=std_logic lab=c14}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -500 0 0 {name=SWP14 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 980 -530 980 -560 {}
+C {lab_pin.sym} 980 -560 0 1 {name=l1099 sig_type=std_logic lab=c14}
+N 980 -470 980 -440 {}
+C {lab_pin.sym} 980 -440 0 1 {name=l1100 sig_type=std_logic lab=IOUTP}
+N 940 -500 920 -500 {}
+C {lab_pin.sym} 920 -500 0 0 {name=l1101 sig_type=std_logic lab=GP[14]}
+N 980 -500 1010 -500 {}
+C {lab_pin.sym} 1010 -500 0 1 {name=l1102 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -500 0 1 {name=SWN14 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1060 -530 1060 -560 {}
+C {lab_pin.sym} 1060 -560 0 1 {name=l1103 sig_type=std_logic lab=c14}
+N 1060 -470 1060 -440 {}
+C {lab_pin.sym} 1060 -440 0 1 {name=l1104 sig_type=std_logic lab=IOUTN}
+N 1100 -500 1120 -500 {}
+C {lab_pin.sym} 1120 -500 0 1 {name=l1105 sig_type=std_logic lab=GN[14]}
+N 1060 -500 1030 -500 {}
+C {lab_pin.sym} 1030 -500 0 0 {name=l1514 sig_type=std_logic lab=VSSA}
 N 940 -220 940 -320 {}
 N 980 -220 1085 -220 {}
 N 1085 -220 1085 80 {}
@@ -152,7 +290,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 1220 -250 1220 -280 {}
-C {lab_pin.sym} 1220 -280 0 1 {name=l15 sig_type=std_logic lab=C[13]}
+C {lab_pin.sym} 1220 -280 0 1 {name=l15 sig_type=std_logic lab=c13}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -500 0 0 {name=SWP13 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1220 -530 1220 -560 {}
+C {lab_pin.sym} 1220 -560 0 1 {name=l1092 sig_type=std_logic lab=c13}
+N 1220 -470 1220 -440 {}
+C {lab_pin.sym} 1220 -440 0 1 {name=l1093 sig_type=std_logic lab=IOUTP}
+N 1180 -500 1160 -500 {}
+C {lab_pin.sym} 1160 -500 0 0 {name=l1094 sig_type=std_logic lab=GP[13]}
+N 1220 -500 1250 -500 {}
+C {lab_pin.sym} 1250 -500 0 1 {name=l1095 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -500 0 1 {name=SWN13 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1300 -530 1300 -560 {}
+C {lab_pin.sym} 1300 -560 0 1 {name=l1096 sig_type=std_logic lab=c13}
+N 1300 -470 1300 -440 {}
+C {lab_pin.sym} 1300 -440 0 1 {name=l1097 sig_type=std_logic lab=IOUTN}
+N 1340 -500 1360 -500 {}
+C {lab_pin.sym} 1360 -500 0 1 {name=l1098 sig_type=std_logic lab=GN[13]}
+N 1300 -500 1270 -500 {}
+C {lab_pin.sym} 1270 -500 0 0 {name=l1513 sig_type=std_logic lab=VSSA}
 N 1180 -220 1180 -320 {}
 N 1220 -220 1325 -220 {}
 N 1325 -220 1325 80 {}
@@ -177,7 +341,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 1460 -250 1460 -280 {}
-C {lab_pin.sym} 1460 -280 0 1 {name=l18 sig_type=std_logic lab=C[12]}
+C {lab_pin.sym} 1460 -280 0 1 {name=l18 sig_type=std_logic lab=c12}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 -500 0 0 {name=SWP12 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1460 -530 1460 -560 {}
+C {lab_pin.sym} 1460 -560 0 1 {name=l1085 sig_type=std_logic lab=c12}
+N 1460 -470 1460 -440 {}
+C {lab_pin.sym} 1460 -440 0 1 {name=l1086 sig_type=std_logic lab=IOUTP}
+N 1420 -500 1400 -500 {}
+C {lab_pin.sym} 1400 -500 0 0 {name=l1087 sig_type=std_logic lab=GP[12]}
+N 1460 -500 1490 -500 {}
+C {lab_pin.sym} 1490 -500 0 1 {name=l1088 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -500 0 1 {name=SWN12 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1540 -530 1540 -560 {}
+C {lab_pin.sym} 1540 -560 0 1 {name=l1089 sig_type=std_logic lab=c12}
+N 1540 -470 1540 -440 {}
+C {lab_pin.sym} 1540 -440 0 1 {name=l1090 sig_type=std_logic lab=IOUTN}
+N 1580 -500 1600 -500 {}
+C {lab_pin.sym} 1600 -500 0 1 {name=l1091 sig_type=std_logic lab=GN[12]}
+N 1540 -500 1510 -500 {}
+C {lab_pin.sym} 1510 -500 0 0 {name=l1512 sig_type=std_logic lab=VSSA}
 N 1420 -220 1420 -320 {}
 N 1460 -220 1565 -220 {}
 N 1565 -220 1565 80 {}
@@ -202,7 +392,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 1700 -250 1700 -280 {}
-C {lab_pin.sym} 1700 -280 0 1 {name=l21 sig_type=std_logic lab=C[11]}
+C {lab_pin.sym} 1700 -280 0 1 {name=l21 sig_type=std_logic lab=c11}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -500 0 0 {name=SWP11 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1700 -530 1700 -560 {}
+C {lab_pin.sym} 1700 -560 0 1 {name=l1078 sig_type=std_logic lab=c11}
+N 1700 -470 1700 -440 {}
+C {lab_pin.sym} 1700 -440 0 1 {name=l1079 sig_type=std_logic lab=IOUTP}
+N 1660 -500 1640 -500 {}
+C {lab_pin.sym} 1640 -500 0 0 {name=l1080 sig_type=std_logic lab=GP[11]}
+N 1700 -500 1730 -500 {}
+C {lab_pin.sym} 1730 -500 0 1 {name=l1081 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -500 0 1 {name=SWN11 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1780 -530 1780 -560 {}
+C {lab_pin.sym} 1780 -560 0 1 {name=l1082 sig_type=std_logic lab=c11}
+N 1780 -470 1780 -440 {}
+C {lab_pin.sym} 1780 -440 0 1 {name=l1083 sig_type=std_logic lab=IOUTN}
+N 1820 -500 1840 -500 {}
+C {lab_pin.sym} 1840 -500 0 1 {name=l1084 sig_type=std_logic lab=GN[11]}
+N 1780 -500 1750 -500 {}
+C {lab_pin.sym} 1750 -500 0 0 {name=l1511 sig_type=std_logic lab=VSSA}
 N 1660 -220 1660 -320 {}
 N 1700 -220 1805 -220 {}
 N 1805 -220 1805 80 {}
@@ -227,7 +443,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 1940 -250 1940 -280 {}
-C {lab_pin.sym} 1940 -280 0 1 {name=l24 sig_type=std_logic lab=C[10]}
+C {lab_pin.sym} 1940 -280 0 1 {name=l24 sig_type=std_logic lab=c10}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 -500 0 0 {name=SWP10 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 1940 -530 1940 -560 {}
+C {lab_pin.sym} 1940 -560 0 1 {name=l1071 sig_type=std_logic lab=c10}
+N 1940 -470 1940 -440 {}
+C {lab_pin.sym} 1940 -440 0 1 {name=l1072 sig_type=std_logic lab=IOUTP}
+N 1900 -500 1880 -500 {}
+C {lab_pin.sym} 1880 -500 0 0 {name=l1073 sig_type=std_logic lab=GP[10]}
+N 1940 -500 1970 -500 {}
+C {lab_pin.sym} 1970 -500 0 1 {name=l1074 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 -500 0 1 {name=SWN10 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2020 -530 2020 -560 {}
+C {lab_pin.sym} 2020 -560 0 1 {name=l1075 sig_type=std_logic lab=c10}
+N 2020 -470 2020 -440 {}
+C {lab_pin.sym} 2020 -440 0 1 {name=l1076 sig_type=std_logic lab=IOUTN}
+N 2060 -500 2080 -500 {}
+C {lab_pin.sym} 2080 -500 0 1 {name=l1077 sig_type=std_logic lab=GN[10]}
+N 2020 -500 1990 -500 {}
+C {lab_pin.sym} 1990 -500 0 0 {name=l1510 sig_type=std_logic lab=VSSA}
 N 1900 -220 1900 -320 {}
 N 1940 -220 2045 -220 {}
 N 2045 -220 2045 80 {}
@@ -252,7 +494,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 2180 -250 2180 -280 {}
-C {lab_pin.sym} 2180 -280 0 1 {name=l27 sig_type=std_logic lab=C[9]}
+C {lab_pin.sym} 2180 -280 0 1 {name=l27 sig_type=std_logic lab=c9}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 -500 0 0 {name=SWP9 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2180 -530 2180 -560 {}
+C {lab_pin.sym} 2180 -560 0 1 {name=l1064 sig_type=std_logic lab=c9}
+N 2180 -470 2180 -440 {}
+C {lab_pin.sym} 2180 -440 0 1 {name=l1065 sig_type=std_logic lab=IOUTP}
+N 2140 -500 2120 -500 {}
+C {lab_pin.sym} 2120 -500 0 0 {name=l1066 sig_type=std_logic lab=GP[9]}
+N 2180 -500 2210 -500 {}
+C {lab_pin.sym} 2210 -500 0 1 {name=l1067 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -500 0 1 {name=SWN9 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2260 -530 2260 -560 {}
+C {lab_pin.sym} 2260 -560 0 1 {name=l1068 sig_type=std_logic lab=c9}
+N 2260 -470 2260 -440 {}
+C {lab_pin.sym} 2260 -440 0 1 {name=l1069 sig_type=std_logic lab=IOUTN}
+N 2300 -500 2320 -500 {}
+C {lab_pin.sym} 2320 -500 0 1 {name=l1070 sig_type=std_logic lab=GN[9]}
+N 2260 -500 2230 -500 {}
+C {lab_pin.sym} 2230 -500 0 0 {name=l1509 sig_type=std_logic lab=VSSA}
 N 2140 -220 2140 -320 {}
 N 2180 -220 2285 -220 {}
 N 2285 -220 2285 80 {}
@@ -277,7 +545,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 2420 -250 2420 -280 {}
-C {lab_pin.sym} 2420 -280 0 1 {name=l30 sig_type=std_logic lab=C[8]}
+C {lab_pin.sym} 2420 -280 0 1 {name=l30 sig_type=std_logic lab=c8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -500 0 0 {name=SWP8 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2420 -530 2420 -560 {}
+C {lab_pin.sym} 2420 -560 0 1 {name=l1057 sig_type=std_logic lab=c8}
+N 2420 -470 2420 -440 {}
+C {lab_pin.sym} 2420 -440 0 1 {name=l1058 sig_type=std_logic lab=IOUTP}
+N 2380 -500 2360 -500 {}
+C {lab_pin.sym} 2360 -500 0 0 {name=l1059 sig_type=std_logic lab=GP[8]}
+N 2420 -500 2450 -500 {}
+C {lab_pin.sym} 2450 -500 0 1 {name=l1060 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 -500 0 1 {name=SWN8 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2500 -530 2500 -560 {}
+C {lab_pin.sym} 2500 -560 0 1 {name=l1061 sig_type=std_logic lab=c8}
+N 2500 -470 2500 -440 {}
+C {lab_pin.sym} 2500 -440 0 1 {name=l1062 sig_type=std_logic lab=IOUTN}
+N 2540 -500 2560 -500 {}
+C {lab_pin.sym} 2560 -500 0 1 {name=l1063 sig_type=std_logic lab=GN[8]}
+N 2500 -500 2470 -500 {}
+C {lab_pin.sym} 2470 -500 0 0 {name=l1508 sig_type=std_logic lab=VSSA}
 N 2380 -220 2380 -320 {}
 N 2420 -220 2525 -220 {}
 N 2525 -220 2525 80 {}
@@ -302,7 +596,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 2660 -250 2660 -280 {}
-C {lab_pin.sym} 2660 -280 0 1 {name=l33 sig_type=std_logic lab=C[7]}
+C {lab_pin.sym} 2660 -280 0 1 {name=l33 sig_type=std_logic lab=c7}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2640 -500 0 0 {name=SWP7 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2660 -530 2660 -560 {}
+C {lab_pin.sym} 2660 -560 0 1 {name=l1050 sig_type=std_logic lab=c7}
+N 2660 -470 2660 -440 {}
+C {lab_pin.sym} 2660 -440 0 1 {name=l1051 sig_type=std_logic lab=IOUTP}
+N 2620 -500 2600 -500 {}
+C {lab_pin.sym} 2600 -500 0 0 {name=l1052 sig_type=std_logic lab=GP[7]}
+N 2660 -500 2690 -500 {}
+C {lab_pin.sym} 2690 -500 0 1 {name=l1053 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2760 -500 0 1 {name=SWN7 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2740 -530 2740 -560 {}
+C {lab_pin.sym} 2740 -560 0 1 {name=l1054 sig_type=std_logic lab=c7}
+N 2740 -470 2740 -440 {}
+C {lab_pin.sym} 2740 -440 0 1 {name=l1055 sig_type=std_logic lab=IOUTN}
+N 2780 -500 2800 -500 {}
+C {lab_pin.sym} 2800 -500 0 1 {name=l1056 sig_type=std_logic lab=GN[7]}
+N 2740 -500 2710 -500 {}
+C {lab_pin.sym} 2710 -500 0 0 {name=l1507 sig_type=std_logic lab=VSSA}
 N 2620 -220 2620 -320 {}
 N 2660 -220 2765 -220 {}
 N 2765 -220 2765 80 {}
@@ -327,7 +647,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 2900 -250 2900 -280 {}
-C {lab_pin.sym} 2900 -280 0 1 {name=l36 sig_type=std_logic lab=C[6]}
+C {lab_pin.sym} 2900 -280 0 1 {name=l36 sig_type=std_logic lab=c6}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 -500 0 0 {name=SWP6 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2900 -530 2900 -560 {}
+C {lab_pin.sym} 2900 -560 0 1 {name=l1043 sig_type=std_logic lab=c6}
+N 2900 -470 2900 -440 {}
+C {lab_pin.sym} 2900 -440 0 1 {name=l1044 sig_type=std_logic lab=IOUTP}
+N 2860 -500 2840 -500 {}
+C {lab_pin.sym} 2840 -500 0 0 {name=l1045 sig_type=std_logic lab=GP[6]}
+N 2900 -500 2930 -500 {}
+C {lab_pin.sym} 2930 -500 0 1 {name=l1046 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -500 0 1 {name=SWN6 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 2980 -530 2980 -560 {}
+C {lab_pin.sym} 2980 -560 0 1 {name=l1047 sig_type=std_logic lab=c6}
+N 2980 -470 2980 -440 {}
+C {lab_pin.sym} 2980 -440 0 1 {name=l1048 sig_type=std_logic lab=IOUTN}
+N 3020 -500 3040 -500 {}
+C {lab_pin.sym} 3040 -500 0 1 {name=l1049 sig_type=std_logic lab=GN[6]}
+N 2980 -500 2950 -500 {}
+C {lab_pin.sym} 2950 -500 0 0 {name=l1506 sig_type=std_logic lab=VSSA}
 N 2860 -220 2860 -320 {}
 N 2900 -220 3005 -220 {}
 N 3005 -220 3005 80 {}
@@ -352,7 +698,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 3140 -250 3140 -280 {}
-C {lab_pin.sym} 3140 -280 0 1 {name=l39 sig_type=std_logic lab=C[5]}
+C {lab_pin.sym} 3140 -280 0 1 {name=l39 sig_type=std_logic lab=c5}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 -500 0 0 {name=SWP5 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3140 -530 3140 -560 {}
+C {lab_pin.sym} 3140 -560 0 1 {name=l1036 sig_type=std_logic lab=c5}
+N 3140 -470 3140 -440 {}
+C {lab_pin.sym} 3140 -440 0 1 {name=l1037 sig_type=std_logic lab=IOUTP}
+N 3100 -500 3080 -500 {}
+C {lab_pin.sym} 3080 -500 0 0 {name=l1038 sig_type=std_logic lab=GP[5]}
+N 3140 -500 3170 -500 {}
+C {lab_pin.sym} 3170 -500 0 1 {name=l1039 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3240 -500 0 1 {name=SWN5 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3220 -530 3220 -560 {}
+C {lab_pin.sym} 3220 -560 0 1 {name=l1040 sig_type=std_logic lab=c5}
+N 3220 -470 3220 -440 {}
+C {lab_pin.sym} 3220 -440 0 1 {name=l1041 sig_type=std_logic lab=IOUTN}
+N 3260 -500 3280 -500 {}
+C {lab_pin.sym} 3280 -500 0 1 {name=l1042 sig_type=std_logic lab=GN[5]}
+N 3220 -500 3190 -500 {}
+C {lab_pin.sym} 3190 -500 0 0 {name=l1505 sig_type=std_logic lab=VSSA}
 N 3100 -220 3100 -320 {}
 N 3140 -220 3245 -220 {}
 N 3245 -220 3245 80 {}
@@ -377,7 +749,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 3380 -250 3380 -280 {}
-C {lab_pin.sym} 3380 -280 0 1 {name=l42 sig_type=std_logic lab=C[4]}
+C {lab_pin.sym} 3380 -280 0 1 {name=l42 sig_type=std_logic lab=c4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 -500 0 0 {name=SWP4 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3380 -530 3380 -560 {}
+C {lab_pin.sym} 3380 -560 0 1 {name=l1029 sig_type=std_logic lab=c4}
+N 3380 -470 3380 -440 {}
+C {lab_pin.sym} 3380 -440 0 1 {name=l1030 sig_type=std_logic lab=IOUTP}
+N 3340 -500 3320 -500 {}
+C {lab_pin.sym} 3320 -500 0 0 {name=l1031 sig_type=std_logic lab=GP[4]}
+N 3380 -500 3410 -500 {}
+C {lab_pin.sym} 3410 -500 0 1 {name=l1032 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3480 -500 0 1 {name=SWN4 W=10 L=0.15 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3460 -530 3460 -560 {}
+C {lab_pin.sym} 3460 -560 0 1 {name=l1033 sig_type=std_logic lab=c4}
+N 3460 -470 3460 -440 {}
+C {lab_pin.sym} 3460 -440 0 1 {name=l1034 sig_type=std_logic lab=IOUTN}
+N 3500 -500 3520 -500 {}
+C {lab_pin.sym} 3520 -500 0 1 {name=l1035 sig_type=std_logic lab=GN[4]}
+N 3460 -500 3430 -500 {}
+C {lab_pin.sym} 3430 -500 0 0 {name=l1504 sig_type=std_logic lab=VSSA}
 N 3340 -220 3340 -320 {}
 N 3380 -220 3485 -220 {}
 N 3485 -220 3485 80 {}
@@ -402,7 +800,37 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 3620 -250 3620 -280 {}
-C {lab_pin.sym} 3620 -280 0 1 {name=l45 sig_type=std_logic lab=C[3]}
+C {lab_pin.sym} 3620 -280 0 1 {name=l45 sig_type=std_logic lab=c3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -500 0 0 {name=SWP3 W=6 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3620 -530 3620 -560 {}
+C {lab_pin.sym} 3620 -560 0 1 {name=l1022 sig_type=std_logic lab=c3}
+N 3620 -470 3620 -440 {}
+C {lab_pin.sym} 3620 -440 0 1 {name=l1023 sig_type=std_logic lab=IOUTP}
+N 3580 -500 3560 -500 {}
+C {lab_pin.sym} 3560 -500 0 0 {name=l1024 sig_type=std_logic lab=GP[3]}
+N 3620 -500 3650 -500 {}
+C {lab_pin.sym} 3650 -500 0 1 {name=l1025 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3720 -500 0 1 {name=SWN3 W=6 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3700 -530 3700 -560 {}
+C {lab_pin.sym} 3700 -560 0 1 {name=l1026 sig_type=std_logic lab=c3}
+N 3700 -470 3700 -440 {}
+C {lab_pin.sym} 3700 -440 0 1 {name=l1027 sig_type=std_logic lab=IOUTN}
+N 3740 -500 3760 -500 {}
+C {lab_pin.sym} 3760 -500 0 1 {name=l1028 sig_type=std_logic lab=GN[3]}
+N 3700 -500 3670 -500 {}
+C {lab_pin.sym} 3670 -500 0 0 {name=l1503 sig_type=std_logic lab=VSSA}
+T {narrow lvt switches have a higher
+threshold: the binary cells are wider
+than their share of 10 um, so each
+cell node sits at or above a 16-unit one} 3580 -640 0 0 0.20 0.20 {}
 N 3580 -220 3580 -320 {}
 N 3620 -220 3725 -220 {}
 N 3725 -220 3725 80 {}
@@ -426,7 +854,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 3860 -250 3860 -280 {}
-C {lab_pin.sym} 3860 -280 0 1 {name=l48 sig_type=std_logic lab=C[2]}
+C {lab_pin.sym} 3860 -280 0 1 {name=l48 sig_type=std_logic lab=c2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 -500 0 0 {name=SWP2 W=3.5 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3860 -530 3860 -560 {}
+C {lab_pin.sym} 3860 -560 0 1 {name=l1015 sig_type=std_logic lab=c2}
+N 3860 -470 3860 -440 {}
+C {lab_pin.sym} 3860 -440 0 1 {name=l1016 sig_type=std_logic lab=IOUTP}
+N 3820 -500 3800 -500 {}
+C {lab_pin.sym} 3800 -500 0 0 {name=l1017 sig_type=std_logic lab=GP[2]}
+N 3860 -500 3890 -500 {}
+C {lab_pin.sym} 3890 -500 0 1 {name=l1018 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3960 -500 0 1 {name=SWN2 W=3.5 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 3940 -530 3940 -560 {}
+C {lab_pin.sym} 3940 -560 0 1 {name=l1019 sig_type=std_logic lab=c2}
+N 3940 -470 3940 -440 {}
+C {lab_pin.sym} 3940 -440 0 1 {name=l1020 sig_type=std_logic lab=IOUTN}
+N 3980 -500 4000 -500 {}
+C {lab_pin.sym} 4000 -500 0 1 {name=l1021 sig_type=std_logic lab=GN[2]}
+N 3940 -500 3910 -500 {}
+C {lab_pin.sym} 3910 -500 0 0 {name=l1502 sig_type=std_logic lab=VSSA}
 N 3820 -220 3820 -320 {}
 N 3860 -220 3965 -220 {}
 N 3965 -220 3965 80 {}
@@ -450,7 +904,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 4100 -250 4100 -280 {}
-C {lab_pin.sym} 4100 -280 0 1 {name=l51 sig_type=std_logic lab=C[1]}
+C {lab_pin.sym} 4100 -280 0 1 {name=l51 sig_type=std_logic lab=c1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 -500 0 0 {name=SWP1 W=2 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 4100 -530 4100 -560 {}
+C {lab_pin.sym} 4100 -560 0 1 {name=l1008 sig_type=std_logic lab=c1}
+N 4100 -470 4100 -440 {}
+C {lab_pin.sym} 4100 -440 0 1 {name=l1009 sig_type=std_logic lab=IOUTP}
+N 4060 -500 4040 -500 {}
+C {lab_pin.sym} 4040 -500 0 0 {name=l1010 sig_type=std_logic lab=GP[1]}
+N 4100 -500 4130 -500 {}
+C {lab_pin.sym} 4130 -500 0 1 {name=l1011 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -500 0 1 {name=SWN1 W=2 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 4180 -530 4180 -560 {}
+C {lab_pin.sym} 4180 -560 0 1 {name=l1012 sig_type=std_logic lab=c1}
+N 4180 -470 4180 -440 {}
+C {lab_pin.sym} 4180 -440 0 1 {name=l1013 sig_type=std_logic lab=IOUTN}
+N 4220 -500 4240 -500 {}
+C {lab_pin.sym} 4240 -500 0 1 {name=l1014 sig_type=std_logic lab=GN[1]}
+N 4180 -500 4150 -500 {}
+C {lab_pin.sym} 4150 -500 0 0 {name=l1501 sig_type=std_logic lab=VSSA}
 N 4060 -220 4060 -320 {}
 N 4100 -220 4205 -220 {}
 N 4205 -220 4205 80 {}
@@ -474,7 +954,33 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 N 4340 -250 4340 -280 {}
-C {lab_pin.sym} 4340 -280 0 1 {name=l54 sig_type=std_logic lab=C[0]}
+C {lab_pin.sym} 4340 -280 0 1 {name=l54 sig_type=std_logic lab=c0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 -500 0 0 {name=SWP0 W=2 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 4340 -530 4340 -560 {}
+C {lab_pin.sym} 4340 -560 0 1 {name=l1001 sig_type=std_logic lab=c0}
+N 4340 -470 4340 -440 {}
+C {lab_pin.sym} 4340 -440 0 1 {name=l1002 sig_type=std_logic lab=IOUTP}
+N 4300 -500 4280 -500 {}
+C {lab_pin.sym} 4280 -500 0 0 {name=l1003 sig_type=std_logic lab=GP[0]}
+N 4340 -500 4370 -500 {}
+C {lab_pin.sym} 4370 -500 0 1 {name=l1004 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4440 -500 0 1 {name=SWN0 W=2 L=0.15 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N 4420 -530 4420 -560 {}
+C {lab_pin.sym} 4420 -560 0 1 {name=l1005 sig_type=std_logic lab=c0}
+N 4420 -470 4420 -440 {}
+C {lab_pin.sym} 4420 -440 0 1 {name=l1006 sig_type=std_logic lab=IOUTN}
+N 4460 -500 4480 -500 {}
+C {lab_pin.sym} 4480 -500 0 1 {name=l1007 sig_type=std_logic lab=GN[0]}
+N 4420 -500 4390 -500 {}
+C {lab_pin.sym} 4390 -500 0 0 {name=l1500 sig_type=std_logic lab=VSSA}
 N 4300 -220 4300 -320 {}
 N 4340 -220 4445 -220 {}
 N 4445 -220 4445 80 {}

@@ -9,9 +9,8 @@ C {iopin.sym} -300 300 0 1 {name=p2 lab=VSSA sim_pinnumber=2}
 C {iopin.sym} 2600 1080 0 1 {name=p3 lab=VSWL sim_pinnumber=3}
 C {ipin.sym} -150 0 0 0 {name=p4 lab=CLK sim_pinnumber=4}
 C {ipin.sym} 320 0 0 0 {name=p5 lab=D sim_pinnumber=5}
-C {iopin.sym} 3850 390 0 0 {name=p6 lab=C sim_pinnumber=6}
-C {iopin.sym} 3060 540 0 1 {name=p7 lab=OUTP sim_pinnumber=7}
-C {iopin.sym} 3600 540 0 0 {name=p8 lab=OUTN sim_pinnumber=8}
+C {opin.sym} 3000 0 0 0 {name=p6 lab=GP sim_pinnumber=6}
+C {opin.sym} 3000 900 0 0 {name=p7 lab=GN sim_pinnumber=7}
 N -300 -300 2660 -300 {}
 N -300 300 2770 300 {}
 N -300 600 2660 600 {}
@@ -24,7 +23,6 @@ T {MASTER OUTPUTS} 1260 -420 0 0 0.4 0.4 {}
 T {SLAVE LATCH} 1700 -420 0 0 0.4 0.4 {}
 T {ISOLATION INVERTERS} 2140 -420 0 0 0.4 0.4 {}
 T {LOW-SWING OUTPUT STAGE} 2580 -420 0 0 0.4 0.4 {}
-T {SWITCH PAIR} 3060 200 0 0 0.4 0.4 {}
 T {KEEPERS AND MASTER HOLD} -60 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mclk_p
 W=0.84
@@ -292,9 +290,6 @@ N 2660 100 2770 100 {}
 N 2770 100 2770 300 {}
 C {lab_pin.sym} 2660 180 0 1 {name=l17 sig_type=std_logic lab=VSWL}
 N 2660 0 3000 0 {}
-N 3000 0 3000 450 {}
-N 3000 450 3080 450 {}
-C {lab_wire.sym} 2800 0 0 0 {name=l18 sig_type=std_logic lab=gate_p}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mkeep_p
 W=0.42
 L=0.5
@@ -556,51 +551,4 @@ N 2660 1030 2660 1080 {}
 N 2660 1000 2770 1000 {}
 N 2770 1000 2770 1200 {}
 N 2660 1080 2600 1080 {}
-N 2660 900 3750 900 {}
-N 3750 900 3750 450 {}
-N 3750 450 3580 450 {}
-C {lab_wire.sym} 2800 900 0 0 {name=l37 sig_type=std_logic lab=gate_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 450 0 0 {name=Msteer_p
-W=wsw
-L=0.15
-nf=nfsw
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 450 0 1 {name=Msteer_n
-W=wsw
-L=0.15
-nf=nfsw
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 3120 420 3120 390 {}
-N 3120 390 3540 390 {}
-N 3540 390 3540 420 {}
-N 3540 390 3850 390 {}
-N 3120 480 3120 540 {}
-N 3120 540 3060 540 {}
-N 3540 480 3540 540 {}
-N 3540 540 3600 540 {}
-N 3120 450 3250 450 {}
-C {lab_pin.sym} 3250 450 0 1 {name=l38 sig_type=std_logic lab=VSSA}
-N 3540 450 3410 450 {}
-C {lab_pin.sym} 3410 450 0 0 {name=l39 sig_type=std_logic lab=VSSA}
-T {W scales with the cell current:
-V_GS - V_th <= 0.13 V at 1.52 V;
-C on the inner fingers, half the
-junction of one finger} 2980 610 0 0 0.2 0.2 {}
-T {W scales with the cell current:
-V_GS - V_th <= 0.13 V at 1.52 V;
-C on the inner fingers, half the
-junction of one finger} 3400 610 0 0 0.2 0.2 {}
-C {code_shown.sym} -300 1300 0 0 {name=SIZE only_toplevel=false value=".param wsw=10 nfsw=4"}
-T {Switch width in um and fingers, set per cell by the bank} -300 1360 0 0 0.25 0.25 {}
+N 2660 900 3000 900 {}

@@ -1,12 +1,6 @@
-"""ngspice decks of the model's block runs: refgen, bias_casc and the array, each cell's on switch held."""
+"""ngspice decks of the model's block runs: refgen, bias_casc and the core, its outputs held."""
 from model import design
 
-# On switches as sw_drv sizes them for a cell of 16, 8, 4, 2 and 1 units (benches/unit_mc.sp has the same)
-SWITCH = {16: "W=10 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 nrd=0.029 nrs=0.029",
-          8: "W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.04833 nrs=0.04833",
-          4: "W=3.5 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16 nrd=0.08286 nrs=0.08286",
-          2: "W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145",
-          1: "W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145"}
 CELLS = len(design.CELL_UNITS)
 HOLD_STEP_V = 0.05       # output level steps of the Z_u sweep
 NOISE_BAND_HZ = (10.0, design.UPDATE_RATE_HZ / 2)
@@ -16,8 +10,11 @@ def cell_names():
     return [f"m_cell_{cell}" for cell in range(CELLS)]
 
 
-def circuit(title, header, netlist, root, seed=None, nominal=False):
-    """Reference, bias and one extracted array; every switch drain held V_HOLD below VDDA, read in VOUTi."""
+def circuit(title, header, netlist, root, seed=None, nominal=False, steered=False):
+    """Reference, bias and one extracted core, both outputs held V_HOLD below VDDA; IOUTP's current in VSENSE.
+
+    Every cell steers to IOUTP unless `steered`, where the level of VSEL picks the one cell that does and the
+    rest go to IOUTN."""
     lines = [f"* model: {title}"]
     if seed is not None:
         # A further array draw of the sample: ngspice keeps the first seed option, so this one goes
@@ -38,30 +35,50 @@ def circuit(title, header, netlist, root, seed=None, nominal=False):
               "XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc",
               "",
               "* OUTPUT LEVEL",
-              "* VSENSE carries the full-scale current; HSENSE turns it into a node voltage for .noise.",
+              "* VSENSE carries IOUTP's current; HSENSE turns it into a node voltage for .noise.",
               f"VHOLD vdda hold_top {design.V_HOLD_DROP_V}",
-              "VSENSE hold_top hold 0",
+              "VSENSE hold_top ioutp 0",
               "HSENSE sense 0 VSENSE 1",
+              f"VHOLDN vdda ioutn {design.V_HOLD_DROP_V}",
               "",
-              "* ARRAY AND ON SWITCHES",
-              "XARRAY 0 vbn vbc " + " ".join(f"c{cell}" for cell in range(CELLS - 1, -1, -1)) + " cs_array"]
-    for cell, units in enumerate(design.CELL_UNITS):
-        lines.append(f"XSW{cell} c{cell} vdda out{cell} 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 {SWITCH[units]} "
-                     "sa=0 sb=0 sd=0 mult=1 m=1")
-        lines.append(f"VOUT{cell} hold out{cell} 0")
+              "* CORE"]
+    order = range(CELLS - 1, -1, -1)
+    if steered:
+        lines += ["* Cell k steers to IOUTP while VSEL = k: on gates at VDDA, off gates at VSWL, as the drivers",
+                  "* leave them.",
+                  "VSEL sel 0 0"]
+        for cell in order:
+            lines.append(f"BGP{cell} gp{cell} 0 V = abs(v(sel) - {cell}) < 0.5 ? v(vdda) : v(vswl)")
+            lines.append(f"BGN{cell} gn{cell} 0 V = abs(v(sel) - {cell}) < 0.5 ? v(vswl) : v(vdda)")
+        gates = " ".join(f"gp{cell}" for cell in order) + " " + " ".join(f"gn{cell}" for cell in order)
+    else:
+        gates = " ".join("vdda" for _ in order) + " " + " ".join("vswl" for _ in order)
+    lines.append(f"XARRAY 0 vbn vbc {gates} ioutp ioutn cs_array")
     return "\n".join(lines) + "\n"
 
 
 def print_cells():
-    lines = [f"let m_cell_{cell} = i(VOUT{cell})" for cell in range(CELLS)]
+    lines = [f"let m_cell_{cell} = i(VSENSE)[{cell}]" for cell in range(CELLS)]
     return "\n".join(lines) + "\nprint " + " ".join(cell_names()) + "\n"
 
 
 def mismatch(header, netlist, root, seed=None):
-    """Operating point of one array draw, the header's own seed or a further one: the cell currents."""
+    """One array draw, the header's own seed or a further one: each cell's current, one cell at a time.
+
+    The sweep steps VSEL over the cells, each point starting from the one before; the two outputs' sum must
+    stay put, or the run fails."""
     title = "array draw, the sample's seed" if seed is None else f"array draw, seed {seed}"
-    return (circuit(title, header, netlist, root, seed) +
-            ".control\nop\n" + print_cells() + "let m_done = 1\nprint m_done\nquit 0\n.endc\n.end\n")
+    return (circuit(title, header, netlist, root, seed, steered=True) +
+            ".control\n"
+            "* Tight tolerances: the bit-0 cell carries 1/255 of the branch currents around it.\n"
+            "option reltol=1e-6\n"
+            f"dc VSEL 0 {CELLS - 1} 1\n"
+            "let total = i(VSENSE) + i(VHOLDN)\n"
+            "if vecmax(total) - vecmin(total) > 1e-4 * vecmax(total)\n"
+            "  echo model: the outputs' sum moved while the cells were steered\n"
+            "  quit 1\n"
+            "end\n" +
+            print_cells() + "let m_done = 1\nprint m_done\nquit 0\n.endc\n.end\n")
 
 
 def mismatch_expected():

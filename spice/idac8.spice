@@ -11,12 +11,16 @@ Xref VDDA VSSA VREF IBN IBC IBS refgen
 * BIAS
 Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL bias_casc
 
-* UNIT ARRAY
-Xarray VSSA VBN VBC C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 cs_array
+* CORE: UNIT ARRAY, CASCODES AND SWITCH PAIRS
+Xarray VSSA VBN VBC
++ GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0
++ GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0
++ IOUTP IOUTN cs_array
 
-* SWITCHES AND DRIVERS
+* SWITCH DRIVERS
 Xbank VDDA VSSA VSWL CLK DB18 DB17 DB16 DB15 DB14 DB13 DB12 DB11 DB10 DB9 DB8 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0
-+ C18 C17 C16 C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 IOUTP IOUTN sw_bank
++ GP18 GP17 GP16 GP15 GP14 GP13 GP12 GP11 GP10 GP9 GP8 GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0
++ GN18 GN17 GN16 GN15 GN14 GN13 GN12 GN11 GN10 GN9 GN8 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0 sw_bank
 
 * DECODER, CO-SIMULATED
 * The bridges carry the decoder's logic levels only; the kit buffers below restore real edges and drive.

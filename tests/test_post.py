@@ -61,7 +61,7 @@ def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross
     flat = np.ones_like(time)
     stack_names = ["time", "v(xdut.vbn)", "v(xdut.vbc)", "vth_unit", "vth_casc"]
     stack_columns = [time, 0.8 * flat, 1.2 * flat, 0.53 * flat, 0.6 * flat]
-    stack_names += [f"v(xdut.c{k})" for k in CELLS] + [f"v(xdut.xarray.unit_drain{k})" for k in CELLS]
+    stack_names += [f"v(xdut.xarray.c{k})" for k in CELLS] + [f"v(xdut.xarray.unit_drain{k})" for k in CELLS]
     stack_columns += [0.9 * flat for _ in CELLS] + [unit_drain * flat for _ in CELLS]
     write(folder / "function_stack.txt", stack_names, stack_columns)
 
@@ -80,7 +80,7 @@ def function_case(folder, code80_error=0.35, unit_drain=0.5, off_gate=0.5, cross
     clock_b = 1.8 - clock
     master = np.where(time > 1100e-9 + master_delay, 1.8, 0.0)
     names = ["time", "v(clk)", "v(xdut.vswl)", "v(xdut.xbank.xcell11.clk_b)", "v(xdut.xbank.xcell11.master_q)"]
-    names += [f"v(xdut.xbank.xcell{k}.gate_p)" for k in CELLS] + [f"v(xdut.xbank.xcell{k}.gate_n)" for k in CELLS]
+    names += [f"v(xdut.gp{k})" for k in CELLS] + [f"v(xdut.gn{k})" for k in CELLS]
     write(folder / "function_driver.txt", names,
           [time, clock, off_gate * flat, clock_b, master] + gate_p_all + gate_n_all)
 
@@ -257,7 +257,7 @@ def test_settle_without_clock_fails(tmp_path):
 
 # RIPPLE
 
-RIPPLE_COLUMNS = ["time", "i(vrp)", "i(vip)", "v(vsup)", "v(xdut.c18)", "v(xdut.vbc)", "v(xdut.xarray.unit_drain18)"]
+RIPPLE_COLUMNS = ["time", "i(vrp)", "i(vip)", "v(vsup)", "v(xdut.xarray.c18)", "v(xdut.vbc)", "v(xdut.xarray.unit_drain18)"]
 
 
 def ripple_case(folder, stop=4e-6, end=5e-6, amplitude=1.5e-6, glitch=0.2e-6, still=0.0, c18=0.1, vbc=0.5e-3,
