@@ -89,8 +89,14 @@ set bus_y0 100.0  ;# drain bus N, metal3 above the array
 set bus_pitch 0.9
 set bus_w 0.5
 set casc_y 119.0  ;# bottom of the cascodes' diffusion
-set strap_top_y [expr {$casc_y + 5.4}] ;# top VSSA strap with the cascodes' substrate tap
-set top_y [expr {$strap_top_y + 2.5}]
+set strap_top_y [expr {$casc_y + 5.4}] ;# top VSSA strap with the cascodes' and switches' substrate tap
+set cell_bar_y 127.2 ;# cell node C[N], metal2 under the switch pair, 0.4 high
+set switch_y 130.0   ;# switch centres
+set switch_pitch 3.4 ;# IOUTN switch right of the IOUTP one
+set ioutp_y 132.6    ;# output buses, metal3, 1 um high
+set ioutn_y 134.2
+set bus_out_w 1.0
+set top_y 136.0
 set spine_w 10.0  ;# VSSA spines, metal1, left and right
 set left_x0 [expr {-4.0 - $spine_w}]
 set right_x0 [expr {19 * $tile_x + 4.0}]
@@ -113,13 +119,13 @@ proc track_x {col cell} { return [expr {$col * $::tile_x + $::track_x0 + $cell *
 # DEVICES
 # The kit's generator draws at the origin of the cell being edited, so each size is drawn once in a
 # cell of its own and placed; the whole is flattened before it is written.
-proc device {name width length fingers gate_side} {
+proc device {name width length fingers gate_side {model nfet_01v8}} {
     load $name
     box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    set p [sky130::sky130_fd_pr__${model}_defaults]
     dict set p w $width; dict set p l $length; dict set p nf $fingers; dict set p guard 0
-    dict set p [expr {$gate_side eq "top" ? "botc" : "topc"}] 0
-    sky130::sky130_fd_pr__nfet_01v8_draw $p
+    if {$gate_side ne "both"} {dict set p [expr {$gate_side eq "top" ? "botc" : "topc"}] 0}
+    sky130::sky130_fd_pr__${model}_draw $p
 }
 proc place {name x y} {
     box values 0 0 0 0
@@ -127,6 +133,10 @@ proc place {name x y} {
 }
 device cs_array_unit 2.5 10 1 top
 foreach {width fingers} {4 8 4 4 4 2 4 1 2 1} {device cs_array_casc_${width}_$fingers $width 0.5 $fingers bottom}
+# At L = 0.15 the generator puts the gate contacts of even fingers below the diffusion and of odd ones above.
+foreach {width fingers} {2.5 4 3 2 1.75 2 1 2} {
+    device cs_array_switch_[string map {. p} [format %g $width]]_$fingers $width 0.15 $fingers both nfet_01v8_lvt
+}
 
 # TILES
 load cs_array_drawn
@@ -253,12 +263,91 @@ foreach {cell width fingers} $cascodes {
     rect metal2 [expr {$x0 - 0.2}] [expr {$y_source - 0.3}] [expr {$last_source + 0.2}] [expr {$y_source + 0.3}]
     rect metal2 [expr {$x0 + 0.59}] [expr {$y_drain - 0.3}] [expr {$last_drain + 0.2}] [expr {$y_drain + 0.3}]
     rect metal2 [expr {$x0 - 0.2}] [bus_y $cell] [expr {$x0 + 0.2}] [expr {$y_source + 0.3}]
-    rect metal2 [expr {$x0 + 0.59}] [expr {$y_drain - 0.3}] [expr {$x0 + 0.99}] $top_y
-    pin C\[$cell\] metal2 [expr {$x0 + 0.79}] [expr {$top_y - 0.2}]
+    rect metal2 [expr {$x0 + 0.59}] [expr {$y_drain - 0.3}] [expr {$x0 + 0.99}] [expr {$cell_bar_y + 0.4}]
 }
 rect metal1 1.0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] [expr {$casc_y - 0.16}]
 rect via1 [expr {$vbc_x0 + 0.27}] [expr {$casc_y - 0.6}] [expr {$vbc_x0 + 0.53}] [expr {$casc_y - 0.34}]
 rect metal2 $vbc_x0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] $top_y
+
+# SWITCH ROW
+# Each cell's pair sits above its cascode: the IOUTP switch, then the IOUTN switch mirrored, as the
+# schematic sizes them. Both inner (drain) strips drop on metal2 to the cell bar, which the cascode's drain
+# riser joins; the outer (source) strips rise on metal2 to their bus. The gate contacts, below and above
+# the diffusion, join on metal1 bars and a link on the pair's outer side, which rises on metal2 to the pin.
+# Buses on metal3, 1 um: 0.51 mA/um at full scale against the kit's 6.8 mA/um (tech LEF, Tj = 90 C), which
+# leaves room for the derating to 125 C; 20 ohm end to end.
+set switches {18 2.5 4 17 2.5 4 16 2.5 4 15 2.5 4 14 2.5 4 13 2.5 4 12 2.5 4 11 2.5 4 10 2.5 4 9 2.5 4 \
+              8 2.5 4 7 2.5 4 6 2.5 4 5 2.5 4 4 2.5 4 3 3 2 2 1.75 2 1 1 2 0 1 2}
+proc strip_x {xc fingers strip} { return [expr {$xc + ($strip - $fingers / 2.0) * 0.48}] }
+proc contact_x {xc fingers finger} { return [expr {$xc + ($finger - ($fingers - 1) / 2.0) * 0.48}] }
+set bus_ends {}
+foreach {cell width fingers} $switches {
+    set x0 [expr {$cell * $tile_x}]
+    set drain_right 0
+    foreach side {p n} xc [list [expr {$x0 + 5.6}] [expr {$x0 + 5.6 + $switch_pitch}]] bus_y [list $ioutp_y $ioutn_y] {
+        place cs_array_switch_[string map {. p} [format %g $width]]_$fingers $xc $switch_y
+        set half [expr {$width / 2.0}]
+        # strips: via1 near the bottom of each drain, near the top of each source
+        for {set strip 0} {$strip <= $fingers} {incr strip} {
+            set xs [strip_x $xc $fingers $strip]
+            if {$strip % 2} {
+                set yv [expr {$switch_y - $half + 0.25}]
+                rect metal2 [expr {$xs - 0.13}] $cell_bar_y [expr {$xs + 0.13}] [expr {$yv + 0.2}]
+                set drain_right [expr {max($drain_right, $xs + 0.13)}]
+            } else {
+                set yv [expr {$switch_y + $half - 0.25}]
+                set yb [expr {$bus_y + $bus_out_w / 2}]
+                rect metal2 [expr {$xs - 0.13}] [expr {$yv - 0.2}] [expr {$xs + 0.13}] $yb
+                rect metal2 [expr {$xs - 0.15}] [expr {$yb - 0.24}] [expr {$xs + 0.15}] [expr {$yb + 0.24}]
+                rect via2 [expr {$xs - 0.14}] [expr {$yb - 0.14}] [expr {$xs + 0.14}] [expr {$yb + 0.14}]
+                lappend bus_ends $side [expr {$xs - 0.5}] [expr {$xs + 0.5}]
+            }
+            rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.25}] [expr {$xs + 0.13}] [expr {$yv + 0.25}]
+            rect via1 [expr {$xs - 0.13}] [expr {$yv - 0.13}] [expr {$xs + 0.13}] [expr {$yv + 0.13}]
+        }
+        # gate: bars below and above the diffusion, the link on the outer side, metal2 to the top edge
+        set edge [expr {[strip_x $xc $fingers [expr {$side eq "p" ? 0 : $fingers}]] + ($side eq "p" ? -0.115 : 0.115)}]
+        set link_x0 [expr {$side eq "p" ? $edge - 0.565 : $edge + 0.275}]
+        set link_x1 [expr {$link_x0 + 0.29}]
+        set bar_y0 [expr {$switch_y - $half - 0.39}]
+        set bar_y1 [expr {$switch_y + $half + 0.39}]
+        foreach first {0 1} y0 [list $bar_y0 [expr {$bar_y1 - 0.23}]] {
+            set near [contact_x $xc $fingers [expr {$side eq "p" ? $fingers - 2 + $first : $first}]]
+            if {$side eq "p"} {
+                rect metal1 $link_x0 $y0 [expr {$near + 0.145}] [expr {$y0 + 0.23}]
+            } else {
+                rect metal1 [expr {$near - 0.145}] $y0 $link_x1 [expr {$y0 + 0.23}]
+            }
+        }
+        rect metal1 $link_x0 $bar_y0 $link_x1 [expr {$bar_y1 + 0.45}]
+        rect via1 [expr {$link_x0 + 0.015}] [expr {$bar_y1 + 0.1}] [expr {$link_x1 - 0.015}] [expr {$bar_y1 + 0.36}]
+        rect metal2 [expr {$link_x0 + 0.015}] $bar_y1 [expr {$link_x1 - 0.015}] $top_y
+        set gate [expr {$side eq "p" ? "GP" : "GN"}]
+        pin $gate\[$cell\] metal2 [expr {($link_x0 + $link_x1) / 2}] [expr {$top_y - 0.2}]
+    }
+    rect metal2 [expr {$x0 + 2.59}] $cell_bar_y $drain_right [expr {$cell_bar_y + 0.4}]
+    pin c$cell metal2 [expr {$x0 + 2.79}] [expr {$cell_bar_y + 0.2}]
+}
+
+# OUTPUT BUSES
+# Each bus runs from its first to its last source; IOUTP rises to the top edge beyond cell 0 at the left,
+# IOUTN beyond cell 18 at the right.
+foreach side {p n} bus_y [list $ioutp_y $ioutn_y] {
+    set x0 1e9; set x1 -1e9
+    foreach {which left right} $bus_ends {
+        if {$which eq $side} {set x0 [expr {min($x0, $left)}]; set x1 [expr {max($x1, $right)}]}
+    }
+    if {$side eq "p"} {
+        set x0 0.5
+        rect metal3 $x0 $bus_y [expr {$x0 + $bus_out_w}] $top_y
+        pin IOUTP metal3 [expr {$x0 + $bus_out_w / 2}] [expr {$top_y - 0.2}]
+    } else {
+        set x1 [expr {19 * $tile_x - 1.0}]
+        rect metal3 [expr {$x1 - $bus_out_w}] $bus_y $x1 $top_y
+        pin IOUTN metal3 [expr {$x1 - $bus_out_w / 2}] [expr {$top_y - 0.2}]
+    }
+    rect metal3 $x0 $bus_y $x1 [expr {$bus_y + $bus_out_w}]
+}
 
 # TOP VSSA STRAP AND CASCODE SUBSTRATE TAP
 rect metal1 $left_x0 [expr {$strap_top_y}] $right_x1 [expr {$strap_top_y + 2.0}]
