@@ -94,9 +94,9 @@ set cell_bar_y 127.2 ;# cell node C[N], metal2 under the switch pair, 0.4 high
 set switch_y 130.0   ;# switch centres
 set switch_pitch 3.4 ;# IOUTN switch right of the IOUTP one
 set ioutp_y 132.6    ;# output buses, metal3, 1 um high
-set ioutn_y 134.2
+set ioutn_y 135.6
 set bus_out_w 1.0
-set top_y 136.0
+set top_y 137.4
 set spine_w 10.0  ;# VSSA spines, metal1, left and right
 set left_x0 [expr {-4.0 - $spine_w}]
 set right_x0 [expr {19 * $tile_x + 4.0}]
@@ -272,7 +272,8 @@ rect metal2 $vbc_x0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] $top_y
 # SWITCH ROW
 # Each cell's pair sits above its cascode: the IOUTP switch, then the IOUTN switch mirrored, as the
 # schematic sizes them. Both inner (drain) strips drop on metal2 to the cell bar, which the cascode's drain
-# riser joins; the outer (source) strips rise on metal2 to their bus. The gate contacts, below and above
+# riser joins; the outer (source) strips join on a metal2 bar above the device, which rises to its bus
+# from the device's centre. The gate contacts, below and above
 # the diffusion, join on metal1 bars and a link on the pair's outer side, which rises on metal2 to the pin.
 # Buses on metal3, 1 um: 0.51 mA/um at full scale against the kit's 6.8 mA/um (tech LEF, Tj = 90 C), which
 # leaves room for the derating to 125 C; 20 ohm end to end.
@@ -296,15 +297,19 @@ foreach {cell width fingers} $switches {
                 set drain_right [expr {max($drain_right, $xs + 0.13)}]
             } else {
                 set yv [expr {$switch_y + $half - 0.25}]
-                set yb [expr {$bus_y + $bus_out_w / 2}]
-                rect metal2 [expr {$xs - 0.13}] [expr {$yv - 0.2}] [expr {$xs + 0.13}] $yb
-                rect metal2 [expr {$xs - 0.15}] [expr {$yb - 0.24}] [expr {$xs + 0.15}] [expr {$yb + 0.24}]
-                rect via2 [expr {$xs - 0.14}] [expr {$yb - 0.14}] [expr {$xs + 0.14}] [expr {$yb + 0.14}]
-                lappend bus_ends $side [expr {$xs - 0.5}] [expr {$xs + 0.5}]
+                rect metal2 [expr {$xs - 0.13}] [expr {$yv - 0.2}] [expr {$xs + 0.13}] [expr {$switch_y + $half + 0.89}]
             }
             rect metal1 [expr {$xs - 0.13}] [expr {$yv - 0.25}] [expr {$xs + 0.13}] [expr {$yv + 0.25}]
             rect via1 [expr {$xs - 0.13}] [expr {$yv - 0.13}] [expr {$xs + 0.13}] [expr {$yv + 0.13}]
         }
+        # sources: one metal2 bar above the top gate bar, one riser from the device's centre to the bus
+        set yb [expr {$bus_y + $bus_out_w / 2}]
+        rect metal2 [expr {[strip_x $xc $fingers 0] - 0.13}] [expr {$switch_y + $half + 0.59}] \
+            [expr {[strip_x $xc $fingers $fingers] + 0.13}] [expr {$switch_y + $half + 0.89}]
+        rect metal2 [expr {$xc - 0.13}] [expr {$switch_y + $half + 0.59}] [expr {$xc + 0.13}] $yb
+        rect metal2 [expr {$xc - 0.15}] [expr {$yb - 0.24}] [expr {$xc + 0.15}] [expr {$yb + 0.24}]
+        rect via2 [expr {$xc - 0.14}] [expr {$yb - 0.14}] [expr {$xc + 0.14}] [expr {$yb + 0.14}]
+        lappend bus_ends $side [expr {$xc - 0.5}] [expr {$xc + 0.5}]
         # gate: bars below and above the diffusion, the link on the outer side, metal2 to the top edge
         set edge [expr {[strip_x $xc $fingers [expr {$side eq "p" ? 0 : $fingers}]] + ($side eq "p" ? -0.115 : 0.115)}]
         set link_x0 [expr {$side eq "p" ? $edge - 0.565 : $edge + 0.275}]
@@ -330,19 +335,19 @@ foreach {cell width fingers} $switches {
 }
 
 # OUTPUT BUSES
-# Each bus runs from its first to its last source; IOUTP rises to the top edge beyond cell 0 at the left,
-# IOUTN beyond cell 18 at the right.
+# Each bus runs from its first to its last source and rises to the top edge just beyond it: IOUTP at the
+# left, past cell 0, and IOUTN at the right, past cell 18. The 5 um between them keep their coupling low.
 foreach side {p n} bus_y [list $ioutp_y $ioutn_y] {
     set x0 1e9; set x1 -1e9
     foreach {which left right} $bus_ends {
         if {$which eq $side} {set x0 [expr {min($x0, $left)}]; set x1 [expr {max($x1, $right)}]}
     }
     if {$side eq "p"} {
-        set x0 0.5
+        set x0 [expr {$x0 - 2.0}]
         rect metal3 $x0 $bus_y [expr {$x0 + $bus_out_w}] $top_y
         pin IOUTP metal3 [expr {$x0 + $bus_out_w / 2}] [expr {$top_y - 0.2}]
     } else {
-        set x1 [expr {19 * $tile_x - 1.0}]
+        set x1 [expr {$x1 + 1.5}]
         rect metal3 [expr {$x1 - $bus_out_w}] $bus_y $x1 $top_y
         pin IOUTN metal3 [expr {$x1 - $bus_out_w / 2}] [expr {$top_y - 0.2}]
     }
