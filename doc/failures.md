@@ -275,3 +275,34 @@ pairs alone, as each entry says.
   (CI run of cc320dd, SIGNOFF FAIL on `faults`). The patch is now made against the redrawn sheet and makes the
   same change, CC from 32 x 32 um to 3.2 x 3.2 um. Every patch in `tests/faults/` was checked with
   `git apply --check` after the change.
+
+## Core with the switch pairs drawn
+
+- **A device cell named after its width did not load.** The switch cells were first named
+  `cs_array_switch_2.5_4`, and Magic's `load` took the dot for a file extension and stopped the script. The
+  cells now carry the width with a `p` for the point (`cs_array_switch_2p5_4`).
+- **The cell-node capacitance depended on the probe frequency.** The first `core_cap` read 45.9 fF at 1 MHz
+  and 41.3 fF at 10 MHz on a 16-unit cell node: the replica bias reaches VBN and VBC through 10 kohm, so both
+  lines followed the probe through the cascodes' C_gd from a few hundred kHz up. Bench capacitors of 10 nF
+  now hold both lines for AC, as every other terminal is held, and the post script fails when the two
+  frequencies disagree by more than 5 %: 38.8 fF at both.
+- **Output buses above their 200 fF budget.** Every figure below is `core_cap` on the extracted core at code
+  0x80, tt_27C_1v80, IOUTP / IOUTN:
+  - buses on metal3 0.6 um apart, each source strip on its own riser: 211.4 / 217.8 fF, of which 36.6 fF
+    was the buses' coupling to each other;
+  - 3 um apart: 196.9 / 210.1 fF;
+  - each switch's sources joined on one metal2 bar with one riser, which takes two of the three risers of
+    IOUTN off under the IOUTP bus: 196.0 / 202.9 fF;
+  - 5 um apart: 195.5 / 204.6 fF, since the longer IOUTN risers gained more to VSSA than the coupling lost;
+  - 2 um apart, kept: 197.4 / 202.2 fF (197.4 / 201.9 at ss_n40C_1v62).
+
+  What is left is mostly the switches themselves (about 110 fF a bus in junctions and overlaps, sizes kept),
+  the bus's own fringe over 390 um (about 37 fF, the same on any metal layer by the kit's edge capacitances)
+  and the source strips beside the drain strips inside each switch (27 fF). At ff_125C_1v98 the buses read
+  249.7 / 256.9 fF: with the gates at 1.98 V, the threshold near 0.25 V and the bus held at 1.47 V the on
+  switches are in triode, so each bus also carries the nodes of the cells that steer to it. The budget
+  stays open in `signoff/pending`.
+- **Cell nodes above their 0.5 pF budget.** The 19 nodes sum to 633 fF at tt (683 fF at ss_n40C_1v62, 587 fF
+  at ff_125C_1v98). A 16-unit node is 38.8 fF, of which 10.5 fF is drawn wiring; the rest is the W = 32 um
+  cascode's drain and C_gd and the switch pair's drains and gates. The layout cannot take it under 500 fF;
+  the budget stays open in `signoff/pending`.
