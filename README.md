@@ -19,9 +19,9 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
                                         |
  D[7:0], CLK, RST_N --[idac8_dec, d_cosim]-- T[14:0], B[3:0] --> kit buffers
                                         |
- CLK --> kit clock buffers --> [sw_bank: 19 x sw_drv, master-slave latch + low-swing output stage + lvt switch pair]
-                                        |  C[18:0] (cell cascode drains)
-                              [cs_array: 255 nfet_01v8 units + 19 cascodes, drawn and extracted]
+ CLK --> kit clock buffers --> [sw_bank: 19 x sw_drv, master-slave latch + low-swing output stage]
+                                        |  GP[18:0], GN[18:0] (switch gates)
+                              [cs_array: 255 nfet_01v8 units, 19 cascodes, 19 lvt switch pairs, drawn and extracted]
                                         |
                                  IOUTP, IOUTN (1 kohm || 2 pF to VDDA each)
 ```
@@ -105,9 +105,9 @@ and `model_fs_agreement` at 1.28 % or less (ff/125 C/1.62 V).
 ## Error and yield model
 
 `model/` is the DAC's error and noise model in Python (numpy, scipy). It runs as the command bench `model`
-of `signoff/idac8.toml`: at each corner it simulates the reference, the bias and the extracted array with
-every cell's on switch held, takes the device figures from those runs, and feeds them to a Monte Carlo of
-10,000 model DACs. Its equations:
+of `signoff/idac8.toml`: at each corner it simulates the reference, the bias and the extracted core with
+both outputs held, steering one cell at a time to IOUTP for the cell currents, takes the device figures
+from those runs, and feeds them to a Monte Carlo of 10,000 model DACs. Its equations:
 
 - I(k) = sum over the units on of I_u (1 + eps_j) (1 - (V_OUT(k) - V_0) / (Z_u I_u)), eps_j ~ N(0, sigma_u^2).
   V_OUT(k) = R_L I(k) is the output's drop below VDDA in the 1 kohm load, and V_0 = 0.51 V the drop at
@@ -200,15 +200,33 @@ closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+
 
 ![cs_array](doc/cs_array.png)
 
-`layout/cs_array.tcl` draws the array in Magic with the kit's device generators: 16 x 16 unit tiles in a
+`layout/cs_array.tcl` draws the core in Magic with the kit's device generators: 16 x 16 unit tiles in a
 ring of dummies, each 16-unit cell point-symmetric about the centre with four tiles a quadrant, bit 3 two a
 quadrant, bit 2 one, bit 1 a diagonal pair and bit 0 at the centre; the script checks every centroid before
 it draws. The 19 cascodes sit in a row at the top edge, one metal2 drain track per cell and column rises to a
-metal3 bus per cell, and VBN runs along the rows on metal3. The array is 427.0 x 126.9 um. The full-scale
-VSSA drop to the farthest unit is 0.44 mV, computed by the script from the drawn straps and the kit's metal1
-sheet resistance, since the extraction carries capacitance only. `signoff run signoff/cs_array.toml` passes
-DRC (KLayout and Magic), LVS and extraction, and holds the array alone to the unit-sigma row (0.68 % at
-ss_n40C_1v62, 50 seeds). Extracted, a 16-unit cell node C[ ] carries 5.8 fF of wiring and VBN 1.55 pF.
+metal3 bus per cell, and VBN runs along the rows on metal3. Above the cascodes, across the top VSSA strap that
+taps their substrate, each cell's switch pair (nfet_01v8_lvt, L = 0.15 um, the widths of the schematic) sits
+on the cell's column: both drains join the cascode's drain on a metal2 bar, which is the labelled cell node
+c0 to c18, and the sources rise to the IOUTP and IOUTN buses, metal3 1 um wide and 2 um apart (0.51 mA/um at
+full scale against the kit's 6.8 mA/um at 90 C). GP[N], GN[N], IOUTP and IOUTN are pins on the top edge,
+where the driver row will abut; VSSA, VBN and VBC are there as before. The core is 427.0 x 137.4 um. The
+full-scale VSSA drop to the farthest unit is 0.48 mV, computed by the script from the drawn straps and the
+kit's metal1 sheet resistance, since the extraction carries capacitance only. `signoff run
+signoff/cs_array.toml` passes DRC (KLayout and Magic), LVS and extraction, holds the array alone to the
+unit-sigma row and runs `core_cap`, the capacitance of every cell node and of both buses from AC probes on the
+extracted core at code 0x80 (`signoff sim signoff/cs_array.toml core_cap`, layout of commit 22a07de):
+
+| figure (core_cap, extracted) | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | budget |
+|---|---|---|---|---|
+| 16-unit cell node C[N] | 38.8 fF | 41.9 fF | 36.0 fF | |
+| bit 3, 2, 1, 0 cell nodes | 21.8, 12.6, 8.8, 7.1 fF | 23.4, 13.5, 9.4, 7.6 fF | 20.2, 11.8, 8.2, 6.7 fF | |
+| sum of the 19 cell nodes | 633 fF | 683 fF | 587 fF | 500 fF, missed |
+| IOUTP bus | 197.4 fF | 197.4 fF | 249.7 fF | 200 fF, missed at ff |
+| IOUTN bus | 202.2 fF | 201.9 fF | 256.9 fF | 200 fF, missed |
+
+Of a 16-unit node's 38.8 fF, 10.5 fF is drawn wiring; the rest is the cascode's drain and C_gd and the
+switch pair. At ff_125C_1v98 the on switches are in triode, so each bus also carries the nodes of the cells
+that steer to it. The three budgets stay in `signoff/pending`; the layouts tried are in `doc/failures.md`.
 
 ## Decoder
 
