@@ -214,8 +214,8 @@ full-scale VSSA drop to the farthest unit is 0.48 mV, computed by the script fro
 kit's metal1 sheet resistance, since the extraction carries capacitance only. `signoff run
 signoff/cs_array.toml` passes DRC (KLayout and Magic), LVS and extraction, holds the array alone to the
 unit-sigma row (`array_mc`, 50 seeds: 0.63, 0.82 and 0.48 % at tt, ss and ff; 0.75 % at ss_n40C_1v62 over
-200 seeds, where the old core without switches read 0.69 % over the same seeds, a different draw of the
-units since the netlist holds more devices) and runs `core_cap`, the capacitance of every cell node and of both buses from AC probes on the
+200 seeds, where the core of commit 3c466a6, without switches, read 0.69 % over the same seeds; the draws
+differ, since the netlist now holds more devices) and runs `core_cap`, the capacitance of every cell node and of both buses from AC probes on the
 extracted core at code 0x80 (`signoff sim signoff/cs_array.toml core_cap`, layout of commit 22a07de):
 
 | figure (core_cap, extracted) | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | budget |
