@@ -94,7 +94,7 @@ set cell_bar_y 127.2 ;# cell node C[N], metal2 under the switch pair, 0.4 high
 set switch_y 130.0   ;# switch centres
 set switch_pitch 3.4 ;# IOUTN switch right of the IOUTP one
 set ioutp_y 132.6    ;# output buses, metal3, 1 um high
-set ioutn_y 135.6
+set ioutn_y 135.6    ;# 2 um gap: less coupling costs IOUTN longer risers
 set bus_out_w 1.0
 set top_y 137.4
 set spine_w 10.0  ;# VSSA spines, metal1, left and right
@@ -273,10 +273,10 @@ rect metal2 $vbc_x0 [expr {$casc_y - 0.8}] [expr {$vbc_x0 + 0.8}] $top_y
 # Each cell's pair sits above its cascode: the IOUTP switch, then the IOUTN switch mirrored, as the
 # schematic sizes them. Both inner (drain) strips drop on metal2 to the cell bar, which the cascode's drain
 # riser joins; the outer (source) strips join on a metal2 bar above the device, which rises to its bus
-# from the device's centre. The gate contacts, below and above
-# the diffusion, join on metal1 bars and a link on the pair's outer side, which rises on metal2 to the pin.
-# Buses on metal3, 1 um: 0.51 mA/um at full scale against the kit's 6.8 mA/um (tech LEF, Tj = 90 C), which
-# leaves room for the derating to 125 C; 20 ohm end to end.
+# from the device's centre. The gate contacts, below and above the diffusion, join on metal1 bars and a
+# link on the pair's outer side, which rises on metal2 to the pin.
+# Buses on metal3, 1 um wide: 0.51 mA/um at full scale, 13 times under the kit's 6.8 mA/um average limit
+# (tech LEF, which gives it at Tj = 90 C only); about 18 ohm end to end.
 set switches {18 2.5 4 17 2.5 4 16 2.5 4 15 2.5 4 14 2.5 4 13 2.5 4 12 2.5 4 11 2.5 4 10 2.5 4 9 2.5 4 \
               8 2.5 4 7 2.5 4 6 2.5 4 5 2.5 4 4 2.5 4 3 3 2 2 1.75 2 1 1 2 0 1 2}
 proc strip_x {xc fingers strip} { return [expr {$xc + ($strip - $fingers / 2.0) * 0.48}] }
@@ -335,19 +335,19 @@ foreach {cell width fingers} $switches {
 }
 
 # OUTPUT BUSES
-# Each bus runs from its first to its last source and rises to the top edge just beyond it: IOUTP at the
-# left, past cell 0, and IOUTN at the right, past cell 18. The 5 um between them keep their coupling low.
+# Each bus runs from its first to its last source and rises to the top edge beyond it, clear of the gate
+# pins: IOUTP at the left, past cell 0, and IOUTN at the right, past cell 18.
 foreach side {p n} bus_y [list $ioutp_y $ioutn_y] {
     set x0 1e9; set x1 -1e9
     foreach {which left right} $bus_ends {
         if {$which eq $side} {set x0 [expr {min($x0, $left)}]; set x1 [expr {max($x1, $right)}]}
     }
     if {$side eq "p"} {
-        set x0 [expr {$x0 - 2.0}]
+        set x0 [expr {$x0 - 3.0}]
         rect metal3 $x0 $bus_y [expr {$x0 + $bus_out_w}] $top_y
         pin IOUTP metal3 [expr {$x0 + $bus_out_w / 2}] [expr {$top_y - 0.2}]
     } else {
-        set x1 [expr {$x1 + 1.5}]
+        set x1 [expr {$x1 + 3.0}]
         rect metal3 [expr {$x1 - $bus_out_w}] $bus_y $x1 $top_y
         pin IOUTN metal3 [expr {$x1 - $bus_out_w / 2}] [expr {$top_y - 0.2}]
     }

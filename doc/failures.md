@@ -294,12 +294,13 @@ pairs alone, as each entry says.
   - each switch's sources joined on one metal2 bar with one riser, which takes two of the three risers of
     IOUTN off under the IOUTP bus: 196.0 / 202.9 fF;
   - 5 um apart: 195.5 / 204.6 fF, since the longer IOUTN risers gained more to VSSA than the coupling lost;
-  - 2 um apart, kept: 197.4 / 202.2 fF (197.4 / 201.9 at ss_n40C_1v62).
+  - 2 um apart, kept: 197.4 / 202.2 fF (197.4 / 201.9 at ss_n40C_1v62); with the pin risers moved
+    clear of the end gate pins, 197.5 / 202.4 fF (197.4 / 202.0 at ss_n40C_1v62).
 
   What is left is mostly the switches themselves (about 110 fF a bus in junctions and overlaps, sizes kept),
   the bus's own fringe over 390 um (about 37 fF, the same on any metal layer by the kit's edge capacitances)
   and the source strips beside the drain strips inside each switch (27 fF). At ff_125C_1v98 the buses read
-  249.7 / 256.9 fF: with the gates at 1.98 V, the threshold near 0.25 V and the bus held at 1.47 V the on
+  249.7 / 257.1 fF: with the gates at 1.98 V, the threshold near 0.25 V and the bus held at 1.47 V the on
   switches are in triode, so each bus also carries the nodes of the cells that steer to it. The budget
   stays open in `signoff/pending`.
 - **Cell nodes above their 0.5 pF budget.** The 19 nodes sum to 633 fF at tt (683 fF at ss_n40C_1v62, 587 fF
