@@ -215,16 +215,17 @@ kit's metal1 sheet resistance, since the extraction carries capacitance only. `s
 signoff/cs_array.toml` passes DRC (KLayout and Magic), LVS and extraction, holds the array alone to the
 unit-sigma row (`array_mc`, 50 seeds: 0.63, 0.82 and 0.48 % at tt, ss and ff; 0.75 % at ss_n40C_1v62 over
 200 seeds, where the core of commit 3c466a6, without switches, read 0.69 % over the same seeds; the draws
-differ, since the netlist now holds more devices) and runs `core_cap`, the capacitance of every cell node and of both buses from AC probes on the
-extracted core at code 0x80 (`signoff sim signoff/cs_array.toml core_cap`, layout of commit 22a07de):
+differ, since the netlist now holds more devices) and runs `core_cap`, the capacitance of every cell node
+and of both buses from AC probes on the extracted core at code 0x80 (`signoff run signoff/cs_array.toml` on
+commit 1111afb, which ends SIGNOFF OPEN on these three budgets):
 
 | figure (core_cap, extracted) | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | budget |
 |---|---|---|---|---|
 | 16-unit cell node C[N] | 38.8 fF | 41.9 fF | 36.0 fF | |
 | bit 3, 2, 1, 0 cell nodes | 21.8, 12.6, 8.8, 7.1 fF | 23.4, 13.5, 9.4, 7.6 fF | 20.2, 11.8, 8.2, 6.7 fF | |
 | sum of the 19 cell nodes | 633 fF | 683 fF | 587 fF | 500 fF, missed |
-| IOUTP bus | 197.4 fF | 197.4 fF | 249.7 fF | 200 fF, missed at ff |
-| IOUTN bus | 202.2 fF | 201.9 fF | 256.9 fF | 200 fF, missed |
+| IOUTP bus | 197.5 fF | 197.4 fF | 249.7 fF | 200 fF, missed at ff |
+| IOUTN bus | 202.4 fF | 202.0 fF | 257.1 fF | 200 fF, missed |
 
 Of a 16-unit node's 38.8 fF, 10.5 fF is drawn wiring; the rest is the cascode's drain and C_gd and the
 switch pair. At ff_125C_1v98 the on switches are in triode, so each bus also carries the nodes of the cells
