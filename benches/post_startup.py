@@ -15,10 +15,10 @@ def main():
     final = window_mean(time, current, end - FINAL_WINDOW, end)
     band = lsb_of(final)
     started = settling_time(time, current, RAMP_START, end - FINAL_WINDOW, final, band)
-    # The load current's highest value after the ramp starts: no row reads it, the datasheet states it.
+    # the load current's highest value after the ramp starts, held by startup_peak as a ratio
     peak = current[time >= RAMP_START].max()
     return {"t_start_us": started * 1e6, "ifs_final_ua": final * 1e6, "ifs_peak_ua": peak * 1e6,
-            "overshoot_pct": 100 * (peak / final - 1)}
+            "peak_ratio": peak / final, "overshoot_pct": 100 * (peak / final - 1)}
 
 
 if __name__ == "__main__":

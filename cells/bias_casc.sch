@@ -14,6 +14,70 @@ C {iopin.sym} 3400 -280 0 0 {name=p7 lab=VBC}
 C {iopin.sym} 4700 -200 0 0 {name=p8 lab=VSWL}
 N -700 -400 4560 -400 {}
 N -700 40 4420 40 {}
+T {VBN HELD UNTIL VBC IS UP} -1700 -520 0 0 0.30 0.30 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1580 -330 0 0 {name=HOLD_PULLUP W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+N -1560 -360 -1560 -400 {}
+C {lab_pin.sym} -1560 -400 0 1 {name=l18 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -1600 -330 0 0 {name=l19 sig_type=std_logic lab=VSSA}
+N -1560 -330 -1520 -330 {}
+C {lab_pin.sym} -1520 -330 0 1 {name=l20 sig_type=std_logic lab=VDDA}
+N -1560 -300 -1560 -230 {}
+C {lab_wire.sym} -1560 -265 0 0 {name=l21 sig_type=std_logic lab=hold}
+T {about 0.5 uA from VDDA, there as
+soon as the supply is, whatever
+the reference does} -1470 -410 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1580 -200 0 0 {name=HOLD_SENSE W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1600 -200 0 0 {name=l22 sig_type=std_logic lab=VBC}
+N -1560 -200 -1520 -200 {}
+C {lab_pin.sym} -1520 -200 0 1 {name=l23 sig_type=std_logic lab=VSSA}
+N -1560 -170 -1560 -100 {}
+C {lab_pin.sym} -1560 -100 0 1 {name=l24 sig_type=std_logic lab=VSSA}
+T {releases at VBC = V_th, 0.5 to
+0.7 V, against VBC's 1.3 V: the
+cascodes conduct before VBN rises} -1620 -215 0 1 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 -200 0 0 {name=HOLD_SWITCH W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+N -1280 -230 -1280 -260 {}
+C {lab_pin.sym} -1280 -260 0 1 {name=l25 sig_type=std_logic lab=IBN}
+C {lab_pin.sym} -1320 -200 0 0 {name=l26 sig_type=std_logic lab=hold}
+N -1280 -200 -1240 -200 {}
+C {lab_pin.sym} -1240 -200 0 1 {name=l27 sig_type=std_logic lab=VSSA}
+N -1280 -170 -1280 -100 {}
+C {lab_pin.sym} -1280 -100 0 1 {name=l28 sig_type=std_logic lab=VSSA}
+T {replica gate to VSSA while
+held; 60 pA at ff 125 C
+once released} -1230 -160 0 0 0.20 0.20 {}
+T {REPLICA KEEPER} -1000 -520 0 0 0.30 0.30 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -220 0 0 {name=KEEPER W=20 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+N -880 -250 -880 -300 {}
+N -920 -220 -920 -300 {}
+N -920 -300 -880 -300 {}
+C {lab_pin.sym} -880 -300 0 1 {name=l29 sig_type=std_logic lab=IBN}
+N -880 -190 -880 -160 {}
+C {lab_pin.sym} -880 -160 0 1 {name=l30 sig_type=std_logic lab=replica_drain}
+N -880 -220 -840 -220 {}
+C {lab_pin.sym} -840 -220 0 1 {name=l31 sig_type=std_logic lab=VSSA}
+T {takes IBN round a starved
+cascode, so the replica stays
+saturated and VBN within a few
+mV of its final value; 14 nA at
+ff 125 C once started, into the
+replica all the same} -1000 -120 0 0 0.20 0.20 {}
 T {UNIT REPLICA FOR VBN} -300 -520 0 0 0.30 0.30 {}
 N -160 -300 240 -300 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -220 0 0 {name=REPLICA_CASC W=12 L=0.5 nf=3 mult=1
