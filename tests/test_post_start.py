@@ -193,3 +193,50 @@ def test_powercycle_missing_file_fails(tmp_path):
 def test_powercycle_usage(tmp_path):
     code, figures = run_post("post_powercycle.py", tmp_path, "powercycle.txt")
     assert code == 2 and not figures
+
+
+# BIAS ORDER
+
+def bias_order_waves(late_bump=0.0, slow_bump=0.0):
+    """Full scale after VBC arrives late (first event), then after a brown-out with VBC slow (second)."""
+    time = np.arange(0, 110e-6, 10e-9)
+    first = np.where(time > 7e-6, FULL_SCALE * (1 - np.exp(-(time - 7e-6) / 1e-6)), 0.0)
+    second = np.where(time > 60e-6, FULL_SCALE * (1 - np.exp(-(time - 60e-6) / 3e-6)), 0.0)
+    current = np.where(time < 30.5e-6, first, second)
+    return time, current + bump(time, 15e-6, late_bump) + bump(time, 95e-6, slow_bump)
+
+
+def bias_order_case(folder, *arguments, **waves):
+    time, current = bias_order_waves(**waves)
+    write(folder / "bias_order.txt", ["time", "i(vcell)"], [time, -current])
+    return run_post("post_bias_order.py", folder, "bias_order.txt", *(arguments or ("30e-6",)))
+
+
+@pytest.mark.parametrize("late, slow", [(0.20, 0.03), (0.03, 0.20)])
+def test_bias_order_each_event_its_own(tmp_path, late, slow):
+    code, figures = bias_order_case(tmp_path, late_bump=late * FULL_SCALE, slow_bump=slow * FULL_SCALE)
+    assert code == 0
+    assert figures["late_vbc_peak_ratio"] == pytest.approx(1 + late, abs=0.002)
+    assert figures["slow_vbc_peak_ratio"] == pytest.approx(1 + slow, abs=0.002)
+    assert figures["ifs_final_ua"] == pytest.approx(510, abs=0.01)
+
+
+def test_bias_order_settle_known_answer(tmp_path):
+    code, figures = bias_order_case(tmp_path)
+    assert code == 0
+    assert figures["late_vbc_settle_us"] == pytest.approx(7 + np.log(255), abs=0.02)
+
+
+def test_bias_order_event_after_the_run_fails(tmp_path):
+    code, figures = bias_order_case(tmp_path, "120e-6")
+    assert code != 0 and not figures
+
+
+def test_bias_order_missing_file_fails(tmp_path):
+    code, figures = run_post("post_bias_order.py", tmp_path, "bias_order.txt", "30e-6")
+    assert code != 0 and not figures
+
+
+def test_bias_order_usage(tmp_path):
+    code, figures = run_post("post_bias_order.py", tmp_path)
+    assert code == 2 and not figures
