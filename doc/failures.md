@@ -275,3 +275,24 @@ pairs alone, as each entry says.
   (CI run of cc320dd, SIGNOFF FAIL on `faults`). The patch is now made against the redrawn sheet and makes the
   same change, CC from 32 x 32 um to 3.2 x 3.2 um. Every patch in `tests/faults/` was checked with
   `git apply --check` after the change.
+
+## Bias start-up ordering (Revision 3)
+
+- **The keeper alone missed when VBC came late.** An lvt diode (W/L 20/1) from the replica's gate to its
+  drain carries IBN round the replica cascode while VBC is low, so the replica stays saturated. With the
+  reference's own timing it held `powercycle` to 1.000 (ss_n40C_1v62) and 1.002 (ff_125C_1v98) of the final
+  full scale, but with the bias block fed ideal currents and IBC 4 to 9 us after IBN, ss_n40C_1v62 peaked at
+  1.65 to 1.68 times final. Two causes: at -40 C the keeper's V_GS leaves the replica drain at 0.20 V, so
+  VBN waits 5 mV high; and when VBC then rises, the 255 unit drains, held at 0 V by units already on, are
+  pulled up and kick VBN through C_gd to 43 mV above its final value (read on VBN, VBC and the replica
+  drain). Fix: the replica's gate is held at VSSA until VBC is up, so the cascodes conduct before the units.
+- **The hold returned to an lvt diode released too late.** A first hold switch had its source on a
+  diode-connected lvt device (W = 4 um, then 40 um), whose level also raised the release point. Held, VBN
+  still sat at 0.78 V (then 0.62 V) at ss -40 C against 0.83 V final, so the array carried up to 50 uA as VBC
+  rose, and the hold let go only at VBC = 1.25 to 1.30 V against VBC's own 1.30 to 1.35 V: a cold part could
+  have stayed held for good. Fix: the switch pulls to VSSA and the sense device, gate on VBC, releases at its
+  own V_th (0.5 to 0.7 V).
+- **The hold alone missed a slow VBC.** Without the keeper the orders with 1 us edges stayed within 1.001
+  of final, but with IBC rising over 40 us after a brown-out the hold let go at VBC = 0.45 V at ff 125 C,
+  VBN then rose while the replica cascode was still starved, and full scale peaked at 1.19 times final at
+  ff_125C_1v98 (1.04 at ss_n40C_1v62). Fix: the keeper stays beside the hold: 1.015 and 1.018.
