@@ -17,7 +17,8 @@ COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_
 
 def recovery_figures(time, full_scale, injector, event, supply):
     """Time from `event` until |full scale| stays within 1 LSB of its final value; the same time counted from
-    the supply's last rise through 99 % of its final value; injector peak and end."""
+    the supply's last rise through 99 % of its final value; the highest full scale from `event` on, over the
+    final value; injector peak and end."""
     full_scale, injector = np.abs(full_scale), np.abs(injector)
     end = time[-1]
     if not time[0] <= event < end - FINAL_WINDOW:
@@ -32,6 +33,7 @@ def recovery_figures(time, full_scale, injector, event, supply):
         "t_settle_us": settled * 1e6,
         "t_after_supply_us": (event + settled - rises[-1]) * 1e6,
         "ifs_final_ua": final * 1e6,
+        "peak_ratio": float(np.max(full_scale[time >= event])) / final,
         "i_inject_peak_ua": float(np.max(injector)) * 1e6,
         "i_inject_end_na": window_mean(time, injector, end - FINAL_WINDOW, end) * 1e9,
     }

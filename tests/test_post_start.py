@@ -240,3 +240,22 @@ def test_bias_order_missing_file_fails(tmp_path):
 def test_bias_order_usage(tmp_path):
     code, figures = run_post("post_bias_order.py", tmp_path)
     assert code == 2 and not figures
+
+
+# SLOW RAMPS: PEAK FROM THE EVENT ON
+
+SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]"]
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.04), (0.04, 0.3)])
+def test_slowramp_peak_counts_from_the_event(tmp_path, before, after):
+    # a bump before the supply returns at 32 us is left out; the one after it counts
+    time = np.linspace(0, 60e-6, 60001)
+    full = np.where((time >= 20e-6) & (time < 34e-6), 0.0, FULL_SCALE)
+    full = full + bump(time, 10e-6, before * FULL_SCALE) + bump(time, 40e-6, after * FULL_SCALE)
+    supply = np.where((time >= 20e-6) & (time < 32e-6), 0.6, 1.8)
+    injector = np.full_like(time, 1e-13)
+    write(tmp_path / "brownout.txt", SLOW_COLUMNS, [time, -full, supply, injector])
+    code, figures = run_post("post_slowramp.py", tmp_path, "brownout.txt", "32e-6")
+    assert code == 0
+    assert figures["peak_ratio"] == pytest.approx(1 + after, abs=0.002)
