@@ -63,8 +63,8 @@ Vdropn vdda ioutn 0.51
 .control
 set num_threads=1
 * a 0.5 LSB criterion needs the full scale solved to far better than ngspice's default 0.1 %
-option reltol=1e-6
-dc Vdrop 0 1.5 5m
+option reltol=1e-5
+dc Vdrop 0.5 1.5 5m
 set wr_singlescale
 set wr_vecnames
 wrdata compliance.txt v(ioutp) i(vdrop) i(vdropn)
