@@ -72,12 +72,32 @@ the lvt threshold falls to 0.19 V there and the cascoded mirror diode cannot kee
 above V_dsat (`doc/failures.md`); it stays in `signoff/pending`. Full scale at VREF = 0 V is not zero,
 because the native follower still conducts with its gate at the OTA's output floor: the `vref` bench reads
 73.6, 25.8 and 195.9 uA at tt, ss and ff; I_FS/VREF stays within 1 % of its value at 0.5 V from VREF =
-0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end. During the 1 us supply ramp of `startup`, full
-scale overshoots before it settles: it peaks at 750, 1265 and 567 uA at tt, ss and ff (47 %, 172 % and
-0 % above the final value, `ifs_peak_ua` and `overshoot_pct`); it stays above 110 % of the final value
-from 2.2 to 3.7 us at tt and from 2.8 to 5.5 us at ss after the ramp starts (read once from the run's
-`startup.txt`, not printed by the bench). The specification has no row for it, and the start was run at
-full-scale code only.
+0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end.
+
+At power-up the bias block holds the replica's gate, and with it VBN, at VSSA until VBC has passed a
+threshold voltage, so the array's cascodes conduct before its units, and an lvt keeper takes IBN round the
+replica's cascode while that cascode is starved, so VBN never runs ahead of its final value. Before the
+hold, full scale peaked at 750, 1265 and 567 uA at tt, ss and ff during the 1 us ramp of `startup` (run of
+244be00). `signoff sim` runs of the held bias block (commits 55b680f to c76e4dc, one sheet; bias and
+reference schematic, array extracted) give:
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
+|---|---|---|---|
+| `startup`: peak over final, 1 us ramp, whole circuit | 1.00000 | 1.00001 | not run |
+| `startup`: t_start_us | 7.48 | 8.56 | not run |
+| `powercycle`: peak over final, 10 us ramp | 1.0003 | 1.0000 | 1.0021 |
+| `powercycle`: peak over final, brown-out to 0 V for 10 us | 1.0000 | 1.0004 | 1.0000 |
+| `bias_order`: peak over final, IBC and IBS 5 us after IBN | 1.0003 | 1.0001 | 1.0005 |
+| `bias_order`: peak over final, IBC and IBS over 40 us | 1.015 | 1.018 | 1.015 |
+| `compliance`: lowest IOUTP within 0.5 LSB (V) | 0.498 | 0.446 | 0.883 |
+
+The rows `startup_peak`, `powerup_peak`, `brownout_peak`, `bias_order_late_peak` and `bias_order_slow_peak`
+hold each peak to 1.05 times the final full scale, and `output_compliance` holds the compliance to 0.95 V.
+`powercycle` runs the reference, bias and array with the clock held; `bias_order` feeds the bias block and
+the array its three input currents from the bench, so that the order does not depend on the reference's
+timing. The start was run at full-scale code only. A corner of `powercycle`, `bias_order` and `compliance`
+took 16 to 19 s, 11 to 12 s and 52 to 142 s of wall time in those runs, two at a time on the shared machine;
+they are not yet in the run-time table below, which is the CI run's.
 
 The stack, bias and driver figures are printed by `function` at every corner:
 
