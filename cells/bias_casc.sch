@@ -40,9 +40,10 @@ N -1560 -200 -1520 -200 {}
 C {lab_pin.sym} -1520 -200 0 1 {name=l23 sig_type=std_logic lab=VSSA}
 N -1560 -170 -1560 -100 {}
 C {lab_pin.sym} -1560 -100 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-T {releases at VBC = V_th, 0.5 to
-0.7 V, against VBC's 1.3 V: the
-cascodes conduct before VBN rises} -1620 -215 0 1 0.20 0.20 {}
+T {lets go once VBC passes about
+0.6 to 0.7 V, against its final
+1.3 V: the cascodes conduct
+before VBN rises} -1620 -215 0 1 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 -200 0 0 {name=HOLD_SWITCH W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -291,7 +291,7 @@ pairs alone, as each entry says.
   still sat at 0.78 V (then 0.62 V) at ss -40 C against 0.83 V final, so the array carried up to 50 uA as VBC
   rose, and the hold let go only at VBC = 1.25 to 1.30 V against VBC's own 1.30 to 1.35 V: a cold part could
   have stayed held for good. Fix: the switch pulls to VSSA and the sense device, gate on VBC, releases at its
-  own V_th (0.5 to 0.7 V).
+  own threshold (VBC at 0.61, 0.68 and 0.72 V at ff, tt and ss as VBC rose in 1 us).
 - **The hold alone missed a slow VBC.** Without the keeper the orders with 1 us edges stayed within 1.001
   of final, but with IBC rising over 40 us after a brown-out the hold let go at VBC = 0.45 V at ff 125 C,
   VBN then rose while the replica cascode was still starved, and full scale peaked at 1.19 times final at
