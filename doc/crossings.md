@@ -191,3 +191,24 @@ ff_125C_1v98 in CI (1.42 %). Z_u is lowest at (b), 7.1 GOhm, where the load's ow
 supply shift is the model's chord over 1.62 to 1.98 V whatever the crossing's supply, so (b) reads the same
 as ff_125C_1v98. One mismatch draw moves the transistor full scale by up to 3.8 % against the model at (a)
 (`fs_error_sample_pct`), the IBN mirror's share, as at the CI corners.
+
+## Start-up peaks and output compliance at the crossings
+
+`powercycle`, `bias_order` and `compliance` run once at each crossing with `signoff sim
+benches/crossings.toml BENCH --corner CROSSING`, commits 82e5932 to c76e4dc (the same bias sheet;
+`compliance` at (a) and (b) swept from 0 V below VDDA at reltol 1e-6, the others from 0.5 V at 1e-5, which
+gave the same figures at tt and ff), schematic bias and reference, extracted array. Peaks are the highest
+full scale over the level it settles to; every one is within the 1.05 rows, and the compliance within 0.95 V.
+
+| crossing | 10 us ramp | brown-out | IBC 5 us late | IBC over 40 us | compliance |
+|---|---|---|---|---|---|
+| (a) ss/-40 C/1.62 V/res low | 1.0000 | 1.0002 | 1.0001 | 1.0108 | 0.461 V |
+| (b) ff/125 C/1.62 V/res low | 1.0107 | 1.0000 | 1.0005 | 1.0146 | 0.598 V |
+| (c) ss/125 C/1.62 V/res high | 1.0001 | 1.0005 | 1.0004 | 1.0233 | 0.522 V |
+| (f) ss/125 C/1.62 V/res low | 1.0043 | 1.0006 | 1.0006 | 1.0150 | 0.552 V |
+| tt, res high | 1.0000 | 1.0002 | 1.0001 | 1.0189 | not run |
+| tt, res low | 1.0012 | 1.0004 | 1.0001 | 1.0118 | not run |
+
+The 10 us ramp at (b) peaks 1.1 % high while VDDA is still below 1.5 V: VBC is then held below its final
+value by the supply, the replica's drain sits 0.11 V low, and VBN 1.9 mV high (read on VBN, VBC and the
+replica drain), which the units' own drains, on the same VBC, share.
