@@ -209,6 +209,6 @@ full scale over the level it settles to; every one is within the 1.05 rows, and 
 | tt, res high | 1.0000 | 1.0002 | 1.0001 | 1.0189 | not run |
 | tt, res low | 1.0012 | 1.0004 | 1.0001 | 1.0118 | not run |
 
-The 10 us ramp at (b) peaks 1.1 % high while VDDA is still below 1.5 V: VBC is then held below its final
-value by the supply, the replica's drain sits 0.11 V low, and VBN 1.9 mV high (read on VBN, VBC and the
-replica drain), which the units' own drains, on the same VBC, share.
+The 10 us ramp at (b) peaks 1.1 % high at 8.6 us, with VDDA at 1.39 V, below the supply range: VBC is
+then 0.14 V short of its final value, the replica's drain 0.11 V low and VBN 1.9 mV high (read once from
+the run's waveforms). Full scale is 0.6 % high when VDDA reaches 1.62 V and 0.2 % a microsecond later.
