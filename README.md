@@ -83,8 +83,8 @@ reference schematic, array extracted) give:
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
-| `startup`: peak over final, 1 us ramp, whole circuit | 1.00000 | 1.00001 | not run |
-| `startup`: t_start_us | 7.48 | 8.56 | not run |
+| `startup`: peak over final, 1 us ramp, whole circuit | 1.00000 | 1.00001 | 1.00001 |
+| `startup`: t_start_us | 7.48 | 8.56 | 6.64 |
 | `powercycle`: peak over final, 10 us ramp | 1.0003 | 1.0000 | 1.0021 |
 | `powercycle`: peak over final, brown-out to 0 V for 10 us | 1.0000 | 1.0004 | 1.0000 |
 | `bias_order`: peak over final, IBC and IBS 5 us after IBN | 1.0003 | 1.0001 | 1.0005 |
