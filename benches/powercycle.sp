@@ -1,6 +1,6 @@
 * powercycle: VDDA ramps from 0 to VDD in 10 us, then browns out to 0 V for 10 us (1 us edges) and returns.
-* Reference, bias and array with the clock held, cell nodes at a fixed drain level through 100 ohm (as
-* startup_vref). Figures come from post_powercycle.py: the peak full-scale current of each event against
+* Reference, bias and core with the clock held, every cell steered to IOUTP at the full-scale output
+* level (as startup_vref). Figures come from post_powercycle.py: the peak full-scale current of each event against
 * the level it settles to.
 
 .include $ROOT/spice/refgen.spice
@@ -13,27 +13,15 @@ Rref vref_src vref 1k
 
 XREF vdda 0 vref ibn ibc ibs refgen
 XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
-XARRAY 0 vbn vbc c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 cs_array
-Vcell cell 0 0.8
-Rc18 c18 cell 100
-Rc17 c17 cell 100
-Rc16 c16 cell 100
-Rc15 c15 cell 100
-Rc14 c14 cell 100
-Rc13 c13 cell 100
-Rc12 c12 cell 100
-Rc11 c11 cell 100
-Rc10 c10 cell 100
-Rc9 c9 cell 100
-Rc8 c8 cell 100
-Rc7 c7 cell 100
-Rc6 c6 cell 100
-Rc5 c5 cell 100
-Rc4 c4 cell 100
-Rc3 c3 cell 100
-Rc2 c2 cell 100
-Rc1 c1 cell 100
-Rc0 c0 cell 100
+
+* CORE, CLOCK HELD AT FULL SCALE
+* Every cell steers to IOUTP: GP at VDDA, GN at VSWL. Vcell holds IOUTP at the full-scale output level and
+* reads full scale; IOUTN, which carries nothing, sits at VDDA.
+XARRAY 0 vbn vbc
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl vswl
++ ioutp vdda cs_array
+Vcell ioutp 0 {vdd - 0.51}
 
 .save i(vcell) v(vdda) v(vbn) v(vbc) v(vswl) v(ibn) v(xbias.replica_drain)
 .control
