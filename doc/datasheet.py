@@ -669,20 +669,23 @@ def section_unmet(run, lines):
 def section_startup(run, lines):
     corners = run.corner_names()
     figures = {corner: run.post_figures("startup", corner) for corner in corners}
-    if not any(figures.values()):
-        lines += ["No startup run in this run folder.", ""]
+    cycle = {corner: run.post_figures("powercycle", corner) for corner in corners}
+    if not any(figures.values()) and not any(cycle.values()):
+        lines += ["No startup or powercycle run in this run folder.", ""]
         return
     lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-    entries = [("time to full scale within 1 LSB (us)", "t_start_us"),
-               ("final full scale (uA)", "ifs_final_ua"),
-               ("highest load current on the way (uA)", "ifs_peak_ua"),
-               ("overshoot above the final full scale (%)", "overshoot_pct")]
-    for label, key in entries:
-        cells = [number(figures[c][key]) if figures[c] and key in figures[c] else "" for c in corners]
+    entries = [("1 us ramp, whole circuit: time to full scale within 1 LSB (us)", figures, "t_start_us"),
+               ("1 us ramp, whole circuit: final full scale (uA)", figures, "ifs_final_ua"),
+               ("1 us ramp, whole circuit: highest load current over the final value", figures, "peak_ratio"),
+               ("10 us ramp, clock held: highest full scale over the settled value", cycle, "ramp_peak_ratio"),
+               ("brown-out to 0 V for 10 us, clock held: highest full scale over the settled value", cycle,
+                "brownout_peak_ratio")]
+    for label, source, key in entries:
+        cells = [number((source[c] or {}).get(key)) if source[c] and key in source[c] else "" for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    lines += ["", "The full scale overshoots while the reference loop and the VBN filter start: no row of the "
-              "specification bounds it, and a sensor bridge on IOUTP carries that current for a few us after "
-              "power-up.", ""]
+    lines += ["", "The bias block holds VBN at VSSA until VBC is up, so the unit array cannot run ahead of its "
+              "cascodes while the supply rises; the rows `startup_peak`, `powerup_peak` and `brownout_peak` hold "
+              "each peak to 1.05 times the final value.", ""]
 
 
 def section_vref(run, lines):
@@ -696,6 +699,7 @@ def section_vref(run, lines):
     entries = [("lowest VREF with I_FS/VREF within 1 % of its value at 0.5 V (V)", figures, "vref_min_v"),
                ("highest VREF of the sweep (V)", figures, "vref_max_v"),
                ("full scale at VREF = 0 V, DC sweep (uA)", figures, "ifs_vref0_ua"),
+               ("full scale at VREF = 0 V, DC sweep (LSB of the corner)", figures, "ifs_vref0_lsb"),
                ("full scale before VREF arrives, clock held (uA)", before, "ifs_before_vref_ua"),
                ("slope I_FS/VREF (uA/V)", figures, "ifs_per_vref_ua_per_v")]
     for label, source, key in entries:
@@ -795,8 +799,9 @@ def write_datasheet(run, out, plots_dir, config_name):
         "resistive sensor bridge: 255 steps of 2 uA, 510 uA full scale at the typical corner, updated at 10 MS/s, "
         "on one 1.62 to 1.98 V supply over -40 to 125 C. Four thermometer-coded MSBs drive 15 cells of 16 units "
         "and four binary LSBs drive cells of 8, 4, 2 and 1 units. A folded-cascode OTA forces VREF across a "
-        "res_high_po resistor to set the reference current, which the cascoded unit array copies. Every figure "
-        "is before trim, since the DAC has no trim.",
+        "res_high_po resistor by driving the gate line of a source-degenerated PMOS reference and its mirrors, "
+        "and the cascoded unit array copies the reference current. Every figure is before trim, since the DAC "
+        "has no trim.",
         "",
         "## Pins",
         "",
@@ -855,11 +860,27 @@ def write_datasheet(run, out, plots_dir, config_name):
 
     lines += ["## Reference input", "",
               "Full scale against VREF from the `vref` bench (reference, bias and extracted array, DC sweep of VREF "
-              "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. Full scale at "
-              "VREF = 0 V is not zero: the native follower still conducts with its gate at the OTA's output floor.",
-              ""]
+              "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. While VREF is "
+              "low a detector in the OTA holds the reference's gate line at VDDA and shunts IBN, so the DAC "
+              "sinks no full scale without a reference.", ""]
     section_vref(run, lines)
     lines += image("vref", "full scale against VREF")
+
+    lines += ["## Output compliance", "",
+              "Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a DC "
+              "sweep of IOUTP with the core held at full scale (bench `compliance`, reference, bias and extracted "
+              "core; row `output_compliance`).", ""]
+    compliance = {corner: run.post_figures("compliance", corner) for corner in run.corner_names()}
+    if any(compliance.values()):
+        lines += ["| figure | " + " | ".join(run.corner_names()) + " |",
+                  "|---" * (len(run.corner_names()) + 1) + "|"]
+        for label, key in (("IOUTP compliance (V)", "compliance_v"), ("full scale at VDDA - 0.51 V (uA)", "ifs_ref_ua")):
+            cells = [number((compliance[c] or {}).get(key)) if compliance[c] and key in compliance[c] else ""
+                     for c in run.corner_names()]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        lines.append("")
+    else:
+        lines += ["No compliance run in this run folder.", ""]
 
     lines += ["## Power and area", ""]
     power = run.row_values("power")
