@@ -105,14 +105,14 @@ N 20 -70 20 40 {}
 N -20 -100 -100 -100 {}
 N -100 -100 -100 -300 {}
 T {10 units: 20 uA sets 2 uA a unit} -130 -115 0 1 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 240 -230 0 0 {name=RFILT W=1.41 L=59.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -230 0 0 {name=RFILT W=1.41 L=29.75 model=res_high_po spiceprefix=X mult=1}
 N 240 -260 240 -300 {}
 N 220 -230 140 -230 {}
 N 140 -230 140 40 {}
 N 240 -200 240 -150 {}
 N 240 -150 300 -150 {}
-T {14 kohm into 37 pF of array gates:
-tau 0.77 us with the replica's 7 kohm} 340 -250 0 0 0.20 0.20 {}
+T {7 kohm into 37 pF of array gates:
+tau 0.52 us with the replica's 7 kohm} 340 -250 0 0 0.20 0.20 {}
 T {IBC TURNED TO A VDDA SOURCE} 450 -520 0 0 0.30 0.30 {}
 N 460 -150 700 -150 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 1 {name=NIC_IN W=4 L=2 nf=1 mult=1

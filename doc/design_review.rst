@@ -170,6 +170,109 @@ that a row depends on, *low* costs time or clarity only.
        slow ramps in ``make slowramps``.
      - The README's run-time table.
      - recorded.
+   * - R14
+     - high
+     - A 10 us supply ramp at ss/-40 C/1.62 V took full scale to 1194 uA (2.57 times final), a brown-out to
+       0 V to 1167 uA on return, and the 1 us ramp of ``startup`` to 172 % above final: VBN ran to 0.97 V
+       while VBC was below 0.4 V, since IBN pulled the replica's gate up past a cascode that was still off.
+     - ``bias_casc`` holds the replica's gate, and with it VBN, at VSSA until VBC has passed about 0.6 to
+       0.7 V; an lvt keeper carries IBN round the replica's cascode while that cascode is starved.
+     - ``startup`` prints ``peak_ratio`` (row ``startup_peak``); ``powercycle`` (10 us ramp, then a
+       brown-out to 0 V for 10 us, clock held; rows ``powerup_peak`` and ``brownout_peak``); ``bias_order``
+       (the bias block fed IBC 5 us late, then IBC over 40 us; rows ``bias_order_late_peak`` and
+       ``bias_order_slow_peak``); all at most 1.05 times final, every corner in CI; ``make crossings``.
+     - @R14@
+   * - R15
+     - high
+     - VREF = 0 V left 26 to 196 uA of full scale flowing through the native follower.
+     - No follower: the OTA drives the reference's gate line. A VREF detector in the OTA holds the gate line
+       at VDDA and the slew assist off while VREF is low, and shunts IBN to VSSA, since the lvt units still
+       leak about 1 uA at 125 C with V_SG = 0.
+     - ``vref`` prints ``ifs_vref0_lsb``; project row ``reference_vref_zero`` (at most 1 LSB) at every
+       corner in CI; ``make crossings``.
+     - @R15@
+   * - R16
+     - high
+     - ``reference_headroom`` -14.5 mV at ff/125 C/1.52 V: the diode-connected cascoded branch held
+       V_SD(MR) + V_SD(MRC) = V_SG(MR) = 0.31 V for two devices.
+     - The OTA drives the PMOS gates; the reference device and its cascode feed SENSE with about 0.9 V
+       between them; the OTA's load mirror and cascode widened and its cascode bias made wide-swing, so its
+       output reaches the gate line at ff, 125 C.
+     - ``vref`` prints every reference, mirror and cascode device's V_DS - V_dsat and the OTA's output stack
+       at VDDA 1.52 V; project rows ``reference_headroom`` and ``reference_ota_output`` (at least 50 mV)
+       at every corner in CI; ``make crossings``.
+     - @R16@
+   * - R17
+     - high
+     - A mismatch draw moved full scale with sigma 0.98 % at tt and 1.45 % at ss: the 1:1 lvt mirror, the
+       OTA offset (1.85 mV) and the 10-unit replica.
+     - Reference and mirror units source-degenerated with matched res_high_po (IBN/I_REF is the ratio of
+       two equal resistors); R_REF widened to 5.73 um; the OTA's input pair 8 x 40/2 um a side with
+       degenerated folding sinks.
+     - ``unit_mc`` prints ``i_fs_ua`` for each of 50 seeds; project row ``reference_fs_mismatch``
+       (sigma/mean at most 0.5 %) at every corner in CI.
+     - @R17@
+   * - R18
+     - medium
+     - The switch sources C[ ], the output buses and their wire loads were estimates: only the array was
+       drawn.
+     - The 19 switch pairs and the IOUTP and IOUTN buses move into ``cs_array`` and its layout;
+       ``sw_drv`` keeps the latches and the low-swing stage and drives GP[18:0] and GN[18:0]; the C[ ] and
+       bus wire-load estimates go.
+     - ``signoff/cs_array.toml``: DRC, LVS and extraction of the core with its switches; ``core_cap`` (AC
+       probes on the extracted core) with rows ``cell_node_capacitance`` (at most 500 fF in all) and
+       ``ioutp_bus_capacitance``, ``ioutn_bus_capacitance`` (at most 200 fF each); every whole-circuit bench
+       simulates the extracted core.
+     - @R18@
+   * - R19
+     - medium
+     - The output compliance was not stated.
+     - Stated and held as a row.
+     - ``compliance``: DC sweep of IOUTP with the core at full scale, reltol 1e-5; project row
+       ``output_compliance`` (at most 0.95 V) at every corner in CI; ``make crossings``.
+     - @R19@
+   * - Q6
+     - high
+     - With the OTA driving the PMOS gate line, VREF on INP and SENSE on INN make the loop positive: I_REF = 0
+       latches at power-up.
+     - SENSE on the OTA's non-inverting input, VREF on the inverting one; ``loop`` breaks the loop between the
+       OTA's output and the gate line.
+     - ``loop`` (``post_loop.py`` rejects an inverted loop) and ``startup_vref`` at every corner in CI.
+     - @Q6@
+   * - Q7
+     - high
+     - The gate line as the dominant pole needed about 27 pF undegenerated, and after a ramp the OTA would
+       slew it down from VDDA for about 3.8 us at ss, so ``startup`` would reach 10 to 13 us.
+     - Degeneration (g_m R_s about 2, I R_s = VREF / 4) cuts the gate line's capacitance to about 20 pF with
+       the unit gates; a slew assist pulls the line down with 8 I_B while SENSE is below VREF by about
+       0.1 V; the cascode gates are charged by four I_REF/8.
+     - ``startup`` (row ``startup``, at most 10 us), ``startup_vref`` and ``loop`` at every corner in CI.
+     - @Q7@
+   * - Q8
+     - medium
+     - ``ota_fc``'s 2.1 pF compensation MIM to VSSA would land on the gate line and move V_SG under supply
+       ripple (about 1.5 LSB at 1 MHz); SENSE carries the reference cascodes' drain junctions; three fault
+       patches stop applying.
+     - The compensation MIM goes; the gate line has 5 x 1.8 pF to VDDA through a 4.9 kohm zero resistor
+       and no MIM to VSSA; every patch remade and checked with ``git apply --check``.
+     - ``ripple`` at every corner in CI; ``loop`` prints ``ibn_ripple_1mhz_lsb``, IBN's share of 1 MHz
+       ripple (project row ``reference_supply_ripple``, at most 2 LSB); planted fault
+       ``fault_reference_mim`` (the MIM returned to VSSA) caught by that row.
+     - @Q8@
+   * - Q9
+     - medium
+     - Standby with the logic keeping its state leaks about 4.5 uA by the kit's Liberty, against 2 uA planned.
+     - Power-down input, standby row and the decoder's leakage from the flow.
+     - Not built in this revision: the power-down input is open.
+     - open.
+   * - Q10
+     - medium
+     - The 0.5 % budget for sigma(I_FS) left out the OTA offset and the replica.
+     - Split: OTA at most 0.16 %, replica 0.19 %, mirror 0.4 %; the model's constants follow the design
+       (R_REF 5.73 x 440 um, IBN gain the ratio of its degeneration resistors).
+     - ``unit_mc`` row ``reference_fs_mismatch``; the split from scratch decks of reference and bias (60
+       seeds at tt, schematic); ``model_fs_agreement``.
+     - @Q10@
 
 Departures from the plan
 ------------------------

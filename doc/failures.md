@@ -367,3 +367,13 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   of final, but with IBC rising over 40 us after a brown-out the hold let go at VBC = 0.45 V at ff 125 C,
   VBN then rose while the replica cascode was still starved, and full scale peaked at 1.19 times final at
   ff_125C_1v98 (1.04 at ss_n40C_1v62). Fix: the keeper stays beside the hold: 1.015 and 1.018.
+- **A late VREF took more than 8 us at the hot, high-resistance crossings.** With the hold, VBN starts
+  only once VBC has passed its release level, and then charges the array's 37 pF of gates from VSSA, first
+  at IBN's 20 uA and then with the filter's time constant. `make crossings` on commit 2eb1263 read
+  `reference_late_start` (from VREF's arrival to full scale within 1 LSB, clock held) at 8.46 us at (c),
+  ss/125 C/1.62 V/res high, and 8.05 us at tt/res high, against 8 us; 7.78 us at ss_n40C_1v62. Read on
+  VBN, VBC, IBC and the hold node at (c): the gate line settles 0.9 us after VREF, VBC reaches the release
+  level 1 us later, and VBN then takes 6.4 us to come within 1 LSB, with a tail of about 0.9 us time
+  constant (RFILT's 14 kohm and the replica's 1/g_m into the array's gates). Fix: RFILT halved to 7 kohm
+  (tau 0.52 us): 6.58 us at (c) and 6.38 us at ss_n40C_1v62. It passes more of IBN's supply ripple to VBN:
+  `ripple_1mhz` rose from 0.368 to 0.460 LSB at ss_n40C_1v62 and from 0.303 to 0.355 LSB at (a).
