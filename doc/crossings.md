@@ -1,10 +1,11 @@
 # Crossings and slow ramps
 
 Runs outside CI. `benches/crossings.toml` includes the project's configuration and adds six corners where
-two or more of the specification's ranges meet at their hard ends; CI never runs them. The sections on the
-reference and the slow ramps were run before the array was drawn (schematic netlists throughout); the
-whole table at the end was run with the drawn array extracted and the other blocks schematic. No mismatch
-except `unit_mc`, which runs 5 fixed seeds.
+two or more of the specification's ranges meet at their hard ends; CI never runs them. No mismatch except
+`unit_mc`, which runs 5 fixed seeds. The last section, Revision 3 at the crossings, was run on the circuits
+now in the tree. The sections before it are kept as the record of earlier revisions: the reference with its
+native follower and mirror diode, the bias block without its start-up hold, and the array without its switch
+pairs (the sections on the reference and the slow ramps also before the array was drawn).
 
     make crossings                                   # each block's shortest bench at the six crossings
     make crossings CROSS_BENCHES="loop startup_vref vref" CROSS_JOBS=1
@@ -192,23 +193,52 @@ supply shift is the model's chord over 1.62 to 1.98 V whatever the crossing's su
 as ff_125C_1v98. One mismatch draw moves the transistor full scale by up to 3.8 % against the model at (a)
 (`fs_error_sample_pct`), the IBN mirror's share, as at the CI corners.
 
-## Start-up peaks and output compliance at the crossings
+## Revision 3 at the crossings
 
-`powercycle`, `bias_order` and `compliance` run once at each crossing with `signoff sim
-benches/crossings.toml BENCH --corner CROSSING`, commits 82e5932 to c76e4dc (the same bias sheet;
-`compliance` at (a) and (b) swept from 0 V below VDDA at reltol 1e-6, the others from 0.5 V at 1e-5, which
-gave the same figures at tt and ff), schematic bias and reference, extracted array. Peaks are the highest
-full scale over the level it settles to; every one is within the 1.05 rows, and the compliance within 0.95 V.
+The reference without follower, the bias block's start-up hold and the core with its switch pairs drawn,
+run together by `make crossings` (CROSS_JOBS=4, nine benches at the six crossings), schematic reference and
+bias, extracted core. The first run had the circuits of commit 2eb1263; in it `reference_late_start` missed
+at (c) (8.46 us) and at tt/res high (8.05 us), so the VBN filter was halved (`doc/failures.md`) and the five
+benches it can move (`startup_vref`, `powercycle`, `bias_order`, `loop`, `ripple`) were run again on commit
+4d87475 with `make crossings CROSS_BENCHES="startup_vref powercycle bias_order loop ripple" CROSS_JOBS=4`.
+The table gives those five from the second run and the others (`vref`, `compliance`, `function`,
+`unit_mc`, whose operating points the filter does not change) from the first. Crossings: (a)
+ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62 V/res high, (f) ss/125 C/1.62
+V/res low.
 
-| crossing | 10 us ramp | brown-out | IBC 5 us late | IBC over 40 us | compliance |
-|---|---|---|---|---|---|
-| (a) ss/-40 C/1.62 V/res low | 1.0000 | 1.0002 | 1.0001 | 1.0108 | 0.461 V |
-| (b) ff/125 C/1.62 V/res low | 1.0107 | 1.0000 | 1.0005 | 1.0146 | 0.598 V |
-| (c) ss/125 C/1.62 V/res high | 1.0001 | 1.0005 | 1.0004 | 1.0233 | 0.522 V |
-| (f) ss/125 C/1.62 V/res low | 1.0043 | 1.0006 | 1.0006 | 1.0150 | 0.552 V |
-| tt, res high | 1.0000 | 1.0002 | 1.0001 | 1.0189 | not run |
-| tt, res low | 1.0012 | 1.0004 | 1.0001 | 1.0118 | not run |
+| figure | bench | (a) | (b) | (c) | (f) | tt/res high | tt/res low |
+|---|---|---|---|---|---|---|---|
+| reference least margin (V) | `vref` | 0.06404 | 0.06941 | 0.06775 | 0.05954 | 0.07015 | 0.06951 |
+| OTA output margin (V) | `vref` | 0.06404 | 0.06941 | 0.09456 | 0.1032 | 0.07015 | 0.07505 |
+| full scale at VREF = 0 (LSB) | `vref` | 0.00018 | 0.02613 | 0.007382 | 0.005726 | 7e-05 | 2.6e-05 |
+| phase margin (deg) | `loop` | 73.97 | 67.31 | 72.87 | 63.82 | 78.44 | 70.48 |
+| gain margin (dB) | `loop` | 16.74 | 15.78 | 14.05 | 12.76 | 16.34 | 15.01 |
+| IBN share of 1 MHz ripple (LSB) | `loop` | 0.4562 | 0.6692 | 1.001 | 0.5328 | 0.7828 | 0.4348 |
+| late VREF to full scale (us) | `startup_vref` | 4.678 | 4.306 | 6.582 | 5.212 | 6.229 | 4.762 |
+| OTA bias start (us) | `startup_vref` | 1.388 | 1.497 | 1.358 | 1.172 | 1.441 | 1.126 |
+| 10 us ramp peak / final | `powercycle` | 1 | 1.023 | 1.015 | 1.019 | 1.007 | 1.013 |
+| brown-out peak / final | `powercycle` | 1.001 | 1 | 1 | 1 | 1 | 1 |
+| IBC late: peak / final | `bias_order` | 1 | 1 | 1 | 1 | 1 | 1 |
+| IBC slow: peak / final | `bias_order` | 1.01 | 1.01 | 1.017 | 1.011 | 1.016 | 1.01 |
+| ripple_1mhz (LSB) | `ripple` | 0.355 | 0.3536 | 0.476 | 0.3502 | 0.4138 | 0.3095 |
+| output compliance (V) | `compliance` | 0.4589 | 0.5995 | 0.5194 | 0.5493 | 0.4924 | 0.5062 |
+| full scale (uA) | `function` | 616.6 | 561.5 | 422.8 | 564.4 | 448 | 598.3 |
+| unit V_DS margin (V) | `function` | 0.1568 | 0.109 | 0.114 | 0.08429 | 0.1762 | 0.1522 |
+| cascode V_DS margin (V) | `function` | 0.1779 | 0.2571 | 0.2293 | 0.1683 | 0.4391 | 0.3834 |
+| off-switch V_GS (V) | `function` | -0.2744 | -0.2323 | -0.2784 | -0.2694 | -0.2888 | -0.2755 |
+| unit error, 5 seeds (%) | `unit_mc` | sigma 0.248 | sigma 0.18 | sigma 0.206 | sigma 0.175 | sigma 0.245 | sigma 0.211 |
+| least unit margin, 5 seeds (V) | `unit_mc` | 0.1536 | 0.1055 | 0.1115 | 0.0821 | 0.1722 | 0.1489 |
 
-The 10 us ramp at (b) peaks 1.1 % high at 8.6 us, with VDDA at 1.39 V, below the supply range: VBC is
-then 0.14 V short of its final value, the replica's drain 0.11 V low and VBN 1.9 mV high (read once from
-the run's waveforms). Full scale is 0.6 % high when VDDA reaches 1.62 V and 0.2 % a microsecond later.
+Every project row is met at every crossing in these runs. The table's `function` rows miss only
+`fs_current_tt`, the typical corner's full-scale window, which the crossings' configuration also prints.
+`unit_mc` with its 5 seeds read the sigma over mean of full scale at 0.515 % at (a) and 0.504 % at tt/res
+high, against the 0.5 % of `reference_fs_mismatch`; with 50 seeds, as the row runs in CI (`signoff sim
+benches/crossings.toml unit_mc --corner NAME --samples 50`, commit 4d87475), it is 0.408 % at (a) and 0.398 %
+at tt/res high, and unit_sigma 0.548 % and 0.540 %. Five seeds are too few for a sigma within 0.1 %.
+
+The 10 us ramp peaks at most 2.3 % above final, at (b), while VDDA is still below its range. Read on VBN,
+VBC, VSWL, IBN and the replica's drain in `powercycle` at ss_n40C_1v62: VBN stays at VSSA until VBC passes
+the hold's release level and then rises without passing its final value. During the brown-out VSWL, which
+is decoupled to VDDA, is pulled to about -0.45 V while VDDA falls and recovers when VDDA returns; the
+replica's drain shows 0.1 us spikes to about 1.6 V when IBN first arrives while the node floats.
+
