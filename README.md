@@ -4,9 +4,12 @@ idac8 is an 8-bit current-steering DAC on SKY130 (sky130A) that sets the excitat
 sensor bridge: 255 steps of 2 uA, 510 uA full scale, updated at 10 MS/s, on one 1.62 to 1.98 V supply over
 -40 to 125 C. The four code MSBs drive 15 thermometer cells of 16 units and the four LSBs drive binary cells
 of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit cell against the
-binary cells. A folded-cascode OTA, biased from its own self-starting reference, forces VREF across a res_high_po
-resistor to set the reference current, and the unit current follows the same poly, untrimmed. The unit
-array is drawn in common-centroid order and every whole-circuit bench simulates its extraction.
+binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate line of a
+source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po resistor to set
+the reference current; the unit current follows the same poly, untrimmed. The core (the unit array, its
+cascodes and its 19 switch pairs) is drawn in common-centroid order and every whole-circuit bench simulates its
+extraction. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
+without overshoot.
 
 The unit source is sized by closed-form yield. The relative sigma of a unit must satisfy
 sigma/I <= 1/(2C*sqrt(2^N)) with C = inverse-normal((1+Y)/2), which is 1.21 % for 8 bits at 99 % yield.
@@ -15,7 +18,7 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 ```
  VREF --[refgen: ota_bias + ota_fc + vi_ref]-- IBN 20 uA, IBC 10 uA, IBS 10 uA
                                         |
-                              [bias_casc]-- VBN (filtered), VBC (tracks the unit V_ov), VSWL (cell node - 0.3 V)
+                              [bias_casc]-- VBN (filtered, held until VBC is up), VBC (tracks the unit V_ov), VSWL (cell node - 0.3 V)
                                         |
  D[7:0], CLK, RST_N --[idac8_dec, d_cosim]-- T[14:0], B[3:0] --> kit buffers
                                         |
@@ -379,9 +382,10 @@ current in the 1 kohm of the load (`Vrp`), which is the bridge's own current; th
 edge currents of the 2 pF and is printed by `ripple` as `pin_ripple_lsb` for reference. Planted faults live
 in `tests/faults/`, each a patch whose first lines say it is a deliberate test bug, applied by `signoff` to a
 copy: a drain via left out of the array, which the array's LVS must catch (`signoff/cs_array.toml`); the
-OTA's compensation capacitor drawn a tenth of its side, which `ota_phase_margin` must catch; the VBN replica
-one unit short, in a block that is not drawn, which `model_fs_agreement` must catch; and the decoder's
-thermometer compare off by one, which `logic_bench` must catch (the last three in `signoff/idac8.toml`).
+gate line's compensation MIM drawn a tenth of its side, which `ota_phase_margin` must catch; the gate line's
+MIM returned to VSSA, which `reference_supply_ripple` must catch; the VBN replica one unit short, in a block
+that is not drawn, which `model_fs_agreement` must catch; and the decoder's thermometer compare off by one,
+which `logic_bench` must catch (the last four in `signoff/idac8.toml`).
 
 ## Run times
 
