@@ -1,17 +1,19 @@
 Design review record
 ====================
 
-The plan was reviewed twice: once before design work (R1 to R7), and once after the first cut had been
+The plan was reviewed three times: once before design work (R1 to R7); once after the first cut had been
 read, re-run with its inner nodes saved and run at the crossings of the specification's ranges (R8 to R13),
-with the revised plan read again (Q1 to Q5). Each finding is listed with its severity, the fix or the reason
-for none, the test or run that covers it, and its result now.
+with the revised plan read again (Q1 to Q5); and once after every row had a figure (R14 to R19), with
+Revision 3 of the plan read again (Q6 to Q10). Each finding is listed with its severity, the fix or the
+reason for none, the test or run that covers it, and its result now.
 
-Unless a row says otherwise, results come from the sign-off run of commit 244be00
+Unless a row says otherwise, results come from the sign-off run of commit 4d87475
 (``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
-ss_n40C_1v62 and ff_125C_1v98 with the drawn array extracted and the other blocks as schematics. Crossing
-figures come from ``make crossings`` at commit 99f6a344aa3f (``doc/crossings.md``), with the drawn array
-extracted. The crossings are (a) ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62
-V/res high, (f) ss/125 C/1.62 V/res low, and tt with res high and with res low.
+ss_n40C_1v62 and ff_125C_1v98 with the drawn core (units, cascodes and switch pairs) extracted and the other
+blocks as schematics. Crossing figures come from ``make crossings`` on the circuits of commits 2eb1263 and
+4d87475 (``doc/crossings.md``, section "Revision 3 at the crossings"), with the core extracted. The
+crossings are (a) ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62 V/res high, (f)
+ss/125 C/1.62 V/res low, and tt with res high and with res low.
 
 Severity: *high* breaks a binding row or the function at some corner, *medium* eats a budget or a margin
 that a row depends on, *low* costs time or clarity only.
@@ -34,7 +36,7 @@ that a row depends on, *low* costs time or clarity only.
      - ``function`` prints ``hold_margin_ns`` at every corner in CI; ``settle`` moves the switches at the
        falling edge at every corner in CI; on the digital side, ``flow`` times the routed decoder at its
        slow and fast corners with a 5 % derate, and ``logic_tb`` checks its outputs at both edges.
-     - met: 0.52, 0.56 and 0.47 ns at tt, ss, ff; decoder setup slack 6.44 ns at ss_n40C_1v60 and hold
+     - met: 0.47, 0.56 and 0.49 ns at tt, ss, ff; decoder setup slack 6.44 ns at ss_n40C_1v60 and hold
        slack 0.32 ns at ff_n40C_1v95, closed at a 20 ns clock against the 100 ns in use; 0 mismatches in
        1444 vectors.
    * - R2
@@ -44,8 +46,8 @@ that a row depends on, *low* costs time or clarity only.
        gates cross high into the 10 um switches.
      - ``function`` prints the gate crossings, driver delay and off-switch V_GS at every corner in CI and at
        the crossings.
-     - met: off-edge crossing 1.78, 1.40 and 1.97 V at tt, ss, ff (0.88 V at ss before the pull-ups were
-       widened, ``doc/failures.md``), 1.38 V at (a); driver delay 0.84, 1.20 and 0.70 ns.
+     - met: off-edge crossing 1.77, 1.39 and 1.97 V at tt, ss, ff (0.88 V at ss before the pull-ups were
+       widened, ``doc/failures.md``), 1.37 V at (a); driver delay 0.85, 1.20 and 0.71 ns.
    * - R3
      - high
      - Minimum-L nfet_01v8 switches pull the cell node down and the cascode out of saturation (load INL
@@ -54,35 +56,36 @@ that a row depends on, *low* costs time or clarity only.
        that tracks V_ov; margins printed.
      - ``function`` margins at every corner in CI; ``staircase`` and ``supply`` at ss_n40C_1v62 in CI;
        ``unit_mc`` with 5 seeds at the crossings.
-     - met: unit V_DS margin 0.166, 0.179 and 0.131 V and cascode margin 0.415, 0.229 and 0.579 V at tt, ss, ff; at least 83 mV
-       and 151 mV over the crossings and seeds.
+     - met: unit V_DS margin 0.166, 0.178 and 0.129 V and cascode margin 0.416, 0.223 and 0.588 V at tt, ss,
+       ff; at least 84 mV (82 mV in the worst of 5 seeds) and 168 mV over the crossings.
    * - R4
      - medium
      - The 1 MHz ripple budget was in the 2 uA LSB and missed the switch common nodes.
      - One cascode per cell in a row at the array edge, VBN filtered, budget in the corner's smallest LSB.
      - ``ripple`` at every corner in CI on the extracted array; ``ripple10`` printed.
-     - met: ripple_1mhz 0.37, 0.47 and 0.30 LSB at tt, ss, ff; ripple10 1.47, 1.80 and 1.22 (1.99 at (c)) LSB, within the 2 LSB stretch.
+     - met: ripple_1mhz 0.37, 0.46 and 0.33 LSB at tt, ss, ff; ripple10 1.47, 1.83 and 1.20 LSB, within the
+       2 LSB stretch.
    * - R5
      - high
      - Standard-threshold PMOS in the OTA pair and mirror diode leave no headroom at 1.62 V, -40 C.
      - pfet_01v8_lvt pair, diode and mirrors; native follower nfet_03v3_nvt.
      - ``loop``, ``startup``, ``supply`` and ``vref`` at ss_n40C_1v62 in CI.
-     - met: phase margin 83.4 deg, start 8.2 us, supply shift 0.34 LSB at ss;
-       follower drain 0.875 V at 1.62 V.
+     - met: phase margin 81.4 deg, start 7.0 us, supply shift 0.21 LSB at ss; the follower and mirror diode
+       are gone in Revision 3 (R15, R16), and the OTA's own output stays 60 mV inside its stack at ss.
    * - R6
      - medium
      - The R_REF head resistance left full scale at 504.3 uA, under fs_current_tt.
      - R_REF of 25.0 kohm including its heads, set by a tt operating point and reset after each change to
        the mirror.
      - ``function`` (fs_current_tt) in CI.
-     - met: 510.57 uA at tt.
+     - met: 510.01 uA at tt, with R_REF and the degeneration resistors of Revision 3.
    * - R7
      - low
      - The CPU time of the whole-circuit runs was not shown.
      - Per-cell cascodes, only judged nodes saved, run times recorded.
      - The README's run-time table, from the CI run.
-     - recorded: ``.ci/run`` 18.0 min on 8 cores, 125 min of simulation in all; the staircase is the
-       critical path (946 to 950 s a corner).
+     - recorded: ``.ci/run`` 29.5 min on 8 cores, 191 min of simulation in all; the staircase is the
+       critical path (936 to 994 s a corner); the DC benches of the reference take 45 % of the CPU time.
    * - R8
      - medium
      - With the on-gates at VDDA, 100 mV of 1 MHz ripple moved C18 by 193 mV p-p and VBC by 10.9 mV p-p;
@@ -91,9 +94,9 @@ that a row depends on, *low* costs time or clarity only.
        output stage; on-gates stay at VDDA (Q1).
      - ``ripple`` and ``ripple10`` print C18, VBC and unit-drain p-p and ``static_glitch_lsb`` at every
        corner in CI and at the crossings.
-     - met in part: static glitch 0.013, 0.011 and 0.006 LSB (budget 0.15); VBC 4.8, 6.1 and 4.4 mV p-p at tt, ss, ff and up
-       to 11 mV at (a), against the 1 mV design budget, which stays open (``signoff/pending``); its share
-       of ripple_1mhz is about 0.02 LSB.
+     - met in part: static glitch 0.016, 0.015 and 0.008 LSB (budget 0.15); VBC 4.3, 4.9 and 4.8 mV p-p at
+       tt, ss, ff and up to 8.6 mV at (f), against the 1 mV design budget, which stays open
+       (``signoff/pending``).
    * - R9
      - high
      - Unit V_DS margin 3.5 mV at (f) (-2.7 mV in a seed): the fixed 0.4 V VBC shift does not follow V_ov
@@ -101,7 +104,7 @@ that a row depends on, *low* costs time or clarity only.
      - VBC = unit V_GS + a fixed drop - the V_GS of a low-density follower, which is V_ov + 0.2 V at every
        corner; headroom from wider switches.
      - ``function`` margins in CI; ``make crossings`` with 5 seeds of ``unit_mc``.
-     - met: 85.8 mV at (f), 83.1 mV in its worst seed.
+     - met: 84.3 mV at (f), 82.1 mV in its worst seed.
    * - R10
      - high
      - ripple_1mhz 1.008 to 1.394 LSB at four 1.62 V crossings: the IBC mirror left saturation at the
@@ -110,59 +113,57 @@ that a row depends on, *low* costs time or clarity only.
        every bias device saturated at the trough.
      - ``ripple`` at the crossings; project row ``ripple_1mhz_ff_1v62`` (crossing (b)) in CI;
        ``function`` prints ``bias_vds_margin_v``.
-     - met: ripple_1mhz at most 0.497 LSB over the crossings, 0.38 LSB for the (b) row; least bias
-       margin 106 mV at (b).
+     - met: ripple_1mhz at most 0.48 LSB over the crossings, 0.35 LSB for the (b) row; least bias margin
+       108 mV at (b).
    * - R11
      - medium
      - Off-switch V_GS -0.194 V at (a): VSWL from a diode that runs hot on res low.
      - VSWL from a replica of a 16-unit switch with its gate 0.3 V below VDDA, decoupled to VDDA.
      - ``function`` at every corner in CI and at the crossings.
-     - met: -0.28, -0.29 and -0.24 V at tt, ss, ff; at most -0.230 V over the crossings.
+     - met: -0.28, -0.28 and -0.25 V at tt, ss, ff; at most -0.232 V over the crossings.
    * - R12
      - high
      - The start-up injector conducts only on fast cold ramps; at VREF = 0 V the DAC sinks 16 to 30 % of
        full scale.
      - The OTA biased from its own self-starting reference (``ota_bias``); see Q4.
      - ``startup`` (1 us ramp, whole circuit) and ``startup_vref`` in CI; ``make slowramps``.
-     - met: start 6.3, 8.2 and 5.0 us at tt, ss, ff; slow ramps to 1 ms and a brown-out start (``doc/crossings.md``).
-       Full scale at VREF = 0 is still 73.6, 25.8 and 195.9 uA at tt, ss, ff (the native follower conducts with its
-       gate at the OTA's output floor): stated, not fixed.
+     - met: start 6.0, 7.0 and 5.6 us at tt, ss, ff; slow ramps to 1 ms and a brown-out start
+       (``doc/crossings.md``, earlier revision). Full scale at VREF = 0 is now zero (R15).
    * - R13
      - medium
      - Reference loop gain margin 8.2 dB at tt/res low: a notch at 20 to 50 MHz.
      - Larger compensation capacitor (2.1 pF) and the OTA's own bias; ``loop`` prints ``gm_db``; project row
        ``reference_gain_margin`` at least 10 dB.
      - ``loop`` at every corner in CI and at the crossings.
-     - met: 15.0, 21.2 and 29.6 dB at tt, ss, ff; 12.6 dB at tt/res low, the least of the crossings.
+     - met: 15.8, 18.2 and 18.0 dB at tt, ss, ff; 12.8 dB at (f), the least of the crossings.
    * - Q1
      - medium
      - A quiet on-gate rail below VDDA does not fit the stack at (a), (b), (f).
      - On-gates stay at VDDA; headroom from the switch width; the 10 MHz stretch is fought with C[ ].
      - ``function`` margins; ``ripple10``.
-     - the 10 MHz stretch is met with the drawn array (1.80 LSB at ss, 1.99 LSB at (c), the thinnest);
-       C[ ] about 0.6 pF against the 0.5 pF design budget, listed in ``signoff/pending``.
+     - the 10 MHz stretch is met with the extracted core (1.83 LSB at ss); C[ ] sums to 633 to 683 fF on the
+       drawn core against the 0.5 pF design budget, listed in ``signoff/pending``.
    * - Q2
      - medium
      - The revised ripple budget dropped the output node and used the 2 uA LSB: 0.96 to 1.01 LSB at (c).
      - Rebudgeted at (c) with feedthrough at most 0.15 LSB: 0.89 LSB.
      - ``ripple`` at (c) in ``make crossings``.
-     - met: 0.408 LSB at (c).
+     - met: 0.476 LSB at (c).
    * - Q3
      - medium
      - The reference follower's drain fell into triode at the 1.52 V trough of (a).
      - Cascoded lvt mirror diode with a tracking cascode bias: follower drain at least 0.8 V at 1.62 V.
      - ``vref`` prints the drain level and every reference device's V_DS - V_dsat at 1.52 V; project rows
        ``reference_drain_level`` and ``reference_headroom``.
-     - met for the follower (0.857 V at (a)) and every output mirror; the diode's cascode misses 50 mV at
-       ff/125 C (-14.5 mV), open in ``signoff/pending`` with three attempts in
-       ``doc/failures.md``.
+     - superseded: Revision 3 has no follower and no mirror diode (R16); ``reference_drain_level`` gave way
+       to ``reference_ota_output``; every reference device keeps at least 60 mV at the 1.52 V trough.
    * - Q4
      - high
      - Every OTA bias was mirrored from I_REF, so VREF = 0 was also the dead state; a late VREF left I_FS at 0.
      - ``ota_bias``: a self-starting reference for the OTA whose injector turns off once running.
      - ``startup_vref`` in CI (VREF 20 us after VDDA); ``vref``.
-     - met: OTA bias up 1.17, 1.36 and 1.01 us after VDDA, full scale 4.2, 6.1 and 4.0 us after VREF arrives, injector
-       0.03, 0.000004 and 22.9 nA once started, at tt, ss, ff.
+     - met: OTA bias up 1.33, 1.60 and 1.38 us after VDDA, full scale 5.5, 6.4 and 4.3 us after VREF arrives,
+       injector 0.03, 0.000004 and 22.9 nA once started, at tt, ss, ff.
    * - Q5
      - low
      - A 100 us whole-circuit ramp would cost about 70 min.
@@ -181,7 +182,9 @@ that a row depends on, *low* costs time or clarity only.
        brown-out to 0 V for 10 us, clock held; rows ``powerup_peak`` and ``brownout_peak``); ``bias_order``
        (the bias block fed IBC 5 us late, then IBC over 40 us; rows ``bias_order_late_peak`` and
        ``bias_order_slow_peak``); all at most 1.05 times final, every corner in CI; ``make crossings``.
-     - @R14@
+     - met: ``startup`` peak 1.0000 at tt, ss and ff (was 750, 1265 and 567 uA before the hold), start 6.0, 7.0 and
+       5.6 us; ``powercycle`` ramp 1.030, 1.000, 1.012 and brown-out 1.0002, 1.0004, 1.0000; ``bias_order``
+       at most 1.02; at most 1.023 over the crossings ((b), 10 us ramp, VDDA still below its range).
    * - R15
      - high
      - VREF = 0 V left 26 to 196 uA of full scale flowing through the native follower.
@@ -190,7 +193,7 @@ that a row depends on, *low* costs time or clarity only.
        leak about 1 uA at 125 C with V_SG = 0.
      - ``vref`` prints ``ifs_vref0_lsb``; project row ``reference_vref_zero`` (at most 1 LSB) at every
        corner in CI; ``make crossings``.
-     - @R15@
+     - met: 0.00005, 0.0002 and 0.016 LSB at tt, ss, ff; at most 0.026 LSB over the crossings.
    * - R16
      - high
      - ``reference_headroom`` -14.5 mV at ff/125 C/1.52 V: the diode-connected cascoded branch held
@@ -201,7 +204,8 @@ that a row depends on, *low* costs time or clarity only.
      - ``vref`` prints every reference, mirror and cascode device's V_DS - V_dsat and the OTA's output stack
        at VDDA 1.52 V; project rows ``reference_headroom`` and ``reference_ota_output`` (at least 50 mV)
        at every corner in CI; ``make crossings``.
-     - @R16@
+     - met: least margin 72, 60 and 69 mV at tt, ss, ff (the OTA's load mirror); 60 mV at (f), the least of
+       the crossings.
    * - R17
      - high
      - A mismatch draw moved full scale with sigma 0.98 % at tt and 1.45 % at ss: the 1:1 lvt mirror, the
@@ -211,7 +215,7 @@ that a row depends on, *low* costs time or clarity only.
        degenerated folding sinks.
      - ``unit_mc`` prints ``i_fs_ua`` for each of 50 seeds; project row ``reference_fs_mismatch``
        (sigma/mean at most 0.5 %) at every corner in CI.
-     - @R17@
+     - met: 0.39, 0.43 and 0.38 % at tt, ss, ff; 0.41 % at (a) and 0.40 % at tt/res high (50 seeds, outside CI).
    * - R18
      - medium
      - The switch sources C[ ], the output buses and their wire loads were estimates: only the array was
@@ -223,14 +227,16 @@ that a row depends on, *low* costs time or clarity only.
        probes on the extracted core) with rows ``cell_node_capacitance`` (at most 500 fF in all) and
        ``ioutp_bus_capacitance``, ``ioutn_bus_capacitance`` (at most 200 fF each); every whole-circuit bench
        simulates the extracted core.
-     - @R18@
+     - drawn and LVS-clean; the capacitance budgets are missed and stay in ``signoff/pending``: the 19 cell
+       nodes sum to 633, 683 and 587 fF and the buses read 197 / 202, 197 / 202 and 250 / 257 fF at tt, ss,
+       ff; settling 13.2, 13.6 and 13.1 ns and ripple_10mhz at most 1.83 LSB with the extracted core.
    * - R19
      - medium
      - The output compliance was not stated.
      - Stated and held as a row.
      - ``compliance``: DC sweep of IOUTP with the core at full scale, reltol 1e-5; project row
        ``output_compliance`` (at most 0.95 V) at every corner in CI; ``make crossings``.
-     - @R19@
+     - met: 0.497, 0.444 and 0.889 V at tt, ss, ff; at most 0.60 V over the crossings.
    * - Q6
      - high
      - With the OTA driving the PMOS gate line, VREF on INP and SENSE on INN make the loop positive: I_REF = 0
@@ -238,7 +244,7 @@ that a row depends on, *low* costs time or clarity only.
      - SENSE on the OTA's non-inverting input, VREF on the inverting one; ``loop`` breaks the loop between the
        OTA's output and the gate line.
      - ``loop`` (``post_loop.py`` rejects an inverted loop) and ``startup_vref`` at every corner in CI.
-     - @Q6@
+     - met: the loop is negative at every corner; phase margin 74.8, 81.4 and 69.6 deg.
    * - Q7
      - high
      - The gate line as the dominant pole needed about 27 pF undegenerated, and after a ramp the OTA would
@@ -247,7 +253,9 @@ that a row depends on, *low* costs time or clarity only.
        the unit gates; a slew assist pulls the line down with 8 I_B while SENSE is below VREF by about
        0.1 V; the cascode gates are charged by four I_REF/8.
      - ``startup`` (row ``startup``, at most 10 us), ``startup_vref`` and ``loop`` at every corner in CI.
-     - @Q7@
+     - met: ``startup`` 6.0, 7.0 and 5.6 us; a late VREF 5.5, 6.4 and 4.3 us at tt, ss, ff (6.6 us at (c)
+       after the VBN filter was halved, 8.46 us before, ``doc/failures.md``); gain margin 15.8, 18.2 and
+       18.0 dB.
    * - Q8
      - medium
      - ``ota_fc``'s 2.1 pF compensation MIM to VSSA would land on the gate line and move V_SG under supply
@@ -258,7 +266,8 @@ that a row depends on, *low* costs time or clarity only.
      - ``ripple`` at every corner in CI; ``loop`` prints ``ibn_ripple_1mhz_lsb``, IBN's share of 1 MHz
        ripple (project row ``reference_supply_ripple``, at most 2 LSB); planted fault
        ``fault_reference_mim`` (the MIM returned to VSSA) caught by that row.
-     - @Q8@
+     - met: ripple_1mhz 0.37, 0.46 and 0.33 LSB at tt, ss, ff, at most 0.48 LSB over the crossings; IBN's
+       share 0.61, 0.85 and 0.57 LSB; the planted fault reads 31.9 LSB at tt and is caught.
    * - Q9
      - medium
      - Standby with the logic keeping its state leaks about 4.5 uA by the kit's Liberty, against 2 uA planned.
@@ -272,15 +281,21 @@ that a row depends on, *low* costs time or clarity only.
        (R_REF 5.73 x 440 um, IBN gain the ratio of its degeneration resistors).
      - ``unit_mc`` row ``reference_fs_mismatch``; the split from scratch decks of reference and bias (60
        seeds at tt, schematic); ``model_fs_agreement``.
-     - @Q10@
+     - met in all (0.39 to 0.43 %), but the OTA's share is 0.19 % against 0.16 %
+       (``signoff/pending``, ``fs_mismatch_ota_budget``); model_fs_agreement 0.016, 0.068 and 0.19 %.
 
 Departures from the plan
 ------------------------
 
-- ``unit_mc`` holds each cell node with its own on switch, sized as in ``sw_bank``, from the full-scale
-  output level, rather than running the whole bank at code 1 and code 255.
-- VBC ripple and the cell-node capacitance stay above their design budgets (1 mV p-p and 0.5 pF); every row
-  that depends on them is met, and both are listed in ``signoff/pending``.
-- The array's own sign-off (``signoff/cs_array.toml``) judges the drawn array alone with a 50-seed unit sigma
-  row; a swap of two units in the placement table is caught by the layout script's own centroid check, not
-  by LVS, because the script draws each unit's via from the same table.
+- ``unit_mc`` reads code 1 and code 255 as two points of one DC sweep of the clock-held core, rather than
+  running the whole bank at those codes; the model steers one cell at a time to IOUTP in the same way.
+- VBC ripple, the cell-node and output-bus capacitances and the OTA's share of the full-scale mismatch stay
+  above their design budgets; every row that depends on them is met, and each is listed in
+  ``signoff/pending``.
+- ``bias_order`` feeds the bias block and the core its three input currents through resistors from stepped
+  sources, with the reference left out, so that the start-up orders it tests do not depend on the
+  reference's timing.
+- The power-down input of Revision 3 (Q9) is not built yet.
+- The array's own sign-off (``signoff/cs_array.toml``) judges the drawn core alone with a 50-seed unit sigma
+  row and the capacitance budgets; a swap of two units in the placement table is caught by the layout
+  script's own centroid check, not by LVS, because the script draws each unit's via from the same table.

@@ -31,99 +31,95 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 244be00
-(`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the drawn
-`cs_array` is simulated from its extraction (capacitance only) and every other block from its schematic.
-The run ended SIGNOFF OPEN with `reference_headroom` its only open row, and its three planted faults
-caught. The model rows are the error model fed block runs of the same corner (extracted array, other
-blocks schematic); the logic and flow rows are the decoder's own benches, which have no analog corner.
-signoff's own table calls the transistor rows "met on the schematic" because the configuration is of kind
-models; `benches/check_extracted.py` confirms after each run that every run simulated the extracted array
-(`signoff/pending`, row `extracted_label`). The limits are the specification's.
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 4d87475, run with
+an empty HOME (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the
+drawn core `cs_array` (units, cascodes and switch pairs) is simulated from its extraction (capacitance only)
+and every other block from its schematic. The run ended SIGNOFF PASS, with its four planted faults caught;
+`benches/check_extracted.py` found the extracted core in 200 of 200 runs. The model rows are the error model
+fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have no
+analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
+configuration is of kind models (`signoff/pending`, row `extracted_label`). The limits are the
+specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `brownout_peak`,
+`bias_order_*`, `output_compliance` and `ripple_1mhz_ff_1v62` are the project's own.
 
-| row | limit | tt_27C_1v80 | worst of the three corners | from |
-|---|---|---|---|---|
-| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.48 % | 0.60 % (ss_n40C_1v62) | extracted array |
-| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0008 LSB | 0.0018 LSB (ff_125C_1v98) | extracted array |
-| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0003 LSB | 0.0004 LSB (ff_125C_1v98) | extracted array |
-| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % (all three, every seed) | model |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % (all three, every seed) | model |
-| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.31 LSB | 0.40 LSB (ff_125C_1v98) | extracted array |
-| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.47 LSB (ss_n40C_1v62) | extracted array |
-| ripple_1mhz_ff_1v62: the same at ff, 125 C, 1.62 V (crossing (b)) | <= 1 LSB | | 0.38 LSB | extracted array |
-| settling: mid-scale steps to 0.5 LSB | <= 25 ns | 12.7 ns | 13.1 ns (ss_n40C_1v62) | extracted array |
-| power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.19 mW | typical corner only | extracted array |
-| ota_phase_margin: reference loop | >= 60 deg | 80.8 deg | 68.7 deg (ff_125C_1v98) | schematic |
-| reference_gain_margin: reference loop | >= 10 dB | 15.0 dB | 15.0 dB (tt_27C_1v80) | schematic |
-| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.3 us | 8.2 us (ss_n40C_1v62) | extracted array |
-| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.17 us | 1.36 us (ss_n40C_1v62) | extracted array |
-| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 4.2 us | 6.1 us (ss_n40C_1v62) | extracted array |
-| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 22.9 nA (ff_125C_1v98) | extracted array |
-| reference_drain_level: follower drain at VDDA 1.62 V | >= 0.8 V | 1.07 V | 0.87 V (ss_n40C_1v62) | extracted array |
-| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 84 mV | -14.5 mV (ff_125C_1v98), missed | extracted array |
-| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.28 % | 1.42 % (ff_125C_1v98) | model |
-| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.57 uA | typical corner only | extracted array |
-| function: code error over twelve codes | <= 0.5 LSB | 0.005 LSB | 0.011 LSB (ff_125C_1v98) | extracted array |
-| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | no analog corner | RTL in Icarus |
-| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | the flow's own slow and fast corners | routed decoder |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 100 % (all three, every seed) | model |
-| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.80 LSB (ss_n40C_1v62) | extracted array |
+| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | from |
+|---|---|---|---|---|---|
+| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.50 % | 0.63 % | 0.40 % | extracted core |
+| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted core |
+| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted core |
+| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
+| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.19 LSB | 0.21 LSB | 0.07 LSB | extracted core |
+| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.46 LSB | 0.33 LSB | extracted core |
+| ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.35 LSB | extracted core |
+| settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.2 ns | 13.6 ns | 13.1 ns | extracted core |
+| power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.22 mW | | | extracted core |
+| ota_phase_margin: reference loop | >= 60 deg | 74.8 deg | 81.4 deg | 69.6 deg | schematic |
+| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.2 dB | 18.0 dB | schematic |
+| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.0 us | 7.0 us | 5.6 us | extracted core |
+| startup_peak: highest full scale in that start, over final | <= 1.05 | 1.0000 | 1.0000 | 1.0000 | extracted core |
+| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.030 | 1.000 | 1.012 | extracted core |
+| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted core |
+| bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1.000 | 1.000 | 1.000 | extracted core |
+| bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.01 | 1.02 | 1.01 | extracted core |
+| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.33 us | 1.60 us | 1.38 us | extracted core |
+| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.50 us | 6.38 us | 4.31 us | extracted core |
+| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted core |
+| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 69 mV | schematic |
+| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 69 mV | schematic |
+| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0002 LSB | 0.016 LSB | extracted core |
+| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.61 LSB | 0.85 LSB | 0.57 LSB | schematic |
+| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.39 % | 0.43 % | 0.38 % | extracted core |
+| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.444 V | 0.889 V | extracted core |
+| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.016 % | 0.068 % | 0.19 % | model |
+| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.01 uA | | | extracted core |
+| function: code error over twelve codes | <= 0.5 LSB | 0.003 LSB | 0.003 LSB | 0.008 LSB | extracted core |
+| logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | | | RTL in Icarus |
+| flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | | | routed decoder |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 99.98 to 100 % | 100 % | model |
+| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.83 LSB | 1.20 LSB | extracted core |
 
-Every binding transistor row is met at the three corners with the extracted array. The rows named
-`reference_*` and `ripple_1mhz_ff_1v62` are the project's own. `reference_headroom` misses at ff, 125 C:
-the lvt threshold falls to 0.19 V there and the cascoded mirror diode cannot keep both its devices 50 mV
-above V_dsat (`doc/failures.md`); it stays in `signoff/pending`. Full scale at VREF = 0 V is not zero,
-because the native follower still conducts with its gate at the OTA's output floor: the `vref` bench reads
-73.6, 25.8 and 195.9 uA at tt, ss and ff; I_FS/VREF stays within 1 % of its value at 0.5 V from VREF =
-0.22, 0.13 and 0.33 V up to 0.6 V, the sweep's end.
+The reference's OTA drives the gate line of a degenerated lvt PMOS reference (eight units of W/L 80/2 um,
+each over 6.25 kohm of res_high_po) and of its IBN, IBC and IBS mirrors, so no diode or follower sits in the
+reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale at VREF = 0 V is zero to within
+0.016 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF stays
+within 1 % of its value at 0.5 V from VREF = 0.28, 0.36 and 0.36 V at tt, ss and ff up to 0.6 V, the
+sweep's end (`vref`). Over 50 mismatch seeds of `unit_mc` full scale moves with sigma 0.39, 0.43 and
+0.38 % of its mean; of that the OTA's offset is 0.19 % (0.94 mV, 60 seeds of a scratch deck at tt,
+schematic), above its 0.16 % share of the budget (`signoff/pending`).
 
-At power-up the bias block holds the replica's gate, and with it VBN, at VSSA until VBC has passed a
-threshold voltage, so the array's cascodes conduct before its units, and an lvt keeper takes IBN round the
-replica's cascode while that cascode is starved, so VBN never runs ahead of its final value. Before the
-hold, full scale peaked at 750, 1265 and 567 uA at tt, ss and ff during the 1 us ramp of `startup` (run of
-244be00). `signoff sim` runs of the held bias block (commits 55b680f to c76e4dc, one sheet; bias and
-reference schematic, array extracted) give:
-
-| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
-|---|---|---|---|
-| `startup`: peak over final, 1 us ramp, whole circuit | 1.00000 | 1.00001 | 1.00001 |
-| `startup`: t_start_us | 7.48 | 8.56 | 6.64 |
-| `powercycle`: peak over final, 10 us ramp | 1.0003 | 1.0000 | 1.0021 |
-| `powercycle`: peak over final, brown-out to 0 V for 10 us | 1.0000 | 1.0004 | 1.0000 |
-| `bias_order`: peak over final, IBC and IBS 5 us after IBN | 1.0003 | 1.0001 | 1.0005 |
-| `bias_order`: peak over final, IBC and IBS over 40 us | 1.015 | 1.018 | 1.015 |
-| `compliance`: lowest IOUTP within 0.5 LSB (V) | 0.498 | 0.446 | 0.883 |
-
-The rows `startup_peak`, `powerup_peak`, `brownout_peak`, `bias_order_late_peak` and `bias_order_slow_peak`
-hold each peak to 1.05 times the final full scale, and `output_compliance` holds the compliance to 0.95 V.
-`powercycle` runs the reference, bias and array with the clock held; `bias_order` feeds the bias block and
-the array its three input currents from the bench, so that the order does not depend on the reference's
-timing. The start was run at full-scale code only. A corner of `powercycle`, `bias_order` and `compliance`
-took 16 to 19 s, 11 to 12 s and 52 to 142 s of wall time in those runs, two at a time on the shared machine;
-they are not yet in the run-time table below, which is the CI run's.
+At power-up the bias block holds the replica's gate, and with it VBN, at VSSA until VBC has passed about
+0.6 to 0.7 V, so the array's cascodes conduct before its units; an lvt keeper takes IBN round the replica's
+cascode while that cascode is starved, and VBN reaches the array through 7 kohm (0.52 us with the array's
+gates). Before the hold, full scale peaked at 750, 1265 and 567 uA at tt, ss and ff during the 1 us ramp of
+`startup` (run of 244be00); now the peak is the final value. `powercycle` runs reference, bias and core with
+the clock held; `bias_order` feeds the bias block and core their three input currents through resistors
+from stepped sources, so that the order does not depend on the reference's timing. The start was run at
+full-scale code only. During a brown-out VSWL, which is decoupled to VDDA, is pulled to about -0.45 V for
+the fall of VDDA (read in `powercycle` at ss_n40C_1v62); no row bounds it.
 
 The stack, bias and driver figures are printed by `function` at every corner:
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
-| unit V_DS above V_ov + 0.1 V, worst cell | 166 mV | 179 mV | 131 mV |
-| cascode V_DS above V_ov + 0.1 V, worst cell | 415 mV | 229 mV | 579 mV |
-| bias devices, least V_DS - V_dsat | 193 mV | 225 mV | 88 mV |
-| on-switch V_GS - V_th | 43 mV | 12 mV | 120 mV |
-| off-switch V_GS, worst cell (<= -0.2 V) | -0.28 V | -0.29 V | -0.24 V |
-| switch gate crossing, turning on / off | 1.79 / 1.78 V | 1.61 / 1.40 V | 1.97 / 1.97 V |
-| driver delay from the CLK pin | 0.84 ns | 1.20 ns | 0.70 ns |
-| register data at the master after the slave closes | 0.52 ns | 0.56 ns | 0.47 ns |
-| VSWL | 0.78 V | 0.52 V | 1.08 V |
-| unit margin, least of 50 mismatch seeds (`unit_mc`) | 139 mV | 150 mV | 108 mV |
-| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.013 LSB | 0.011 LSB | 0.006 LSB |
-| VBC p-p under the 1 MHz ripple | 4.8 mV | 6.1 mV | 4.4 mV |
+| unit V_DS above V_ov + 0.1 V, worst cell | 166 mV | 178 mV | 129 mV |
+| cascode V_DS above V_ov + 0.1 V, worst cell | 416 mV | 223 mV | 588 mV |
+| bias devices, least V_DS - V_dsat | 193 mV | 227 mV | 90 mV |
+| off-switch V_GS, worst cell (<= -0.2 V) | -0.28 V | -0.28 V | -0.25 V |
+| switch gate crossing, turning on / off | 1.79 / 1.77 V | 1.61 / 1.39 V | 1.98 / 1.97 V |
+| driver delay from the CLK pin | 0.85 ns | 1.20 ns | 0.71 ns |
+| register data at the master after the slave closes | 0.47 ns | 0.56 ns | 0.49 ns |
+| VSWL | 0.78 V | 0.52 V | 1.09 V |
+| unit margin, least of 50 mismatch seeds (`unit_mc`) | 137 mV | 147 mV | 102 mV |
+| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.016 LSB | 0.015 LSB | 0.008 LSB |
+| VBC p-p under the 1 MHz ripple | 4.3 mV | 4.9 mV | 4.8 mV |
 
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
-and recorded in `doc/crossings.md`: every row is met there with the drawn array, and the least unit margin
-is 86 mV (83 mV in the worst of 5 seeds) at ss/125 C/1.62 V/res low. The model bench, run there with two
-samples at commit 95cece0, keeps every yield at 100 % (largest worst |INL| 0.21 LSB of 120,000 model DACs)
-and `model_fs_agreement` at 1.28 % or less (ff/125 C/1.62 V).
+and recorded in `doc/crossings.md`. On the circuits of this run every project row is met at the six
+crossings: the reference's least margin is 60 mV (at (f)), a late VREF settles within 6.6 us (at (c)),
+ripple_1mhz is at most 0.48 LSB, the start-up peaks at most 1.023 times final and the compliance is at most
+0.60 V. The model bench, run there with two samples at commit 95cece0 on the earlier reference, kept every
+yield at 100 %.
 
 ## Error and yield model
 
@@ -169,40 +165,42 @@ seeds gave sigma_u of 0.475, 0.540 and 0.527 % in the run of the table below. Th
 from numpy's default_rng([20261222, sample]). A run without a seed (the row `model_fs_agreement` has no samples) prints the corner figures only.
 Each sample run writes `model_mc.txt` (worst |INL| and |DNL| of each model DAC) into its run folder.
 
-Figures of the bench `model` in the sign-off run of the results above (commit 244be00), each corner once
-without mismatch and with its three samples: the model fed with block runs on the extracted array and the
+Figures of the bench `model` in the sign-off run of the results above (commit 4d87475), each corner once
+without mismatch and with its three samples: the model fed with block runs on the extracted core and the
 other blocks' schematics. A range is over the three samples.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
 | inl_yield_pct (row >= 99) | 100 | 100 | 100 |
 | dnl_yield_pct (row >= 99) | 100 | 100 | 100 |
-| inl025_yield_pct (stretch, >= 99) | 100 | 100 | 100 |
-| fs_error_pct (row <= 2) | 0.28 | 0.14 | 1.42 |
-| full scale, model / transistors | 509.1 / 510.6 uA | 463.9 / 464.5 uA | 558.5 / 566.6 uA |
-| sigma_u_pct | 0.47 to 0.54 | 0.59 to 0.67 | 0.37 to 0.42 |
+| inl025_yield_pct (stretch, >= 99) | 100 | 99.98 to 100 | 100 |
+| fs_error_pct (row <= 2) | 0.016 | 0.068 | 0.19 |
+| full scale, model / transistors | 510.1 / 510.0 uA | 462.1 / 461.8 uA | 562.8 / 561.7 uA |
+| sigma_u_pct | 0.47 to 0.55 | 0.58 to 0.68 | 0.37 to 0.43 |
 | inl_sigma_mid_lsb | 0.038 to 0.043 | 0.047 to 0.054 | 0.030 to 0.034 |
-| dnl_sigma_carry_lsb | 0.026 to 0.030 | 0.033 to 0.038 | 0.021 to 0.024 |
-| z_u_gohm | 35.2 | 38.5 | 12.3 |
-| inl_load_lsb (Z_u and the load alone) | 0.0005 | 0.0004 | 0.0013 |
-| r_ref_sheet_ohm_sq, r_ref_kohm | 324.7, 25.04 | 356.4, 27.49 | 296.1, 22.83 |
-| supply_shift_lsb | 0.26 | 0.27 | 0.37 |
-| noise_rms_lsb_10hz_5mhz (estimate) | 0.041 | 0.042 | 0.040 |
-| noise_density_pa_rthz_1khz (estimate) | 396 | 398 | 394 |
-| fs_error_sample_pct, against the sample's transistors | -0.01 to 3.12 | -0.01 to 4.05 | -1.09 to 1.35 |
+| dnl_sigma_carry_lsb | 0.026 to 0.030 | 0.033 to 0.037 | 0.021 to 0.024 |
+| z_u_gohm | 34.9 | 38.2 | 11.7 |
+| inl_load_lsb (Z_u and the load alone) | 0.0005 | 0.0004 | 0.0014 |
+| r_ref_sheet_ohm_sq, r_ref_kohm | 324.6, 25.00 | 358.3, 27.59 | 294.2, 22.65 |
+| supply_shift_lsb | 0.17 | 0.19 | 0.06 |
+| noise_rms_lsb_10hz_5mhz (estimate) | 0.036 | 0.038 | 0.036 |
+| noise_density_pa_rthz_1khz (estimate) | 276 | 286 | 284 |
+| fs_error_sample_pct, against the sample's transistors | 0.04 to 1.30 | 0.12 to 1.53 | 0.22 to 1.44 |
 
 `fs_error_pct` compares the model with the transistors at the corner without mismatch. Against one
-mismatch draw the figure moves by about 1.5 % sigma, mostly from the IBN mirror (`doc/failures.md`), which
-the model leaves out. Slips made on a scratch copy of commit 85efcb3 and run at tt without samples moved
-`fs_error_pct` from -0.28 % to -10.2 % (replica of 9 units), +13.6 % (IBN mirror of 7 units against 8),
--4.9 % (R_REF 102.53 um) and -2.3 % (R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more;
-a resistor slip shows once it passes about 2 %, less at ff, where the model already reads 1.4 % low.
+mismatch draw the figure moved by up to 1.5 % in this run's nine samples (the full scale's own mismatch,
+0.4 % sigma over 50 seeds, which the model leaves out). Slips made on a scratch copy of commit 85efcb3, with
+the reference of that time, and run at tt without samples moved `fs_error_pct` from -0.28 % to -10.2 %
+(replica of 9 units), +13.6 % (IBN mirror of 7 units against 8), -4.9 % (R_REF 102.53 um) and -2.3 %
+(R_REF 105.30 um, 2 % short). A whole-unit slip in a mirror or replica moves it by 10 % or more; a resistor
+slip shows once it passes about 2 %.
 
 Z_u is read where the output sits lowest. Over the whole swing (0 to 0.51 V below VDDA) full scale moves
 4.6 nA at ff_125C_1v98 in a DC sweep of the held level, so the single Z_u overstates the load's INL,
 itself 0.0013 LSB there.
 
-A bench run at one corner takes about 18 s for a sample (nine decks on one thread) and 6 s without one.
+A bench run at one corner takes 160 to 300 s for a sample in CI (nine decks on one thread, each array draw a
+19-point DC sweep that steers one cell at a time) and 10 to 17 s without one.
 `make gradient` writes `build/model/gradient.md`, the INL and DNL that threshold gradients leave with the
 placement of `layout/cs_array.tcl` and with a row-by-row one. The threshold moves 1 mV across the units
 (linear) or from the centre to a corner (quadratic), and g_m/I_D = 8 /V from the plan's V_ov of 0.25 V.
@@ -241,7 +239,7 @@ unit-sigma row (`array_mc`, 50 seeds: 0.63, 0.82 and 0.48 % at tt, ss and ff; 0.
 200 seeds, where the core of commit 3c466a6, without switches, read 0.69 % over the same seeds; the draws
 differ, since the netlist now holds more devices) and runs `core_cap`, the capacitance of every cell node
 and of both buses from AC probes on the extracted core at code 0x80 (`signoff run signoff/cs_array.toml` on
-commit 1111afb, which ends SIGNOFF OPEN on these three budgets):
+commit 1111afb and again in the CI run of 4d87475, with the same figures; both end SIGNOFF OPEN on these three budgets):
 
 | figure (core_cap, extracted) | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | budget |
 |---|---|---|---|---|
@@ -391,27 +389,35 @@ which `logic_bench` must catch (the last four in `signoff/idac8.toml`).
 
 Wall time of each simulation in the sign-off run of the results above, inside `.ci/run` on 8 cores with
 every bench's corners side by side, the kit's model set-up included (from the run folders' file times).
-`.ci/run` took 18 min 1 s on a clean clone with an empty HOME (`make test` 1068 s, of which pytest 29 s,
-the array's own sign-off about 50 s and the idac8 rows 988 s). The simulations add up to 7491 s (125 min)
-of CPU.
+`.ci/run` took 29 min 27 s on a clean clone with an empty HOME (`make test` 1763 s, of which pytest 41 s;
+a few short scratch decks ran beside it). The idac8 simulations add up to 11446 s (191 min) of CPU and the
+array's own sign-off to 192 s.
 
 | bench | simulated | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| staircase | 25.95 us | 946 s | 950 s | 946 s |
-| startup | 15 us | 428 s | 423 s | 448 s |
-| supply | 10 us | 257 s | 251 s | 223 s |
-| settle | 2.46 us | 169 s | 187 s | 191 s |
-| ripple | 5 us | 141 s | 144 s | 139 s (139 s at 1.62 V) |
-| ripple10 | 2.5 us | 109 s | 118 s | 119 s |
-| vref | DC sweep | 92 s | 144 s | 78 s |
-| function | 1.56 us | 73 s | 76 s | 63 s |
-| power | 1.5 us | 46 s | | |
-| startup_vref | 35 us, clock held | 15 s | 11 s | 19 s |
-| loop | .ac | 1 s | 1 s | 0 s |
-| model | nine block decks a sample, then 10,000 model DACs | 5 s, samples 19 to 23 s | 8 s, 23 to 24 s | 5 s, 17 to 20 s |
-| unit_mc | operating point, 50 seeds a corner | 260 s for all 150 runs | | |
-| flow | the decoder through OpenROAD and OpenSTA | 67 s, no corner | | |
+| staircase | 25.95 us | 971 s | 994 s | 936 s |
+| startup | 15 us | 393 s | 418 s | 382 s |
+| supply | 10 us | 315 s | 307 s | 282 s |
+| compliance | DC sweep of IOUTP, 201 points at reltol 1e-5 | 256 s | 391 s | 195 s |
+| settle | 2.46 us | 199 s | 209 s | 188 s |
+| ripple | 5 us | 165 s | 142 s | 140 s (150 s at 1.62 V) |
+| vref | DC sweep | 162 s | 345 s | 122 s |
+| ripple10 | 2.5 us | 98 s | 99 s | 99 s |
+| function | 1.56 us | 71 s | 75 s | 57 s |
+| power | 1.5 us | 52 s | | |
+| powercycle | 80 us, clock held | 24 s | 22 s | 29 s |
+| startup_vref | 35 us, clock held | 19 s | 12 s | 26 s |
+| bias_order | 110 us, bias and core, clock held | 15 s | 16 s | 18 s |
+| loop | .ac | 2 s | 2 s | 2 s |
+| model | nine block decks a sample, then 10,000 model DACs | 13 s, samples 181 to 188 s | 17 s, 242 to 302 s | 10 s, 161 to 189 s |
+| unit_mc | two DC points, 50 seeds a corner | 1082 s for all 150 runs | | |
+| flow | the decoder through OpenROAD and OpenSTA | 63 s, no corner | | |
 | logic_tb, logic_reset | Icarus | under 1 s each, no corner | | |
+
+Every DC point of the reference (an operating point or a sweep step) needs dynamic gmin stepping in ngspice,
+about 700 Newton iterations a point (about 260 with the reference before Revision 3), so the benches made
+of DC points (`model`, `unit_mc`, `compliance`, `vref`) now take 45 % of the CPU time; the cause in the
+reference's sheets was not found.
 
 The staircase is the critical path. A run of its first 2.65 us alone at tt (schematic array, `rusage all`)
 took 53 s: 71 % in device evaluation (matrix load) of about 650 transistors, 11 % in LU factorisation, 3 %
@@ -419,7 +425,7 @@ in solving, 2 % in truncation-error control and 12 % elsewhere; 4651 time points
 rejected, at 4.1 Newton iterations a point. The co-simulated decoder and its bridges alone took 0.1 s over
 the same 2.65 us, and the deck saves two currents only, so neither co-simulation nor saved nodes is worth
 cutting. Lifting the 1 ns step cap to 2 ns removed a quarter of the time points but only 9 % of the time,
-since the clock edges set the step. On a 2-core machine the run would take about an hour of wall time.
+since the clock edges set the step. On a 2-core machine the run would take about 100 minutes of wall time.
 
 ## Documents
 
