@@ -1,29 +1,17 @@
 """Tests of post_compliance.py: the lowest IOUTP level at which full scale holds within 0.5 LSB."""
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from post_runner import run_post
+
 VDDA = 1.8
 FULL_SCALE = 510e-6
 HALF_LSB = FULL_SCALE / 255 / 2
 COLUMNS = ["v-sweep", "v(ioutp)", "i(vdrop)", "i(vdropn)"]
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_compliance.py")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
 
 
 def knee_sweep(knee=1.0, slope=HALF_LSB / 0.05, step=5e-3, end=1.5, sign=1.0, direction=-1.0):
@@ -41,7 +29,7 @@ def write_sweep(folder, drop, level, current, columns=COLUMNS):
 
 def test_known_answer(tmp_path):
     write_sweep(tmp_path, *knee_sweep())
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code == 0
     # 0.5 LSB at 0.95 V; a 1 LSB band would read 0.90 V, a 0.25 LSB band 0.975 V
     assert figures["compliance_v"] == pytest.approx(0.95, abs=2e-3)
@@ -52,14 +40,14 @@ def test_known_answer(tmp_path):
 @pytest.mark.parametrize("direction", [-1.0, 1.0])
 def test_full_scale_leaving_upward_or_downward(tmp_path, direction):
     write_sweep(tmp_path, *knee_sweep(knee=0.6, direction=direction))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code == 0
     assert figures["compliance_v"] == pytest.approx(0.55, abs=2e-3)
 
 
 def test_sign_of_the_simulator_does_not_matter(tmp_path):
     write_sweep(tmp_path, *knee_sweep(knee=0.6, sign=-1.0))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code == 0
     assert figures["compliance_v"] == pytest.approx(0.55, abs=2e-3)
     assert figures["ifs_ref_ua"] == pytest.approx(510, abs=1e-3)
@@ -75,7 +63,7 @@ def test_first_exit_below_the_reference_counts(tmp_path, knee, dip_at, expected)
     # a dip of 1.5 LSB that comes back into the band, and the knee: whichever leaves the band higher counts
     drop, level, current = knee_sweep(knee=knee)
     write_sweep(tmp_path, drop, level, current - dip(level, dip_at))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code == 0
     assert figures["compliance_v"] == pytest.approx(expected, abs=3e-3)
 
@@ -85,14 +73,14 @@ def test_reference_level_is_full_scale_at_0v51(tmp_path):
     drop, level, current = knee_sweep(knee=0.7)
     current = current + HALF_LSB * 0.8 * (drop < 0.51) * (0.51 - drop) / 0.51
     write_sweep(tmp_path, drop, level, current)
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code == 0
     assert figures["compliance_v"] == pytest.approx(0.65, abs=2e-3)
 
 
 def test_never_leaving_the_band_fails(tmp_path):
     write_sweep(tmp_path, *knee_sweep(knee=0.1))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
@@ -100,36 +88,36 @@ def test_sweep_missing_the_reference_fails(tmp_path):
     drop, level, current = knee_sweep()
     keep = drop > 0.6
     write_sweep(tmp_path, drop[keep], level[keep], current[keep])
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_descending_sweep_file_fails(tmp_path):
     drop, level, current = knee_sweep()
     write_sweep(tmp_path, drop[::-1], level[::-1], current[::-1])
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_dead_output_fails(tmp_path):
     drop, level, _ = knee_sweep()
     write_sweep(tmp_path, drop, level, np.zeros_like(drop))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_missing_column_fails(tmp_path):
     write_sweep(tmp_path, *knee_sweep(), columns=COLUMNS[:2])
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "compliance.txt").write_text(" ".join(COLUMNS) + "\n0 1.8 5e-4 0\n5e-3 1.795 nan 0\n1e-2 1.79 5e-4 0\n")
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_missing_file_fails(tmp_path):
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures

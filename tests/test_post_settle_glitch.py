@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import post_settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from post_runner import run_post  # noqa: E402
 
 LSB = 2e-6
 CODES = [0xFF, 0x00, 0x80, 0x00, 0x7F, 0x80, 0x7F]
@@ -41,16 +41,6 @@ def write(path, columns, header=("time", "i(vrp)", "v(clk)")):
     np.savetxt(path, np.column_stack(columns), header=" ".join(header), comments="", fmt="%.12e")
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_settle.py")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
 
 
 def test_lobes_of_a_known_wave():
@@ -72,7 +62,7 @@ def test_glitch_known_answer_both_carries(tmp_path):
     # 0x80->0x7F at 2150 ns: 1 LSB down (+2 pV s), then a -10 uA, 1 ns dip (-5 pV s).
     spikes = [(1870e-9, 1e-9, 20e-6), (2170e-9, 1e-9, -10e-6)]
     write(tmp_path / "settle.txt", settle_wave(spikes=spikes))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_settle.py", tmp_path, environment={"SIGNOFF_VDD": "1.8"})
     assert code == 0
     assert figures["glitch_7f_80_pos_pvs"] == pytest.approx(10.0, abs=0.1)
     assert figures["glitch_7f_80_neg_pvs"] == pytest.approx(-2.0, abs=0.1)
@@ -83,7 +73,7 @@ def test_glitch_known_answer_both_carries(tmp_path):
 
 def test_glitch_scales_with_the_step_time_constant(tmp_path):
     write(tmp_path / "settle.txt", settle_wave(tau=2e-9))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_settle.py", tmp_path, environment={"SIGNOFF_VDD": "1.8"})
     assert code == 0
     assert figures["glitch_7f_80_neg_pvs"] == pytest.approx(-4.0, abs=0.1)
     assert figures["glitch_80_7f_pos_pvs"] == pytest.approx(4.0, abs=0.1)
@@ -98,12 +88,12 @@ def test_garbled_waveform_fails(tmp_path):
     lines[500] = "0.5e-7 garbled\n"
     with open(tmp_path / "settle.txt", "w") as handle:
         handle.writelines(lines)
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_settle.py", tmp_path, environment={"SIGNOFF_VDD": "1.8"})
     assert code != 0 and not figures
 
 
 def test_missing_waveform_fails(tmp_path):
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("post_settle.py", tmp_path, environment={"SIGNOFF_VDD": "1.8"})
     assert code != 0 and not figures
 
 

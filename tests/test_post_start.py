@@ -1,28 +1,16 @@
 """Tests of the start-up peak figures: post_startup.py's peak_ratio and post_powercycle.py."""
 
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from post_runner import run_post
+
 FULL_SCALE = 510e-6
 BROWNOUT = 40e-6
 RETURN = 51e-6
 
 
-def run_post(script, folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *arguments],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return result.returncode, figures
 
 
 def write(path, header, columns):
