@@ -20,7 +20,7 @@ Vbc_src bc_src 0 pwl(0 0 6u 0 7u {vdd} 30u {vdd} 31u 0 42u 0 82u {vdd})
 Rbc bc_src ibc {rbc}
 Rbs bc_src ibs {rbc}
 
-XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 * CORE, CLOCK HELD AT FULL SCALE
 * Every cell steers to IOUTP: GP at VDDA, GN at VSWL. Vcell holds IOUTP at the full-scale output level and

@@ -12,7 +12,7 @@ Vref vref_src 0 {vref}
 Rref vref_src vref 1k
 
 XREF vdda 0 vref ibn ibc ibs refgen
-XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 * CORE, CLOCK HELD AT FULL SCALE
 * Every cell steers to IOUTP: GP at VDDA, GN at VSWL. Vcell holds IOUTP at the full-scale output level and

@@ -10,7 +10,7 @@ RREF vref_source vref 1k
 XREF vdda 0 vref ibn ibc ibs refgen
 
 * BIAS
-XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 * CORE AT FULL SCALE
 * Every cell steers to IOUTP: GP at VDDA, as the drivers leave an on switch, GN at VSWL, their low level.

@@ -17,7 +17,7 @@ xvi vdda 0 gate sense ibn_ref ibc ibs vlow vi_ref
 vibn ibn_ref ibn 0
 
 * NEXT STAGE
-xbias vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+xbias vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ XREF vdda 0 vref ibn ibc ibs refgen
 
 * BIAS AND CORE
 * Cell 0 is on at both codes; cells 18 to 1 follow the steering levels below.
-XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc
+XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 XARRAY 0 vbn vbc
 + steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p steer_p vdda
 + steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n steer_n vswl

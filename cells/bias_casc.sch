@@ -12,6 +12,7 @@ C {iopin.sym} 3900 -150 0 1 {name=p5 lab=IBS}
 C {iopin.sym} 300 -150 0 0 {name=p6 lab=VBN}
 C {iopin.sym} 3400 -280 0 0 {name=p7 lab=VBC}
 C {iopin.sym} 4700 -200 0 0 {name=p8 lab=VSWL}
+C {ipin.sym} -700 300 0 0 {name=p9 lab=PD}
 N -700 -400 4560 -400 {}
 N -700 40 4420 40 {}
 T {VBN HELD UNTIL VBC IS UP} -1700 -520 0 0 0.30 0.30 {}
@@ -315,3 +316,30 @@ rides the supply as the cell
 nodes do, and takes gate charge} 4760 -250 0 0 0.20 0.20 {}
 T {Every input pin sinks into an NMOS diode (IBN, IBC, IBS at 0.72-0.85 V), so the reference's PMOS mirrors keep their
 V_SD at the 1.52 V ripple trough. VBC and VSWL are sourced from VDDA through saturated mirrors and replicas.} -300 140 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1300 300 0 0 {name=MPD_VBN W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+N -1280 270 -1280 230 {}
+C {lab_pin.sym} -1280 230 0 1 {name=lpd0a sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -1320 300 0 0 {name=lpd0b sig_type=std_logic lab=PD}
+N -1280 300 -1240 300 {}
+C {lab_pin.sym} -1240 300 0 1 {name=lpd0c sig_type=std_logic lab=VSSA}
+N -1280 330 -1280 400 {}
+C {lab_pin.sym} -1280 400 0 1 {name=lpd0d sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=MPD_VBC W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+N -880 270 -880 230 {}
+C {lab_pin.sym} -880 230 0 1 {name=lpd1a sig_type=std_logic lab=VBC}
+C {lab_pin.sym} -920 300 0 0 {name=lpd1b sig_type=std_logic lab=PD}
+N -880 300 -840 300 {}
+C {lab_pin.sym} -840 300 0 1 {name=lpd1c sig_type=std_logic lab=VSSA}
+N -880 330 -880 400 {}
+C {lab_pin.sym} -880 400 0 1 {name=lpd1d sig_type=std_logic lab=VSSA}
+T {power-down: PD high takes VBN and VBC to VSSA,
+so the units and cascodes are off; L = 0.5 keeps
+their off-state leakage far below an LSB} -1400 430 0 0 0.20 0.20 {}

@@ -32,7 +32,7 @@ def circuit(title, header, netlist, root, seed=None, nominal=False, steered=Fals
               "VREF vref_source 0 {vref} ac 1",
               "RREF vref_source vref 1k",
               "XREF vdda 0 vref ibn ibc ibs refgen",
-              "XBIAS vdda 0 ibn ibc ibs vbn vbc vswl bias_casc",
+              "XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc",
               "",
               "* OUTPUT LEVEL",
               "* VSENSE carries IOUTP's current; HSENSE turns it into a node voltage for .noise.",

@@ -9,7 +9,7 @@
 Xref VDDA VSSA VREF IBN IBC IBS refgen
 
 * BIAS
-Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL bias_casc
+Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL VSSA bias_casc
 
 * CORE: UNIT ARRAY, CASCODES AND SWITCH PAIRS
 Xarray VSSA VBN VBC
