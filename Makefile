@@ -53,16 +53,21 @@ build/rtl/idac8_dec.vvp: rtl/idac8_dec.sv rtl/idac8_dec_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# LAYOUT OF THE CORE
-# Always rerun: the script takes seconds and prints the VSSA drop that no extraction checks.
+# LAYOUT OF THE DRAWN LEAVES
+# One Magic script a drawn leaf, layout/CELL.tcl, writing build/gds/CELL.gds. Always rerun: each script takes
+# seconds and prints figures that no extraction checks (its lines "NAME = value" and "CELL: ...").
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := cs_array
 layout:
 	@mkdir -p build/gds
-	@rm -f build/gds/cs_array.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cs_array.tcl > build/gds/cs_array.log 2>&1 \
-	  || { cat build/gds/cs_array.log; rm -f build/gds/cs_array.gds; exit 1; }
-	@grep -E '^(placement:|vssa_drop_mv =|cs_array:)' build/gds/cs_array.log
-	@test -s build/gds/cs_array.gds
+	@for cell in $(DRAWN); do \
+	  rm -f build/gds/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/gds/$$cell.log 2>&1 \
+	    || { cat build/gds/$$cell.log; rm -f build/gds/$$cell.gds; exit 1; }; \
+	  grep -E "^(placement:|[a-z_0-9]+ = |$$cell:)" build/gds/$$cell.log; \
+	  test -s build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds"; exit 1; }; \
+	done
 
 # TESTS AND SIGN-OFF
 test: build pytest signoff
