@@ -722,12 +722,11 @@ def section_glitch(run, lines):
         return
     lines += ["| lobe (pV s) | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for carry, label in (("glitch_7f_80", "0x7F to 0x80"), ("glitch_80_7f", "0x80 to 0x7F")):
-        for part, word in (("pos", "above"), ("neg", "below")):
+        for part, word in (("sw_pos", "switching glitch above"), ("sw_neg", "switching glitch below"),
+                           ("sw_net", "switching glitch, net"), ("pos", "raw, above the final value"),
+                           ("neg", "raw, below the final value")):
             cells = [number(results[c][f"{carry}_{part}_pvs"], 3) if c in results else "" for c in corners]
-            lines.append(f"| {label}, {word} the final value | " + " | ".join(cells) + " |")
-        cells = [number(results[c][f"{carry}_pos_pvs"] + results[c][f"{carry}_neg_pvs"], 3) if c in results else ""
-                 for c in corners]
-        lines.append(f"| {label}, net | " + " | ".join(cells) + " |")
+            lines.append(f"| {label}, {word} | " + " | ".join(cells) + " |")
     lines.append("")
 
 
@@ -835,15 +834,17 @@ def write_datasheet(run, out, plots_dir, config_name):
               "A mid-scale step and the major carry, whole circuit with the extracted array (bench `settle`), "
               "current in the 1 kohm load of IOUTP.", ""]
     lines += image("settle", "the mid-scale step")
-    lines += ["The glitch impulse at the major carry is the area of the load voltage's deviation from its final "
-              "value, across the 1 kohm load of IOUTP, from the clock edge that moves the switches to the end of "
-              "the code (298 ns later), each lobe apart. It includes the 1 LSB step's own settling through the "
-              "load's RC: an ideal 1 LSB step through 1 kohm and 2.4 pF alone gives one lobe of about 4.8 pV s "
-              "(2 mV x 2.4 ns), below the final value on the way up and above it on the way down, and the "
-              "switching glitch is what departs from that. `benches/post_settle.py` prints it as "
-              "`glitch_7f_80_pos_pvs`, `glitch_7f_80_neg_pvs`, `glitch_80_7f_pos_pvs` and `glitch_80_7f_neg_pvs`; "
-              "no row reads it. The figures below are computed by the generator with the same function from "
-              "each corner's `settle.txt`.", ""]
+    lines += ["The glitch impulse at the major carry is the area of the load voltage's deviation, across the "
+              "1 kohm load of IOUTP, from the clock edge that moves the switches to the end of the code (298 ns "
+              "later), each lobe apart. The raw lobes include the 1 LSB step's own settling through the load "
+              "(1 kohm and 2 pF: 4 pV s for an ideal step, plus 2 mV times the delay from the clock edge). The "
+              "switching glitch is what is left after an ideal 1 LSB step through the load's RC is subtracted, "
+              "placed where the measured current has first moved a tenth of the step (`switching_glitch` in "
+              "`benches/post_settle.py`, tested on known steps and spikes in "
+              "`tests/test_post_settle_glitch.py`). The bench prints `glitch_7f_80_sw_pos_pvs`, `_sw_neg_pvs`, "
+              "`_sw_net_pvs` and the raw `_pos_pvs`, `_neg_pvs`, and the same for 0x80 to 0x7F; no row reads "
+              "them. The figures below are computed by the generator with the same function from each corner's "
+              "`settle.txt`.", ""]
     section_glitch(run, lines)
 
     lines += ["## Supply rejection", "",
