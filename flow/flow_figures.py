@@ -88,6 +88,23 @@ def timing(text, check, source):
     return figures
 
 
+# LEAKAGE
+# The power report's Total row: internal, switching, leakage and total power in watts. The leakage current is
+# the leakage power over the Liberty's own supply, read from its name (..._1v95.lib is 1.95 V).
+def leakage_ua(text, source):
+    no_errors(text, source)
+    block = re.search(r"^== report_power\n(.*?)^== end report_power$", text, re.MULTILINE | re.DOTALL)
+    if not block:
+        raise ReportError(f"{source}: no report_power section")
+    total = one(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$",
+                block.group(1), source)
+    internal, switching, leakage, power = (float(value) for value in total)
+    if leakage < 0 or abs(internal + switching + leakage - power) > 1e-6 * abs(power) + 1e-15:
+        raise ReportError(f"{source}: the power report's Total row does not add up")
+    volts, hundredths = one(r"^liberty \S+_(\d)v(\d\d)\.lib$", text, source)
+    return leakage / (int(volts) + int(hundredths) / 100) * 1e6
+
+
 # NETLIST RUNS
 def bench_figures(text, bench, names, source):
     if not re.search(rf"^{bench}: done at ", text, re.MULTILINE):
@@ -100,7 +117,8 @@ def figures(run):
     reports = run / "reports/sky130hd/idac8_dec/base"
     logs = run / "logs/sky130hd/idac8_dec/base"
     slow = timing(read(run / "sta_slow.log"), "max", "sta_slow.log")
-    fast = timing(read(run / "sta_fast.log"), "min", "sta_fast.log")
+    fast_log = read(run / "sta_fast.log")
+    fast = timing(fast_log, "min", "sta_fast.log")
     if slow["period_ns"] != fast["period_ns"]:
         raise ReportError(f"periods differ: {slow['period_ns']} and {fast['period_ns']}")
     reset = bench_figures(read(run / "gate_reset.log"), "logic_reset", ["x_outputs"], "gate_reset.log")
@@ -117,6 +135,8 @@ def figures(run):
         "gate_x_outputs": reset["x_outputs"],
         "gate_mismatches": bench["mismatches"],
         "gate_vectors": bench["vectors"],
+        "leakage_fast_ua": leakage_ua(fast_log, "sta_fast.log"),
+        "leakage_hot_ua": leakage_ua(read(run / "sta_hot.log"), "sta_hot.log"),
     }
 
 

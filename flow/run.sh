@@ -35,7 +35,8 @@ fi
 # SIGN-OFF TIMING, ONE CORNER A SESSION
 results="$run/results/sky130hd/idac8_dec/base"
 lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
-for corner in slow:ss_n40C_1v60 fast:ff_n40C_1v95; do
+# slow and fast time setup and hold; hot, the kit's hottest fast Liberty (100 C), gives the worst leakage.
+for corner in slow:ss_n40C_1v60 fast:ff_n40C_1v95 hot:ff_100C_1v95; do
   name=${corner%%:*}
   CORNER_NAME=$name LIBERTY="$lib/sky130_fd_sc_hd__${corner#*:}.lib" RESULTS="$results" \
     SDC="$root/flow/constraint.sdc" \

@@ -1,4 +1,5 @@
-# Timing of the routed decoder at one corner, with the flow's own parasitics and a 5 % derate.
+# Timing of the routed decoder at one corner, with the flow's own parasitics and a 5 % derate, and its power
+# from the Liberty (the leakage is what the decoder draws in power-down, CLK stopped).
 foreach name {CORNER_NAME LIBERTY RESULTS SDC} {
   if { ![info exists ::env($name)] } { puts "sta: $name is not set"; exit 1 }
 }
@@ -17,6 +18,7 @@ set_timing_derate -late 1.05
 puts "== check_setup"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 puts "== end check_setup"
+puts "liberty [file tail $::env(LIBERTY)]"
 puts "clock clk period [format %.4f [get_property [get_clocks clk] period]]"
 
 if { $corner == "slow" } {
@@ -31,7 +33,10 @@ if { $corner == "slow" } {
   }
   puts "cells logic $logic physical $physical"
   report_design_area
-} else {
+} elseif { $corner == "fast" } {
   report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3
   report_worst_slack -min -digits 4
 }
+puts "== report_power"
+report_power -digits 9
+puts "== end report_power"

@@ -28,7 +28,8 @@ def route_log(*totals):
 
 # WHOLE RUN
 # flow_run_met holds the reports of a routed run at 20 ns (seed 4711): empty router report, route log excerpt,
-# both timing logs and both netlist runs.
+# the three timing and power logs (slow, fast and hot, from flow/sta.tcl on that run's routed database) and both
+# netlist runs.
 def test_run_known_answer():
     assert ff.figures(MET) == {
         "route_violations": 0,
@@ -42,10 +43,12 @@ def test_run_known_answer():
         "gate_x_outputs": 0,
         "gate_mismatches": 0,
         "gate_vectors": 1444,
+        "leakage_fast_ua": pytest.approx(7.526898549e-10 / 1.95 * 1e6),
+        "leakage_hot_ua": pytest.approx(1.376134037e-06 / 1.95 * 1e6),
     }
 
 
-@pytest.mark.parametrize("missing", ["sta_slow.log", "sta_fast.log", "gate_reset.log", "gate_tb.log",
+@pytest.mark.parametrize("missing", ["sta_slow.log", "sta_fast.log", "sta_hot.log", "gate_reset.log", "gate_tb.log",
                                      ROUTE_LOG, ROUTE_REPORT])
 def test_missing_report_fails(tmp_path, missing):
     run = tmp_path / "run"
@@ -134,3 +137,40 @@ def test_unfinished_netlist_run_fails():
     text = case("flow_run_met/gate_tb.log").replace("logic_tb: done", "logic_tb: stopped")
     with pytest.raises(ff.ReportError):
         ff.bench_figures(text, "logic_tb", ["mismatches", "vectors"], "case")
+
+
+# LEAKAGE
+def power_log(leakage="1.376134037e-06", total="1.038624468e-04", liberty="sky130_fd_sc_hd__ff_100C_1v95.lib"):
+    return (f"liberty {liberty}\n== report_power\n"
+            "Total                7.892848225e-05 2.355783727e-05 "
+            f"{leakage} {total} 100.0%\n"
+            "== end report_power\n")
+
+
+def test_leakage_known_answer():
+    # 1.376 uW at 1.95 V: 0.7057 uA
+    assert ff.leakage_ua(power_log(), "hot") == pytest.approx(0.70571, rel=1e-4)
+
+
+def test_leakage_follows_the_liberty_supply():
+    # the same power at 1.60 V reads 1.22 times higher
+    low = power_log(liberty="sky130_fd_sc_hd__ss_n40C_1v60.lib")
+    assert ff.leakage_ua(low, "low") == pytest.approx(1.376134037e-06 / 1.60 * 1e6, rel=1e-6)
+
+
+def test_leakage_doubled_is_read_doubled():
+    doubled = power_log(leakage="2.752268074e-06", total="1.052386e-04")
+    assert ff.leakage_ua(doubled, "hot") == pytest.approx(2 * 0.70571, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    power_log().replace("== end report_power\n", ""),                       # section not closed
+    power_log().replace("liberty ", "library "),                            # no Liberty name
+    power_log(liberty="sky130_fd_sc_hd__ff_100C.lib"),                      # no supply in the name
+    power_log(total="2.0e-04"),                                             # row does not add up
+    power_log(leakage="-1.0e-09", total="1.024e-04"),                       # negative leakage
+    power_log() + "[WARNING STA-0001] something\n",                          # a warning in the log
+])
+def test_garbled_power_report_fails(text):
+    with pytest.raises(ff.ReportError):
+        ff.leakage_ua(text, "hot")
