@@ -1,5 +1,5 @@
 """Output compliance: the lowest IOUTP level at which full scale stays within 0.5 LSB of its value with IOUTP
-0.51 V below VDDA (compliance bench, a DC sweep of IOUTP)."""
+0.51 V below VDDA (compliance bench, a slow ramp of IOUTP)."""
 
 import os
 
@@ -9,7 +9,7 @@ from measure import MeasureError, lsb_of, read_table, run
 
 REFERENCE_DROP = 0.51   # IOUTP below VDDA where full scale is defined, as in the whole-circuit benches
 BAND_LSB = 0.5
-COLUMNS = ["v-sweep", "v(ioutp)", "i(vdrop)"]
+COLUMNS = ["drop", "v(ioutp)", "i(vdrop)"]
 
 
 def compliance_figures(drop, level, current):
@@ -44,7 +44,7 @@ def compliance_figures(drop, level, current):
 
 def main():
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "compliance.txt"), COLUMNS)
-    return compliance_figures(table["v-sweep"], table["v(ioutp)"], table["i(vdrop)"])
+    return compliance_figures(table["drop"], table["v(ioutp)"], table["i(vdrop)"])
 
 
 if __name__ == "__main__":

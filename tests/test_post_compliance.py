@@ -9,7 +9,8 @@ from post_runner import run_post
 VDDA = 1.8
 FULL_SCALE = 510e-6
 HALF_LSB = FULL_SCALE / 255 / 2
-COLUMNS = ["v-sweep", "v(ioutp)", "i(vdrop)", "i(vdropn)"]
+# The bench ramps IOUTP down over 20 ms and writes time, the drop below VDDA, IOUTP and both currents.
+COLUMNS = ["time", "drop", "v(ioutp)", "i(vdrop)", "i(vdropn)"]
 
 
 
@@ -23,7 +24,7 @@ def knee_sweep(knee=1.0, slope=HALF_LSB / 0.05, step=5e-3, end=1.5, sign=1.0, di
 
 
 def write_sweep(folder, drop, level, current, columns=COLUMNS):
-    data = [drop, level, current, np.zeros_like(drop)][:len(columns)]
+    data = [np.linspace(0, 20e-3, len(drop)), drop, level, current, np.zeros_like(drop)][:len(columns)]
     np.savetxt(folder / "compliance.txt", np.column_stack(data), header=" ".join(columns), comments="", fmt="%.12e")
 
 
