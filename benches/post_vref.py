@@ -56,8 +56,8 @@ def vref_figures(vref, current):
 
 
 def main():
-    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "vref.txt"), ["v-sweep", "i(vcell)"])
-    return vref_figures(table["v-sweep"], table["i(vcell)"])
+    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "vref.txt"), ["vref_v", "i(vcell)"])
+    return vref_figures(table["vref_v"], table["i(vcell)"])
 
 
 if __name__ == "__main__":

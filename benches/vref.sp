@@ -8,7 +8,8 @@
 
 * SWEPT DAC: REFERENCE, BIAS, ARRAY
 Vdd vdda 0 {vdd}
-Vref vref_src 0 {vref}
+* VREF ramps from 0 to 0.6 V over 60 ms, a quasi-static sweep (see SWEEP below)
+Vref vref_src 0 pwl(0 0 60m 0.6)
 Rref vref_src vref 1k
 XREF vdda 0 vref ibn ibc ibs refgen
 XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
@@ -103,7 +104,14 @@ XPMSB pmsb_d pmsb_g pmsb_s pmsb_b sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 a
 
 .control
 set num_threads=1
-op
+* SWEEP
+* A slow ramp, not a DC sweep: every DC point of the reference falls back to gmin stepping, about 160 s for 121
+* points at tt, while a transient point starts from the one before. At most 0.6 mV of VREF a step. The headroom
+* copy's supply and VREF stay put, so its margins below are its operating point, read at the ramp's end.
+* reltol 1e-5: at the default the transient's full scale at 0.5 V read 0.26 % low; at 1e-5 the slope
+* I_FS/VREF agrees with the DC sweep's within 0.002 % for ramps of 20 to 240 ms (run at tt).
+option reltol=1e-5
+tran 60u 60m 0 60u
 let margin_mr_v = @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "margin_mr_v = $&margin_mr_v"
 let margin_mrc_v = @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xpmrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -153,10 +161,9 @@ let ota_margins[2] = margin_mcb_v
 let ota_margins[3] = margin_msb_v
 let ota_out_margin_v = vecmin(ota_margins)
 echo "ota_out_margin_v = $&ota_out_margin_v"
-* SWEEP
-dc Vref 0 0.6 5m
+let vref_v = v(vref_src)
 set wr_singlescale
 set wr_vecnames
-wrdata vref.txt i(vcell)
+wrdata vref.txt vref_v i(vcell)
 .endc
 .end

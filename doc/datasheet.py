@@ -574,11 +574,11 @@ def plot_vref(run, plt, out):
     for corner in run.corner_names():
         path = os.path.join(run.bench_dir("vref", corner), "vref.txt")
         try:
-            table = read_table(path, ["v-sweep", "i(vcell)"])
+            table = read_table(path, ["vref_v", "i(vcell)"])
         except MeasureError as error:
             run.note_missing(str(error))
             continue
-        axis.plot(table["v-sweep"], -table["i(vcell)"] * 1e6, label=corner)
+        axis.plot(table["vref_v"], -table["i(vcell)"] * 1e6, label=corner)
         drawn += 1
     if not drawn:
         plt.close(figure)

@@ -42,7 +42,7 @@ def fs_current(vref, offset=0.0, droop_above=None, droop=0.0):
 def test_vref_known_answer(tmp_path):
     # an offset of 2 uA is 1 % of 1 mA/V x VREF at VREF = 0.2 V, less its share at 0.5 V
     offset = 2e-6
-    write(tmp_path / "vref.txt", ["v-sweep", "i(vcell)"], [VREF, fs_current(VREF, offset)])
+    write(tmp_path / "vref.txt", ["time", "vref_v", "i(vcell)"], [VREF * 0.1, VREF, fs_current(VREF, offset)])
     code, figures = run_post("post_vref.py", tmp_path)
     assert code == 0
     # ratio(v) = 1e-3 + offset/v; reference 1e-3 + 4e-3 = 1.004e-3; edge where offset/v - 4e-6 = 1.004e-5
@@ -56,7 +56,7 @@ def test_vref_known_answer(tmp_path):
 
 
 def test_vref_factor_two_of_offset_moves_the_edge(tmp_path):
-    write(tmp_path / "vref.txt", ["v-sweep", "i(vcell)"], [VREF, fs_current(VREF, 4e-6)])
+    write(tmp_path / "vref.txt", ["time", "vref_v", "i(vcell)"], [VREF * 0.1, VREF, fs_current(VREF, 4e-6)])
     _, figures = run_post("post_vref.py", tmp_path)
     assert figures["vref_min_v"] == pytest.approx(4e-6 / (0.01 * 1.008e-3 + 8e-6), abs=0.01)
     assert figures["vref_min_v"] > 0.2
@@ -67,7 +67,7 @@ def test_vref_factor_two_of_offset_moves_the_edge(tmp_path):
 def test_vref_upper_edge_and_sign(tmp_path):
     # no offset; droop above 0.52 V: 1 % of 1 mA/V x v lost where 0.5 (v-0.52)^2 = 1e-5 v
     current = fs_current(VREF, droop_above=0.52, droop=0.5)
-    write(tmp_path / "vref.txt", ["v-sweep", "i(vcell)"], [VREF, -current])   # sign flipped: sourcing
+    write(tmp_path / "vref.txt", ["time", "vref_v", "i(vcell)"], [VREF * 0.1, VREF, -current])   # sign flipped: sourcing
     code, figures = run_post("post_vref.py", tmp_path)
     assert code == 0
     v = np.linspace(0.52, 0.6, 80001)
@@ -82,7 +82,7 @@ def test_vref_nearest_excursion_wins_in_both_orders(tmp_path, first, second):
     current = -fs_current(VREF)
     for dip in (first, second):
         current[np.argmin(np.abs(VREF - dip))] *= 0.97
-    write(tmp_path / "vref.txt", ["v-sweep", "i(vcell)"], [VREF, -current])
+    write(tmp_path / "vref.txt", ["time", "vref_v", "i(vcell)"], [VREF * 0.1, VREF, -current])
     _, figures = run_post("post_vref.py", tmp_path)
     assert 0.30 < figures["vref_min_v"] < 0.305
 
@@ -93,14 +93,14 @@ def test_vref_missing_file(tmp_path):
 
 
 def test_vref_garbled_file(tmp_path):
-    (tmp_path / "vref.txt").write_text("v-sweep i(vcell)\n0 0\n0.1 nonsense\n")
+    (tmp_path / "vref.txt").write_text("time vref_v i(vcell)\n0 0 0\n0.01 0.1 nonsense\n")
     code, figures = run_post("post_vref.py", tmp_path)
     assert code != 0 and not figures
 
 
 def test_vref_sweep_without_nominal_fails(tmp_path):
     v = np.linspace(0, 0.4, 81)
-    write(tmp_path / "vref.txt", ["v-sweep", "i(vcell)"], [v, fs_current(v)])
+    write(tmp_path / "vref.txt", ["time", "vref_v", "i(vcell)"], [v * 0.1, v, fs_current(v)])
     code, figures = run_post("post_vref.py", tmp_path)
     assert code != 0 and not figures
 
