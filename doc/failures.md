@@ -377,3 +377,22 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   constant (RFILT's 14 kohm and the replica's 1/g_m into the array's gates). Fix: RFILT halved to 7 kohm
   (tau 0.52 us): 6.58 us at (c) and 6.38 us at ss_n40C_1v62. It passes more of IBN's supply ripple to VBN:
   `ripple_1mhz` rose from 0.368 to 0.460 LSB at ss_n40C_1v62 and from 0.303 to 0.355 LSB at (a).
+
+## DC operating points of the reference (Revision 3)
+
+- **Every DC point of the reference falls back to gmin stepping.** Found with scratch decks of refgen alone
+  (pins held at 1.07 V, schematic, tt): plain Newton stops after its iteration limit with every node voltage
+  already equal, to six digits, to the solution that dynamic gmin stepping then reaches in about 590
+  iterations (1141 at ss_n40C_1v62, 451 at ff_125C_1v98). The stall needs one of two loops closed: the
+  start-up injector MSI of `ota_bias` feeding VGN, or the slew assist's switch MAS of `ota_fc` on the gate
+  line. With MSI's drain taken off VGN and MAS's drain off the gate line, Newton converges in 13 iterations;
+  with either loop closed it does not, whatever the tolerances (abstol up to 1e-8, reltol 1e-2), the solver
+  (KLU or Sparse), gmin or iteration limits. Both switches are off at the solution (34 pA and 2 pA). Starting
+  from the solution (every node set with .nodeset, or shifted by up to 30 mV) Newton converges in 5 to 7
+  iterations, so the failure is on the way from the cold start. In a DC sweep every point after a stepped one
+  steps again, even 0.1 mV on, while a sweep whose first point converged plainly needs 5 iterations a point.
+  Not fixed in the circuit: MSI narrowed to 0.5 um converged at tt only; a resistor in series with its
+  drain (10 kohm to 1 Mohm) at tt only with 1 Mohm; .nodeset of the bias and gate-line nodes at tt's values
+  failed at ss and ff, whose values differ by up to 0.4 V. What was done instead: `compliance` and `vref`,
+  the two DC sweeps, became slow transient ramps (12 and 10 to 20 s a corner in place of 120 to 390 s, same
+  figures: compliance 0.4974 V against the sweep's 0.4973 V at tt, I_FS/VREF within 0.002 %).
