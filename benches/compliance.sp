@@ -7,7 +7,7 @@
 VDDA vdda 0 {vdd}
 VREF vref_source 0 {vref}
 RREF vref_source vref 1k
-XREF vdda 0 vref ibn ibc ibs refgen
+XREF vdda 0 vref ibn ibc ibs 0 vdda refgen
 
 * BIAS
 XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc

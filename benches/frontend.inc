@@ -15,6 +15,10 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 120n 0 120.5n {vdd})
 Rrst rst_src rst_n 50
 
+* POWER-DOWN, HELD LOW
+Vpd pd_src 0 0
+Rpd pd_src pd 50
+
 * DATA INPUTS
 Rd7 d7_src d7 50
 Rd6 d6_src d6 50
@@ -38,4 +42,4 @@ Vrn loadn_r loadn 0
 CLn vsup loadn 2p
 
 * DUT
-Xdut vdda 0 vref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 ioutp ioutn idac8
+Xdut vdda 0 vref clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 ioutp ioutn idac8

@@ -9,11 +9,11 @@ rreference vreference_source vref 1k
 * REFERENCE LOOP, BROKEN AT THE GATE LINE
 * refgen's three blocks, instantiated here so that the probe can sit between the OTA output and the gate
 * line of the reference and its mirrors; SENSE on the OTA's non-inverting input, as in refgen
-xob vdda 0 vgp vct vgn vcn vcp vgs ota_bias
+xob vdda 0 vgp vct vgn vcn vcp vgs 0 vdda ota_bias
 xota vdda 0 sense vref out vgp vcp vct vgn vgs vcn vlow ota_fc
 vprobe out gate dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
-xvi vdda 0 gate sense ibn_ref ibc ibs vlow vi_ref
+xvi vdda 0 gate sense ibn_ref ibc ibs vlow vdda 0 vi_ref
 vibn ibn_ref ibn 0
 
 * NEXT STAGE

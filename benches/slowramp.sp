@@ -12,7 +12,7 @@ Rsup vsup vdda 0.1
 Vref vref_src 0 {vref}
 Rref vref_src vref 1k
 
-XREF vdda 0 vref ibn ibc ibs refgen
+XREF vdda 0 vref ibn ibc ibs 0 vdda refgen
 XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 * CORE, CLOCK HELD AT FULL SCALE

@@ -6,7 +6,7 @@
 VDDA vdda 0 {vdd}
 VREF vref_source 0 {vref}
 RREF vref_source vref 1k
-XREF vdda 0 vref ibn ibc ibs refgen
+XREF vdda 0 vref ibn ibc ibs 0 vdda refgen
 
 * BIAS AND CORE
 * Cell 0 is on at both codes; cells 18 to 1 follow the steering levels below.

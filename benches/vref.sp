@@ -10,7 +10,7 @@
 Vdd vdda 0 {vdd}
 Vref vref_src 0 {vref}
 Rref vref_src vref 1k
-XREF vdda 0 vref ibn ibc ibs refgen
+XREF vdda 0 vref ibn ibc ibs 0 vdda refgen
 XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc
 
 * CORE, CLOCK HELD AT FULL SCALE
@@ -25,7 +25,7 @@ Vcell ioutp 0 {vdd - 0.51}
 * HEADROOM COPY AT THE TROUGH, PINS AT 1.07 V
 Vdd_hr vdda_hr 0 1.52
 Vref_hr vref_hr 0 {vref}
-XHR vdda_hr 0 vref_hr ibn_hr ibc_hr ibs_hr refgen
+XHR vdda_hr 0 vref_hr ibn_hr ibc_hr ibs_hr 0 vdda_hr refgen
 Vibn_hr ibn_hr 0 1.07
 Vibc_hr ibc_hr 0 1.07
 Vibs_hr ibs_hr 0 1.07

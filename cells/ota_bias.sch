@@ -61,8 +61,10 @@ T {0.2 pF holds SX low while VDDA ramps,
 so the injector fires} 900 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -300 0 0 {name=MSI W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1030 -200 1030 -300 {}
-N 1070 -300 1070 -330 {}
-N 1070 -330 1070 -380 {}
+N 1070 -330 1070 -350 {}
+C {lab_pin.sym} 1070 -350 0 1 {name=l200 sig_type=std_logic lab=INJ}
+N 1070 -300 1110 -300 {}
+C {lab_pin.sym} 1110 -300 0 1 {name=l201 sig_type=std_logic lab=VDDA}
 N 1070 -270 1070 -230 {}
 C {lab_pin.sym} 1070 -230 0 1 {name=l4 sig_type=std_logic lab=VGN}
 T {injector into the NMOS diode, off once SX is high;
@@ -177,3 +179,47 @@ C {lab_pin.sym} 3500 50 0 1 {name=l123 sig_type=std_logic lab=VSSA}
 N 3480 0 3460 0 {}
 C {lab_pin.sym} 3460 0 0 0 {name=l124 sig_type=std_logic lab=VSSA}
 T {80 kOhm, three times the sinks' RSA, RSB} 3590 -15 0 0 0.2 0.2 {}
+T {POWER-DOWN} 4100 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -330 0 0 {name=MPD_VGP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4180 -330 4160 -330 {}
+C {lab_pin.sym} 4160 -330 0 0 {name=l301 sig_type=std_logic lab=PDB}
+N 4220 -360 4220 -380 {}
+C {lab_pin.sym} 4220 -380 0 1 {name=l302 sig_type=std_logic lab=VDDA}
+N 4220 -300 4220 -280 {}
+C {lab_pin.sym} 4220 -280 0 1 {name=l303 sig_type=std_logic lab=VGP}
+N 4220 -330 4260 -330 {}
+C {lab_pin.sym} 4260 -330 0 1 {name=l304 sig_type=std_logic lab=VDDA}
+T {PD: VGP to VDDA, every PMOS copy off} 4290 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -170 0 0 {name=MPD_VGN W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4180 -170 4160 -170 {}
+C {lab_pin.sym} 4160 -170 0 0 {name=l305 sig_type=std_logic lab=PD}
+N 4220 -200 4220 -220 {}
+C {lab_pin.sym} 4220 -220 0 1 {name=l306 sig_type=std_logic lab=VGN}
+N 4220 -140 4220 -120 {}
+C {lab_pin.sym} 4220 -120 0 1 {name=l307 sig_type=std_logic lab=VSSA}
+N 4220 -170 4260 -170 {}
+C {lab_pin.sym} 4260 -170 0 1 {name=l308 sig_type=std_logic lab=VSSA}
+T {PD: VGN to VSSA, every sink and the slew assist's limiter off} 4290 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -10 0 0 {name=MPD_SX W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4180 -10 4160 -10 {}
+C {lab_pin.sym} 4160 -10 0 0 {name=l309 sig_type=std_logic lab=PD}
+N 4220 -40 4220 -60 {}
+C {lab_pin.sym} 4220 -60 0 1 {name=l310 sig_type=std_logic lab=SX}
+N 4220 20 4220 40 {}
+C {lab_pin.sym} 4220 40 0 1 {name=l311 sig_type=std_logic lab=VSSA}
+N 4220 -10 4260 -10 {}
+C {lab_pin.sym} 4260 -10 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+T {PD: SX held low, so the injector is armed for the wake-up} 4290 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 150 0 0 {name=MSE W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4180 150 4160 150 {}
+C {lab_pin.sym} 4160 150 0 0 {name=l313 sig_type=std_logic lab=PD}
+N 4220 120 4220 100 {}
+C {lab_pin.sym} 4220 100 0 1 {name=l314 sig_type=std_logic lab=VDDA}
+N 4220 180 4220 200 {}
+C {lab_pin.sym} 4220 200 0 1 {name=l315 sig_type=std_logic lab=INJ}
+N 4220 150 4260 150 {}
+C {lab_pin.sym} 4260 150 0 1 {name=l316 sig_type=std_logic lab=VDDA}
+T {in series with MSI: the armed injector draws nothing while PD is high;
+wide so that MSI alone sets the injected current} 4290 135 0 0 0.2 0.2 {}
+C {ipin.sym} -500 300 0 0 {name=p201 lab=PD}
+C {ipin.sym} -500 340 0 0 {name=p202 lab=PDB}

@@ -15,7 +15,7 @@ C {ipin.sym} -400 -300 0 0 {name=p8 lab=VLOW}
 T {REFERENCE: VREF ACROSS RREF} -100 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 -560 0 0 {name=RSR L=109.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 0 -590 0 -610 {}
-C {lab_pin.sym} 0 -610 0 1 {name=l9 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 0 -610 0 1 {name=l9 sig_type=std_logic lab=VDR}
 N 0 -530 0 -510 {}
 C {lab_pin.sym} 0 -510 0 1 {name=l10 sig_type=std_logic lab=SR}
 N -20 -560 -40 -560 {}
@@ -55,7 +55,7 @@ W = 5.73 um for matching} 90 -75 0 0 0.2 0.2 {}
 T {IBN} 600 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 700 -560 0 0 {name=RSN L=109.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 700 -590 700 -610 {}
-C {lab_pin.sym} 700 -610 0 1 {name=l23 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 700 -610 0 1 {name=l23 sig_type=std_logic lab=VDR}
 N 700 -530 700 -510 {}
 C {lab_pin.sym} 700 -510 0 1 {name=l24 sig_type=std_logic lab=SN}
 N 680 -560 660 -560 {}
@@ -96,7 +96,7 @@ leak about 1 uA hot with the gate at VDDA} 790 -75 0 0 0.2 0.2 {}
 T {IBC} 1300 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -560 0 0 {name=RSC L=220 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 1400 -590 1400 -610 {}
-C {lab_pin.sym} 1400 -610 0 1 {name=l38 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1400 -610 0 1 {name=l38 sig_type=std_logic lab=VDR}
 N 1400 -530 1400 -510 {}
 C {lab_pin.sym} 1400 -510 0 1 {name=l39 sig_type=std_logic lab=SC}
 N 1380 -560 1360 -560 {}
@@ -125,7 +125,7 @@ T {output cascode, as MNC} 1490 -255 0 0 0.2 0.2 {}
 T {IBS} 2000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -560 0 0 {name=RSS L=220 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 2100 -590 2100 -610 {}
-C {lab_pin.sym} 2100 -610 0 1 {name=l49 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2100 -610 0 1 {name=l49 sig_type=std_logic lab=VDR}
 N 2100 -530 2100 -510 {}
 C {lab_pin.sym} 2100 -510 0 1 {name=l50 sig_type=std_logic lab=SS}
 N 2080 -560 2060 -560 {}
@@ -154,7 +154,7 @@ T {output cascode, as MNC} 2190 -255 0 0 0.2 0.2 {}
 T {CASCODE BIAS VCR} 2700 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -560 0 0 {name=RSB L=216 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 2800 -590 2800 -610 {}
-C {lab_pin.sym} 2800 -610 0 1 {name=l60 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2800 -610 0 1 {name=l60 sig_type=std_logic lab=VDR}
 N 2800 -530 2800 -510 {}
 C {lab_pin.sym} 2800 -510 0 1 {name=l61 sig_type=std_logic lab=SB}
 N 2780 -560 2760 -560 {}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 2860 -200 0 1 {name=l70 sig_type=std_logic lab=VSSA}
 T {turnaround diode} 2890 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3500 -560 0 0 {name=RX L=56 model=res_high_po_0p69 spiceprefix=X mult=1}
 N 3500 -590 3500 -610 {}
-C {lab_pin.sym} 3500 -610 0 1 {name=l71 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3500 -610 0 1 {name=l71 sig_type=std_logic lab=VDR}
 N 3500 -530 3500 -510 {}
 C {lab_pin.sym} 3500 -510 0 1 {name=l72 sig_type=std_logic lab=RXS}
 N 3480 -560 3460 -560 {}
@@ -228,3 +228,30 @@ C {lab_pin.sym} 4200 -350 0 1 {name=l86 sig_type=std_logic lab=VDDA}
 T {5 x 1.8 pF to VDDA, none to VSSA: V_SG stays
 still under supply ripple; with the unit gates
 the dominant pole of the loop} 4290 -415 0 0 0.2 0.2 {}
+T {POWER-DOWN} 4100 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -150 0 0 {name=MPD_GATE W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4180 -150 4160 -150 {}
+C {lab_pin.sym} 4160 -150 0 0 {name=l301 sig_type=std_logic lab=PDB}
+N 4220 -180 4220 -200 {}
+C {lab_pin.sym} 4220 -200 0 1 {name=l302 sig_type=std_logic lab=VDDA}
+N 4220 -120 4220 -100 {}
+C {lab_pin.sym} 4220 -100 0 1 {name=l303 sig_type=std_logic lab=GATE}
+N 4220 -150 4260 -150 {}
+C {lab_pin.sym} 4260 -150 0 1 {name=l304 sig_type=std_logic lab=VDDA}
+T {PD: gate line to VDDA, else its MIM holds V_SG
+and the mirrors keep about 60 uA flowing} 4290 -165 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -260 0 0 {name=p201 lab=PDB}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 170 0 0 {name=MPD_HEAD W=300 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4180 170 4160 170 {}
+C {lab_pin.sym} 4160 170 0 0 {name=l321 sig_type=std_logic lab=PD}
+N 4220 140 4220 120 {}
+C {lab_pin.sym} 4220 120 0 1 {name=l322 sig_type=std_logic lab=VDDA}
+N 4220 200 4220 220 {}
+C {lab_pin.sym} 4220 220 0 1 {name=l323 sig_type=std_logic lab=VDR}
+N 4220 170 4260 170 {}
+C {lab_pin.sym} 4260 170 0 1 {name=l324 sig_type=std_logic lab=VDDA}
+T {PD: header of every degeneration resistor. With the gate line at VDDA the 25 lvt units
+still leak about 0.1 uA each at ff, 125 C; with VDR let go their V_SG turns negative.
+L = 0.5 um: off, it leaks pA where L = 0.15 um leaks uA; 300 um wide: about 3 mV
+drop at 75 uA, common to every branch, so the mirror ratios keep} 4290 155 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -220 0 0 {name=p202 lab=PD}

@@ -31,7 +31,7 @@ def circuit(title, header, netlist, root, seed=None, nominal=False, steered=Fals
               "VDDA vdda 0 {vdd}",
               "VREF vref_source 0 {vref} ac 1",
               "RREF vref_source vref 1k",
-              "XREF vdda 0 vref ibn ibc ibs refgen",
+              "XREF vdda 0 vref ibn ibc ibs 0 vdda refgen",
               "XBIAS vdda 0 ibn ibc ibs vbn vbc vswl 0 bias_casc",
               "",
               "* OUTPUT LEVEL",

@@ -3,13 +3,18 @@
 .include $ROOT/spice/refgen.spice
 .include $ROOT/spice/sw_bank.spice
 
-.subckt idac8 VDDA VSSA VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 IOUTP IOUTN
+.subckt idac8 VDDA VSSA VREF CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 IOUTP IOUTN
+
+* POWER-DOWN INPUT
+* inv_1 pair on VDDA: one light load on the PD pin, PD_INT and PDB to the analog leaves
+Xpd_invert PD VSSA VSSA VDDA VDDA PDB sky130_fd_sc_hd__inv_1
+Xpd_buffer PDB VSSA VSSA VDDA VDDA PD_INT sky130_fd_sc_hd__inv_1
 
 * REFERENCE
-Xref VDDA VSSA VREF IBN IBC IBS refgen
+Xref VDDA VSSA VREF IBN IBC IBS PD_INT PDB refgen
 
 * BIAS
-Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL VSSA bias_casc
+Xbias VDDA VSSA IBN IBC IBS VBN VBC VSWL PD_INT bias_casc
 
 * CORE: UNIT ARRAY, CASCODES AND SWITCH PAIRS
 Xarray VSSA VBN VBC

@@ -342,6 +342,7 @@ report and log. The GDS is not checked by KLayout's DRC or by LVS here.
 | VREF | input | 0.5 V, gate load only |
 | CLK | input | CMOS, 10 MHz; the register loads on the rising edge, the switches move on the falling edge |
 | RST_N | input | CMOS, asynchronous assert, synchronous release; the register then holds code 0 |
+| PD | input | CMOS on VDDA, active high: reference, bias and array off; the decoder and the drivers' latches keep the code, which comes back when PD falls |
 | D7..D0 | input | CMOS, sampled on the rising CLK edge |
 | IOUTP | output | sinks code x I_LSB |
 | IOUTN | output | sinks the rest of the full-scale current |
