@@ -1,5 +1,5 @@
 * idac8 powerdown: code 0xFF loaded after a 1 us supply ramp, the clock then held low; PD high from 11 us
-* to 19 us; the run ends 11 us after PD falls. Figures come from post_powerdown.py: the VDDA pin current in
+* to 25 us; the run ends 11 us after PD falls. Figures come from post_powerdown.py: the VDDA pin current in
 * standby, the time to turn the output off, the wake-up time and peak, and the full scale that comes back.
 
 .include $ROOT/spice/idac8.spice
@@ -26,7 +26,7 @@ Vrst rst_src 0 pwl(0 0 120n 0 120.5n {vdd})
 Rrst rst_src rst_n 50
 
 * POWER-DOWN
-Vpd pd_src 0 pwl(0 0 11u 0 11.0005u {vdd} 19u {vdd} 19.0005u 0)
+Vpd pd_src 0 pwl(0 0 11u 0 11.0005u {vdd} 25u {vdd} 25.0005u 0)
 Rpd pd_src pd 50
 
 * FULL SCALE
@@ -67,7 +67,10 @@ Xdut vdda 0 vref clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 ioutp ioutn idac8
 .save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl) v(xdut.gp18) v(xdut.gn18)
 .control
 set num_threads=1
-tran 1n 30u 0 10n
+* Gear: under trapezoidal integration the supply current through the MIMs to VDDA alternated by +-2 uA
+* from step to step in power-down (seen at ff_125C_1v98), which no window mean can undo.
+option method=gear
+tran 1n 36u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt i(vrp) i(vrn) i(vmeter)
