@@ -377,3 +377,30 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   constant (RFILT's 14 kohm and the replica's 1/g_m into the array's gates). Fix: RFILT halved to 7 kohm
   (tau 0.52 us): 6.58 us at (c) and 6.38 us at ss_n40C_1v62. It passes more of IBN's supply ripple to VBN:
   `ripple_1mhz` rose from 0.368 to 0.460 LSB at ss_n40C_1v62 and from 0.303 to 0.355 LSB at (a).
+
+## Power-down
+
+- **The gate line at VDDA did not turn the reference's mirrors off at ff 125 C.** The first cut pulled the
+  gate line (MPD_GATE) and the cascode gates VCR (a PMOS to VDDA on PDB) to VDDA, turned the OTA's bias off
+  (VGP to VDDA, VGN to VSSA) and disarmed the start-up injector. A scratch deck of the leaves with the clock
+  held at full scale read 2.93 uA from vi_ref and 2.72 uA from bias_casc in power-down at ff_125C_1v98
+  (0.05 and 0.03 uA from ota_bias and ota_fc). Each of the 25 lvt units of W/L 80/2 on the gate line leaks
+  0.14 uA at V_SG = 0 there (0.10 uA with its L = 0.5 um cascode off above it, since the cascode leaks more
+  than the unit and holds the node between them 0.15 V below VDDA), and bias_casc mirrors the leakage that
+  reaches IBC and IBS about four times over. Fix: a header MPD_HEAD (pfet_01v8, W/L 300/0.5) between VDDA and
+  every degeneration resistor, off in power-down, so the sources fall and the units' V_SG turns negative.
+  L = 0.15 um would leak 2.3 uA at ff 125 C by itself; at L = 0.5 um it leaks pA and drops 2.4 to 3.4 mV at
+  75 uA (ff to ss), common to every branch.
+- **The VCR pull-up fed the header's node round the switch.** With the header, vi_ref still drew 1.13 uA
+  and bias_casc 1.11 uA (operating point in power-down, ff_125C_1v98): the PMOS that held VCR at VDDA drove
+  1.1 uA through the four MDR diode units, reversed at V_SG = 0, into RX and the header's node, which then sat
+  only 42 mV below VDDA. Fix: the VCR pull-up is gone, and VCR follows the header's node. vi_ref then draws
+  17 nA, bias_casc 126 nA, ota_bias 20 nA and ota_fc 21 nA (same operating point); the header's node sits at
+  1.69 V.
+- **Standby missed at ff 125 C with the drivers of this build.** `powerdown` (whole circuit, schematic
+  leaves with the extracted core) reads 0.088, 0.069 and 3.33 uA at tt_27C_1v80, ss_n40C_1v62 and
+  ff_125C_1v98 against 2 uA. At ff the 19 drivers with their clock buffers draw 3.07 uA in power-down
+  (operating point of sw_bank with code 0xFF held and VSWL at its power-down level of 1.72 V; 4.18 uA at
+  VSWL = 1.08 V), the analog leaves 0.18 uA and the kit buffers about 0.03 uA. The fix is in the drivers'
+  leakage, not in the power-down path. Under trapezoidal integration the same run read 3.47 uA, with the
+  supply current alternating between 1.6 and 5.6 uA from one step to the next; the bench now runs Gear.
