@@ -241,7 +241,7 @@ C {lab_pin.sym} 4260 -150 0 1 {name=l304 sig_type=std_logic lab=VDDA}
 T {PD: gate line to VDDA, else its MIM holds V_SG
 and the mirrors keep about 60 uA flowing} 4290 -165 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -260 0 0 {name=p201 lab=PDB}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 170 0 0 {name=MPD_HEAD W=300 L=0.5 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 170 0 0 {name=MPD_HEAD W=900 L=0.5 nf=90 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 4180 170 4160 170 {}
 C {lab_pin.sym} 4160 170 0 0 {name=l321 sig_type=std_logic lab=PD}
 N 4220 140 4220 120 {}
@@ -252,6 +252,7 @@ N 4220 170 4260 170 {}
 C {lab_pin.sym} 4260 170 0 1 {name=l324 sig_type=std_logic lab=VDDA}
 T {PD: header of every degeneration resistor. With the gate line at VDDA the 25 lvt units
 still leak about 0.1 uA each at ff, 125 C; with VDR let go their V_SG turns negative.
-L = 0.5 um: off, it leaks pA where L = 0.15 um leaks uA; 300 um wide: about 3 mV
-drop at 75 uA, common to every branch, so the mirror ratios keep} 4290 155 0 0 0.2 0.2 {}
+L = 0.5 um: off, it leaks pA where L = 0.15 um leaks uA. 900 um wide: about 1 mV
+drop at 75 uA, common to every branch, so the mirror ratios keep; at 300 um its
+on-resistance, which follows VDDA, took IBN's 1 MHz ripple from 0.85 to 1.05 LSB at ss} 4290 155 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -220 0 0 {name=p202 lab=PD}

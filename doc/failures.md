@@ -389,8 +389,12 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   than the unit and holds the node between them 0.15 V below VDDA), and bias_casc mirrors the leakage that
   reaches IBC and IBS about four times over. Fix: a header MPD_HEAD (pfet_01v8, W/L 300/0.5) between VDDA and
   every degeneration resistor, off in power-down, so the sources fall and the units' V_SG turns negative.
-  L = 0.15 um would leak 2.3 uA at ff 125 C by itself; at L = 0.5 um it leaks pA and drops 2.4 to 3.4 mV at
-  75 uA (ff to ss), common to every branch.
+  L = 0.15 um would leak 2.3 uA at ff 125 C by itself; at L = 0.5 um it leaks pA.
+- **A 300 um header passed supply ripple to IBN.** At W = 300 um the header dropped 2.4 to 3.4 mV at
+  75 uA (ff to ss), and its on-resistance, set by a V_GS that follows VDDA, moved the mirrors' sources
+  under ripple: `loop` read IBN's 1 MHz ripple at 1.053 LSB at ss_n40C_1v62 against 0.847 LSB without
+  the header (0.582 against 0.574 at ff_125C_1v98). Fix: W = 900 um (about 1 mV drop), 0.892 LSB at
+  ss_n40C_1v62.
 - **The VCR pull-up fed the header's node round the switch.** With the header, vi_ref still drew 1.13 uA
   and bias_casc 1.11 uA (operating point in power-down, ff_125C_1v98): the PMOS that held VCR at VDDA drove
   1.1 uA through the four MDR diode units, reversed at V_SG = 0, into RX and the header's node, which then sat
