@@ -1,5 +1,5 @@
-* idac8 powerdown: code 0xFF loaded after a 1 us supply ramp, the clock then held low; PD high from 11 us
-* to 25 us; the run ends 11 us after PD falls. Figures come from post_powerdown.py: the VDDA pin current in
+* idac8 powerdown: code 0xFF loaded after a 1 us supply ramp, the clock then held low; PD high from 9 us
+* to 21 us; the run ends 9 us after PD falls. Figures come from post_powerdown.py: the VDDA pin current in
 * standby, the time to turn the output off, the wake-up time and peak, and the full scale that comes back.
 
 .include $ROOT/spice/idac8.spice
@@ -26,7 +26,7 @@ Vrst rst_src 0 pwl(0 0 120n 0 120.5n {vdd})
 Rrst rst_src rst_n 50
 
 * POWER-DOWN
-Vpd pd_src 0 pwl(0 0 11u 0 11.0005u {vdd} 25u {vdd} 25.0005u 0)
+Vpd pd_src 0 pwl(0 0 9u 0 9.0005u {vdd} 21u {vdd} 21.0005u 0)
 Rpd pd_src pd 50
 
 * FULL SCALE
@@ -70,7 +70,7 @@ set num_threads=1
 * Gear: under trapezoidal integration the supply current through the MIMs to VDDA alternated by +-2 uA
 * from step to step in power-down (seen at ff_125C_1v98), which no window mean can undo.
 option method=gear
-tran 1n 36u 0 10n
+tran 1n 30u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt i(vrp) i(vrn) i(vmeter)
