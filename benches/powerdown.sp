@@ -67,8 +67,8 @@ Xdut vdda 0 vref clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 ioutp ioutn idac8
 .save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl) v(xdut.gp18) v(xdut.gn18)
 .control
 set num_threads=1
-* Gear: under trapezoidal integration the supply current through the MIMs to VDDA alternated by +-2 uA
-* from step to step in power-down (seen at ff_125C_1v98), which no window mean can undo.
+* Gear: under trapezoidal integration the VDDA pin current alternated by +-2 uA from step to step in
+* power-down at ff_125C_1v98. The window mean agreed with Gear's within 0.03 %, but the waveform could not be read.
 option method=gear
 tran 1n 30u 0 20n
 set wr_singlescale

@@ -402,9 +402,8 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   17 nA, bias_casc 126 nA, ota_bias 20 nA and ota_fc 21 nA (same operating point); the header's node sits at
   1.69 V.
 - **Standby missed at ff 125 C with the drivers of this build.** `powerdown` (whole circuit, schematic
-  leaves with the extracted core) reads 0.088, 0.069 and 3.33 uA at tt_27C_1v80, ss_n40C_1v62 and
+  leaves with the extracted core) reads 0.110, 0.086 and 3.36 uA at tt_27C_1v80, ss_n40C_1v62 and
   ff_125C_1v98 against 2 uA. At ff the 19 drivers with their clock buffers draw 3.07 uA in power-down
   (operating point of sw_bank with code 0xFF held and VSWL at its power-down level of 1.72 V; 4.18 uA at
   VSWL = 1.08 V), the analog leaves 0.18 uA and the kit buffers about 0.03 uA. The fix is in the drivers'
-  leakage, not in the power-down path. Under trapezoidal integration the same run read 3.47 uA, with the
-  supply current alternating between 1.6 and 5.6 uA from one step to the next; the bench now runs Gear.
+  leakage, not in the power-down path.
