@@ -88,13 +88,6 @@ box values 0 0 0 0
 set p [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
 dict set p w 5; dict set p l 8; dict set p nf 26; dict set p guard 0; dict set p botc 0
 sky130::sky130_fd_pr__pfet_01v8_lvt_draw $p
-foreach length {14.875 25 30} {
-    load bias_casc_res_[string map {. p} $length]
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-    dict set p l $length; dict set p guard 0
-    sky130::sky130_fd_pr__res_high_po_1p41_draw $p
-}
 load bias_casc_mim
 box values 0 0 0 0
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -237,30 +230,37 @@ if {$units(R) != 10 || $units(V) != 4} {puts stderr "placement: $units(R) replic
 puts "placement: the replica's 10 units and the diodes' 4 have their centroid at the unit block's centre"
 
 # TIER 1: POLY RESISTORS
-# res_high_po W = 1.41 in vertical segments on a 3 um pitch, joined in series by metal1 at alternate ends;
-# an even count puts both ends at the bottom. RFILT 29.75 = 2 x 14.875, RVOV 240 = 8 x 30,
-# RSHIFT 150 = 6 x 25 (the kit's extraction adds the contact heads as the schematic's L does).
+# Each resistor is one res_high_po W = 1.41 device drawn by the kit's generator as a serpentine of
+# vertical segments (an even count, so both contact heads sit at the bottom), as one device: separate
+# segments would add a contact head each (about 1.2 um of body at W = 1.41, 3.5 % on RVOV). Magic counts
+# the bends of a serpentine short, so each segment's l was set by extracting the drawn device until it gave
+# the schematic's L: RFILT L 29.75 as 2 x 14.74, RVOV L 240 as 8 x 30.565, RSHIFT L 150 as 6 x 25.56 (the
+# match checks L within 1 %).
 set xr 158.0
-foreach {name length count end_a end_b} {RFILT 14.875 2 IBN VBN RVOV 30 8 vov_top vov_foot RSHIFT 25 6 VDDA swl_gate} {
-    set cell bias_casc_res_[string map {. p} $length]
-    set length [expr {double($length)}]
-    set yc [expr {$dev_y + $length / 2 + 2.2}]
-    set y_top [expr {$yc + $length / 2 + 1.0}]
-    set y_bot [expr {$yc - $length / 2 - 1.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$xr + $i * 3.0}]
-        place $cell $x $yc
-        if {$i < $count - 1} {
-            set y [expr {$i % 2 ? $y_bot : $y_top}]
-            rect metal1 [expr {$x - 0.6}] [expr {$y - 0.3}] [expr {$x + 3.6}] [expr {$y + 0.3}]
-        }
+foreach {name length count end_a end_b} {RFILT 14.74 2 IBN VBN RVOV 30.565 8 vov_top vov_foot RSHIFT 25.56 6 VDDA swl_gate} {
+    set cell bias_casc_[string tolower $name]
+    load $cell
+    box values 0 0 0 0
+    set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+    dict set p l $length; dict set p nx $count; dict set p snake 1; dict set p guard 0
+    sky130::sky130_fd_pr__res_high_po_1p41_draw $p
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    load bias_casc_drawn
+    puts [format "%s: %d segments of L = %.3f um" $name $count $length]
+    set half_w [expr {($bx1 - $bx0) / 400.0}]
+    set half_h [expr {($by1 - $by0) / 400.0}]
+    set xc [expr {$xr + $half_w}]
+    place $cell $xc [expr {$dev_y + $half_h}]
+    # contact heads (1.41 x 2.16 um at the bottom corners): mcon and metal1 over each, via1, riser
+    foreach end [list $end_a $end_b] x0 [list $xr [expr {$xr + 2 * $half_w - 1.41}]] {
+        rect viali [expr {$x0 + 0.08}] [expr {$dev_y + 0.085}] [expr {$x0 + 1.33}] [expr {$dev_y + 2.07}]
+        rect metal1 [expr {$x0 + 0.05}] [expr {$dev_y + 0.0}] [expr {$x0 + 1.36}] [expr {$dev_y + 2.16}]
+        set xv [expr {$x0 + 0.705}]
+        via1 $xv [expr {$dev_y + 0.5}]
+        riser $end $xv [expr {$dev_y + 0.75}]
     }
-    via1 $xr $y_bot
-    riser $end_a $xr [expr {$y_bot + 0.25}]
-    set x [expr {$xr + ($count - 1) * 3.0}]
-    via1 $x $y_bot
-    riser $end_b $x [expr {$y_bot + 0.25}]
-    set xr [expr {$xr + $count * 3.0 + 2.0}]
+    set xr [expr {$xr + 2 * $half_w + 3.0}]
 }
 
 # TIER 1: SMALL NMOS
