@@ -377,3 +377,17 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   constant (RFILT's 14 kohm and the replica's 1/g_m into the array's gates). Fix: RFILT halved to 7 kohm
   (tau 0.52 us): 6.58 us at (c) and 6.38 us at ss_n40C_1v62. It passes more of IBN's supply ripple to VBN:
   `ripple_1mhz` rose from 0.368 to 0.460 LSB at ss_n40C_1v62 and from 0.303 to 0.355 LSB at (a).
+
+## Bias layout
+
+- **Resistors drawn as separate straight segments read 3.5 % high.** RVOV (L 240) as eight 30 um segments,
+  RSHIFT (L 150) as six of 25 and RFILT as two, joined in series by metal1, matched the schematic in L, but
+  the kit's model gives every device its own contact head (about 1.2 um of body at W = 1.41): `bias_alone`
+  at tt_27C_1v80 read VBC 1.3127 V and vbc_src 0.5537 V extracted against 1.2976 and 0.5407 V on the
+  schematic, and VSWL 12 mV low. Segments shortened to keep the total resistance failed the match, which
+  compares L. Fix: each resistor is one serpentine device from the kit's generator, its segment length set
+  by extracting it until L came out at the schematic's (29.75, 240.15, 149.91 um): VBC 1.2978 V, vbc_src
+  0.5410 V, VSWL 0.7813 V extracted against 1.2976, 0.5407 and 0.7809 V on the schematic.
+- **Integer halves in the layout script.** A first cut computed W/2 and L/2 in Tcl with integer sizes
+  (W = 1, L = 1), which gives 0: HOLD_SENSE, HOLD_SWITCH, MPD_VBC's gate and KEEPER's strips missed their
+  wires, and the match reported 26 nets against 16. Fix: sizes taken as doubles before any half is taken.
