@@ -35,6 +35,12 @@ proc track_y {net} {
     if {$k < 0} {puts stderr "no track for net $net"; exit 1}
     return [expr {$::track_y0 + $k * $::track_pitch + $::track_h / 2}]
 }
+# a track runs only between its outermost connections (drawn at the end)
+proc use_track {net x} {
+    if {![info exists ::track_x0($net)]} {set ::track_x0($net) $x; set ::track_x1($net) $x}
+    set ::track_x0($net) [expr {min($::track_x0($net), $x)}]
+    set ::track_x1($net) [expr {max($::track_x1($net), $x)}]
+}
 # metal1 pad and via1 centred on (x, y)
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
@@ -43,6 +49,7 @@ proc via1 {x y} {
 # metal2 from (x, top) straight down to the track of net, via2 there
 proc riser {net x top} {
     set yt [track_y $net]
+    use_track $net $x
     rect metal2 [expr {$x - 0.13}] [expr {$yt - 0.24}] [expr {$x + 0.13}] $top
     rect metal2 [expr {$x - 0.15}] [expr {$yt - 0.24}] [expr {$x + 0.15}] [expr {$yt + 0.24}]
     rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
@@ -56,6 +63,7 @@ proc via2 {x y} {
 proc strap {net x0 x1 top} {
     set yt [track_y $net]
     set xc [expr {($x0 + $x1) / 2}]
+    use_track $net $xc
     rect metal4 $x0 [expr {$yt - 0.25}] $x1 $top
     rect metal3 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
     rect via3 [expr {$xc - 0.16}] [expr {$yt - 0.16}] [expr {$xc + 0.16}] [expr {$yt + 0.16}]
@@ -97,12 +105,9 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
 load bias_casc_drawn
 
 # TRACK BUNDLE AND PINS
-foreach net $nets {
-    set yt [track_y $net]
-    rect metal3 $x_left [expr {$yt - $track_h / 2}] $x_right [expr {$yt + $track_h / 2}]
-}
 foreach {name x} {VSSA -12.5 VDDA -11.5 IBN -10.5 IBC -9.5 IBS -8.5 PD -7.5 VSWL -6.5 VBN -2.1 VBC 400.6} {
     set yt [track_y $name]
+    use_track $name $x
     rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$yt + 0.24}]
     rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
     pin $name metal2 $x 0.2
@@ -110,6 +115,7 @@ foreach {name x} {VSSA -12.5 VDDA -11.5 IBN -10.5 IBC -9.5 IBS -8.5 PD -7.5 VSWL
 # VSSA track to the strap at both ends
 foreach x {-12.5 411.0} {
     set yt [track_y VSSA]
+    use_track VSSA $x
     rect metal2 [expr {$x - 0.15}] [expr {$yt - 0.24}] [expr {$x + 0.15}] [expr {$strap_y + 1.0}]
     rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
     via1 $x [expr {$strap_y + 0.75}]
@@ -182,14 +188,14 @@ for {set row 0} {$row < 9} {incr row} {
 # straps, taps and spines
 for {set row 1} {$row < 9} {incr row} {
     set y [expr {$uy + $row * $tile_y}]
-    rect metal1 [expr {$ux - 16.0}] $y [expr {$ux + 150.5}] [expr {$y + 1.5}]
+    rect metal1 [expr {$ux - 9.0}] $y [expr {$ux + 150.5}] [expr {$y + 1.5}]
     rect psd [expr {$ux - 3.0}] [expr {$y + 0.2}] [expr {$ux + 148.0}] [expr {$y + 1.3}]
     rect locali [expr {$ux - 2.8}] [expr {$y + 0.35}] [expr {$ux + 147.8}] [expr {$y + 1.15}]
     rect psc [expr {$ux - 2.8}] [expr {$y + 0.4}] [expr {$ux + 147.8}] [expr {$y + 1.1}]
     rect viali [expr {$ux - 2.8}] [expr {$y + 0.45}] [expr {$ux + 147.8}] [expr {$y + 1.05}]
 }
 set unit_top [expr {$uy + 9 * $tile_y}]
-rect metal1 [expr {$ux - 16.0}] $uy [expr {$ux - 7.0}] $unit_top
+rect metal1 [expr {$ux - 9.0}] $uy [expr {$ux - 7.0}] $unit_top
 rect metal1 [expr {$ux + 147.5}] $uy [expr {$ux + 150.5}] $unit_top
 # channel tracks down to the bundle
 foreach key [array names top] {
@@ -208,6 +214,7 @@ for {set row 1} {$row <= 7} {incr row} {
 foreach net {IBN vov_top vov_foot} {
     set xs [expr {$ux + [dict get $spine_x $net]}]
     set yt [track_y $net]
+    use_track $net $xs
     rect metal2 [expr {$xs - 0.3}] [expr {$yt - 0.24}] [expr {$xs + 0.3}] $spine_top($net)
     rect via2 [expr {$xs - 0.14}] [expr {$yt - 0.14}] [expr {$xs + 0.14}] [expr {$yt + 0.14}]
 }
@@ -360,7 +367,7 @@ set x0 4.0
 set pattern {A B C A B C A C B A C B A}
 set owner {A pdiode B vov_top C VBC}
 set line_nets {VDDA pdiode vov_top VBC}
-set strap_x {VDDA -13.0 pdiode -11.5 vov_top -10.0 VBC -8.5}
+set strap_x {VDDA -13.5 pdiode -12.5 vov_top -11.5 VBC -10.5} ;# metal4 straps, 0.5 wide, clear of the spine
 set x26 [expr {$x0 + 26 * $finger_pitch}]
 foreach {kind want} {A 20 B 16 C 16} {
     if {4 * [llength [lsearch -all $pattern $kind]] != $want} {puts stderr "pattern: $kind"; exit 1}
@@ -372,7 +379,7 @@ for {set row 0} {$row < 4} {incr row} {
         set yl [expr {$y0 + [lsearch -exact $line_nets $net] * 1.0}]
         set xs [dict get $strap_x $net]
         rect metal3 [expr {$xs - 0.25}] $yl [expr {$x26 + 1.5}] [expr {$yl + 0.5}]
-        via3 [expr {$xs + 0.5}] [expr {$yl + 0.25}]
+        via3 [expr {$xs + 0.25}] [expr {$yl + 0.25}]
         set line_y($row,$net) [expr {$yl + 0.25}]
     }
     for {set strip 0} {$strip <= 26} {incr strip} {
@@ -409,25 +416,40 @@ set t2_top [expr {$t2 + 3 * $row_pitch + 12.0}]
 rect nwell [expr {$x0 - 2.0}] [expr {$t2 + 4.2}] [expr {$x26 + 2.0}] $t2_top
 foreach net $line_nets {
     set xs [dict get $strap_x $net]
-    strap $net $xs [expr {$xs + 1.0}] [expr {$line_y(3,$net) + 0.25}]
+    strap $net $xs [expr {$xs + 0.5}] [expr {$line_y(3,$net) + 0.25}]
 }
 
 # TIER 3: MIM CAPACITORS
-# 30 x 30 um each, bottom plate (metal3) brought up to metal4 at the generator's right edge. Each plate
-# comes down to its track on its own metal4 strap.
+# 30 x 30 um each, bottom plate (metal3) brought up to metal4 at the generator's right edge. CVBC and
+# CVOV sit over the PMOS rows: their top plates drop on short metal4 straps to the top row's VBC and
+# vov_top lines, since a 120 um strap to the bundle added about 0.1 pF each on VBC, and the start-up
+# order depends on how fast VBC rises. The other plates come down to their tracks on metal4 straps.
 set t3 [expr {$t2_top + 1.5}]
-set caps {CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CSRC vbc_src VSSA CSRC vbc_src VSSA
-          CVOV vov_top VSSA CVOV vov_top VSSA CSWL VSWL VDDA CSWL VSWL VDDA CSWL VSWL VDDA}
+set caps {CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CVOV vov_top VSSA CVOV vov_top VSSA
+          CSRC vbc_src VSSA CSRC vbc_src VSSA CSWL VSWL VDDA CSWL VSWL VDDA CSWL VSWL VDDA}
 set i 0
 foreach {name top_net bottom_net} $caps {
     set xc [expr {2.0 + 16.0 + $i * 33.0}]
     set yc [expr {$t3 + 15.3}]
     place bias_casc_mim $xc $yc
-    strap $top_net [expr {$xc - 0.5}] [expr {$xc + 0.5}] $yc
+    if {[info exists line_y(3,$top_net)]} {
+        if {$xc > $x26} {puts stderr "$name is beyond the PMOS rows' lines"; exit 1}
+        rect metal4 [expr {$xc - 0.5}] [expr {$line_y(3,$top_net) - 0.25}] [expr {$xc + 0.5}] $yc
+        via3 $xc $line_y(3,$top_net)
+    } else {
+        strap $top_net [expr {$xc - 0.5}] [expr {$xc + 0.5}] $yc
+    }
     strap $bottom_net [expr {$xc + 15.45}] [expr {$xc + 15.89}] [expr {$yc - 14.0}]
     incr i
 }
 set top_y [expr {$t3 + 30.6}]
+
+# TRACKS
+foreach net $nets {
+    if {![info exists track_x0($net)]} {puts stderr "track $net has no connection"; exit 1}
+    set yt [track_y $net]
+    rect metal3 [expr {$track_x0($net) - 0.5}] [expr {$yt - $track_h / 2}] [expr {$track_x1($net) + 0.5}] [expr {$yt + $track_h / 2}]
+}
 
 # OUTPUT
 flatten bias_casc
