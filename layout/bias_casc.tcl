@@ -94,7 +94,7 @@ device bias_casc_unit nfet_01v8 2.5 10
 load bias_casc_pmirror
 box values 0 0 0 0
 set p [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
-dict set p w 5; dict set p l 8; dict set p nf 26; dict set p guard 0; dict set p botc 0
+dict set p w 20; dict set p l 8; dict set p nf 26; dict set p guard 0; dict set p botc 0
 sky130::sky130_fd_pr__pfet_01v8_lvt_draw $p
 load bias_casc_mim
 box values 0 0 0 0
@@ -355,13 +355,18 @@ set tier1_right [expr {$xg + 1.0}]
 if {$tier1_right > 399.0} {puts stderr "tier 1 runs to x = $tier1_right, over the VBC pin"; exit 1}
 
 # TIER 2: PMOS MIRROR, INTERLEAVED
-# PIC_IN (A, 40 fingers), PIC_VOV (B, 32) and PIC_VBC (C, 32): W 5 L 8 fingers sharing gate (pdiode) and
-# source (VDDA), in four equal rows of 26 fingers. Each of a row's 13 drain strips serves two fingers, in
-# the order A B C A B C A C B A C B A, mirror-symmetric about the row's centre, so each device's centroid is
-# the row's centre: 5 A, 4 B and 4 C strips a row. Under each row, four metal3 lines (VDDA, pdiode,
-# vov_top, VBC) take the strips' metal2 stubs; they join metal4 straps at the left, down to the bundle.
+# PIC_IN (A, W 200), PIC_VOV (B, W 160) and PIC_VBC (C, W 160), L 8, sharing gate (pdiode) and source
+# (VDDA), in one row of 26 fingers of W 20 um (the sheet's W and L; its 5 um fingers merged four to one:
+# each finger's gate head over the n-well couples pdiode to VDDA by about 2.5 fF whatever its width, and
+# with 104 fingers in four rows that and the rows' lines slowed the mirror's start enough to raise the
+# supply ramp's peak full scale at tt). Each of the 13 drain strips serves two fingers, in the order
+# A B C A B C A C B A C B A, mirror-symmetric about the row's centre, so each device's centroid is the
+# row's centre: 5 A, 4 B and 4 C strips. Under the row, four metal3 lines (VDDA, pdiode, vov_top, VBC)
+# take the strips' metal2 stubs; they join metal4 straps at the left, down to the bundle.
 set t2 [expr {$unit_top + 2.5}]
-set row_pitch 12.5
+set finger_w 20.0
+set mirror_rows 1
+set row_pitch [expr {$finger_w + 8.5}]
 set finger_pitch 8.29
 set x0 4.0
 set pattern {A B C A B C A C B A C B A}
@@ -369,12 +374,14 @@ set owner {A pdiode B vov_top C VBC}
 set line_nets {VDDA pdiode vov_top VBC}
 set strap_x {VDDA -13.5 pdiode -12.5 vov_top -11.5 VBC -10.5} ;# metal4 straps, 0.5 wide, clear of the spine
 set x26 [expr {$x0 + 26 * $finger_pitch}]
-foreach {kind want} {A 20 B 16 C 16} {
-    if {4 * [llength [lsearch -all $pattern $kind]] != $want} {puts stderr "pattern: $kind"; exit 1}
+foreach {kind want} {A 200 B 160 C 160} {
+    set got [expr {$mirror_rows * 2 * [llength [lsearch -all $pattern $kind]] * $finger_w}]
+    if {abs($got - $want) > 1e-9} {puts stderr "pattern: $kind has W $got, not $want"; exit 1}
 }
-for {set row 0} {$row < 4} {incr row} {
+set last [expr {$mirror_rows - 1}]
+for {set row 0} {$row < $mirror_rows} {incr row} {
     set y0 [expr {$t2 + $row * $row_pitch}]
-    place bias_casc_pmirror [expr {$x0 + 13 * $finger_pitch}] [expr {$y0 + 7.68}]
+    place bias_casc_pmirror [expr {$x0 + 13 * $finger_pitch}] [expr {$y0 + 6.0 + $finger_w / 2 + 0.18}]
     foreach net $line_nets {
         set yl [expr {$y0 + [lsearch -exact $line_nets $net] * 1.0}]
         set xs [dict get $strap_x $net]
@@ -385,14 +392,14 @@ for {set row 0} {$row < 4} {incr row} {
     for {set strip 0} {$strip <= 26} {incr strip} {
         set xk [expr {$x0 + $strip * $finger_pitch}]
         set net [expr {$strip % 2 ? [dict get $owner [lindex $pattern [expr {$strip / 2}]]] : "VDDA"}]
-        rect metal1 [expr {$xk - 0.13}] [expr {$y0 + 4.3}] [expr {$xk + 0.13}] [expr {$y0 + 5.3}]
+        rect metal1 [expr {$xk - 0.13}] [expr {$y0 + 4.3}] [expr {$xk + 0.13}] [expr {$y0 + 6.2}]
         rect via1 [expr {$xk - 0.13}] [expr {$y0 + 4.42}] [expr {$xk + 0.13}] [expr {$y0 + 4.68}]
         set yl $line_y($row,$net)
         rect metal2 [expr {$xk - 0.13}] [expr {$yl - 0.24}] [expr {$xk + 0.13}] [expr {$y0 + 4.75}]
         via2 $xk $yl
     }
     # gate bar across the row, down to pdiode at the right
-    set y_bar [expr {$y0 + 10.32}]
+    set y_bar [expr {$y0 + 6.0 + $finger_w + 0.32}]
     rect metal1 [expr {$x0 + 0.165}] [expr {$y_bar - 0.115}] [expr {$x26 + 1.03}] [expr {$y_bar + 0.115}]
     set xg [expr {$x26 + 0.9}]
     via1 $xg [expr {$y_bar + 0.135}]
@@ -400,7 +407,7 @@ for {set row 0} {$row < 4} {incr row} {
     rect metal2 [expr {$xg - 0.13}] [expr {$yl - 0.24}] [expr {$xg + 0.13}] [expr {$y_bar + 0.3}]
     via2 $xg $yl
     # n-tap above the gate bar, down to VDDA at the left
-    set yn [expr {$y0 + 11.1}]
+    set yn [expr {$y0 + 6.0 + $finger_w + 1.1}]
     rect nsd [expr {$x0 - 1.2}] [expr {$yn - 0.35}] [expr {$x26 + 0.5}] [expr {$yn + 0.35}]
     rect locali [expr {$x0 - 1.05}] [expr {$yn - 0.2}] [expr {$x26 + 0.35}] [expr {$yn + 0.2}]
     rect nsc [expr {$x0 - 1.05}] [expr {$yn - 0.15}] [expr {$x26 + 0.35}] [expr {$yn + 0.15}]
@@ -411,12 +418,20 @@ for {set row 0} {$row < 4} {incr row} {
     set yl $line_y($row,VDDA)
     rect metal2 [expr {$xt - 0.13}] [expr {$yl - 0.24}] [expr {$xt + 0.13}] [expr {$yn + 0.2}]
     via2 $xt $yl
+    # n-tap under the row too, on local interconnect only (the strips cross it on metal1), so that no
+    # diffusion of the 20 um fingers is more than 15 um from a tap; joined to VDDA at the left
+    set ys [expr {$y0 + 5.25}]
+    rect nsd [expr {$x0 - 1.2}] [expr {$ys - 0.3}] [expr {$x26 + 0.5}] [expr {$ys + 0.3}]
+    rect locali [expr {$x0 - 1.05}] [expr {$ys - 0.15}] [expr {$x26 + 0.35}] [expr {$ys + 0.15}]
+    rect nsc [expr {$x0 - 1.05}] [expr {$ys - 0.1}] [expr {$x26 + 0.35}] [expr {$ys + 0.1}]
+    rect viali [expr {$xt - 0.1}] [expr {$ys - 0.1}] [expr {$xt + 0.1}] [expr {$ys + 0.1}]
+    via1 $xt $ys
 }
-set t2_top [expr {$t2 + 3 * $row_pitch + 12.0}]
+set t2_top [expr {$t2 + $last * $row_pitch + 6.0 + $finger_w + 2.0}]
 rect nwell [expr {$x0 - 2.0}] [expr {$t2 + 4.2}] [expr {$x26 + 2.0}] $t2_top
 foreach net $line_nets {
     set xs [dict get $strap_x $net]
-    strap $net $xs [expr {$xs + 0.5}] [expr {$line_y(3,$net) + 0.25}]
+    strap $net $xs [expr {$xs + 0.5}] [expr {$line_y($last,$net) + 0.25}]
 }
 
 # TIER 3: MIM CAPACITORS
@@ -432,10 +447,10 @@ foreach {name top_net bottom_net} $caps {
     set xc [expr {2.0 + 16.0 + $i * 33.0}]
     set yc [expr {$t3 + 15.3}]
     place bias_casc_mim $xc $yc
-    if {[info exists line_y(3,$top_net)]} {
+    if {[info exists line_y($last,$top_net)]} {
         if {$xc > $x26} {puts stderr "$name is beyond the PMOS rows' lines"; exit 1}
-        rect metal4 [expr {$xc - 0.5}] [expr {$line_y(3,$top_net) - 0.25}] [expr {$xc + 0.5}] $yc
-        via3 $xc $line_y(3,$top_net)
+        rect metal4 [expr {$xc - 0.5}] [expr {$line_y($last,$top_net) - 0.25}] [expr {$xc + 0.5}] $yc
+        via3 $xc $line_y($last,$top_net)
     } else {
         strap $top_net [expr {$xc - 0.5}] [expr {$xc + 0.5}] $yc
     }

@@ -393,14 +393,16 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   wires, and the match reported 26 nets against 16. Fix: sizes taken as doubles before any half is taken.
 - **`powerup_peak` missed at tt with the bias extracted.** With the core and the bias both extracted,
   `powercycle` at tt_27C_1v80 read a ramp peak of 1.062 (first layout), against 1.030 with the bias's
-  schematic and the same extracted core; ss_n40C_1v62 1.000 and ff_125C_1v98 1.014 stay met. Read on VBN,
+  schematic and the same extracted core; ss_n40C_1v62 1.000 and ff_125C_1v98 1.014 stayed met. Read on VBN,
   VBC and the replica's drain: VBC rises about 8 % slower from 5.5 to 6.8 us, the replica cascode is
   starved longer and VBN overshoots its final value by 9 mV (5 mV on the schematic). Removing the
   extracted capacitances net by net from the bias's netlist: all of them 1.030, those on VBC 1.044, on
   pdiode 1.049, on VDDA 1.052, any other net 1.062 to 1.066. Two sources: the PMOS mirror's gate heads
-  over the n-well (about 2.5 fF a finger, 104 fingers, 459 fF of pdiode to VDDA, which holds the mirror's
-  V_SG down while the supply ramps), and 79 fF that Magic extracts between the plates of every 30 x 30 um
-  MIM beside the device itself (4 on VBC). Tried in the layout: tracks cut to their connections, CVBC and
-  CVOV on short straps to the PMOS rows' lines (VBC 689 to 611 fF): 1.064, no better. With the MIMs' plate
-  capacitance taken out of the extracted netlist by hand: 1.049. The row stays missed at tt until the
-  bias's start-up order gets more margin in the circuit (the layout cannot take the gate heads off).
+  over the n-well (about 2.5 fF a finger whatever its width, 104 fingers of 5 um in four rows: 459 fF of
+  pdiode to VDDA, which holds the mirror's V_SG down while the supply ramps), and 79 fF that Magic
+  extracts between the plates of every 30 x 30 um MIM beside the MIM device itself (a lone MIM extracted
+  alone shows it; 4 on VBC). Tried in the layout: (1) tracks cut to their connections, CVBC and CVOV on
+  short straps to the PMOS rows' lines (VBC 689 to 611 fF): 1.064, no better; (2) the mirror in one row of
+  26 fingers of 20 um (the sheet's W and L, fingers merged), with an n-tap under the row as well: pdiode
+  696 to 286 fF, VBC 611 to 495 fF: 1.0575. With the MIMs' plate capacitance taken out of that extracted
+  netlist by hand: 1.041, met. The rest of the miss is the extraction's MIM plate capacitance.
