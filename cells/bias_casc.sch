@@ -138,7 +138,7 @@ N 780 -30 780 40 {}
 T {1:1, 10 uA into the PMOS diode} 900 -75 0 0 0.20 0.20 {}
 N 780 -90 780 -300 {}
 C {lab_wire.sym} 780 -120 0 0 {name=l3 sig_type=std_logic lab=pdiode}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -330 0 1 {name=PIC_IN W=200 L=8 nf=40 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -330 0 1 {name=PIC_IN W=200 L=8 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -148,11 +148,13 @@ N 780 -360 780 -400 {}
 N 820 -330 860 -330 {}
 N 860 -330 860 -200 {}
 N 860 -200 780 -200 {}
-T {lvt diode, 5 um fingers, L = 8 um for
+T {lvt diode, 20 um fingers (one row with PIC_VOV
+and PIC_VBC, interleaved: fewer gate heads on
+the n-well hold pdiode to VDDA less), L = 8 um for
 output resistance: V_SG small enough
 for NIC_OUT at ss -40 C, 1.52 V} 900 -345 0 0 0.20 0.20 {}
 T {UNIT V_OV PLUS ABOUT 0.25 V} 1350 -520 0 0 0.30 0.30 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -330 0 0 {name=PIC_VOV W=160 L=8 nf=32 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -330 0 0 {name=PIC_VOV W=160 L=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -221,7 +223,7 @@ N 2760 -50 2760 40 {}
 T {2 x 1.8 pF on the follower's
 12 kohm output} 2850 -75 0 0 0.20 0.20 {}
 T {CASCODE BIAS VBC} 3050 -520 0 0 0.30 0.30 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -330 0 0 {name=PIC_VBC W=160 L=8 nf=32 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -330 0 0 {name=PIC_VBC W=160 L=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
