@@ -406,3 +406,11 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   26 fingers of 20 um (the sheet's W and L, fingers merged), with an n-tap under the row as well: pdiode
   696 to 286 fF, VBC 611 to 495 fF: 1.0575. With the MIMs' plate capacitance taken out of that extracted
   netlist by hand: 1.041, met. The rest of the miss is the extraction's MIM plate capacitance.
+- **Supply ripple on VBC doubled with the bias extracted.** `ripple` at tt_27C_1v80 (100 mV at 1 MHz on
+  VDDA, both blocks extracted) read VBC 8.47 mV p-p and `ripple_1mhz` 0.480 LSB, against 4.25 mV and
+  0.365 LSB with the bias's schematic. Removing the extracted capacitances net by net: those on pdiode
+  4.96 mV, on vov_top 6.41 mV, on VBC 7.71 mV, on VDDA 7.92 mV: the mirror's gate, loaded off the supply,
+  lags it and its V_SG carries the ripple. Tried: pdiode's line and track put beside VDDA only (and
+  swl_gate, which follows VDDA): 7.51 mV and 0.440 LSB, but the ramp peak of `powerup_peak` rose from
+  1.0575 to 1.0592, so the order was kept as it was. `ripple_1mhz` stays met; the VBC ripple budget
+  (1 mV, in `signoff/pending`) was already missed on the schematic.
