@@ -10,7 +10,7 @@ set internal_per_um 200
 # has them, so that straight metal2 tracks join the two when the block sits above the core on the same x.
 # Tier 1, on a VSSA strap with its substrate tap: the unit block (the array's own tile, in a dummy ring),
 # the poly resistors and the small NMOS; each rises on metal2 straight down to its tracks.
-# Tier 2: the three PMOS mirror devices interleaved in four rows in one n-well.
+# Tier 2: the three PMOS mirror devices interleaved in one row in an n-well.
 # Tier 3: the eleven MIM capacitors. Tiers 2 and 3 come down to the bundle on metal4 straps.
 set x_left -14.0
 set x_right 413.0
@@ -356,7 +356,7 @@ if {$tier1_right > 399.0} {puts stderr "tier 1 runs to x = $tier1_right, over th
 
 # TIER 2: PMOS MIRROR, INTERLEAVED
 # PIC_IN (A, W 200), PIC_VOV (B, W 160) and PIC_VBC (C, W 160), L 8, sharing gate (pdiode) and source
-# (VDDA), in one row of 26 fingers of W 20 um (the sheet's W and L; its 5 um fingers merged four to one:
+# (VDDA), in one row of 26 fingers of W 20 um (the sheet's W, L and fingers; a first cut had 5 um fingers:
 # each finger's gate head over the n-well couples pdiode to VDDA by about 2.5 fF whatever its width, and
 # with 104 fingers in four rows that and the rows' lines slowed the mirror's start enough to raise the
 # supply ramp's peak full scale at tt). Each of the 13 drain strips serves two fingers, in the order
@@ -436,9 +436,9 @@ foreach net $line_nets {
 
 # TIER 3: MIM CAPACITORS
 # 30 x 30 um each, bottom plate (metal3) brought up to metal4 at the generator's right edge. CVBC and
-# CVOV sit over the PMOS rows: their top plates drop on short metal4 straps to the top row's VBC and
-# vov_top lines, since a 120 um strap to the bundle added about 0.1 pF each on VBC, and the start-up
-# order depends on how fast VBC rises. The other plates come down to their tracks on metal4 straps.
+# CVOV sit over the PMOS row: their top plates drop on short metal4 straps to its VBC and vov_top lines
+# rather than on long ones to the bundle (less wiring on VBC, whose rise sets the start-up order). The
+# other plates come down to their tracks on metal4 straps.
 set t3 [expr {$t2_top + 1.5}]
 set caps {CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CVBC VBC VSSA CVOV vov_top VSSA CVOV vov_top VSSA
           CSRC vbc_src VSSA CSRC vbc_src VSSA CSWL VSWL VDDA CSWL VSWL VDDA CSWL VSWL VDDA}
