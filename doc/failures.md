@@ -426,3 +426,40 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   (operating point of sw_bank with code 0xFF held and VSWL at its power-down level of 1.72 V; 4.18 uA at
   VSWL = 1.08 V), the analog leaves 0.18 uA and the kit buffers about 0.03 uA. The fix is in the drivers'
   leakage, not in the power-down path.
+
+## Bias layout
+
+- **Resistors drawn as separate straight segments read 3.5 % high.** RVOV (L 240) as eight 30 um segments,
+  RSHIFT (L 150) as six of 25 and RFILT as two, joined in series by metal1, matched the schematic in L, but
+  the kit's model gives every device its own contact head (about 1.2 um of body at W = 1.41): `bias_alone`
+  at tt_27C_1v80 read VBC 1.3127 V and vbc_src 0.5537 V extracted against 1.2976 and 0.5407 V on the
+  schematic, and VSWL 12 mV low. Segments shortened to keep the total resistance failed the match, which
+  compares L. Fix: each resistor is one serpentine device from the kit's generator, its segment length set
+  by extracting it until L came out at the schematic's (29.75, 240.15, 149.91 um): VBC 1.2978 V, vbc_src
+  0.5410 V, VSWL 0.7813 V extracted against 1.2976, 0.5407 and 0.7809 V on the schematic.
+- **Integer halves in the layout script.** A first cut computed W/2 and L/2 in Tcl with integer sizes
+  (W = 1, L = 1), which gives 0: HOLD_SENSE, HOLD_SWITCH, MPD_VBC's gate and KEEPER's strips missed their
+  wires, and the match reported 26 nets against 16. Fix: sizes taken as doubles before any half is taken.
+- **`powerup_peak` missed at tt with the bias extracted.** With the core and the bias both extracted,
+  `powercycle` at tt_27C_1v80 read a ramp peak of 1.062 (first layout), against 1.030 with the bias's
+  schematic and the same extracted core; ss_n40C_1v62 1.000 and ff_125C_1v98 1.014 stayed met. Read on VBN,
+  VBC and the replica's drain: VBC rises about 8 % slower from 5.5 to 6.8 us, the replica cascode is
+  starved longer and VBN overshoots its final value by 9 mV (5 mV on the schematic). Removing the
+  extracted capacitances net by net from the bias's netlist: all of them 1.030, those on VBC 1.044, on
+  pdiode 1.049, on VDDA 1.052, any other net 1.062 to 1.066. Two sources: the PMOS mirror's gate heads
+  over the n-well (about 2.5 fF a finger whatever its width, 104 fingers of 5 um in four rows: 459 fF of
+  pdiode to VDDA, which holds the mirror's V_SG down while the supply ramps), and 79 fF that Magic
+  extracts between the plates of every 30 x 30 um MIM beside the MIM device itself (a lone MIM extracted
+  alone shows it; 4 on VBC). Tried in the layout: (1) tracks cut to their connections, CVBC and CVOV on
+  short straps to the PMOS rows' lines (VBC 689 to 611 fF): 1.064, no better; (2) the mirror in one row of
+  26 fingers of 20 um (the sheet's W and L, fingers merged), with an n-tap under the row as well: pdiode
+  696 to 286 fF, VBC 611 to 495 fF: 1.0575. With the MIMs' plate capacitance taken out of that extracted
+  netlist by hand: 1.041, met. The rest of the miss is the extraction's MIM plate capacitance.
+- **Supply ripple on VBC doubled with the bias extracted.** `ripple` at tt_27C_1v80 (100 mV at 1 MHz on
+  VDDA, both blocks extracted) read VBC 8.47 mV p-p and `ripple_1mhz` 0.480 LSB, against 4.25 mV and
+  0.365 LSB with the bias's schematic. Removing the extracted capacitances net by net: those on pdiode
+  4.96 mV, on vov_top 6.41 mV, on VBC 7.71 mV, on VDDA 7.92 mV: the mirror's gate, loaded off the supply,
+  lags it and its V_SG carries the ripple. Tried: pdiode's line and track put beside VDDA only (and
+  swl_gate, which follows VDDA): 7.51 mV and 0.440 LSB, but the ramp peak of `powerup_peak` rose from
+  1.0575 to 1.0592, so the order was kept as it was. `ripple_1mhz` stays met; the VBC ripple budget
+  (1 mV, in `signoff/pending`) was already missed on the schematic.
