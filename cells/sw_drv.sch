@@ -24,7 +24,10 @@ T {SLAVE LATCH} 1700 -420 0 0 0.4 0.4 {}
 T {ISOLATION INVERTERS} 2140 -420 0 0 0.4 0.4 {}
 T {LOW-SWING OUTPUT STAGE} 2580 -420 0 0 0.4 0.4 {}
 T {KEEPERS AND MASTER HOLD} -60 480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mclk_p
+T {Every PMOS is pfet_01v8_hvt for standby leakage: at ff 125 C a
+pfet_01v8 of L 0.15 leaks 15 to 460 nA off, the hvt 0.2 to 0.9 nA.
+The NMOS leak under 0.2 nA each and stay regular-Vt.} -60 1350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=Mclk_p
 W=0.84
 L=0.15
 nf=1
@@ -32,7 +35,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 20 -100 20 -130 {}
@@ -71,7 +74,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 440 50 0 0 {name=Mpass_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 50 0 0 {name=Mpass_p
 W=0.42
 L=0.15
 nf=1
@@ -79,7 +82,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 460 -20 460 20 {}
@@ -100,7 +103,7 @@ T {open while CLK high} 420 -170 0 0 0.2 0.2 {}
 T {open while CLK high} 420 135 0 0 0.2 0.2 {}
 N 600 0 840 0 {}
 C {lab_wire.sym} 700 0 0 0 {name=l8 sig_type=std_logic lab=master}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -100 0 0 {name=Minv_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -100 0 0 {name=Minv_p
 W=0.84
 L=0.15
 nf=1
@@ -108,7 +111,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 900 -100 900 -130 {}
@@ -134,7 +137,7 @@ N 900 100 900 130 {}
 N 900 130 900 300 {}
 N 900 0 1280 0 {}
 C {lab_wire.sym} 1000 0 0 0 {name=l9 sig_type=std_logic lab=master_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 -100 0 0 {name=Mbuf_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -100 0 0 {name=Mbuf_p
 W=0.84
 L=0.5
 nf=1
@@ -142,7 +145,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1340 -100 1340 -130 {}
@@ -181,7 +184,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1760 50 0 0 {name=Mslave_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 50 0 0 {name=Mslave_p
 W=0.84
 L=0.15
 nf=1
@@ -189,7 +192,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1780 -20 1780 20 {}
@@ -212,7 +215,7 @@ T {open while CLK low, overpowers the
 keeper} 1740 135 0 0 0.2 0.2 {}
 N 1920 0 2160 0 {}
 C {lab_wire.sym} 2020 0 0 0 {name=l15 sig_type=std_logic lab=slave}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Miso_p_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -100 0 0 {name=Miso_p_p
 W=0.42
 L=0.15
 nf=1
@@ -220,7 +223,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 2220 -100 2220 -130 {}
@@ -253,15 +256,15 @@ N 2220 100 2220 130 {}
 N 2220 130 2220 300 {}
 N 2220 0 2600 0 {}
 C {lab_wire.sym} 2350 0 0 0 {name=l16 sig_type=std_logic lab=drv_p}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 -100 0 0 {name=Mup_p
-W=2.5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2640 -100 0 0 {name=Mup_p
+W=3.5
 L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 2660 -100 2660 -130 {}
@@ -281,8 +284,9 @@ N 2660 -70 2660 70 {}
 N 2620 -100 2600 -100 {}
 N 2600 -100 2600 100 {}
 N 2600 100 2620 100 {}
-T {2.5x the pull-down: gates cross
-high into 10 um switches} 2780 -115 0 0 0.2 0.2 {}
+T {3.5x the pull-down, hvt: gates cross
+high into 10 um switches (1.59 V at ss
+-40 C, 1.47 V at W 2.5)} 2780 -115 0 0 0.2 0.2 {}
 T {L=0.35 for a lower threshold: 0.34
 V overdrive at ss cold} 2780 85 0 0 0.2 0.2 {}
 N 2660 130 2660 180 {}
@@ -290,15 +294,15 @@ N 2660 100 2770 100 {}
 N 2770 100 2770 300 {}
 C {lab_pin.sym} 2660 180 0 1 {name=l17 sig_type=std_logic lab=VSWL}
 N 2660 0 3000 0 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mkeep_p
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=Mkeep_p
+W=0.55
 L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 20 800 20 770 {}
@@ -318,7 +322,8 @@ N 20 830 20 970 {}
 N -20 800 -40 800 {}
 N -40 800 -40 1000 {}
 N -40 1000 -20 1000 {}
-T {weak keeper, long L} 140 785 0 0 0.2 0.2 {}
+T {weak keeper, long L; W 0.55: the kit's hvt
+W 0.42 L 0.5 bin leaks 18 nA off at ss -40 C} 140 785 0 0 0.2 0.2 {}
 T {weak keeper, long L} 140 985 0 0 0.2 0.2 {}
 N 20 1000 20 1030 {}
 N 20 1030 20 1200 {}
@@ -339,7 +344,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 440 950 0 0 {name=Mhold_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 950 0 0 {name=Mhold_p
 W=0.42
 L=0.15
 nf=1
@@ -347,7 +352,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 460 880 460 920 {}
@@ -368,15 +373,15 @@ T {closes the loop while CLK low} 420 730 0 0 0.2 0.2 {}
 T {closes the loop while CLK low} 420 1035 0 0 0.2 0.2 {}
 N 600 900 620 900 {}
 C {lab_pin.sym} 620 900 0 1 {name=l26 sig_type=std_logic lab=master}
-C {sky130_fd_pr/pfet_01v8.sym} 880 800 0 0 {name=Mkeepb_p
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 800 0 0 {name=Mkeepb_p
+W=0.55
 L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 900 800 900 770 {}
@@ -396,7 +401,7 @@ N 900 830 900 970 {}
 N 860 800 840 800 {}
 N 840 800 840 1000 {}
 N 840 1000 860 1000 {}
-T {weak keeper, long L} 1020 785 0 0 0.2 0.2 {}
+T {weak keeper, as Mkeep_p} 1020 785 0 0 0.2 0.2 {}
 T {weak keeper, long L} 1020 985 0 0 0.2 0.2 {}
 N 900 1000 900 1030 {}
 N 900 1030 900 1200 {}
@@ -406,7 +411,7 @@ N 900 900 980 900 {}
 C {lab_pin.sym} 980 900 0 1 {name=l28 sig_type=std_logic lab=slave}
 C {lab_pin.sym} 1200 900 0 0 {name=l29 sig_type=std_logic lab=master_q}
 N 1200 900 1280 900 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 800 0 0 {name=Mbufb_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 800 0 0 {name=Mbufb_p
 W=0.84
 L=0.5
 nf=1
@@ -414,7 +419,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1340 800 1340 770 {}
@@ -451,7 +456,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1760 950 0 0 {name=Mslaveb_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 950 0 0 {name=Mslaveb_p
 W=0.84
 L=0.15
 nf=1
@@ -459,7 +464,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1780 880 1780 920 {}
@@ -480,7 +485,7 @@ T {twin of Mslave: both sides move together} 1740 730 0 0 0.2 0.2 {}
 T {twin of Mslave: both sides move together} 1740 1035 0 0 0.2 0.2 {}
 N 1920 900 2160 900 {}
 C {lab_wire.sym} 2020 900 0 0 {name=l35 sig_type=std_logic lab=slave_b}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 800 0 0 {name=Miso_n_p
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 800 0 0 {name=Miso_n_p
 W=0.42
 L=0.15
 nf=1
@@ -488,7 +493,7 @@ mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 2220 800 2220 770 {}
@@ -515,15 +520,15 @@ N 2220 1000 2220 1030 {}
 N 2220 1030 2220 1200 {}
 N 2220 900 2600 900 {}
 C {lab_wire.sym} 2350 900 0 0 {name=l36 sig_type=std_logic lab=drv_n}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 800 0 0 {name=Mup_n
-W=2.5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2640 800 0 0 {name=Mup_n
+W=3.5
 L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 2660 800 2660 770 {}
@@ -543,8 +548,7 @@ N 2660 830 2660 970 {}
 N 2620 800 2600 800 {}
 N 2600 800 2600 1000 {}
 N 2600 1000 2620 1000 {}
-T {2.5x the pull-down: gates cross
-high into 10 um switches} 2780 785 0 0 0.2 0.2 {}
+T {as Mup_p} 2780 785 0 0 0.2 0.2 {}
 T {L=0.35 for a lower threshold: 0.34
 V overdrive at ss cold} 2780 985 0 0 0.2 0.2 {}
 N 2660 1030 2660 1080 {}
