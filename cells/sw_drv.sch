@@ -28,7 +28,7 @@ T {Every PMOS is pfet_01v8_hvt for standby leakage: at ff 125 C a
 pfet_01v8 of L 0.15 leaks 15 to 460 nA off, the hvt 0.2 to 0.9 nA.
 The NMOS leak under 0.2 nA each and stay regular-Vt.} -60 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=Mclk_p
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -41,7 +41,7 @@ spiceprefix=X
 N 20 -100 20 -130 {}
 N 20 -130 20 -300 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mclk_n
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -56,7 +56,8 @@ N -20 -100 -40 -100 {}
 N -40 -100 -40 100 {}
 N -40 100 -20 100 {}
 T {2x n for equal edges} 140 -115 0 0 0.2 0.2 {}
-T {local inverter, minimum size} 140 85 0 0 0.2 0.2 {}
+T {local inverter, twice minimum: CLK_B
+runs to both rows of the layout} 140 85 0 0 0.2 0.2 {}
 N 20 100 20 130 {}
 N 20 130 20 300 {}
 N -150 0 -40 0 {}

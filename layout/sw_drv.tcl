@@ -19,16 +19,16 @@ set vswl_rail {0.15 0.75}     ;# VSWL, metal3, under the bottom VSSA rail
 set n1_edge 2.6               ;# top edge of the bottom row's NMOS diffusion (gates face up)
 set p1_edge 9.6               ;# bottom edge of the bottom row's PMOS diffusion (gates face down)
 set vdda_rail {13.7 14.7}     ;# VDDA, metal1, n-tap under it
-set p2_edge 16.1              ;# top edge of the top row's PMOS diffusion (gates face up)
-set n2_edge 21.5              ;# bottom edge of the top row's NMOS diffusion (gates face down)
-set vssa_high {22.8 23.8}     ;# top VSSA rail, metal1, p-tap under it
-set height 23.8
-set nwell_span {8.7 17.0}
+set p2_edge 16.7              ;# top edge of the top row's PMOS diffusion (gates face up)
+set n2_edge 22.1              ;# bottom edge of the top row's NMOS diffusion (gates face down)
+set vssa_high {23.4 24.4}     ;# top VSSA rail, metal1, p-tap under it
+set height 24.4
+set nwell_span {8.7 17.6}
 set track_w 0.44
 # channel tracks, metal3 centres, 0.74 um apart; the slave nodes sit between quiet neighbours
 array set track1 {drv_p 3.6 slave 4.34 master_q 5.08 CLK 5.82 CLK_B 6.56 master_qb 7.3 slave_b 8.04
     drv_n 8.78}
-array set track2 {CLK 17.0 CLK_B 17.74 master 18.48 master_b 19.22 master_q 19.96 master_qb 20.7}
+array set track2 {CLK 17.6 CLK_B 18.34 master 19.08 master_b 19.82 master_q 20.56 master_qb 21.3}
 # metal2 between the rows' tracks, right of the top row
 array set feedthrough {CLK 17.0 CLK_B 17.6 master_q 18.2 master_qb 18.8}
 set vssa_strap 0.25           ;# metal2 joining the two VSSA rails
@@ -208,7 +208,7 @@ pass_gate 1 15.4 master_qb slave_b CLK CLK_B 0.84 0.15 0.84 0.15
 
 # TOP ROW: CLOCK INVERTER, MASTER LATCH
 # D enters at the top edge on the input pass gate's A vertical.
-inverter 2 1.0 CLK CLK_B 0.84 0.15 nfet_01v8 0.42 0.15
+inverter 2 1.0 CLK CLK_B 1.68 0.15 nfet_01v8 0.84 0.15
 lassign [pass_gate 2 3.2 D master CLK_B CLK 0.42 0.15 0.42 0.15] x
 vertical $x $n2_edge [expr {$height - 0.16}]
 pin D metal2 $x [expr {$height - 0.1}]
@@ -266,6 +266,32 @@ pin VDDA metal1 0.1 [expr {($y0 + $y1) / 2}]
 pin VSSA metal1 0.1 [expr {([lindex $vssa_low 0] + [lindex $vssa_low 1]) / 2}]
 pin VSWL metal3 0.5 [expr {([lindex $vswl_rail 0] + [lindex $vswl_rail 1]) / 2}]
 pin CLK metal3 0.5 $track2(CLK)
+
+# CLOCK SPINE OF THE DRIVER ROW
+# Nineteen abutted copies make the row's CLK spine of their own tracks; the clock buffer is assumed at the
+# row's left end, with a lead of clock_lead_um on metal3 to the first driver. Capacitance per um of a
+# track over the substrate: area and two fringes from the kit's Magic tech file (extract section, aF/um^2
+# and aF/um), its first set, which is the typical one.
+set drivers 19
+set clock_lead_um 20.0
+set tech [open $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+set area_af ""; set fringe_af ""
+foreach line [split [read $tech] \n] {
+    if {$area_af eq "" && [regexp {^\s*defaultareacap\s+allm3\s+metal3\s+([0-9.]+)} $line -> value]} {
+        set area_af $value
+    }
+    if {$fringe_af eq "" && [regexp {^\s*defaultsideoverlap\s+allm3\s+metal3\s+nwell,pwell\s+well\s+([0-9.]+)} \
+            $line -> value]} {
+        set fringe_af $value
+    }
+}
+close $tech
+if {$area_af eq "" || $fringe_af eq ""} {puts stderr "no metal3 capacitance in the tech file"; exit 1}
+set cap_per_um [expr {($area_af * $track_w + 2 * $fringe_af) * 1e-3}] ;# fF/um
+set spine_um [expr {$drivers * $pitch + $clock_lead_um}]
+puts [format "clock_spine_um = %.1f" $spine_um]
+puts [format "clock_spine_ff = %.2f" [expr {$spine_um * $cap_per_um}]]
+puts [format "clock_lead_ff = %.2f" [expr {$clock_lead_um * $cap_per_um}]]
 
 # OUTPUT
 flatten sw_drv
