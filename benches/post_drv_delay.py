@@ -33,8 +33,12 @@ def gate_crossings(time, gp, gn, start, stop):
 
 def measure(path, vdd):
     table = read_table(path, ["time", "v(clk)", "v(gp)", "v(gn)", "i(vdda)"])
-    time, gp, gn = table["time"], table["v(gp)"], table["v(gn)"]
-    falling = edge_times(time, table["v(clk)"], vdd / 2, falling=True)
+    return measure_arrays(table["time"], table["v(clk)"], table["v(gp)"], table["v(gn)"], table["i(vdda)"], vdd)
+
+
+def measure_arrays(time, clock, gp, gn, supply, vdd):
+    """Figures from the waveforms; supply is i(vdda), negative while VDDA sources current."""
+    falling = edge_times(time, clock, vdd / 2, falling=True)
 
     delays, levels = [], []
     for nominal, state in SWITCHING:
@@ -59,7 +63,7 @@ def measure(path, vdd):
         if (window_mean(time, high, start, stop) < vdd - LEVEL_MARGIN
                 or window_mean(time, low, start, stop) > vdd - LEVEL_MARGIN):
             raise MeasureError(f"outputs not held in state {state} over {start * 1e6:.2f}..{stop * 1e6:.2f} us")
-        currents.append(-window_mean(time, table["i(vdda)"], start, stop))
+        currents.append(-window_mean(time, supply, start, stop))
     if min(currents) < -RETURN_FLOOR:
         raise MeasureError(f"the driver returns {-min(currents) * 1e9:.3g} nA to VDDA with the clock held")
 
