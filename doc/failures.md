@@ -377,3 +377,28 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   constant (RFILT's 14 kohm and the replica's 1/g_m into the array's gates). Fix: RFILT halved to 7 kohm
   (tau 0.52 us): 6.58 us at (c) and 6.38 us at ss_n40C_1v62. It passes more of IBN's supply ripple to VBN:
   `ripple_1mhz` rose from 0.368 to 0.460 LSB at ss_n40C_1v62 and from 0.303 to 0.355 LSB at (a).
+
+## Driver
+
+Figures from `drv_delay` (signoff/sw_drv.toml, one driver into a 16-unit switch pair, clock held low for
+the standby windows), on the schematic unless they say extracted.
+
+- **Standby leakage of the regular-Vt latches.** With every PMOS a pfet_01v8, one driver drew 232 nA from
+  VDDA at ff_125C_1v98 with the clock held (4.4 uA for the row of 19, against 0.5 uA): the master inverter's
+  W 0.84 um PMOS alone leaked 145 nA, an off pull-up 71 nA with VSWL 1 V below VDDA, each minimum isolation
+  PMOS 15 nA. The kit's pfet_01v8 leaks 15 to 460 nA off at L 0.15 um and ff 125 C, the NMOS under 0.2 nA.
+  Fix: every PMOS a pfet_01v8_hvt (0.2 to 0.9 nA off at L 0.15 um), NMOS unchanged: 1.7 nA per driver.
+- **One hvt bin leaks cold.** The first hvt cut kept the keepers' W 0.42 / L 0.5 um, and ss_n40C_1v62 read
+  18 nA of standby in both states. A one-device operating point showed that bin of pfet_01v8_hvt at 18 nA off
+  and 160 uA/um on at ss -40 C, against about 1e-12 nA and 17 uA/um for its neighbours. Fix: keepers at
+  W 0.55 um.
+- **Keepers at L 1 um let the gates cross low.** Moving off that bin to W 0.42 / L 1 um cut the keepers'
+  pull-up, the slave nodes' rising edge went late, and the GP/GN crossing fell to 1.10 V at ss_n40C_1v62
+  (1.54 V with the regular-Vt sheet), so both switches of a cell sat near off together. W 0.55 / L 0.5 um
+  gave 1.47 V; the pull-ups at W 3.5 um instead of 2.5 um (hvt gives less current) gave 1.59 V, at
+  1.14 ns against 0.84 ns of delay at ss.
+- **Drawn, the slave nodes were too long.** The first layout put the slave pass gates in the top row with
+  the master, so the slave nodes crossed to the keepers and isolation inverters in the bottom row: 8 fF of
+  wiring each. The extracted delay was 2.23 ns at ss_n40C_1v62 against the 2 ns row (1.14 ns on the
+  schematic). Fix: the slave latch moved into the bottom row and the master's outputs and both clocks cross
+  instead, 1.96 ns; the clock inverter doubled (CLK_B runs in both rows, 13.8 fF of wiring), 1.72 ns.
