@@ -233,7 +233,7 @@ foreach key [array names ends] {
     if {$net eq "CLK" && $row == 2} {
         set x0 0; set x1 $pitch
     } else {
-        set x0 [expr {min([tcl::mathfunc::min {*}$ends($key)] - 0.3, 1e9)}]
+        set x0 [expr {[tcl::mathfunc::min {*}$ends($key)] - 0.3}]
         set x1 [expr {[tcl::mathfunc::max {*}$ends($key)] + 0.3}]
     }
     rect metal3 $x0 [expr {$y - $track_w / 2}] $x1 [expr {$y + $track_w / 2}]
@@ -305,6 +305,7 @@ drc check
 drc catchup
 set errors [drc list count total]
 puts "magic_drc_errors = $errors"
+if {$errors > 0} {puts stderr "sw_drv: Magic DRC errors"; exit 1}
 file mkdir $root/build/gds
 gds write $root/build/gds/sw_drv.gds
 if {[feedback count] > 0} {puts stderr "GDS output: [feedback count] problems"; exit 1}
