@@ -1,11 +1,11 @@
 * drv_delay: one switch driver into a 16-unit cell's switch pair, clocked, then the clock held low
 
 * SUPPLIES
-* VSWL from a source at its working level (VDDA - 1.0 V, within 0.1 V of the bias block's at the three
-* corners), and with the clock held also at VDDA - 0.5 V, where it floats in power-down with the bias off.
+* VSWL from a source at its working level (the corner's parameter vswl), and with the clock held also at
+* VDDA - 0.5 V, where it floats in power-down with the bias off.
 VDDA vdda 0 {vdd}
-VSWL vswl 0 pwl(0 {vdd - 1.0} 1.5u {vdd - 1.0} 1.6u {vdd - 0.5} 2.5u {vdd - 0.5} 2.6u {vdd - 1.0}
-+ 3.5u {vdd - 1.0} 3.6u {vdd - 0.5})
+VSWL vswl 0 pwl(0 {vswl} 1.5u {vswl} 1.6u {vdd - 0.5} 2.5u {vdd - 0.5} 2.6u {vswl}
++ 3.5u {vswl} 3.6u {vdd - 0.5})
 
 * CLOCK AND DATA
 * Rising edges at 10, 110, 210, 310 ns and 2.7 us, falling 50 ns later; held low in between and after.

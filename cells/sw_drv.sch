@@ -140,7 +140,7 @@ N 900 0 1280 0 {}
 C {lab_wire.sym} 1000 0 0 0 {name=l9 sig_type=std_logic lab=master_b}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 -100 0 0 {name=Mbuf_p
 W=0.84
-L=0.5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,8 +166,10 @@ N 1340 -70 1340 70 {}
 N 1300 -100 1280 -100 {}
 N 1280 -100 1280 100 {}
 N 1280 100 1300 100 {}
-T {L=0.5 delays the slave input: hold
-margin} 1460 -115 0 0 0.2 0.2 {}
+T {L=0.25: the slave node that rises
+turns its switch on, so it must not
+lag the falling one (GP/GN cross at
+1.1 V at ss -40 C with L=0.5, drawn)} 1460 -115 0 0 0.2 0.2 {}
 T {L=0.5 delays the slave input: hold
 margin} 1460 85 0 0 0.2 0.2 {}
 N 1340 100 1340 130 {}
@@ -414,7 +416,7 @@ C {lab_pin.sym} 1200 900 0 0 {name=l29 sig_type=std_logic lab=master_q}
 N 1200 900 1280 900 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1320 800 0 0 {name=Mbufb_p
 W=0.84
-L=0.5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -440,7 +442,7 @@ N 1340 830 1340 970 {}
 N 1300 800 1280 800 {}
 N 1280 800 1280 1000 {}
 N 1280 1000 1300 1000 {}
-T {same delay as Mbuf} 1460 785 0 0 0.2 0.2 {}
+T {as Mbuf_p} 1460 785 0 0 0.2 0.2 {}
 T {same delay as Mbuf} 1460 985 0 0 0.2 0.2 {}
 N 1340 1000 1340 1030 {}
 N 1340 1030 1340 1200 {}

@@ -213,9 +213,9 @@ lassign [pass_gate 2 3.2 D master CLK_B CLK 0.42 0.15 0.42 0.15] x
 vertical $x $n2_edge [expr {$height - 0.16}]
 pin D metal2 $x [expr {$height - 0.1}]
 inverter 2 5.2 master master_b 0.84 0.15 nfet_01v8 0.42 0.15
-inverter 2 7.2 master_b master_q 0.84 0.5 nfet_01v8 0.42 0.5
+inverter 2 7.2 master_b master_q 0.84 0.25 nfet_01v8 0.42 0.5
 pass_gate 2 9.5 master_q master CLK CLK_B 0.42 0.15 0.42 0.15
-inverter 2 11.6 master_q master_qb 0.84 0.5 nfet_01v8 0.42 0.5
+inverter 2 11.6 master_q master_qb 0.84 0.25 nfet_01v8 0.42 0.5
 
 # NETS BETWEEN THE ROWS
 foreach net [array names feedthrough] {
