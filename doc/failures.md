@@ -381,7 +381,8 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
 ## Driver
 
 Figures from `drv_delay` (signoff/sw_drv.toml, one driver into a 16-unit switch pair, clock held low for
-the standby windows), on the schematic unless they say extracted.
+the standby windows), on the schematic unless they say extracted. Until the last note the bench held VSWL at
+VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
 
 - **Standby leakage of the regular-Vt latches.** With every PMOS a pfet_01v8, one driver drew 232 nA from
   VDDA at ff_125C_1v98 with the clock held (4.4 uA for the row of 19, against 0.5 uA): the master inverter's
@@ -402,3 +403,10 @@ the standby windows), on the schematic unless they say extracted.
   wiring each. The extracted delay was 2.23 ns at ss_n40C_1v62 against the 2 ns row (1.14 ns on the
   schematic). Fix: the slave latch moved into the bottom row and the master's outputs and both clocks cross
   instead, 1.96 ns; the clock inverter doubled (CLK_B runs in both rows, 13.8 fF of wiring), 1.72 ns.
+- **Drawn, the gates crossed low at ss.** With the bench at the bias block's VSWL (0.52 V at ss_n40C_1v62)
+  the extracted driver's GP and GN crossed at 1.09 V, and the whole circuit's `function` read 1.10 V for a
+  switch turning off (1.39 V before the hvt change). Read on the slave nodes: the one that rises, which
+  turns its switch on, charged through the master buffers' hvt PMOS at L 0.5 um and came 0.6 ns after the
+  other fell, so the on switch let go first. Fix: those two PMOS at L 0.25 um: 1.53 V extracted, delay
+  1.57 ns (from 1.65 ns); the register's hold margin in `function` fell from 0.92 to 0.62 ns at tt
+  (0.47 ns before the hvt change).
