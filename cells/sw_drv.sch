@@ -287,9 +287,9 @@ N 2660 -70 2660 70 {}
 N 2620 -100 2600 -100 {}
 N 2600 -100 2600 100 {}
 N 2600 100 2620 100 {}
-T {3.5x the pull-down, hvt: gates cross
-high into 10 um switches (1.59 V at ss
--40 C, 1.47 V at W 2.5)} 2780 -115 0 0 0.2 0.2 {}
+T {3.5x the pull-down, W 3.5 since hvt:
+the rising gate leads, so the gates
+cross high into 10 um switches} 2780 -115 0 0 0.2 0.2 {}
 T {L=0.35 for a lower threshold: 0.34
 V overdrive at ss cold} 2780 85 0 0 0.2 0.2 {}
 N 2660 130 2660 180 {}
