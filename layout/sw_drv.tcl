@@ -192,13 +192,15 @@ proc pass_gate {row xc a b p_gate n_gate pw pl nw nl} {
 load sw_drv_drawn
 
 # BOTTOM ROW: SLAVE LATCH, ISOLATION INVERTERS, OUTPUT STAGE
-# Each output column's drain vertical sits on the core's gate pin and runs on to the bottom edge.
+# Each output column's drain vertical sits on the core's gate pin and runs on to the bottom edge. GP's
+# neighbour is a keeper, whose metal2 stays clear of it: a pass gate's master_q vertical 0.7 um away put
+# 0.6 fF on GP and tripled the static clock feedthrough.
 inverter 1 1.2 slave drv_p 0.42 0.15 nfet_01v8 0.84 0.15
 set x [inverter 1 [expr {$gp_x - 0.82}] drv_p GP 3.5 0.15 nfet_01v8_lvt 1.0 0.35 VSWL]
 vertical $x 0.16 $n1_edge
 pin GP metal2 $x 0.1
-pass_gate 1 5.5 master_q slave CLK CLK_B 0.84 0.15 0.84 0.15
-inverter 1 7.3 slave slave_b 0.55 0.5 nfet_01v8 0.42 0.5
+inverter 1 5.6 slave slave_b 0.55 0.5 nfet_01v8 0.42 0.5
+pass_gate 1 7.75 master_q slave CLK CLK_B 0.84 0.15 0.84 0.15
 set x [inverter 1 [expr {$gn_x - 0.82}] drv_n GN 3.5 0.15 nfet_01v8_lvt 1.0 0.35 VSWL]
 vertical $x 0.16 $n1_edge
 pin GN metal2 $x 0.1
