@@ -410,3 +410,11 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   other fell, so the on switch let go first. Fix: those two PMOS at L 0.25 um: 1.53 V extracted, delay
   1.57 ns (from 1.65 ns); the register's hold margin in `function` fell from 0.92 to 0.62 ns at tt
   (0.47 ns before the hvt change).
+- **Drawn, the static clock feedthrough tripled.** `ripple` at tt_27C_1v80 read static_glitch_lsb
+  0.050 LSB and ripple_1mhz 0.400 LSB with the extracted drivers, against 0.016 and 0.365 LSB before the
+  hvt change and 0.018 and 0.368 LSB after it, both on the schematic. The same deck rerun with the
+  extraction's couplings from GP and GN to the latch's nodes taken out read 0.022 and 0.368 LSB; the
+  largest was 0.63 fF from GP to master_q, whose vertical in the slave pass gate ran 0.7 um beside GP's.
+  Fix: a keeper beside GP and the pass gate beyond it: 0.038 and 0.382 LSB. What remains is GN's and
+  GP's coupling to their own column's drive (0.5 and 0.4 fF) and to the slave nodes (0.4 fF); it is
+  recorded, with no row on it.
