@@ -15,7 +15,7 @@ set internal_per_um 200
 # core's gate pins are, D at the top edge.
 set pitch 21.0
 set vssa_low {0.0 1.0}        ;# bottom VSSA rail, metal1, p-tap under it
-set vswl_rail {0.15 0.75}     ;# VSWL, metal3, under the bottom VSSA rail
+set vswl_rail {0.3 0.9}       ;# VSWL, metal3, under the bottom VSSA rail, 0.3 um up: clear of metal3 at the core's top edge
 set n1_edge 2.6               ;# top edge of the bottom row's NMOS diffusion (gates face up)
 set p1_edge 9.6               ;# bottom edge of the bottom row's PMOS diffusion (gates face down)
 set vdda_rail {13.7 14.7}     ;# VDDA, metal1, n-tap under it
