@@ -463,3 +463,44 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   swl_gate, which follows VDDA): 7.51 mV and 0.440 LSB, but the ramp peak of `powerup_peak` rose from
   1.0575 to 1.0592, so the order was kept as it was. `ripple_1mhz` stays met; the VBC ripple budget
   (1 mV, in `signoff/pending`) was already missed on the schematic.
+
+## Driver
+
+Figures from `drv_delay` (signoff/sw_drv.toml, one driver into a 16-unit switch pair, clock held low for
+the standby windows), on the schematic unless they say extracted. Until the last note the bench held VSWL at
+VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
+
+- **Standby leakage of the regular-Vt latches.** With every PMOS a pfet_01v8, one driver drew 232 nA from
+  VDDA at ff_125C_1v98 with the clock held (4.4 uA for the row of 19, against 0.5 uA): the master inverter's
+  W 0.84 um PMOS alone leaked 145 nA, an off pull-up 71 nA with VSWL 1 V below VDDA, each minimum isolation
+  PMOS 15 nA. The kit's pfet_01v8 leaks 15 to 460 nA off at L 0.15 um and ff 125 C, the NMOS under 0.2 nA.
+  Fix: every PMOS a pfet_01v8_hvt (0.2 to 0.9 nA off at L 0.15 um), NMOS unchanged: 1.7 nA per driver.
+- **One hvt bin leaks cold.** The first hvt cut kept the keepers' W 0.42 / L 0.5 um, and ss_n40C_1v62 read
+  18 nA of standby in both states. A one-device operating point showed that bin of pfet_01v8_hvt at 18 nA off
+  and 160 uA/um on at ss -40 C, against about 1e-12 nA and 17 uA/um for its neighbours. Fix: keepers at
+  W 0.55 um.
+- **Keepers at L 1 um let the gates cross low.** Moving off that bin to W 0.42 / L 1 um cut the keepers'
+  pull-up, the slave nodes' rising edge went late, and the GP/GN crossing fell to 1.10 V at ss_n40C_1v62
+  (1.54 V with the regular-Vt sheet), so both switches of a cell sat near off together. W 0.55 / L 0.5 um
+  gave 1.47 V; the pull-ups at W 3.5 um instead of 2.5 um (hvt gives less current) gave 1.59 V, at
+  1.14 ns against 0.84 ns of delay at ss.
+- **Drawn, the slave nodes were too long.** The first layout put the slave pass gates in the top row with
+  the master, so the slave nodes crossed to the keepers and isolation inverters in the bottom row: 8 fF of
+  wiring each. The extracted delay was 2.23 ns at ss_n40C_1v62 against the 2 ns row (1.14 ns on the
+  schematic). Fix: the slave latch moved into the bottom row and the master's outputs and both clocks cross
+  instead, 1.96 ns; the clock inverter doubled (CLK_B runs in both rows, 13.8 fF of wiring), 1.72 ns.
+- **Drawn, the gates crossed low at ss.** With the bench at the bias block's VSWL (0.52 V at ss_n40C_1v62)
+  the extracted driver's GP and GN crossed at 1.09 V, and the whole circuit's `function` read 1.10 V for a
+  switch turning off (1.39 V before the hvt change). Read on the slave nodes: the one that rises, which
+  turns its switch on, charged through the master buffers' hvt PMOS at L 0.5 um and came 0.6 ns after the
+  other fell, so the on switch let go first. Fix: those two PMOS at L 0.25 um: 1.53 V extracted, delay
+  1.57 ns (from 1.65 ns); the register's hold margin in `function` fell from 0.92 to 0.62 ns at tt
+  (0.47 ns before the hvt change).
+- **Drawn, the static clock feedthrough tripled.** `ripple` at tt_27C_1v80 read static_glitch_lsb
+  0.050 LSB and ripple_1mhz 0.400 LSB with the extracted drivers, against 0.016 and 0.365 LSB before the
+  hvt change and 0.018 and 0.368 LSB after it, both on the schematic. The same deck rerun with the
+  extraction's couplings from GP and GN to the latch's nodes taken out read 0.022 and 0.368 LSB; the
+  largest was 0.63 fF from GP to master_q, whose vertical in the slave pass gate ran 0.7 um beside GP's.
+  Fix: a keeper beside GP and the pass gate beyond it: 0.038 and 0.382 LSB. What remains is GN's and
+  GP's coupling to their own column's drive (0.5 and 0.4 fF) and to the slave nodes (0.4 fF); it is
+  recorded, with no row on it.
