@@ -34,6 +34,53 @@ Efol_d probe_fol_d 0 vdda 0 1
 Efol_g probe_fol_g 0 xdut.xbias.vov_top 0 1
 Efol_s probe_fol_s 0 xdut.xbias.vbc_src 0 1
 Xprobe_follower probe_fol_d probe_fol_g probe_fol_s 0 sky130_fd_pr__nfet_01v8 L=10 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0
+* Copies of the other bias devices at their terminal voltages: the bias is simulated from its layout,
+* whose devices carry the extractor's names, so each is read through a copy outside it
+Ereplica_casc_d probe_replica_casc_d 0 xdut.ibn 0 1
+Ereplica_casc_g probe_replica_casc_g 0 xdut.vbc 0 1
+Ereplica_casc_s probe_replica_casc_s 0 xdut.xbias.replica_drain 0 1
+Xprobe_replica_casc probe_replica_casc_d probe_replica_casc_g probe_replica_casc_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0
+Enic_in_d probe_nic_in_d 0 xdut.ibc 0 1
+Enic_in_g probe_nic_in_g 0 xdut.ibc 0 1
+Xprobe_nic_in probe_nic_in_d probe_nic_in_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Enic_out_d probe_nic_out_d 0 xdut.xbias.pdiode 0 1
+Enic_out_g probe_nic_out_g 0 xdut.ibc 0 1
+Xprobe_nic_out probe_nic_out_d probe_nic_out_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Epic_in_d probe_pic_in_d 0 xdut.xbias.pdiode 0 1
+Epic_in_g probe_pic_in_g 0 xdut.xbias.pdiode 0 1
+Epic_in_s probe_pic_in_s 0 vdda 0 1
+Epic_in_b probe_pic_in_b 0 vdda 0 1
+Xprobe_pic_in probe_pic_in_d probe_pic_in_g probe_pic_in_s probe_pic_in_b sky130_fd_pr__pfet_01v8_lvt L=8 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0
+Epic_vbc_d probe_pic_vbc_d 0 xdut.vbc 0 1
+Epic_vbc_g probe_pic_vbc_g 0 xdut.xbias.pdiode 0 1
+Epic_vbc_s probe_pic_vbc_s 0 vdda 0 1
+Epic_vbc_b probe_pic_vbc_b 0 vdda 0 1
+Xprobe_pic_vbc probe_pic_vbc_d probe_pic_vbc_g probe_pic_vbc_s probe_pic_vbc_b sky130_fd_pr__pfet_01v8_lvt L=8 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0
+Epic_vov_d probe_pic_vov_d 0 xdut.xbias.vov_top 0 1
+Epic_vov_g probe_pic_vov_g 0 xdut.xbias.pdiode 0 1
+Epic_vov_s probe_pic_vov_s 0 vdda 0 1
+Epic_vov_b probe_pic_vov_b 0 vdda 0 1
+Xprobe_pic_vov probe_pic_vov_d probe_pic_vov_g probe_pic_vov_s probe_pic_vov_b sky130_fd_pr__pfet_01v8_lvt L=8 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0.001812 nrs=0.001812 sa=0 sb=0 sd=0
+Enic_sink_d probe_nic_sink_d 0 xdut.xbias.vbc_src 0 1
+Enic_sink_g probe_nic_sink_g 0 xdut.ibc 0 1
+Xprobe_nic_sink probe_nic_sink_d probe_nic_sink_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0.06042 nrs=0.06042 sa=0 sb=0 sd=0
+Evbc_replica_d probe_vbc_replica_d 0 xdut.vbc 0 1
+Evbc_replica_g probe_vbc_replica_g 0 xdut.vbc 0 1
+Evbc_replica_s probe_vbc_replica_s 0 xdut.xbias.vbc_src 0 1
+Xprobe_vbc_replica probe_vbc_replica_d probe_vbc_replica_g probe_vbc_replica_s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+Enis_in_d probe_nis_in_d 0 xdut.ibs 0 1
+Enis_in_g probe_nis_in_g 0 xdut.ibs 0 1
+Xprobe_nis_in probe_nis_in_d probe_nis_in_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Enis_shift_d probe_nis_shift_d 0 xdut.xbias.swl_gate 0 1
+Enis_shift_g probe_nis_shift_g 0 xdut.ibs 0 1
+Xprobe_nis_shift probe_nis_shift_d probe_nis_shift_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Eswl_replica_d probe_swl_replica_d 0 vdda 0 1
+Eswl_replica_g probe_swl_replica_g 0 xdut.xbias.swl_gate 0 1
+Eswl_replica_s probe_swl_replica_s 0 xdut.vswl 0 1
+Xprobe_swl_replica probe_swl_replica_d probe_swl_replica_g probe_swl_replica_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+Enis_sink_d probe_nis_sink_d 0 xdut.vswl 0 1
+Enis_sink_g probe_nis_sink_g 0 xdut.ibs 0 1
+Xprobe_nis_sink probe_nis_sink_d probe_nis_sink_g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0
 * SWITCH PROBE
 * A copy of a 16-unit cell's on switch at cell 18's terminal voltages, read for V_GS - V_th at code FF
 Esw_d probe_sw_d 0 ioutp 0 1
@@ -41,7 +88,7 @@ Esw_g probe_sw_g 0 xdut.gp18 0 1
 Esw_s probe_sw_s 0 xdut.xarray.c18 0 1
 Xprobe_switch probe_sw_d probe_sw_g probe_sw_s 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=4 ad=1.45 as=2.175 pd=7.16 ps=10.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 .save @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xprobe_switch.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xprobe_replica_casc.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_replica_casc.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_nic_in.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nic_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_nic_out.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nic_out.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_pic_in.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xprobe_pic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xprobe_pic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xprobe_pic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xprobe_pic_vov.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xprobe_pic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xprobe_nic_sink.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nic_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_vbc_replica.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_vbc_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_nis_in.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nis_in.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_nis_shift.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nis_shift.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_swl_replica.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xprobe_swl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xprobe_nis_sink.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_nis_sink.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat]
 
 .save i(vrp) i(vrn) v(clk)
 .save v(xdut.vbn) v(xdut.vbc) v(xdut.vswl)
@@ -66,18 +113,18 @@ wrdata function_driver.txt v(clk) v(xdut.vswl) v(xdut.xbank.xcell11.clk_b) v(xdu
 + v(xdut.gp18) v(xdut.gp17) v(xdut.gp16) v(xdut.gp15) v(xdut.gp14) v(xdut.gp13) v(xdut.gp12) v(xdut.gp11) v(xdut.gp10) v(xdut.gp9) v(xdut.gp8) v(xdut.gp7) v(xdut.gp6) v(xdut.gp5) v(xdut.gp4) v(xdut.gp3) v(xdut.gp2) v(xdut.gp1) v(xdut.gp0)
 + v(xdut.gn18) v(xdut.gn17) v(xdut.gn16) v(xdut.gn15) v(xdut.gn14) v(xdut.gn13) v(xdut.gn12) v(xdut.gn11) v(xdut.gn10) v(xdut.gn9) v(xdut.gn8) v(xdut.gn7) v(xdut.gn6) v(xdut.gn5) v(xdut.gn4) v(xdut.gn3) v(xdut.gn2) v(xdut.gn1) v(xdut.gn0)
 * V_DS - V_dsat of every bias device, |V| for the PMOS
-let bias_replica_casc = abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xreplica_casc.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_nic_in = abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_in.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_nic_out = abs(@m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_out.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_pic_in = abs(@m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let bias_pic_vbc = abs(@m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let bias_pic_vov = abs(@m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xpic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let bias_nic_sink = abs(@m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnic_sink.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_vbc_replica = abs(@m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xvbc_replica.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_nis_in = abs(@m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_in.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_nis_shift = abs(@m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_shift.msky130_fd_pr__nfet_01v8[vdsat])
-let bias_swl_replica = abs(@m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xswl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let bias_nis_sink = abs(@m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.xnis_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_replica_casc = abs(@m.xprobe_replica_casc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_replica_casc.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nic_in = abs(@m.xprobe_nic_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nic_in.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nic_out = abs(@m.xprobe_nic_out.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nic_out.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_pic_in = abs(@m.xprobe_pic_in.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_pic_in.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_pic_vbc = abs(@m.xprobe_pic_vbc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_pic_vbc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_pic_vov = abs(@m.xprobe_pic_vov.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe_pic_vov.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bias_nic_sink = abs(@m.xprobe_nic_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nic_sink.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_vbc_replica = abs(@m.xprobe_vbc_replica.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_vbc_replica.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nis_in = abs(@m.xprobe_nis_in.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nis_in.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_nis_shift = abs(@m.xprobe_nis_shift.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nis_shift.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_swl_replica = abs(@m.xprobe_swl_replica.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xprobe_swl_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let bias_nis_sink = abs(@m.xprobe_nis_sink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_nis_sink.msky130_fd_pr__nfet_01v8[vdsat])
 let bias_replica = abs(@m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat])
 let bias_vov_diode = abs(@m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_vov_diode.msky130_fd_pr__nfet_01v8[vdsat])
 let bias_follower = abs(@m.xprobe_follower.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_follower.msky130_fd_pr__nfet_01v8[vdsat])
