@@ -133,8 +133,7 @@ noise v(sense) VREF dec 20 {NOISE_BAND_HZ[0]} {NOISE_BAND_HZ[1]} 1
 * The integrated plot is current after .noise; the spectrum's plot is the one before it.
 let m_onoise_total = onoise_total
 let m_rref_thermal = onoise_total_r.xref.xvi.xrref.x0.rbody_thermal
-let m_rfilt_thermal = onoise_total_r.xbias.xrfilt.rbody_thermal
-print m_onoise_total m_rref_thermal m_rfilt_thermal
+print m_onoise_total m_rref_thermal
 setplot previous
 wrdata noise_spectrum.txt onoise_spectrum
 let m_done = 1
@@ -149,4 +148,4 @@ quit 0
 def main_expected():
     return ["m_ifs", "m_vbn", "m_vbc", "m_r_a", "m_r_b", "m_ifs_hold_low", "m_ifs_hold_high",
                            "m_ifs_supply_low", "m_ifs_supply_high", "m_onoise_total", "m_rref_thermal",
-                           "m_rfilt_thermal", "m_done"]
+                           "m_done"]
