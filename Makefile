@@ -124,7 +124,7 @@ flow_png:
 # configuration (and so its own run folder, build/signoff/x-BENCH-CORNER.sim.BENCH); CROSS_JOBS run at once.
 CROSS_CORNERS ?= xa_ss_n40C_1v62_reslow xb_ff_125C_1v62_reslow xc_ss_125C_1v62_reshigh \
                  xf_ss_125C_1v62_reslow xt_tt_27C_1v80_reshigh xt_tt_27C_1v80_reslow
-CROSS_BENCHES ?= loop vref unit_mc function startup_vref powercycle bias_order compliance ripple
+CROSS_BENCHES ?= loop vref unit_mc function startup_vref powercycle bias_order compliance ripple powerdown
 CROSS_JOBS    ?= 2
 # Mismatch samples a crossing: unit_mc seeds, and the model's (signoff sim takes no samples, or 2 or more).
 CROSS_SAMPLES ?= 5

@@ -10,6 +10,7 @@ import argparse
 import csv
 import datetime
 import json
+import glob
 import math
 import os
 import re
@@ -37,6 +38,8 @@ PINS = [
     ("VREF", "input", "0.5 V", "reference voltage, gate load only"),
     ("CLK", "input", "CMOS, 10 MHz", "register loads on the rising edge, switches move on the falling edge"),
     ("RST_N", "input", "CMOS", "asynchronous assert, synchronous release; the register then holds code 0"),
+    ("PD", "input", "CMOS", "power-down, active high: reference, OTA and bias off, outputs off; the decoder and "
+     "latches keep the code, which returns when PD falls"),
     ("D[7:0]", "input", "CMOS", "sampled on the rising CLK edge"),
     ("IOUTP", "output", ">= 1.0 V", "sinks code x I_LSB; load 1 kohm || 2 pF to VDDA"),
     ("IOUTN", "output", ">= 1.0 V", "sinks the rest of the full-scale current; load as IOUTP"),
@@ -258,16 +261,21 @@ def check_pins(ports):
         raise DatasheetError(f"pin table {' '.join(typed)} differs from the .subckt line {' '.join(ports)}")
 
 
-def layout_size(path):
-    """The layout script's log: "cs_array: W x H um"."""
+DRAWN = ["cs_array", "sw_drv", "bias_casc"]
+# The least capacitor count that marks each drawn leaf's extraction (as `make signoff` checks it).
+EXTRACTION_MARKS = {"cs_array": 100, "sw_drv": 50, "bias_casc": 50}
+
+
+def layout_size(path, cell="cs_array"):
+    """The layout script's log: "CELL: W x H um", perhaps with more after it."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: missing")
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"cs_array: ([\d.]+) x ([\d.]+) um\s*$", line)
+            match = re.match(rf"{re.escape(cell)}: ([\d.]+) x ([\d.]+) um(\s*$|,)", line)
             if match:
                 return float(match.group(1)), float(match.group(2))
-    raise DatasheetError(f"{path}: no 'cs_array: W x H um' line")
+    raise DatasheetError(f"{path}: no '{cell}: W x H um' line")
 
 
 # RUN FOLDER
@@ -320,6 +328,15 @@ class Run:
                 raise
             self.note_missing(str(error))
             return None
+
+    def command_figures(self, bench):
+        """Figures of a command bench with no corners: its command.log, in the one corner folder it has."""
+        folder = os.path.join(self.folder, "spec", bench)
+        logs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
+        if not logs:
+            self.note_missing(f"{folder}: no command.log")
+            return None
+        return read_figures(logs[0])
 
     def row_values(self, name):
         """Records of a row by corner column; a record at no corner of the run goes under the first."""
@@ -375,16 +392,17 @@ class Run:
             if not os.path.isfile(path):
                 continue
             with open(path) as handle:
-                body = check_extracted.subcircuit(handle.read(), "cs_array")
-            if body is None:
-                kinds.add("schematic")
-            else:
-                kinds.add("extracted array" if check_extracted.extracted(body, 100)[0] else "schematic array")
+                text = handle.read()
+            drawn = []
+            for leaf, least in EXTRACTION_MARKS.items():
+                body = check_extracted.subcircuit(text, leaf)
+                if body is not None:
+                    drawn.append(leaf if check_extracted.extracted(body, least)[0] else leaf + " schematic")
+            kinds.add("extracted " + ", ".join(drawn) if drawn and not any(" " in d for d in drawn)
+                      else (", ".join(drawn) if drawn else "schematic"))
         if not kinds:
             return "no run"
-        if kinds == {"extracted array"}:
-            return "extracted array, other blocks schematic"
-        return ", ".join(sorted(kinds))
+        return "; ".join(sorted(kinds))
 
 
 # FORMATTING
@@ -568,6 +586,28 @@ def plot_startup(run, plt, out):
     return save(plt, figure, os.path.join(out, PLOT_PREFIX + "startup.png"))
 
 
+def plot_powerdown(run, plt, out):
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("powerdown", corner), "powerdown.txt")
+        try:
+            table = read_table(path, ["time", "i(vrp)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        stride = max(1, table["time"].size // 4000)
+        axis.plot(table["time"][::stride] * 1e6, table["i(vrp)"][::stride] * 1e6, label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axis.set(xlabel="us from the start of the 1 us VDDA ramp; PD high from 9 to 21 us",
+             ylabel="IOUTP load current (uA)", title="power-down and wake-up, code 0xFF")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "powerdown.png"))
+
+
 def plot_vref(run, plt, out):
     figure, axis = plt.subplots(figsize=(8, 2.6))
     drawn = 0
@@ -688,6 +728,36 @@ def section_startup(run, lines):
               "each peak to 1.05 times the final value.", ""]
 
 
+def section_powerdown(run, lines):
+    corners = run.corner_names()
+    figures = {corner: run.post_figures("powerdown", corner) for corner in corners}
+    if not any(figures.values()):
+        lines += ["No powerdown run in this run folder.", ""]
+        return
+    lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    entries = [("VDDA current with PD high and CLK stopped, transistor-level circuit (uA)", "i_standby_ua"),
+               ("from PD rising until the output stays within 1 LSB of zero (us)", "t_off_us"),
+               ("from PD falling until full scale stays within 1 LSB of its final value (us)", "t_wake_us"),
+               ("highest full scale after PD falls, over the final value", "wake_peak_ratio"),
+               ("full scale after wake-up against full scale before PD (LSB)", "code_return_lsb")]
+    for label, key in entries:
+        cells = [number(figures[c][key]) if figures[c] and key in figures[c] else "" for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+    flow = run.command_figures("flow")
+    leakage = flow.get("leakage_hot_ua") if flow else None
+    fast = flow.get("leakage_fast_ua") if flow else None
+    if leakage is None:
+        run.note_missing("flow: no leakage figure")
+        lines += ["The decoder's leakage is not given: the flow bench's figures are not in this run folder.", ""]
+    else:
+        lines += [f"The decoder runs as RTL in the co-simulation, so its leakage is not in the standby figure. "
+                  f"The routed decoder leaks {number(leakage, 3)} uA by OpenSTA's power report with the kit's "
+                  f"hottest fast Liberty (ff, 100 C, 1.95 V; `make flow`, `leakage_hot_ua`) and "
+                  f"{number(fast, 3)} uA at the flow's fast corner (ff, -40 C, 1.95 V, `leakage_fast_ua`); the kit "
+                  "has no Liberty at 125 C. Add it to the standby row for the whole part.", ""]
+
+
 def section_vref(run, lines):
     corners = run.corner_names()
     figures = {corner: run.post_figures("vref", corner) for corner in corners}
@@ -776,7 +846,8 @@ def write_datasheet(run, out, plots_dir, config_name):
     plt = plot_setup()
     plots = {}
     for key, function in (("linearity", plot_linearity), ("settle", plot_settle), ("ripple", plot_ripple),
-                          ("startup", plot_startup), ("vref", plot_vref), ("model", plot_model)):
+                          ("startup", plot_startup), ("powerdown", plot_powerdown), ("vref", plot_vref),
+                          ("model", plot_model)):
         plots[key] = function(run, plt, plots_dir)
 
     def image(key, caption):
@@ -859,6 +930,16 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines += image("startup", "start-up")
     section_startup(run, lines)
 
+    lines += ["## Power-down", "",
+              "PD high turns the OTA's bias and the OTA off with the start-up injector disarmed, pulls the "
+              "reference's gate line to VDDA and opens its supply header, and takes VBN and VBC to VSSA; the "
+              "decoder, the code buffers and the drivers' latches stay on VDDA and keep the code. Bench "
+              "`powerdown`: whole circuit with the drawn leaves extracted, code 0xFF loaded, CLK held low from "
+              "1.25 us, PD high from 9 to 21 us; rows `standby_current`, `powerdown_off`, `wakeup`, "
+              "`wakeup_peak` and `wakeup_code`.", ""]
+    lines += image("powerdown", "power-down and wake-up")
+    section_powerdown(run, lines)
+
     lines += ["## Reference input", "",
               "Full scale against VREF from the `vref` bench (reference, bias and extracted array, DC sweep of VREF "
               "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. While VREF is "
@@ -888,29 +969,35 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines.append("Power at full-scale code and 10 MS/s, loads included: " + (
         ", ".join(f"{value_text(r, c)} at {c}" for c, r in power.items()) or "no figure in this run")
         + " (bench `power`, extracted array).")
-    try:
-        width, height = layout_size(os.path.join(run.root, "build", "gds", "cs_array.log"))
-        lines.append(f"The drawn core `cs_array` is {number(width)} x {number(height)} um, "
-                     f"{number(width * height / 1e6, 3)} mm2, from the layout script's log of the run's checkout "
-                     "(`build/gds/cs_array.log`). The other blocks are not drawn yet.")
-    except DatasheetError as error:
-        run.note_missing(str(error))
-        lines.append("The drawn core's size is not given: the layout script's log is not in the run's checkout.")
-    lines += ["", "![cs_array](cs_array.png)", ""]
-    array = os.path.join(os.path.dirname(run.folder), "cs_array", "report.json")
-    if os.path.isfile(array):
-        array_report = read_report(array, spec=False)
-        statuses = ", ".join(f"{name} {check.get('status')}" for name, check in array_report["checks"].items()
-                             if isinstance(check, dict) and check.get("status") not in (None, "n/a"))
-        figures = ", ".join(f"{name[5:]} = {number(value)}" for name, value in array_report["figures"].items()
-                            if name.startswith("spec.") and isinstance(value, (int, float)))
-        lines += [f"The array's own sign-off run (`{os.path.relpath(array, run.root)}`, extracted layout alone): "
-                  f"verdict {array_report['verdict']}; checks {statuses}"
-                  + (f"; worst figures {figures}" if figures else "") + ".", ""]
-    else:
-        run.note_missing(f"{array}: missing")
-        lines += ["The array's own sign-off run (`build/signoff/cs_array`) is not beside this run folder, so its "
-                  "DRC, LVS and unit-sigma figures are not given here.", ""]
+    sizes = []
+    for leaf_name in DRAWN:
+        try:
+            width, height = layout_size(os.path.join(run.root, "build", "gds", leaf_name + ".log"), leaf_name)
+            sizes.append(f"`{leaf_name}` {number(width)} x {number(height)} um ({number(width * height / 1e6, 3)} mm2)")
+        except DatasheetError as error:
+            run.note_missing(str(error))
+            sizes.append(f"`{leaf_name}` not given (no layout log in the run's checkout)")
+    lines.append("Drawn leaves, from their layout scripts' logs in the run's checkout (`build/gds/CELL.log`): "
+                 + "; ".join(sizes) + ". The 19 drivers abut in a row on the core's 21 um cell pitch. The "
+                 "reference (`ota_bias`, `ota_fc`, `vi_ref`) and the top level are not drawn: the picture "
+                 "below places the drawn leaves as the floor plan has them (core, driver row, bias) with no "
+                 "wire between them (`layout/leaves_png.py`).")
+    lines += ["", "![drawn leaves](layout.png)", ""]
+    for leaf_name in DRAWN:
+        report = os.path.join(os.path.dirname(run.folder), leaf_name, "report.json")
+        if os.path.isfile(report):
+            leaf = read_report(report, spec=False)
+            statuses = ", ".join(f"{name} {check.get('status')}" for name, check in leaf["checks"].items()
+                                 if isinstance(check, dict) and check.get("status") not in (None, "n/a"))
+            figures = ", ".join(f"{name[5:]} = {number(value)}" for name, value in leaf["figures"].items()
+                                if name.startswith("spec.") and isinstance(value, (int, float)))
+            lines += [f"`{leaf_name}`'s own sign-off run (`{os.path.relpath(report, run.root)}`, extracted layout "
+                      f"alone): verdict {leaf['verdict']}; checks {statuses}"
+                      + (f"; worst figures {figures}" if figures else "") + ".", ""]
+        else:
+            run.note_missing(f"{report}: missing")
+            lines += [f"`{leaf_name}`'s own sign-off run (`build/signoff/{leaf_name}`) is not beside this run folder, so "
+                      "its DRC, LVS and row figures are not given here.", ""]
 
     lines += ["## Model", "",
               "The error model runs 10,000 model DACs a corner, fed the unit sigma, output impedance and supply "

@@ -1,3 +1,3 @@
 * top, two pins swapped
-.subckt idac8 VDDA VSSA VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 IOUTN IOUTP
+.subckt idac8 VDDA VSSA VREF CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 IOUTN IOUTP
 .ends
