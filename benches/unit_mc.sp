@@ -23,9 +23,10 @@ VHOLDP vdda ioutp 0.51
 VHOLDN vdda ioutn 0.51
 
 * STEERING
-* CODE = 0 is code 1 (cells 18 to 1 to IOUTN), CODE = 1 is code 255 (every cell to IOUTP). On gates sit at
+* CODE = 0 is code 1 (cells 18 to 1 to IOUTN), CODE = 1 is code 255 (every cell to IOUTP): code 1 at the
+* operating point, code 255 from 1.1 us. On gates sit at
 * VDDA and off gates at VSWL, as the drivers leave them.
-VCODE code 0 0
+VCODE code 0 pwl(0 0 1u 0 1.1u 1)
 BSTEER_P steer_p 0 V = v(vswl) + v(code) * (v(vdda) - v(vswl))
 BSTEER_N steer_n 0 V = v(vdda) - v(code) * (v(vdda) - v(vswl))
 
@@ -38,28 +39,32 @@ ECELL probe_casc_drain 0 xarray.c0 0 1
 
 .control
 set num_threads=1
-* Code 1 and code 255 as two points of one sweep, the second starting from the first. The bit-0 current
-* is 1/255 of the branch currents around it: tolerances tighter than the default keep it to a few ppm.
+* Code 1 at the operating point, then code 255 after a transient of 15 us, read at its end. The bit-0
+* current is 1/255 of the branch currents around it: tolerances tighter than the default keep it to a few
+* ppm. (A DC sweep over the two codes, its second point started from the first, failed at two crossings in
+* five seeds: that point fell through every stepping method to ngspice's transient operating point, which
+* sat 0.02 % off in total current; the transient from code 1 agrees with code 1's total within 2 ppm.)
 option reltol=1e-6
-dc VCODE 0 1 1
+tran 10n 15u 0 100n
+let last = length(time) - 1
 
 * CURRENTS
 let i_code1 = i(VHOLDP)[0]
-let i_code255 = i(VHOLDP)[1]
+let i_code255 = i(VHOLDP)[last]
 let i_mean = i_code255 / 255
 let i_total1 = i(VHOLDP)[0] + i(VHOLDN)[0]
-let i_total255 = i(VHOLDP)[1] + i(VHOLDN)[1]
+let i_total255 = i(VHOLDP)[last] + i(VHOLDN)[last]
 
 * STACK MARGINS AT CODE 255, WORST CELL
-* Device figures are those of the sweep's last point, code 255.
+* Node voltages at the transient's end and device figures of its last point, code 255.
 let vth_unit = @m.xprobe_unit.msky130_fd_pr__nfet_01v8[vth]
 let vth_casc = @m.xprobe_casc.msky130_fd_pr__nfet_01v8[vth]
 let vds_min = 10
 let vds_max = -10
 let cell_min = 10
 foreach k 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
-  let drain = v(xarray.unit_drain$k)[1]
-  let node = v(xarray.c$k)[1]
+  let drain = v(xarray.unit_drain$k)[last]
+  let node = v(xarray.c$k)[last]
   if drain < vds_min
     let vds_min = drain
   end
@@ -70,20 +75,20 @@ foreach k 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     let cell_min = node
   end
 end
-let vbn_v = v(vbn)[1]
-let vbc_v = v(vbc)[1]
-let vswl_v = v(vswl)[1]
+let vbn_v = v(vbn)[last]
+let vbc_v = v(vbc)[last]
+let vswl_v = v(vswl)[last]
 let vov_unit = vbn_v - vth_unit
-let vov_casc = vbc_v - v(probe_unit_drain)[1] - vth_casc
+let vov_casc = vbc_v - v(probe_unit_drain)[last] - vth_casc
 let vds_unit_margin = vds_min - vov_unit - 0.1
 let vds_casc_margin = cell_min - vds_max - vov_casc - 0.1
 
 * PIN COMPLIANCE OF THE REFERENCE MIRRORS
 * Each pin at least 0.3 V above VSSA, and low enough that the cascoded PMOS mirror feeding it keeps
 * V_SD >= 0.45 V at the ripple trough 0.1 V below VDDA (1.07 V at 1.62 V).
-let ibn_margin = min(v(ibn)[1] - 0.3, v(vdda)[1] - 0.1 - 0.45 - v(ibn)[1])
-let ibc_margin = min(v(ibc)[1] - 0.3, v(vdda)[1] - 0.1 - 0.45 - v(ibc)[1])
-let ibs_margin = min(v(ibs)[1] - 0.3, v(vdda)[1] - 0.1 - 0.45 - v(ibs)[1])
+let ibn_margin = min(v(ibn)[last] - 0.3, v(vdda)[last] - 0.1 - 0.45 - v(ibn)[last])
+let ibc_margin = min(v(ibc)[last] - 0.3, v(vdda)[last] - 0.1 - 0.45 - v(ibc)[last])
+let ibs_margin = min(v(ibs)[last] - 0.3, v(vdda)[last] - 0.1 - 0.45 - v(ibs)[last])
 
 * A unit current far from 2 uA means the operating point failed, and the two codes must carry the same
 * total: print nothing otherwise.

@@ -396,6 +396,15 @@ bias alone, as each entry says; mismatch figures are sigma over fixed seeds at t
   failed at ss and ff, whose values differ by up to 0.4 V. What was done instead: `compliance` and `vref`,
   the two DC sweeps, became slow transient ramps (12 and 10 to 20 s a corner in place of 120 to 390 s, same
   figures: compliance 0.4974 V against the sweep's 0.4973 V at tt, I_FS/VREF within 0.002 %).
+- **`unit_mc`'s second operating point fell through to an unsettled one.** With the power-down input, the
+  drawn driver and the drawn bias merged, `make crossings` failed `unit_mc` in one of five seeds at (b) and at
+  (f): code 255, the sweep's second point, failed dynamic gmin, true gmin and source stepping, and ngspice's
+  transient operating point (10 us) then read a total current 0.02 % below code 1's, which the deck's own
+  check refuses. Taken from the start as a second `op`, the same seed failed the same way. Fix: code 1 is the
+  operating point and code 255 the end of a 15 us transient from it (the gates switched at 1 us): totals
+  within 2 ppm on that seed, 12 s for three seeds at tt against 17 s for the sweep; full scale 12 ppm and the
+  unit error 0.001 points from the sweep's where the sweep converged (three seeds at tt), and 40 us moves
+  full scale by 2 ppm.
 
 ## Power-down
 
