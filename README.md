@@ -7,22 +7,24 @@ of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit
 binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate line of a
 source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po resistor to set
 the reference current; the unit current follows the same poly, untrimmed. The core (the unit array, its
-cascodes and its 19 switch pairs) is drawn in common-centroid order and every whole-circuit bench simulates its
-extraction. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
-without overshoot.
+cascodes and its 19 switch pairs), the switch driver and the bias block are drawn, the core in common-centroid
+order and the bias's replica from the array's own unit, and every whole-circuit bench simulates their
+extractions. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
+without overshoot. A power-down input PD turns the reference, the bias and the array off while the decoder
+and the drivers' latches keep the code, which comes back with the current when PD falls.
 
 The unit source is sized by closed-form yield. The relative sigma of a unit must satisfy
 sigma/I <= 1/(2C*sqrt(2^N)) with C = inverse-normal((1+Y)/2), which is 1.21 % for 8 bits at 99 % yield.
 We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ```
- VREF --[refgen: ota_bias + ota_fc + vi_ref]-- IBN 20 uA, IBC 10 uA, IBS 10 uA
+ VREF, PD --[refgen: ota_bias + ota_fc + vi_ref]-- IBN 20 uA, IBC 10 uA, IBS 10 uA
                                         |
-                              [bias_casc]-- VBN (filtered, held until VBC is up), VBC (tracks the unit V_ov), VSWL (cell node - 0.3 V)
+                   PD --[bias_casc, drawn]-- VBN (filtered, held until VBC is up), VBC (tracks the unit V_ov), VSWL (cell node - 0.3 V)
                                         |
  D[7:0], CLK, RST_N --[idac8_dec, d_cosim]-- T[14:0], B[3:0] --> kit buffers
                                         |
- CLK --> kit clock buffers --> [sw_bank: 19 x sw_drv, master-slave latch + low-swing output stage]
+ CLK --> kit clock buffers --> [sw_bank: 19 x sw_drv, drawn: master-slave latch + low-swing output stage]
                                         |  GP[18:0], GN[18:0] (switch gates)
                               [cs_array: 255 nfet_01v8 units, 19 cascodes, 19 lvt switch pairs, drawn and extracted]
                                         |
@@ -325,10 +327,10 @@ report and log. The GDS is not checked by KLayout's DRC or by LVS here.
 |---|---|---|
 | `ota_fc` | xschem leaf | `cells/ota_fc.sch` |
 | `vi_ref` | xschem leaf | `cells/vi_ref.sch` |
-| `bias_casc` | xschem leaf | `cells/bias_casc.sch` |
+| `bias_casc` | xschem leaf, drawn | `cells/bias_casc.sch`, `layout/bias_casc.tcl` |
 | `ota_bias` | xschem leaf | `cells/ota_bias.sch` |
 | `cs_array` | xschem leaf, drawn | `cells/cs_array.sch`, `layout/cs_array.tcl` |
-| `sw_drv` | xschem leaf | `cells/sw_drv.sch` |
+| `sw_drv` | xschem leaf, drawn | `cells/sw_drv.sch`, `layout/sw_drv.tcl` |
 | `refgen` | SPICE | `spice/refgen.spice` |
 | `sw_bank` | SPICE | `spice/sw_bank.spice` |
 | `idac8` | SPICE top | `spice/idac8.spice` |
@@ -357,18 +359,18 @@ every failing item listed in `signoff/pending`.
 
 ```
 make                  # netlists, decoder, layout, then the whole circuit at tt: full scale, code error, margins
-make test             # measurement tests (pytest), then signoff run on signoff/cs_array.toml and signoff/idac8.toml
-make layout           # build/gds/cs_array.gds and the VSSA drop at full scale
+make test             # measurement tests (pytest), then signoff run on each drawn leaf's configuration and on signoff/idac8.toml
+make layout           # build/gds/{cs_array,sw_drv,bias_casc}.gds and the figures their scripts print
 make crossings        # each block's shortest bench at the six crossings, outside CI (CROSS_JOBS=2)
 make slowramps        # 10 us, 100 us and 1 ms supply ramps and a brown-out, outside CI
 make gradient         # build/model/gradient.md: INL from threshold gradients, drawn and row-by-row placement
 make logic_tb         # the decoder's self-checking bench in Icarus
 make logic_reset      # the decoder's reset test in Icarus
-make flow             # the decoder through the stock OpenROAD flow, then OpenSTA at the slow and fast corners
+make flow             # the decoder through the stock OpenROAD flow, then OpenSTA: timing, and leakage at the fast corners
 make flow_png         # doc/idac8_dec_routed.png from the flow's routing picture
 make sheets-equal REF=<commit>   # each leaf sheet's netlist against the same sheet at REF, device by device
 signoff sim signoff/idac8.toml staircase --corner tt_27C_1v80    # one bench at one corner
-$PYTHON_EXE layout/cs_array_png.py                               # doc/cs_array.png from the GDS
+$PYTHON_EXE layout/leaves_png.py                                 # doc/layout.png: the drawn leaves in one picture
 make datasheet SIGNOFF_RUN=build/signoff/idac8                 # doc/datasheet.md and doc/ds_*.png from a sign-off run
 ```
 
@@ -382,9 +384,11 @@ edge currents of the 2 pF and is printed by `ripple` as `pin_ripple_lsb` for ref
 in `tests/faults/`, each a patch whose first lines say it is a deliberate test bug, applied by `signoff` to a
 copy: a drain via left out of the array, which the array's LVS must catch (`signoff/cs_array.toml`); the
 gate line's compensation MIM drawn a tenth of its side, which `ota_phase_margin` must catch; the gate line's
-MIM returned to VSSA, which `reference_supply_ripple` must catch; the VBN replica one unit short, in a block
-that is not drawn, which `model_fs_agreement` must catch; and the decoder's thermometer compare off by one,
-which `logic_bench` must catch (the last four in `signoff/idac8.toml`).
+MIM returned to VSSA, which `reference_supply_ripple` must catch; the IBN mirror's degeneration resistor a
+tenth short, in a block that is not drawn, which `model_fs_agreement` must catch; the start-up injector left
+armed in power-down, which `standby_current` must catch; and the decoder's thermometer compare off by one,
+which `logic_bench` must catch (these five in `signoff/idac8.toml`); two replica gate vias left out of the
+drawn bias, which its LVS must catch (`signoff/bias_casc.toml`).
 
 ## Run times
 

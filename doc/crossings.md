@@ -2,8 +2,10 @@
 
 Runs outside CI. `benches/crossings.toml` includes the project's configuration and adds six corners where
 two or more of the specification's ranges meet at their hard ends; CI never runs them. No mismatch except
-`unit_mc`, which runs 5 fixed seeds. The last section, Revision 3 at the crossings, was run on the circuits
-now in the tree. The sections before it are kept as the record of earlier revisions: the reference with its
+`unit_mc`, which runs 5 fixed seeds. The last section, power-down and the drawn driver and bias at the
+crossings, was run on the circuits now in the tree. The sections before it are kept as the record of earlier
+revisions: the reference and bias before the power-down input and without the driver and bias drawn (Revision 3
+at the crossings), the reference with its
 native follower and mirror diode, the bias block without its start-up hold, and the array without its switch
 pairs (the sections on the reference and the slow ramps also before the array was drawn).
 
@@ -242,3 +244,54 @@ the hold's release level and then rises without passing its final value. During 
 is decoupled to VDDA, is pulled to about -0.45 V while VDDA falls and recovers when VDDA returns; the
 replica's drain shows 0.1 us spikes to about 1.6 V when IBN first arrives while the node floats.
 
+## Power-down, the drawn driver and the drawn bias at the crossings
+
+The power-down input, the reference's supply header, the drawn switch driver and the drawn bias block, with the
+core, driver and bias extracted and the reference schematic: `make crossings CROSS_JOBS=6` on commit
+b0d1010, ten benches at the six crossings (`powerdown` added). In that run `unit_mc` failed one of its five
+seeds at (b) and at (f): its second DC point fell through to ngspice's transient operating point
+(`doc/failures.md`). The bench was changed to a transient from code 1's operating point, and those two runs
+were made again on commit 280d31d (`make build/crossings/unit_mc__xb_ff_125C_1v62_reslow.log
+build/crossings/unit_mc__xf_ss_125C_1v62_reslow.log`); the table's other `unit_mc` columns are from the
+sweep deck, whose figures agree with the transient's within 12 ppm where both converge (three seeds at tt).
+
+| figure | bench | (a) | (b) | (c) | (f) | tt/res high | tt/res low |
+|---|---|---|---|---|---|---|---|
+| reference least margin (V) | `vref` | 0.06407 | 0.07085 | 0.06764 | 0.0594 | 0.07017 | 0.06937 |
+| OTA output margin (V) | `vref` | 0.06407 | 0.07085 | 0.09459 | 0.1032 | 0.07017 | 0.07508 |
+| full scale at VREF = 0 (LSB) | `vref` | 0.0001959 | 0.02791 | 0.00752 | 0.005819 | 6.915e-05 | 2.531e-05 |
+| phase margin (deg) | `loop` | 74.16 | 67.47 | 73.02 | 64.03 | 78.54 | 70.63 |
+| gain margin (dB) | `loop` | 16.8 | 15.82 | 14.09 | 12.81 | 16.37 | 15.05 |
+| IBN share of 1 MHz ripple (LSB) | `loop` | 0.5295 | 0.6602 | 1.004 | 0.5534 | 0.7858 | 0.4514 |
+| late VREF to full scale (us) | `startup_vref` | 4.787 | 4.302 | 6.646 | 5.27 | 6.281 | 4.802 |
+| OTA bias start (us) | `startup_vref` | 1.54 | 1.064 | 1.56 | 0.9815 | 1.621 | 1.387 |
+| 10 us ramp peak / final | `powercycle` | 1 | 1.001 | 1 | 1 | 1 | 1 |
+| brown-out peak / final | `powercycle` | 1 | 1 | 1 | 1 | 1 | 1 |
+| IBC late: peak / final | `bias_order` | 1.001 | 1 | 1 | 1 | 1 | 1 |
+| IBC slow: peak / final | `bias_order` | 1.01 | 1.01 | 1.018 | 1.011 | 1.016 | 1.01 |
+| ripple_1mhz (LSB) | `ripple` | 0.5716 | 0.4848 | 0.5965 | 0.5069 | 0.5496 | 0.4704 |
+| VBC p-p under 1 MHz ripple (mV) | `ripple` | 12.57 | 11.18 | 7.56 | 11.72 | 7.248 | 9.971 |
+| output compliance (V) | `compliance` | 0.4595 | 0.6007 | 0.52 | 0.5501 | 0.4924 | 0.5062 |
+| standby current (uA) | `powerdown` | 0.09251 | 0.3096 | 0.1723 | 0.1731 | 0.1117 | 0.1126 |
+| off after PD rises (us) | `powerdown` | 0.1206 | 0.2271 | 0.1951 | 0.2009 | 0.1163 | 0.1119 |
+| wake-up after PD falls (us) | `powerdown` | 4.31 | 5.287 | 6.664 | 5.347 | 5.982 | 4.674 |
+| wake-up peak / final | `powerdown` | 1 | 1 | 1 | 1 | 1 | 1 |
+| code after wake-up (LSB) | `powerdown` | 0.001282 | 0.006198 | 0.1758 | 0.01163 | 0.05159 | 0.001814 |
+| full scale (uA) | `function` | 616.2 | 561.3 | 422.6 | 564.1 | 447.8 | 597.9 |
+| unit V_DS margin (V) | `function` | 0.1575 | 0.108 | 0.1149 | 0.08584 | 0.1761 | 0.1521 |
+| cascode V_DS margin (V) | `function` | 0.1773 | 0.2584 | 0.2285 | 0.1669 | 0.4393 | 0.3836 |
+| off-switch V_GS (V) | `function` | -0.2766 | -0.2331 | -0.2795 | -0.2715 | -0.288 | -0.2751 |
+| driver delay from the CLK pin (ns) | `function` | 2.236 | 1.496 | 2.223 | 2.211 | 1.461 | 1.456 |
+| bias least V_DS - V_dsat (V) | `function` | 0.1884 | 0.1088 | 0.1371 | 0.1553 | 0.186 | 0.2018 |
+| unit error, 5 seeds (%) | `unit_mc` | sigma 0.491 | sigma 0.358 | sigma 0.409 | sigma 0.35 | sigma 0.483 | sigma 0.417 |
+| least unit margin, 5 seeds (V) | `unit_mc` | 0.1526 | 0.1041 | 0.1105 | 0.08213 | 0.1709 | 0.1477 |
+| full scale sigma / mean, 5 seeds (%) | `unit_mc` | 0.282 | 0.253 | 0.251 | 0.218 | 0.288 | 0.25 |
+
+Every project row is met at every crossing; `function` misses only `fs_current_tt`, the typical corner's
+full-scale window. Standby current is at most 0.31 uA (at (b), hot and fast), the output is off within
+0.23 us of PD rising and full scale is back within 1 LSB 4.3 to 6.7 us after PD falls, without overshoot; the
+code it comes back with is within 0.18 LSB of the one before power-down (at (c)). The 10 us ramp now peaks
+at most 0.07 % above final (2.3 % before the reference's header and the drawn bias). VBC moves 7.2 to
+12.6 mV p-p under the 1 MHz ripple with the bias extracted (up to 8.6 mV before), against its 1 mV budget
+(`signoff/pending`); ripple_1mhz stays at most 0.60 LSB. The driver delay from the CLK pin, with the clock
+buffers and the extracted driver, is at most 2.24 ns (at (a)).
