@@ -54,7 +54,8 @@ def main(folder, config="benches/crossings.toml"):
         return 1
     failed = 0
     drawn = drawn_cells(config)
-    netlists = (f"{', '.join(drawn)} extracted from its layout, the other blocks schematic" if drawn
+    layouts = "its layout" if len(drawn) == 1 else "their layouts"
+    netlists = (f"{', '.join(drawn)} extracted from {layouts}, the other blocks schematic" if drawn
                 else "schematic netlists, no extraction")
     lines = ["# Crossings", "",
              f"Commit {made_at}; {netlists} "
