@@ -378,7 +378,7 @@ class Run:
         """Where a row's figure comes from: the model, the logic's own benches, or transistors."""
         bench = row["figure"].split(".")[0]
         if bench == "model":
-            return "model, fed block runs with the extracted array"
+            return "model, fed block runs with the extracted core and bias"
         if bench in ("logic_tb", "logic_reset"):
             return "logic, the decoder's own bench"
         if bench == "flow":
@@ -768,8 +768,8 @@ def section_vref(run, lines):
     lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     entries = [("lowest VREF with I_FS/VREF within 1 % of its value at 0.5 V (V)", figures, "vref_min_v"),
                ("highest VREF of the sweep (V)", figures, "vref_max_v"),
-               ("full scale at VREF = 0 V, DC sweep (uA)", figures, "ifs_vref0_ua"),
-               ("full scale at VREF = 0 V, DC sweep (LSB of the corner)", figures, "ifs_vref0_lsb"),
+               ("full scale at VREF = 0 V, operating point at the ramp's start (uA)", figures, "ifs_vref0_ua"),
+               ("full scale at VREF = 0 V, same point (LSB of the corner)", figures, "ifs_vref0_lsb"),
                ("full scale before VREF arrives, clock held (uA)", before, "ifs_before_vref_ua"),
                ("slope I_FS/VREF (uA/V)", figures, "ifs_per_vref_ua_per_v")]
     for label, source, key in entries:
@@ -896,13 +896,13 @@ def write_datasheet(run, out, plots_dir, config_name):
     section_unmet(run, lines)
 
     lines += ["## Static linearity", "",
-              "Endpoint INL and DNL of the 256-code staircase at 10 MS/s, whole circuit with the extracted array "
+              "Endpoint INL and DNL of the 256-code staircase at 10 MS/s, whole circuit with the drawn leaves extracted "
               "(bench `staircase`). These are the systematic errors; mismatch is in `unit_sigma` and the model's "
               "yield rows.", ""]
     lines += image("linearity", "the staircase's INL and DNL")
 
     lines += ["## Dynamic behaviour", "",
-              "A mid-scale step and the major carry, whole circuit with the extracted array (bench `settle`), "
+              "A mid-scale step and the major carry, whole circuit with the drawn leaves extracted (bench `settle`), "
               "current in the 1 kohm load of IOUTP.", ""]
     lines += image("settle", "the mid-scale step")
     lines += ["The glitch impulse at the major carry is the area of the load voltage's deviation, across the "
@@ -920,12 +920,12 @@ def write_datasheet(run, out, plots_dir, config_name):
 
     lines += ["## Supply rejection", "",
               "Full-scale load current under 100 mV, 1 MHz sine ripple on VDDA, clock running, whole circuit with "
-              "the extracted array (bench `ripple`); the rows `supply_shift`, `ripple_1mhz`, `ripple_1mhz_ff_1v62` "
+              "the drawn leaves extracted (bench `ripple`); the rows `supply_shift`, `ripple_1mhz`, `ripple_1mhz_ff_1v62` "
               "and the stretch row `ripple_10mhz` are in the table above.", ""]
     lines += image("ripple", "full scale under 1 MHz ripple")
 
     lines += ["## Start-up", "",
-              "Full-scale load current after a 1 us ramp of VDDA from 0 V, whole circuit with the extracted array "
+              "Full-scale load current after a 1 us ramp of VDDA from 0 V, whole circuit with the drawn leaves extracted "
               "(bench `startup`).", ""]
     lines += image("startup", "start-up")
     section_startup(run, lines)
@@ -941,7 +941,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     section_powerdown(run, lines)
 
     lines += ["## Reference input", "",
-              "Full scale against VREF from the `vref` bench (reference, bias and extracted array, DC sweep of VREF "
+              "Full scale against VREF from the `vref` bench (reference, extracted bias and core, a 60 ms ramp of VREF "
               "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. While VREF is "
               "low a detector in the OTA holds the reference's gate line at VDDA and shunts IBN, so the DAC "
               "sinks no full scale without a reference.", ""]
@@ -968,7 +968,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     power = run.row_values("power")
     lines.append("Power at full-scale code and 10 MS/s, loads included: " + (
         ", ".join(f"{value_text(r, c)} at {c}" for c, r in power.items()) or "no figure in this run")
-        + " (bench `power`, extracted array).")
+        + " (bench `power`, drawn leaves extracted).")
     sizes = []
     for leaf_name in DRAWN:
         try:

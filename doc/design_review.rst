@@ -7,11 +7,13 @@ with the revised plan read again (Q1 to Q5); and once after every row had a figu
 Revision 3 of the plan read again (Q6 to Q10). Each finding is listed with its severity, the fix or the
 reason for none, the test or run that covers it, and its result now.
 
-Unless a row says otherwise, results come from the sign-off run of commit 4d87475
+Unless a row says otherwise, results come from the sign-off run of commit 082c3e4
 (``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
-ss_n40C_1v62 and ff_125C_1v98 with the drawn core (units, cascodes and switch pairs) extracted and the other
-blocks as schematics. Crossing figures come from ``make crossings`` on the circuits of commits 2eb1263 and
-4d87475 (``doc/crossings.md``, section "Revision 3 at the crossings"), with the core extracted. The
+ss_n40C_1v62 and ff_125C_1v98 with the three drawn leaves (the core with its units, cascodes and switch
+pairs, the switch driver and the bias block) extracted and the reference as schematics. Crossing figures
+come from ``make crossings`` on the circuits of commits b0d1010 and 280d31d (``doc/crossings.md``, section
+"Power-down, the drawn driver and the drawn bias at the crossings"), with the same three leaves extracted;
+figures of earlier runs name their commit. The
 crossings are (a) ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62 V/res high, (f)
 ss/125 C/1.62 V/res low, and tt with res high and with res low.
 
@@ -182,9 +184,11 @@ that a row depends on, *low* costs time or clarity only.
        brown-out to 0 V for 10 us, clock held; rows ``powerup_peak`` and ``brownout_peak``); ``bias_order``
        (the bias block fed IBC 5 us late, then IBC over 40 us; rows ``bias_order_late_peak`` and
        ``bias_order_slow_peak``); all at most 1.05 times final, every corner in CI; ``make crossings``.
-     - met: ``startup`` peak 1.0000 at tt, ss and ff (was 750, 1265 and 567 uA before the hold), start 6.0, 7.0 and
-       5.6 us; ``powercycle`` ramp 1.030, 1.000, 1.012 and brown-out 1.0002, 1.0004, 1.0000; ``bias_order``
-       at most 1.02; at most 1.023 over the crossings ((b), 10 us ramp, VDDA still below its range).
+     - met: ``startup`` peak 1.0001, 1.0000 and 1.0001 at tt, ss and ff (was 750, 1265 and 567 uA before
+       the hold), start 6.2, 7.1 and 5.8 us; ``powercycle`` ramp 1.000, 1.000, 1.0003 and brown-out 1.0002,
+       1.0004, 1.0000; ``bias_order`` at most 1.015; at most 1.0007 over the crossings. With the bias drawn
+       but the reference before its power-down header the 10 us ramp read 1.0575 at tt (``doc/failures.md``,
+       Bias layout); with the header it reads 1.000.
    * - R15
      - high
      - VREF = 0 V left 26 to 196 uA of full scale flowing through the native follower.
@@ -193,7 +197,7 @@ that a row depends on, *low* costs time or clarity only.
        leak about 1 uA at 125 C with V_SG = 0.
      - ``vref`` prints ``ifs_vref0_lsb``; project row ``reference_vref_zero`` (at most 1 LSB) at every
        corner in CI; ``make crossings``.
-     - met: 0.00005, 0.0002 and 0.016 LSB at tt, ss, ff; at most 0.026 LSB over the crossings.
+     - met: 0.00005, 0.0003 and 0.017 LSB at tt, ss, ff; at most 0.028 LSB over the crossings.
    * - R16
      - high
      - ``reference_headroom`` -14.5 mV at ff/125 C/1.52 V: the diode-connected cascoded branch held
@@ -204,7 +208,7 @@ that a row depends on, *low* costs time or clarity only.
      - ``vref`` prints every reference, mirror and cascode device's V_DS - V_dsat and the OTA's output stack
        at VDDA 1.52 V; project rows ``reference_headroom`` and ``reference_ota_output`` (at least 50 mV)
        at every corner in CI; ``make crossings``.
-     - met: least margin 72, 60 and 69 mV at tt, ss, ff (the OTA's load mirror); 60 mV at (f), the least of
+     - met: least margin 72, 60 and 71 mV at tt, ss, ff (the OTA's load mirror); 59 mV at (f), the least of
        the crossings.
    * - R17
      - high
@@ -215,7 +219,8 @@ that a row depends on, *low* costs time or clarity only.
        degenerated folding sinks.
      - ``unit_mc`` prints ``i_fs_ua`` for each of 50 seeds; project row ``reference_fs_mismatch``
        (sigma/mean at most 0.5 %) at every corner in CI.
-     - met: 0.39, 0.43 and 0.38 % at tt, ss, ff; 0.41 % at (a) and 0.40 % at tt/res high (50 seeds, outside CI).
+     - met: 0.27, 0.30 and 0.30 % at tt, ss, ff with the bias drawn (0.39, 0.43 and 0.38 % with its
+       schematic, run of 4d87475; 0.41 % at (a) and 0.40 % at tt/res high, 50 seeds outside CI, same run).
    * - R18
      - medium
      - The switch sources C[ ], the output buses and their wire loads were estimates: only the array was
@@ -229,14 +234,15 @@ that a row depends on, *low* costs time or clarity only.
        simulates the extracted core.
      - drawn and LVS-clean; the capacitance budgets are missed and stay in ``signoff/pending``: the 19 cell
        nodes sum to 633, 683 and 587 fF and the buses read 197 / 202, 197 / 202 and 250 / 257 fF at tt, ss,
-       ff; settling 13.2, 13.6 and 13.1 ns and ripple_10mhz at most 1.83 LSB with the extracted core.
+       ff; settling 13.8, 14.6 and 13.5 ns and ripple_10mhz at most 1.85 LSB with the three leaves
+       extracted.
    * - R19
      - medium
      - The output compliance was not stated.
      - Stated and held as a row.
-     - ``compliance``: DC sweep of IOUTP with the core at full scale, reltol 1e-5; project row
+     - ``compliance``: a 20 ms ramp of IOUTP with the core at full scale, reltol 1e-5; project row
        ``output_compliance`` (at most 0.95 V) at every corner in CI; ``make crossings``.
-     - met: 0.497, 0.444 and 0.889 V at tt, ss, ff; at most 0.60 V over the crossings.
+     - met: 0.497, 0.445 and 0.892 V at tt, ss, ff; at most 0.60 V over the crossings.
    * - Q6
      - high
      - With the OTA driving the PMOS gate line, VREF on INP and SENSE on INN make the loop positive: I_REF = 0
@@ -244,7 +250,7 @@ that a row depends on, *low* costs time or clarity only.
      - SENSE on the OTA's non-inverting input, VREF on the inverting one; ``loop`` breaks the loop between the
        OTA's output and the gate line.
      - ``loop`` (``post_loop.py`` rejects an inverted loop) and ``startup_vref`` at every corner in CI.
-     - met: the loop is negative at every corner; phase margin 74.8, 81.4 and 69.6 deg.
+     - met: the loop is negative at every corner; phase margin 74.9, 81.5 and 69.7 deg.
    * - Q7
      - high
      - The gate line as the dominant pole needed about 27 pF undegenerated, and after a ramp the OTA would
@@ -253,8 +259,8 @@ that a row depends on, *low* costs time or clarity only.
        the unit gates; a slew assist pulls the line down with 8 I_B while SENSE is below VREF by about
        0.1 V; the cascode gates are charged by four I_REF/8.
      - ``startup`` (row ``startup``, at most 10 us), ``startup_vref`` and ``loop`` at every corner in CI.
-     - met: ``startup`` 6.0, 7.0 and 5.6 us; a late VREF 5.5, 6.4 and 4.3 us at tt, ss, ff (6.6 us at (c)
-       after the VBN filter was halved, 8.46 us before, ``doc/failures.md``); gain margin 15.8, 18.2 and
+     - met: ``startup`` 6.2, 7.1 and 5.8 us; a late VREF 5.6, 6.4 and 4.3 us at tt, ss, ff (6.6 us at (c)
+       after the VBN filter was halved, 8.46 us before, ``doc/failures.md``); gain margin 15.8, 18.3 and
        18.0 dB.
    * - Q8
      - medium
@@ -266,14 +272,30 @@ that a row depends on, *low* costs time or clarity only.
      - ``ripple`` at every corner in CI; ``loop`` prints ``ibn_ripple_1mhz_lsb``, IBN's share of 1 MHz
        ripple (project row ``reference_supply_ripple``, at most 2 LSB); planted fault
        ``fault_reference_mim`` (the MIM returned to VSSA) caught by that row.
-     - met: ripple_1mhz 0.37, 0.46 and 0.33 LSB at tt, ss, ff, at most 0.48 LSB over the crossings; IBN's
-       share 0.61, 0.85 and 0.57 LSB; the planted fault reads 31.9 LSB at tt and is caught.
+     - met: ripple_1mhz 0.51, 0.63 and 0.45 LSB at tt, ss, ff with the driver and bias drawn (0.37, 0.46
+       and 0.33 LSB with their schematics, run of 4d87475), at most 0.60 LSB over the crossings; IBN's share
+       0.62, 0.89 and 0.57 LSB; the planted fault reads 32.0 LSB at tt and is caught.
    * - Q9
      - medium
      - Standby with the logic keeping its state leaks about 4.5 uA by the kit's Liberty, against 2 uA planned.
-     - Power-down input, standby row and the decoder's leakage from the flow.
-     - Not built in this revision: the power-down input is open.
-     - open.
+     - Power-down input PD on ``idac8`` (CMOS on VDDA, active high, two kit inverters make PD and PDB once):
+       PD turns the OTA's bias and the OTA off, opens a switch in series with the start-up injector and
+       holds its timing node low, pulls the gate line to VDDA and opens a 900 um PMOS header in the
+       reference's supply (the lvt mirrors leaked about 0.1 uA a unit at ff with the gate line at VDDA
+       alone), and takes VBN and VBC to VSSA; the decoder, code buffers and drivers' latches stay on VDDA.
+       The drivers' PMOS are hvt (219 nA a driver at ff before, 4.2 uA for 19; 1.8 nA after, 34 nA for 19,
+       ``drv_delay``). The standby row judges what ngspice sees; the routed decoder's leakage comes from the
+       flow.
+     - ``powerdown`` (whole circuit, three leaves extracted, code 0xFF, CLK stopped, PD high 9 to 21 us) with
+       project rows ``standby_current`` (at most 2 uA), ``powerdown_off`` (1 us), ``wakeup`` (10 us),
+       ``wakeup_peak`` (1.05) and ``wakeup_code`` (1 LSB) at every corner in CI and at the crossings;
+       ``driver_standby`` in ``signoff/sw_drv.toml``; planted fault ``fault_powerdown`` (the injector wired
+       round its PD switch) caught by ``standby_current``; ``make flow`` prints ``leakage_hot_ua`` and
+       ``leakage_fast_ua`` from OpenSTA's power report.
+     - met: standby 0.11, 0.09 and 0.33 uA at tt, ss, ff (at most 0.31 uA over the crossings); off 0.11,
+       0.13 and 0.23 us; wake-up 5.3, 5.6 and 5.3 us with no overshoot (1.0000); the code returns within
+       0.08 LSB; the routed decoder adds 0.71 uA at ff, 100 C, 1.95 V by the kit's Liberty (0.0004 uA at
+       ff, -40 C); the planted fault reads 112, 73 and 145 uA and is caught.
    * - Q10
      - medium
      - The 0.5 % budget for sigma(I_FS) left out the OTA offset and the replica.
@@ -281,21 +303,29 @@ that a row depends on, *low* costs time or clarity only.
        (R_REF 5.73 x 440 um, IBN gain the ratio of its degeneration resistors).
      - ``unit_mc`` row ``reference_fs_mismatch``; the split from scratch decks of reference and bias (60
        seeds at tt, schematic); ``model_fs_agreement``.
-     - met in all (0.39 to 0.43 %), but the OTA's share is 0.19 % against 0.16 %
-       (``signoff/pending``, ``fs_mismatch_ota_budget``); model_fs_agreement 0.016, 0.068 and 0.19 %.
+     - met in all (0.27 to 0.30 % with the bias drawn), but the OTA's share is 0.19 % against 0.16 %
+       (``signoff/pending``, ``fs_mismatch_ota_budget``); model_fs_agreement 0.069, 0.13 and 0.24 %; the
+       planted fault ``fault_circuit_model`` (the IBN mirror's degeneration resistor a tenth short, in the
+       undrawn reference, since the replica it used to shorten is now drawn and its LVS would see it) reads
+       6.8 to 7.5 % and is caught.
 
 Departures from the plan
 ------------------------
 
-- ``unit_mc`` reads code 1 and code 255 as two points of one DC sweep of the clock-held core, rather than
-  running the whole bank at those codes; the model steers one cell at a time to IOUTP in the same way.
+- ``unit_mc`` reads code 1 at the operating point of the clock-held core and code 255 at the end of a 15 us
+  transient from it, rather than running the whole bank at those codes; the model steers one cell at a time
+  to IOUTP in a DC sweep. ``compliance`` and ``vref`` sweep by slow transient ramps, since every DC point of
+  the reference falls back to gmin stepping (``doc/failures.md``).
 - VBC ripple, the cell-node and output-bus capacitances and the OTA's share of the full-scale mismatch stay
   above their design budgets; every row that depends on them is met, and each is listed in
   ``signoff/pending``.
 - ``bias_order`` feeds the bias block and the core its three input currents through resistors from stepped
   sources, with the reference left out, so that the start-up orders it tests do not depend on the
   reference's timing.
-- The power-down input of Revision 3 (Q9) is not built yet.
+- The reference's supply header for power-down (900 um PMOS in series with every degeneration resistor) was
+  not in the plan: without it the lvt mirrors' leakage alone missed the standby row at ff.
+- The driver, the bias and the core are drawn; the reference and the top level are not, so the floor plan's
+  tracks, the 0.48 um GP/GN jog of cells 0 to 3 and the clock lead (1.75 fF, an estimate) are not drawn.
 - The array's own sign-off (``signoff/cs_array.toml``) judges the drawn core alone with a 50-seed unit sigma
   row and the capacitance budgets; a swap of two units in the placement table is caught by the layout
   script's own centroid check, not by LVS, because the script draws each unit's via from the same table.

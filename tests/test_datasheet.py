@@ -237,3 +237,40 @@ def test_commit_ignores_the_generators_own_outputs_only(tmp_path):
     assert "local changes" not in run.commit()
     (root / "README.md").write_text("new\n")
     assert run.commit().endswith(" with local changes")
+
+
+# POWER-DOWN SECTION
+
+def add_powerdown(folder, hot="0.70571", fast="0.000385995"):
+    for corner, standby in (("tt_27C_1v80", "0.112"), ("ss_n40C_1v62", "0.0917")):
+        path = folder / "spec" / "powerdown" / corner
+        os.makedirs(path)
+        (path / "post.log").write_text(f"i_standby_ua = {standby}\nt_off_us = 0.11\nt_wake_us = 5.3\n"
+                                       "wake_peak_ratio = 1\ncode_return_lsb = 0.01\n")
+    path = folder / "spec" / "flow" / "tt_27C_1v80"
+    os.makedirs(path)
+    (path / "command.log").write_text(f"route_violations = 0\nleakage_fast_ua = {fast}\nleakage_hot_ua = {hot}\n")
+
+
+def test_powerdown_section_states_the_decoder_leakage(tmp_path):
+    run = tmp_path / "with_pd"
+    shutil.copytree(case("run"), run)
+    add_powerdown(run)
+    code, text = generate(tmp_path, run=run)
+    assert code == 0
+    assert "| VDDA current with PD high and CLK stopped, transistor-level circuit (uA) | 0.1120 | 0.09170 |" in text
+    assert "The routed decoder leaks 0.706 uA" in text and "0.000386 uA at the flow's fast corner" in text
+
+
+def test_powerdown_section_without_the_flow_says_so(tmp_path):
+    code, text = generate(tmp_path)
+    assert code == 0
+    assert "No powerdown run in this run folder." in text
+
+
+def test_garbled_flow_figure_fails(tmp_path):
+    run = tmp_path / "with_pd"
+    shutil.copytree(case("run"), run)
+    add_powerdown(run, hot="n/a")
+    code, _ = generate(tmp_path, run=run)
+    assert code == 1

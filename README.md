@@ -33,62 +33,87 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 4d87475, run with
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 082c3e4, run with
 an empty HOME (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the
-drawn core `cs_array` (units, cascodes and switch pairs) is simulated from its extraction (capacitance only)
-and every other block from its schematic. The run ended SIGNOFF PASS, with its four planted faults caught;
-`benches/check_extracted.py` found the extracted core in 200 of 200 runs. The model rows are the error model
-fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have no
-analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
+three drawn leaves, the core `cs_array` (units, cascodes and switch pairs), the switch driver `sw_drv` (all
+19 instances) and the bias block `bias_casc`, are simulated from their extractions (capacitance only) and the
+reference from its schematics. The run ended SIGNOFF PASS, with its five planted faults caught;
+`benches/check_extracted.py` found the extracted core in 203 of 203 runs, the extracted driver in 26 of 26
+and the extracted bias in 206 of 206. The leaves' own configurations ended SIGNOFF PASS (`sw_drv`,
+`bias_casc`) and SIGNOFF OPEN (`cs_array`, on its three capacitance budgets). The model rows are the error
+model fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have
+no analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
 configuration is of kind models (`signoff/pending`, row `extracted_label`). The limits are the
 specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `brownout_peak`,
-`bias_order_*`, `output_compliance` and `ripple_1mhz_ff_1v62` are the project's own.
+`bias_order_*`, `output_compliance`, `ripple_1mhz_ff_1v62`, `standby_current`, `powerdown_off`, `wakeup*`,
+`driver_*` and `replica_vds_margin` are the project's own.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | from |
 |---|---|---|---|---|---|
-| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.50 % | 0.63 % | 0.40 % | extracted core |
-| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted core |
-| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted core |
+| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.50 % | 0.63 % | 0.40 % | extracted leaves |
+| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0020 LSB | 0.0027 LSB | 0.0015 LSB | extracted leaves |
+| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted leaves |
 | inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
 | dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
-| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.19 LSB | 0.21 LSB | 0.07 LSB | extracted core |
-| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.37 LSB | 0.46 LSB | 0.33 LSB | extracted core |
-| ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.35 LSB | extracted core |
-| settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.2 ns | 13.6 ns | 13.1 ns | extracted core |
-| power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.22 mW | | | extracted core |
-| ota_phase_margin: reference loop | >= 60 deg | 74.8 deg | 81.4 deg | 69.6 deg | schematic |
-| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.2 dB | 18.0 dB | schematic |
-| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.0 us | 7.0 us | 5.6 us | extracted core |
-| startup_peak: highest full scale in that start, over final | <= 1.05 | 1.0000 | 1.0000 | 1.0000 | extracted core |
-| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.030 | 1.000 | 1.012 | extracted core |
-| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted core |
-| bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1.000 | 1.000 | 1.000 | extracted core |
-| bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.01 | 1.02 | 1.01 | extracted core |
-| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.33 us | 1.60 us | 1.38 us | extracted core |
-| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.50 us | 6.38 us | 4.31 us | extracted core |
-| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted core |
-| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 69 mV | schematic |
-| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 69 mV | schematic |
-| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0002 LSB | 0.016 LSB | extracted core |
-| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.61 LSB | 0.85 LSB | 0.57 LSB | schematic |
-| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.39 % | 0.43 % | 0.38 % | extracted core |
-| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.444 V | 0.889 V | extracted core |
-| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.016 % | 0.068 % | 0.19 % | model |
-| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 510.01 uA | | | extracted core |
-| function: code error over twelve codes | <= 0.5 LSB | 0.003 LSB | 0.003 LSB | 0.008 LSB | extracted core |
+| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.18 LSB | 0.21 LSB | 0.07 LSB | extracted leaves |
+| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.51 LSB | 0.63 LSB | 0.45 LSB | extracted leaves |
+| ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.48 LSB | extracted leaves |
+| settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.8 ns | 14.6 ns | 13.5 ns | extracted leaves |
+| power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.24 mW | | | extracted leaves |
+| ota_phase_margin: reference loop | >= 60 deg | 74.9 deg | 81.5 deg | 69.7 deg | schematic, bias extracted |
+| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.3 dB | 18.0 dB | schematic, bias extracted |
+| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.2 us | 7.1 us | 5.8 us | extracted leaves |
+| startup_peak: highest full scale in that start, over final | <= 1.05 | 1.0001 | 1.0000 | 1.0001 | extracted leaves |
+| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.000 | 1.000 | 1.0003 | extracted core and bias |
+| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted core and bias |
+| bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1.000 | 1.000 | 1.000 | extracted core and bias |
+| bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.013 | 1.015 | 1.012 | extracted core and bias |
+| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.52 us | 1.73 us | 1.18 us | extracted core and bias |
+| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.56 us | 6.44 us | 4.31 us | extracted core and bias |
+| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted core and bias |
+| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | schematic |
+| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | schematic |
+| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0003 LSB | 0.017 LSB | extracted core and bias |
+| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.62 LSB | 0.89 LSB | 0.57 LSB | schematic, bias extracted |
+| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.27 % | 0.30 % | 0.30 % | extracted core and bias |
+| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.445 V | 0.892 V | extracted core and bias |
+| standby_current: VDDA current with PD high, CLK stopped | <= 2 uA | 0.11 uA | 0.09 uA | 0.33 uA | extracted leaves |
+| powerdown_off: output within 1 LSB of zero after PD rises | <= 1 us | 0.11 us | 0.13 us | 0.23 us | extracted leaves |
+| wakeup: full scale within 1 LSB after PD falls | <= 10 us | 5.3 us | 5.6 us | 5.3 us | extracted leaves |
+| wakeup_peak: highest full scale after PD falls, over final | <= 1.05 | 1.0000 | 1.0000 | 1.0000 | extracted leaves |
+| wakeup_code: full scale after wake-up against before PD | <= 1 LSB | 0.012 LSB | 0.079 LSB | 0.004 LSB | extracted leaves |
+| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.069 % | 0.13 % | 0.24 % | model |
+| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 509.74 uA | | | extracted leaves |
+| function: code error over twelve codes | <= 0.5 LSB | 0.004 LSB | 0.004 LSB | 0.008 LSB | extracted leaves |
 | logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | | | RTL in Icarus |
 | flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | | | routed decoder |
 | inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 99.98 to 100 % | 100 % | model |
-| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.47 LSB | 1.83 LSB | 1.20 LSB | extracted core |
+| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.49 LSB | 1.85 LSB | 1.21 LSB | extracted leaves |
+| driver_delay (`signoff/sw_drv.toml`): CLK falling to the switch gates' crossing | <= 2 ns | 1.07 ns | 1.59 ns | 0.91 ns | extracted driver alone |
+| driver_standby (`signoff/sw_drv.toml`): one driver, clock held | <= 26 nA | 0.04 nA | 0.03 nA | 1.77 nA | extracted driver alone |
+| replica_vds_margin (`signoff/bias_casc.toml`): replica drain above V_dsat | >= 50 mV | 283 mV | 323 mV | 228 mV | extracted bias alone |
+| unit_sigma (`signoff/cs_array.toml`): array alone, 50 seeds | <= 1.2 % | 0.63 % | 0.82 % | 0.48 % | extracted core alone |
+
+The standby row judges what ngspice simulates: the analog leaves, the 19 drivers and the kit's code, clock
+and PD buffers. The decoder is RTL in the co-simulation; the routed decoder adds 0.71 uA of leakage at ff,
+100 C, 1.95 V by the kit's Liberty (OpenSTA's power report, `make flow`; 0.0004 uA at the flow's fast corner,
+ff, -40 C): 0.33 uA at ff_125C_1v98 plus 0.71 uA at 100 C, about 1.04 uA for the whole part. In power-down
+PD turns the OTA's bias and the OTA off, opens a PD switch in series with the start-up injector and holds the
+injector's timing node low, so the injector cannot fire until PD falls and then fires as at power-up; it pulls the reference's gate line to VDDA and opens a 900 um
+PMOS header in the reference's supply (about 1 mV at 75 uA), which stops the lvt mirrors' leakage; and it
+takes VBN and VBC to VSSA. The decoder, the code buffers and the drivers' latches stay on VDDA, so the code
+comes back with the current: `powerdown` loads 0xFF, stops the clock, raises PD from 9 to 21 us and reads
+the full scale after the wake-up within 0.08 LSB of the one before.
 
 The reference's OTA drives the gate line of a degenerated lvt PMOS reference (eight units of W/L 80/2 um,
 each over 6.25 kohm of res_high_po) and of its IBN, IBC and IBS mirrors, so no diode or follower sits in the
 reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale at VREF = 0 V is zero to within
-0.016 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF stays
+0.017 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF stays
 within 1 % of its value at 0.5 V from VREF = 0.28, 0.36 and 0.36 V at tt, ss and ff up to 0.6 V, the
-sweep's end (`vref`). Over 50 mismatch seeds of `unit_mc` full scale moves with sigma 0.39, 0.43 and
-0.38 % of its mean; of that the OTA's offset is 0.19 % (0.94 mV, 60 seeds of a scratch deck at tt,
-schematic), above its 0.16 % share of the budget (`signoff/pending`).
+ramp's end (`vref`, a 60 ms ramp of VREF). Over 50 mismatch seeds of `unit_mc` full scale moves with sigma
+0.27, 0.30 and 0.30 % of its mean (0.39 to 0.43 % with the bias's schematic, run of 4d87475: the drawn
+bias's split fingers draw different mismatch); the OTA's offset alone is 0.19 % (0.94 mV, 60 seeds of a
+scratch deck at tt, schematic), above its 0.16 % share of the budget (`signoff/pending`).
 
 At power-up the bias block holds the replica's gate, and with it VBN, at VSSA until VBC has passed about
 0.6 to 0.7 V, so the array's cascodes conduct before its units; an lvt keeper takes IBN round the replica's
@@ -104,23 +129,30 @@ The stack, bias and driver figures are printed by `function` at every corner:
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
-| unit V_DS above V_ov + 0.1 V, worst cell | 166 mV | 178 mV | 129 mV |
-| cascode V_DS above V_ov + 0.1 V, worst cell | 416 mV | 223 mV | 588 mV |
-| bias devices, least V_DS - V_dsat | 193 mV | 227 mV | 90 mV |
-| off-switch V_GS, worst cell (<= -0.2 V) | -0.28 V | -0.28 V | -0.25 V |
-| switch gate crossing, turning on / off | 1.79 / 1.77 V | 1.61 / 1.39 V | 1.98 / 1.97 V |
-| driver delay from the CLK pin | 0.85 ns | 1.20 ns | 0.71 ns |
-| register data at the master after the slave closes | 0.47 ns | 0.56 ns | 0.49 ns |
-| VSWL | 0.78 V | 0.52 V | 1.09 V |
-| unit margin, least of 50 mismatch seeds (`unit_mc`) | 137 mV | 147 mV | 102 mV |
-| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.016 LSB | 0.015 LSB | 0.008 LSB |
-| VBC p-p under the 1 MHz ripple | 4.3 mV | 4.9 mV | 4.8 mV |
+| unit V_DS above V_ov + 0.1 V, worst cell | 166 mV | 178 mV | 127 mV |
+| cascode V_DS above V_ov + 0.1 V, worst cell | 416 mV | 223 mV | 591 mV |
+| bias devices, least V_DS - V_dsat | 193 mV | 229 mV | 92 mV |
+| off-switch V_GS, worst cell (<= -0.2 V) | -0.28 V | -0.29 V | -0.25 V |
+| switch gate crossing, turning on / off | 1.80 / 1.80 V | 1.61 / 1.53 V | 1.98 / 1.98 V |
+| driver delay from the CLK pin (clock buffers and extracted driver) | 1.46 ns | 2.24 ns | 1.21 ns |
+| register data at the master after the slave closes | 0.61 ns | 1.18 ns | 0.44 ns |
+| VSWL | 0.78 V | 0.52 V | 1.08 V |
+| unit margin, least of 50 mismatch seeds (`unit_mc`) | 144 mV | 154 mV | 107 mV |
+| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.040 LSB | 0.025 LSB | 0.042 LSB |
+| VBC p-p under the 1 MHz ripple | 8.5 mV | 8.6 mV | 9.0 mV |
+
+The drawn driver is slower than its schematic (0.67, 0.97 and 0.57 ns from CLK to the gate crossing at tt,
+ss and ff on the schematic against 1.07, 1.59 and 0.91 ns extracted, `drv_delay`), which moves the settling
+row from 13.2 to 13.8 ns at tt. Its drawn latch couples to GP and GN, so the static clock feedthrough rose
+from 0.016 to 0.040 LSB at tt; and the drawn bias couples VDDA into the PMOS mirror's gate line, so VBC
+moves about twice as much under supply ripple and ripple_1mhz rose from 0.37 to 0.51 LSB at tt, still met
+(`doc/failures.md`, Driver and Bias layout).
 
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
-and recorded in `doc/crossings.md`. On the circuits of this run every project row is met at the six
-crossings: the reference's least margin is 60 mV (at (f)), a late VREF settles within 6.6 us (at (c)),
-ripple_1mhz is at most 0.48 LSB, the start-up peaks at most 1.023 times final and the compliance is at most
-0.60 V. The model bench, run there with two samples at commit 95cece0 on the earlier reference, kept every
+and recorded in `doc/crossings.md`. On the circuits of this run (commits b0d1010 and 280d31d) every project
+row is met at the six crossings: the reference's least margin is 59 mV (at (f)), a late VREF settles within
+6.7 us (at (c)), ripple_1mhz is at most 0.60 LSB, the 10 us ramp peaks at most 1.0007 times final, the
+compliance is at most 0.60 V, standby is at most 0.31 uA and the wake-up at most 6.7 us. The model bench, run there with two samples at commit 95cece0 on the earlier reference, kept every
 yield at 100 %.
 
 ## Error and yield model
@@ -220,9 +252,17 @@ The tests (`tests/test_model*.py`) hold the model to the specification's three k
 and DNL Yield Estimation in Current-Steering D/A Converters", section 2, eq. 5a), 0.15 % unit sigma from the
 closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+4 segmentation.
 
-## Layout of the core
+## Layout
 
-![cs_array](doc/cs_array.png)
+![drawn leaves](doc/layout.png)
+
+Three leaves are drawn, each by one Magic script with the kit's device generators, and every whole-circuit
+bench simulates their extractions (capacitance only): the core `cs_array` (bottom of the picture), the switch
+driver `sw_drv` (19 copies abutted above the core's switch row) and the bias block `bias_casc` (top). The
+picture, `doc/layout.png` from `layout/leaves_png.py`, only places the leaves as the floor plan has them: the
+top level, its tracks and the reference (`ota_bias`, `ota_fc`, `vi_ref`) are not drawn.
+
+### Core
 
 `layout/cs_array.tcl` draws the core in Magic with the kit's device generators: 16 x 16 unit tiles in a
 ring of dummies, each 16-unit cell point-symmetric about the centre with four tiles a quadrant, bit 3 two a
@@ -241,7 +281,8 @@ unit-sigma row (`array_mc`, 50 seeds: 0.63, 0.82 and 0.48 % at tt, ss and ff; 0.
 200 seeds, where the core of commit 3c466a6, without switches, read 0.69 % over the same seeds; the draws
 differ, since the netlist now holds more devices) and runs `core_cap`, the capacitance of every cell node
 and of both buses from AC probes on the extracted core at code 0x80 (`signoff run signoff/cs_array.toml` on
-commit 1111afb and again in the CI run of 4d87475, with the same figures; both end SIGNOFF OPEN on these three budgets):
+commit 1111afb and again in the CI runs of 4d87475 and 082c3e4, with the same figures; each ends SIGNOFF OPEN on
+these three budgets):
 
 | figure (core_cap, extracted) | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | budget |
 |---|---|---|---|---|
@@ -254,6 +295,38 @@ commit 1111afb and again in the CI run of 4d87475, with the same figures; both e
 Of a 16-unit node's 38.8 fF, 10.5 fF is drawn wiring; the rest is the cascode's drain and C_gd and the
 switch pair. At ff_125C_1v98 the on switches are in triode, so each bus also carries the nodes of the cells
 that steer to it. The three budgets stay in `signoff/pending`; the layouts tried are in `doc/failures.md`.
+
+### Switch driver
+
+`layout/sw_drv.tcl` draws one driver, its master-slave latch and low-swing output stage, 21.00 x 24.40 um on
+the core's 21 um cell pitch, so that 19 abut in a row: CLK (metal3), VDDA and VSSA (metal1) and VSWL (metal3)
+run straight through from edge to edge, GP and GN are metal2 pins on the bottom edge at x = 4.105 and
+10.495 um, where the core's 16-unit cells have their gate pins (cells 0 to 3, with fewer switch fingers, have
+theirs 0.48 um inward: a jog for the top level), and D is on the top edge. Every PMOS is hvt, so the 19
+drivers leak tens of nA at ff, 125 C with the clock stopped. The script prints the row's clock spine, 419 um
+with a 20 um lead from the clock buffer assumed, and its wire capacitance, 36.6 fF; each extracted driver
+carries its own 21 um of it, so `spice/sw_bank.spice` keeps only the lead's 1.75 fF as an estimate until the
+top level is drawn. Three abutted copies are DRC clean in Magic and KLayout (a scratch check, not in CI).
+`signoff/sw_drv.toml` runs DRC, LVS and extraction and the bench `drv_delay`, one driver into a 16-unit
+cell's switch pair, with the rows `driver_delay` (CLK falling to the switch gates' crossing, at most 2 ns,
+8 % of the settling row's 25 ns) and `driver_standby` (VDDA current with the clock held low in both states,
+VSWL at its working level and at VDDA - 0.5 V, at most 26 nA: the 0.5 uA the drivers may take of the 2 uA
+standby row).
+
+### Bias
+
+`layout/bias_casc.tcl` draws the bias block, 427.0 x 132.5 um on the core's own x range, with its pins on
+the bottom edge: VBN at x = -2.1 um and VBC at 400.6 um, over the core's VBN and VBC pins, so straight tracks
+join them past the ends of the driver row. The VBN replica (10 units), the V_ov diodes (4) and the follower
+(20) are the array's own unit drawn as the array draws it (nfet_01v8 W/L 2.5/10, the same generator settings,
+orientation and 21.0 x 5.5 um tile), in 7 x 9 tiles inside a ring of tied-off dummies, replica and diodes
+with their centroids at the block's centre (checked by the script). The PMOS mirror PIC_IN, PIC_VOV and
+PIC_VBC is one interleaved row of 26 fingers (W/L 20/8 um) with n-taps above and below, symmetric about its
+centre; each res_high_po resistor is one serpentine device of the sheet's length, and the eleven MIMs sit on
+top. `signoff/bias_casc.toml` runs DRC, LVS and extraction, the bench `bias_alone` (the block fed ideal
+20, 10 and 10 uA, VBN loaded with 37 pF) and the row `replica_vds_margin` (the replica's drain above the
+unit's V_dsat, at least 50 mV), and a planted layout fault (two replica gate vias left out) that its LVS
+must catch.
 
 ## Decoder
 
@@ -309,13 +382,17 @@ block with OpenSTA one corner at a time from `6_final.odb` and the flow's `6_fin
 | routed netlist in the reset test, kit cell models, unit delays | `gate_x_outputs = 0` | `gate_reset.log` |
 | routed netlist in the self-checking bench, same models | `gate_mismatches = 0`, `gate_vectors = 1444` | `gate_tb.log` |
 | flow run time, 2 cores | 63 to 69 s in four runs; 71 s for the whole bench | `flow_seconds` |
+| leakage of the routed decoder, ff_100C_1v95 (the kit's hottest fast view) / ff_n40C_1v95 | 0.706 uA / 0.0004 uA | `sta_hot.log`, `sta_fast.log`: OpenSTA's `report_power`, leakage over the view's 1.95 V (`leakage_hot_ua`, `leakage_fast_ua`, `make flow` on commit 32b1b19) |
 
 The table's figures come from `signoff sim signoff/idac8.toml flow --corner tt_27C_1v80`, and the bench
 table's from the `logic_tb` and `logic_reset` benches in the same way, run on commit 2b44ebe. The flow's own
 `6_finish.rpt` gives the same 6.44 ns of setup slack. The flow inserted 3 hold buffers on the synchroniser's
 output and no setup repair was needed. `flow/flow_figures.py` reads the reports and fails on a missing
 report, an unread line of the router's report, a constraint warning or a disagreement between the router's
-report and log. The GDS is not checked by KLayout's DRC or by LVS here.
+report and log. The GDS is not checked by KLayout's DRC or by LVS here. The decoder is RTL in the whole-circuit
+benches, so its leakage is not in the `standby_current` row: in power-down the routed decoder adds the
+leakage above, 0.71 uA at 100 C by the kit's Liberty (none is given at 125 C), which the `standby_current`
+figures leave out.
 
 ![idac8_dec routed](doc/idac8_dec_routed.png)
 
@@ -394,35 +471,41 @@ drawn bias, which its LVS must catch (`signoff/bias_casc.toml`).
 
 Wall time of each simulation in the sign-off run of the results above, inside `.ci/run` on 8 cores with
 every bench's corners side by side, the kit's model set-up included (from the run folders' file times).
-`.ci/run` took 29 min 27 s on a clean clone with an empty HOME (`make test` 1763 s, of which pytest 41 s;
-a few short scratch decks ran beside it). The idac8 simulations add up to 11446 s (191 min) of CPU and the
-array's own sign-off to 192 s.
+`.ci/run` took 27 min 1 s on a clean clone with an empty HOME (`make test` 1615 s, of which pytest 48 s).
+The idac8 simulations add up to 9898 s, its five planted faults' reruns to 394 s, and the leaves' own
+sign-off runs to 251 s (`cs_array`), 33 s (`sw_drv`) and 2 s (`bias_casc`): 10578 s, 176 min of CPU. On a
+2-core machine that is about 90 minutes of wall time.
 
 | bench | simulated | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| staircase | 25.95 us | 971 s | 994 s | 936 s |
-| startup | 15 us | 393 s | 418 s | 382 s |
-| supply | 10 us | 315 s | 307 s | 282 s |
-| compliance | DC sweep of IOUTP, 201 points at reltol 1e-5 | 256 s | 391 s | 195 s |
-| settle | 2.46 us | 199 s | 209 s | 188 s |
-| ripple | 5 us | 165 s | 142 s | 140 s (150 s at 1.62 V) |
-| vref | DC sweep | 162 s | 345 s | 122 s |
-| ripple10 | 2.5 us | 98 s | 99 s | 99 s |
-| function | 1.56 us | 71 s | 75 s | 57 s |
-| power | 1.5 us | 52 s | | |
-| powercycle | 80 us, clock held | 24 s | 22 s | 29 s |
-| startup_vref | 35 us, clock held | 19 s | 12 s | 26 s |
-| bias_order | 110 us, bias and core, clock held | 15 s | 16 s | 18 s |
-| loop | .ac | 2 s | 2 s | 2 s |
-| model | nine block decks a sample, then 10,000 model DACs | 13 s, samples 181 to 188 s | 17 s, 242 to 302 s | 10 s, 161 to 189 s |
-| unit_mc | two DC points, 50 seeds a corner | 1082 s for all 150 runs | | |
-| flow | the decoder through OpenROAD and OpenSTA | 63 s, no corner | | |
+| staircase | 25.95 us | 968 s | 967 s | 904 s |
+| startup | 15 us | 385 s | 361 s | 359 s |
+| supply | 10 us | 302 s | 264 s | 263 s |
+| settle | 2.46 us | 191 s | 207 s | 178 s |
+| ripple | 5 us | 127 s | 141 s | 134 s (110 s at 1.62 V) |
+| ripple10 | 2.5 us | 107 s | 107 s | 104 s |
+| powerdown | 30 us, clock stopped after 1.25 us | 70 s | 64 s | 66 s |
+| function | 1.56 us | 61 s | 65 s | 55 s |
+| power | 1.5 us | 53 s | | |
+| powercycle | 80 us, clock held | 23 s | 21 s | 28 s |
+| startup_vref | 35 us, clock held | 20 s | 16 s | 23 s |
+| bias_order | 110 us, bias and core, clock held | 17 s | 17 s | 17 s |
+| vref | 60 ms ramp of VREF at reltol 1e-5 | 11 s | 17 s | 11 s |
+| compliance | 20 ms ramp of IOUTP at reltol 1e-5 | 7 s | 7 s | 7 s |
+| loop | .ac | 2 s | 3 s | 3 s |
+| model | nine block decks a sample, then 10,000 model DACs | 2219 s for its 12 runs, at most 319 s | | |
+| unit_mc | an operating point and a 15 us transient, 50 seeds a corner | 751 s for all 150 runs, at most 9 s | | |
+| flow | the decoder through OpenROAD and OpenSTA | 62 s, no corner | | |
 | logic_tb, logic_reset | Icarus | under 1 s each, no corner | | |
+| faults | `loop` 11 s twice, `model` 70 s, `powerdown` 302 s for three corners | 394 s | | |
+| `sw_drv` own sign-off | `drv_delay`, 2 us | 33 s for three corners | | |
+| `cs_array` own sign-off | `array_mc` 50 seeds, `core_cap` | 251 s | | |
 
-Every DC point of the reference (an operating point or a sweep step) needs dynamic gmin stepping in ngspice,
-about 700 Newton iterations a point (about 260 with the reference before Revision 3), so the benches made
-of DC points (`model`, `unit_mc`, `compliance`, `vref`) now take 45 % of the CPU time; the cause in the
-reference's sheets was not found.
+Every DC operating point of the reference falls back to gmin stepping in ngspice, about 600 to 1100 Newton
+iterations at the CI corners (`doc/failures.md`: the start-up injector's and the slew assist's loops stall
+plain Newton). The two DC sweeps, `compliance` and `vref`, are now slow transient ramps (7 to 17 s a corner,
+against 122 to 391 s as sweeps), and `unit_mc` reads code 255 at the end of a transient from code 1's
+operating point; only the model's block runs remain DC sweeps, a fifth of the CPU time.
 
 The staircase is the critical path. A run of its first 2.65 us alone at tt (schematic array, `rusage all`)
 took 53 s: 71 % in device evaluation (matrix load) of about 650 transistors, 11 % in LU factorisation, 3 %
@@ -430,7 +513,7 @@ in solving, 2 % in truncation-error control and 12 % elsewhere; 4651 time points
 rejected, at 4.1 Newton iterations a point. The co-simulated decoder and its bridges alone took 0.1 s over
 the same 2.65 us, and the deck saves two currents only, so neither co-simulation nor saved nodes is worth
 cutting. Lifting the 1 ns step cap to 2 ns removed a quarter of the time points but only 9 % of the time,
-since the clock edges set the step. On a 2-core machine the run would take about 100 minutes of wall time.
+since the clock edges set the step.
 
 ## Documents
 
