@@ -949,8 +949,8 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines += image("vref", "full scale against VREF")
 
     lines += ["## Output compliance", "",
-              "Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a DC "
-              "sweep of IOUTP with the core held at full scale (bench `compliance`, reference, bias and extracted "
+              "Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a 20 "
+              "ms ramp of IOUTP with the core held at full scale (bench `compliance`, reference, extracted bias and "
               "core; row `output_compliance`).", ""]
     compliance = {corner: run.post_figures("compliance", corner) for corner in run.corner_names()}
     if any(compliance.values()):

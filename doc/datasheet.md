@@ -179,7 +179,7 @@ Full scale against VREF from the `vref` bench (reference, extracted bias and cor
 
 ## Output compliance
 
-Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a DC sweep of IOUTP with the core held at full scale (bench `compliance`, reference, bias and extracted core; row `output_compliance`).
+Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a 20 ms ramp of IOUTP with the core held at full scale (bench `compliance`, reference, extracted bias and core; row `output_compliance`).
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
