@@ -9,9 +9,9 @@
 Xclock_in CLK VSSA VSSA VDDA VDDA clock_mid sky130_fd_sc_hd__clkbuf_2    $ light load on the CLK pin
 Xclock_out clock_mid VSSA VSSA VDDA VDDA clock_drv sky130_fd_sc_hd__clkbuf_16  $ 19 driver clock inputs, sharp edges
 * The drivers are drawn and simulated extracted: each carries its own 21 um of the CLK spine, so the
-* row's 399 um are in their netlists. What stays an estimate until the top level is drawn is the lead from
+* row's 399 um are in their netlists. What stays an estimate until the top level is drawn is the track from
 * the clock buffer to the row's first driver, 20 um of metal3 (layout/sw_drv.tcl prints clock_lead_ff).
-Cwire_clock clock_drv VSSA 1.75f  $ estimated lead to the driver row
+Cwire_clock clock_drv VSSA 1.75f  $ estimated track to the driver row
 
 * DRIVERS
 * GP and GN of each driver go to the gates of its cell's switch pair in cs_array.

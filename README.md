@@ -304,8 +304,8 @@ run straight through from edge to edge, GP and GN are metal2 pins on the bottom 
 10.495 um, where the core's 16-unit cells have their gate pins (cells 0 to 3, with fewer switch fingers, have
 theirs 0.48 um inward: a jog for the top level), and D is on the top edge. Every PMOS is hvt, so the 19
 drivers leak tens of nA at ff, 125 C with the clock stopped. The script prints the row's clock spine, 419 um
-with a 20 um lead from the clock buffer assumed, and its wire capacitance, 36.6 fF; each extracted driver
-carries its own 21 um of it, so `spice/sw_bank.spice` keeps only the lead's 1.75 fF as an estimate until the
+with a 20 um track from the clock buffer assumed, and its wire capacitance, 36.6 fF; each extracted driver
+carries its own 21 um of it, so `spice/sw_bank.spice` keeps only that track's 1.75 fF as an estimate until the
 top level is drawn. Three abutted copies are DRC clean in Magic and KLayout (a scratch check, not in CI).
 `signoff/sw_drv.toml` runs DRC, LVS and extraction and the bench `drv_delay`, one driver into a 16-unit
 cell's switch pair, with the rows `driver_delay` (CLK falling to the switch gates' crossing, at most 2 ns,
