@@ -75,14 +75,20 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each drawn leaf's own sign-off, then the whole circuit; the check after it stands in for the
-# extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's own:
-# 536, 92 and 103).
+# Every configuration's sign-off side by side, since none reads another's results; each log is printed
+# whole once all have ended, and any that failed fails the target. The checks after them stand in for the
+# extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's
+# own: 536, 92 and 103).
+CONFIGS := idac8 cs_array sw_drv bias_casc
 signoff: build
-	signoff run signoff/cs_array.toml
-	signoff run signoff/sw_drv.toml
-	signoff run signoff/bias_casc.toml
-	signoff run signoff/idac8.toml
+	@mkdir -p build/logs
+	@pids=; for config in $(CONFIGS); do \
+	  echo "signoff run signoff/$$config.toml > build/logs/signoff_$$config.log"; \
+	  signoff run signoff/$$config.toml > build/logs/signoff_$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff_$$config.log; done; \
+	exit $$status
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 cs_array
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 sw_drv 50
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 bias_casc 50

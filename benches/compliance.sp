@@ -1,4 +1,5 @@
-* compliance: full-scale current against the IOUTP level, IOUTP ramped down from VDDA (quasi-static)
+* compliance: full-scale current against the IOUTP level, IOUTP ramped down from VDDA (quasi-static), then
+* full scale over temperature at the corner's process and supply.
 * Reference, bias and the core with its 19 switch pairs at full scale. Figures come from post_compliance.py.
 
 .include $ROOT/spice/refgen.spice
@@ -38,5 +39,11 @@ let drop = v(vdda) - v(ioutp)
 set wr_singlescale
 set wr_vecnames
 wrdata compliance.txt drop v(ioutp) i(vdrop) i(vdropn)
+
+* FULL SCALE OVER TEMPERATURE
+* A DC sweep of the temperature, IOUTP at the ramp's start (0.5 V below VDDA); each point starts from the
+* one before.
+dc temp -40 125 33
+wrdata drift.txt i(vdrop)
 .endc
 .end

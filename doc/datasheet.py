@@ -603,7 +603,8 @@ def plot_powerdown(run, plt, out):
         plt.close(figure)
         return None
     axis.set(xlabel="us from the start of the 1 us VDDA ramp; PD high from 9 to 21 us",
-             ylabel="IOUTP load current (uA)", title="power-down and wake-up, code 0xFF")
+             ylabel="IOUTP load current (uA)",
+             title="power-down and wake-up: 0xFF before PD, 0x3C written during PD")
     axis.legend(fontsize=7)
     return save(plt, figure, os.path.join(out, PLOT_PREFIX + "powerdown.png"))
 
@@ -736,10 +737,12 @@ def section_powerdown(run, lines):
         return
     lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     entries = [("VDDA current with PD high and CLK stopped, transistor-level circuit (uA)", "i_standby_ua"),
+               ("VDDA current with PD high and CLK running at 10 MHz, same circuit (uA)", "i_standby_clocked_ua"),
                ("from PD rising until the output stays within 1 LSB of zero (us)", "t_off_us"),
-               ("from PD falling until full scale stays within 1 LSB of its final value (us)", "t_wake_us"),
-               ("highest full scale after PD falls, over the final value", "wake_peak_ratio"),
-               ("full scale after wake-up against full scale before PD (LSB)", "code_return_lsb")]
+               ("from PD falling until the output stays within 1 LSB of its final value (us)", "t_wake_us"),
+               ("highest output current after PD falls, over the final value", "wake_peak_ratio"),
+               ("output after wake-up against the code 0x3C written during PD, 60/255 of full scale before PD "
+                "(LSB)", "code_return_lsb")]
     for label, key in entries:
         cells = [number(figures[c][key]) if figures[c] and key in figures[c] else "" for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
@@ -776,6 +779,41 @@ def section_vref(run, lines):
         cells = [number((source[c] or {}).get(key)) if source[c] and key in source[c] else "" for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines.append("")
+
+
+def section_drift(run, lines):
+    corners = run.corner_names()
+    figures = {corner: run.post_figures("compliance", corner) for corner in corners}
+    if not any(figures.values()):
+        lines += ["No compliance run in this run folder, so no temperature sweep.", ""]
+        return
+    lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for label, key in (("full scale at -40 C (uA)", "fs_cold_ua"), ("full scale at 125 C (uA)", "fs_hot_ua"),
+                       ("drift, -40 to 125 C, of full scale at 27 C (ppm/K)", "fs_drift_ppm_k")):
+        cells = [number((figures[c] or {}).get(key)) if figures[c] and key in figures[c] else "" for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+
+def plot_drift(run, plt, out):
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("compliance", corner), "drift.txt")
+        try:
+            table = read_table(path, ["temp-sweep", "i(vdrop)"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        axis.plot(table["temp-sweep"], np.abs(table["i(vdrop)"]) * 1e6, marker="o", label=corner)
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axis.set(xlabel="temperature (C), at the corner's process and supply", ylabel="full scale (uA)",
+             title="full scale over temperature (DC sweep, no trim)")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "drift.png"))
 
 
 def section_glitch(run, lines):
@@ -847,7 +885,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     plots = {}
     for key, function in (("linearity", plot_linearity), ("settle", plot_settle), ("ripple", plot_ripple),
                           ("startup", plot_startup), ("powerdown", plot_powerdown), ("vref", plot_vref),
-                          ("model", plot_model)):
+                          ("drift", plot_drift), ("model", plot_model)):
         plots[key] = function(run, plt, plots_dir)
 
     def image(key, caption):
@@ -933,10 +971,14 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines += ["## Power-down", "",
               "PD high turns the OTA's bias and the OTA off with the start-up injector disarmed, pulls the "
               "reference's gate line to VDDA and opens its supply header, and takes VBN and VBC to VSSA; the "
-              "decoder, the code buffers and the drivers' latches stay on VDDA and keep the code. Bench "
-              "`powerdown`: whole circuit with the drawn leaves extracted, code 0xFF loaded, CLK held low from "
-              "1.25 us, PD high from 9 to 21 us; rows `standby_current`, `powerdown_off`, `wakeup`, "
-              "`wakeup_peak` and `wakeup_code`.", ""]
+              "decoder, the code buffers and the drivers' latches stay on VDDA and keep working, so a code "
+              "written while PD is high is the one applied at wake-up. Bench `powerdown`: whole circuit with the "
+              "drawn leaves extracted, code 0xFF loaded, CLK held low from 1.25 us, PD high from 9 to 21 us; "
+              "from 14.1 to 14.7 us, with PD still high, the clock runs at 10 MHz and writes code 0x3C, and is "
+              "then held low again. The standby row is the VDDA pin current over the last 5 us of PD, clock "
+              "stopped; the clocked figure is its mean over the last four clock periods; the wake-up rows read "
+              "code 0x3C. Rows `standby_current`, `powerdown_off`, `wakeup`, `wakeup_peak` and `wakeup_code`.",
+              ""]
     lines += image("powerdown", "power-down and wake-up")
     section_powerdown(run, lines)
 
@@ -963,6 +1005,18 @@ def write_datasheet(run, out, plots_dir, config_name):
         lines.append("")
     else:
         lines += ["No compliance run in this run folder.", ""]
+
+    lines += ["## Full scale over temperature", "",
+              "Full scale from a DC sweep of the temperature from -40 to 125 C in 33 K steps at each corner's "
+              "process and supply, in the same static deck as the compliance ramp (reference, extracted bias "
+              "and core at full scale, IOUTP 0.5 V below VDDA). Full scale is VREF/R_REF times ratios of like "
+              "resistors and like devices, so its drift is nearly all R_REF's: the kit's res_high_po has a "
+              "first-order temperature coefficient of about +514 ppm/K, and full scale falls by about as much "
+              "as the part warms. The figure is the end-to-end slope over full scale at 27 C; the DAC has no "
+              "trim and no temperature compensation.",
+              ""]
+    section_drift(run, lines)
+    lines += image("drift", "full scale over temperature")
 
     lines += ["## Power and area", ""]
     power = run.row_values("power")

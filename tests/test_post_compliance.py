@@ -23,9 +23,25 @@ def knee_sweep(knee=1.0, slope=HALF_LSB / 0.05, step=5e-3, end=1.5, sign=1.0, di
     return drop, level, sign * current
 
 
-def write_sweep(folder, drop, level, current, columns=COLUMNS):
+DRIFT_COLUMNS = ["temp-sweep", "i(vdrop)"]
+TEMPS = np.arange(-40.0, 125.1, 33.0)
+
+
+def drift_sweep(ppm_k=-500.0, temps=TEMPS, sign=-1.0):
+    """Full scale FULL_SCALE at 27 C, linear in temperature at ppm_k of it a kelvin."""
+    return temps, sign * FULL_SCALE * (1 + ppm_k * 1e-6 * (temps - 27.0))
+
+
+def write_drift(folder, temps, current, columns=DRIFT_COLUMNS):
+    data = [temps, current][:len(columns)]
+    np.savetxt(folder / "drift.txt", np.column_stack(data), header=" ".join(columns), comments="", fmt="%.12e")
+
+
+def write_sweep(folder, drop, level, current, columns=COLUMNS, drift=True):
     data = [np.linspace(0, 20e-3, len(drop)), drop, level, current, np.zeros_like(drop)][:len(columns)]
     np.savetxt(folder / "compliance.txt", np.column_stack(data), header=" ".join(columns), comments="", fmt="%.12e")
+    if drift:
+        write_drift(folder, *drift_sweep())
 
 
 def test_known_answer(tmp_path):
@@ -120,5 +136,67 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code != 0 and not figures
+
+
+# FULL SCALE OVER TEMPERATURE
+
+@pytest.mark.parametrize("ppm_k", [-500.0, 250.0])
+def test_drift_known_answer_either_sign(tmp_path, ppm_k):
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    write_drift(tmp_path, *drift_sweep(ppm_k))
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code == 0
+    assert figures["fs_drift_ppm_k"] == pytest.approx(ppm_k, rel=1e-3)
+    # 510 uA x (1 - 500e-6 x 98 K) = 485.0 uA at 125 C; x (1 + 500e-6 x 67 K) = 527.1 uA at -40 C
+    if ppm_k < 0:
+        assert figures["fs_hot_ua"] == pytest.approx(485.01, abs=0.01)
+        assert figures["fs_cold_ua"] == pytest.approx(527.085, abs=0.01)
+
+
+def test_drift_sweep_out_of_order_fails(tmp_path):
+    # ngspice writes the sweep in ascending order; a file that is not is garbled
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    temps, current = drift_sweep(-500.0)
+    write_drift(tmp_path, temps[::-1], current[::-1])
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_drift_is_referred_to_27c_not_to_an_end(tmp_path):
+    # a bow: the ends equal, the middle 1 % high: no end-to-end drift whatever the bow
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    temps = TEMPS
+    current = FULL_SCALE * (1 + 0.01 * (1 - ((temps - 42.5) / 82.5) ** 2))
+    write_drift(tmp_path, temps, current)
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code == 0
+    assert figures["fs_drift_ppm_k"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_sweep_short_of_the_range_fails(tmp_path):
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    write_drift(tmp_path, *drift_sweep(temps=np.arange(-40.0, 86.0, 25.0)))
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_drift_file_missing_fails(tmp_path):
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_drift_file_garbled_fails(tmp_path):
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    (tmp_path / "drift.txt").write_text("temp-sweep i(vdrop)\n-40 5e-4\n27 x\n125 4.8e-4\n")
+    code, figures = run_post("post_compliance.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_drift_file_missing_column_fails(tmp_path):
+    write_sweep(tmp_path, *knee_sweep(), drift=False)
+    write_drift(tmp_path, *drift_sweep(), columns=DRIFT_COLUMNS[:1])
     code, figures = run_post("post_compliance.py", tmp_path)
     assert code != 0 and not figures

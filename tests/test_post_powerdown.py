@@ -108,3 +108,48 @@ def test_run_ending_too_soon_fails(tmp_path):
     code, figures = measure(tmp_path, None, text="\n".join(kept) + "\n")
     assert code != 0
     assert figures == {}
+
+
+# THE CLOCK RUNNING IN POWER-DOWN
+# clocked.txt: the clock runs from 12 to 13 us and writes code 60; the standby window still ends at PD's fall
+CLOCKED = EDGES + ["12e-6", "13e-6", "0x3C"]
+
+
+def test_clocked_known_answers(tmp_path):
+    code, figures = measure(tmp_path, "clocked.txt", edges=CLOCKED)
+    assert code == 0
+    # 10 uA and a 0.5 pC spike every 100 ns over whole periods from 12.2 to 13 us: 15 uA; the samples' plain
+    # mean, crowded on the spikes, is several times that
+    assert figures["i_standby_clocked_ua"] == pytest.approx(15.0, abs=0.05)
+    # the 6 uA glitches on IOUTP while the clock runs do not make the output late to turn off
+    assert figures["t_off_us"] == pytest.approx(0.583, abs=0.01)
+    assert figures["i_standby_ua"] == pytest.approx(0.8, abs=0.002)
+    # code 60 comes back: 120 uA against 60/255 of 510 uA
+    assert figures["code_return_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert figures["ifs_final_ua"] == pytest.approx(120.0, abs=0.1)
+    # within 1 LSB of full scale (2 uA) of 120 uA: 1 us + 1 us x ln(60) = 5.09 us
+    assert figures["t_wake_us"] == pytest.approx(5.09, abs=0.03)
+
+
+def test_clocked_code_lost_shows(tmp_path):
+    # 0xFF comes back in place of the 0x3C written in power-down: (510 - 120) uA is 195 LSB
+    code, figures = measure(tmp_path, "clocked_code_lost.txt", edges=CLOCKED)
+    assert code == 0
+    assert figures["code_return_lsb"] == pytest.approx(195.0, abs=0.1)
+
+
+def test_clocked_run_read_as_unclocked_shows_the_code(tmp_path):
+    # without the clock's arguments the same run reads as a code lost: 120 uA against 510 uA
+    code, figures = measure(tmp_path, "clocked.txt")
+    assert code == 0
+    assert figures["code_return_lsb"] == pytest.approx(195.0, abs=0.1)
+    assert "i_standby_clocked_ua" not in figures
+
+
+@pytest.mark.parametrize("clock", [["16e-6", "17e-6", "0x3C"], ["10e-6", "13e-6", "0x3C"],
+                                   ["13e-6", "12e-6", "0x3C"], ["12e-6", "13e-6", "0x00"],
+                                   ["12e-6", "13e-6", "0xZZ"]])
+def test_clock_window_overlapping_standby_or_outside_pd_or_bad_code_fails(tmp_path, clock):
+    code, figures = measure(tmp_path, "clocked.txt", edges=EDGES + clock)
+    assert code != 0
+    assert figures == {}

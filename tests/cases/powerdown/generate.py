@@ -15,6 +15,15 @@ IOUTN = 0.5e-6
 SUPPLY_ON = 150e-6
 STANDBY = 0.8e-6
 HEADER = ["time", "i(vrp)", "i(vrn)", "i(vmeter)"]
+# the clocked cases: the clock runs in power-down from 12 to 13 us and writes code 60 (0x3C)
+CLOCK_START = 12e-6
+CLOCK_STOP = 13e-6
+PERIOD = 100e-9
+CLOCKED_BASE = 10e-6
+SPIKE_PEAK = 500e-6
+SPIKE_BASE = 2e-9
+GLITCH = 6e-6
+CODE = 60
 
 
 def grid():
@@ -39,6 +48,27 @@ def waveforms(time, wake_delay=1e-6, wake_tau=1e-6, bumps=(), final=FULL_SCALE, 
     supply = np.where(time < RISE, SUPPLY_ON,
                       np.where(time < FALL + 0.5e-6, STANDBY + 100e-6 * np.exp(-(time - RISE) / 0.3e-6), SUPPLY_ON))
     return full, np.full_like(time, IOUTN), supply
+
+
+def clocked(time, final=FULL_SCALE * CODE / 255):
+    """The nominal case with the clock running in power-down: each period a triangular supply spike of
+    SPIKE_PEAK over SPIKE_BASE (0.5 pC, 5 uA on average) above CLOCKED_BASE, and a GLITCH on IOUTP at each
+    spike, well above 1 LSB; the wake-up comes back at `final`."""
+    full, outn, supply = waveforms(time, final=final)
+    inside = (time >= CLOCK_START) & (time < CLOCK_STOP)
+    phase = np.mod(time - CLOCK_START, PERIOD)
+    triangle = np.clip(1 - np.abs(phase - SPIKE_BASE / 2) / (SPIKE_BASE / 2), 0, None)
+    supply = np.where(inside, CLOCKED_BASE + SPIKE_PEAK * triangle, supply)
+    full = np.where(inside, full + GLITCH * triangle, full)
+    return full, outn, supply
+
+
+def clocked_grid():
+    """The grid, 0.1 ns steps over each spike and 5 ns between them in the clocked window."""
+    edges = CLOCK_START + PERIOD * np.arange(10)
+    fine = np.concatenate([edge + np.arange(0, SPIKE_BASE + 1e-13, 0.1e-9) for edge in edges])
+    coarse = np.arange(CLOCK_START, CLOCK_STOP, 5e-9)
+    return np.unique(np.round(np.concatenate([grid(), fine, coarse]), 15))
 
 
 def write(name, columns, header=HEADER):
@@ -73,6 +103,12 @@ def main():
     write("never_off.txt", [time, full, outn, supply])
     full, outn, supply = waveforms(time, wake_tau=20e-6)
     write("never_settles.txt", [time, full, outn, supply])
+
+    fine = clocked_grid()
+    full, outn, supply = clocked(fine)
+    write("clocked.txt", [fine, full, outn, supply])
+    full, outn, supply = clocked(fine, final=FULL_SCALE)
+    write("clocked_code_lost.txt", [fine, full, outn, supply])
 
 
 if __name__ == "__main__":
