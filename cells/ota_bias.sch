@@ -13,11 +13,12 @@ C {opin.sym} 1600 -230 0 0 {name=p6 lab=VCN}
 N -500 -380 2020 -380 {}
 N -500 60 2020 60 {}
 T {SELF-BIASED CORE} -100 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 1 {name=MP1 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 1 {name=MP1[1:0] W=2.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -20 -300 -20 -330 {}
 N -20 -330 -20 -380 {}
-T {PMOS diode, the OTA's tail unit at I_B} -160 -315 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP2 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS diode, the OTA's tail unit at I_B;
+two fingers, as drawn among MP2 to MP5} -160 -315 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP2[1:0] W=2.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 220 -300 220 -330 {}
 N 220 -330 220 -380 {}
 T {matched to MP1, feeds the NMOS diode} 340 -315 0 0 0.2 0.2 {}
@@ -30,10 +31,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 1 {name=MN2[7:0] W=4 L=4 nf=1 mult=1 ad=
 N -20 -120 -140 -120 {}
 N -140 -120 -140 60 {}
 T {K = 8 units: dVgs across RB sets I_B} -160 -135 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MN1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=MN1[1:0] W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 -120 220 -90 {}
 N 220 -90 220 60 {}
-T {NMOS diode, the OTA's folding-sink unit} 340 -135 0 0 0.2 0.2 {}
+T {NMOS diode, the OTA's folding-sink unit;
+two fingers, as drawn among MN2} 340 -135 0 0 0.2 0.2 {}
 N 20 -120 180 -120 {}
 N 120 -120 120 -200 {}
 N 120 -200 220 -200 {}
@@ -46,7 +48,7 @@ N -20 0 -20 60 {}
 N -40 -30 -140 -30 {}
 T {about 40 kOhm: I_B 2.2 to 4.7 uA over corners} -160 -45 0 1 0.2 0.2 {}
 T {START-UP} 680 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MP3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=MP3[1:0] W=2.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -300 0 0 {name=l2 sig_type=std_logic lab=VGP}
 N 720 -300 720 -330 {}
 N 720 -330 720 -380 {}
@@ -82,7 +84,7 @@ N 680 200 640 200 {}
 C {lab_pin.sym} 640 200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {weak pull-down, 32 in series: about 0.1 uA, far below the sense copy} 560 290 0 0 0.2 0.2 {}
 T {VCN LEG} 1480 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MP4 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MP4[1:0] W=2.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l9 sig_type=std_logic lab=VGP}
 N 1520 -300 1520 -330 {}
 N 1520 -330 1520 -380 {}
@@ -113,7 +115,7 @@ N 2020 -330 2020 -380 {}
 T {VCT diode, the OTA's tail cascode gate} 2140 -315 0 0 0.2 0.2 {}
 N 2020 -270 2020 -150 {}
 N 2020 -190 2450 -190 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -120 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -120 0 0 {name=MN3[1:0] W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -120 0 0 {name=l10 sig_type=std_logic lab=VGN}
 N 2020 -120 2020 -90 {}
 N 2020 -90 2020 60 {}
@@ -140,7 +142,7 @@ C {lab_pin.sym} 2820 -220 0 1 {name=l108 sig_type=std_logic lab=CPS}
 N 2820 -170 2860 -170 {}
 C {lab_pin.sym} 2860 -170 0 1 {name=l109 sig_type=std_logic lab=VDDA}
 T {replica of the OTA's load cascode MLCB} 2890 -185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN5 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MN5[1:0] W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2780 0 2760 0 {}
 C {lab_pin.sym} 2760 0 0 0 {name=l110 sig_type=std_logic lab=VGN}
 N 2820 -30 2820 -50 {}
@@ -151,7 +153,7 @@ N 2820 0 2860 0 {}
 C {lab_pin.sym} 2860 0 0 1 {name=l113 sig_type=std_logic lab=VSSA}
 T {VCP sink, one I_B copy} 2890 -15 0 0 0.2 0.2 {}
 T {DEGENERATED SINK BIAS VGS} 3400 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -330 0 0 {name=MP5 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -330 0 0 {name=MP5[1:0] W=2.5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3480 -330 3460 -330 {}
 C {lab_pin.sym} 3460 -330 0 0 {name=l114 sig_type=std_logic lab=VGP}
 N 3520 -300 3520 -280 {}

@@ -6,13 +6,14 @@ set internal_per_um 200
 
 # FLOOR PLAN (um), bottom to top
 # Rows of single-finger devices, each drawn by the kit's generator, with a substrate or well tap strip
-# under and over the row. Under each row lies its own bundle of metal3 tracks, one a net of that row;
-# every source, drain and gate rises on metal2 straight down to its track. Left of the rows stand metal4
-# spines, one a net, which join each row's track of that net by a via3; the ports are labelled on their
-# spines at the bottom edge. Rows from the bottom: the slew assist and clamp NMOS, the folding sinks'
-# resistors, the folding cascodes, the folding sinks, the comparator pair (its own n-well on QT), the input
-# quad (two rows in one n-well on TAIL), the tail and small PMOS, the load cascodes, the load mirror (all
-# in n-wells on VDDA). Each row ends in a dummy at both sides, every terminal on the row's rail.
+# under and over the row. Under each row lies its own bundle of metal3 tracks for its sources and drains,
+# over it a second bundle for its gates, one track a net; every terminal runs on metal2 straight down or
+# up to its track. Left of the rows stand metal4 spines, one a net, which join each row's tracks of that
+# net by a via3; the ports are labelled on their spines at the bottom edge. Rows from the bottom: the slew
+# assist and clamp NMOS, the folding sinks' resistors, the folding cascodes, the folding sinks, the input
+# quad (two rows in one n-well on TAIL, next to the folding devices so that FA and FB stay short), the
+# comparator pair (its own n-well on QT), the tail and small PMOS, the load cascodes, the load mirror
+# (n-wells on VDDA). Each row ends in a dummy at both sides, every terminal on the row's rail.
 set x_core 2.0
 set track_pitch 1.2
 set track_h 0.6
@@ -50,11 +51,12 @@ proc spine_x {net} {
     }
     return $::spine($net)
 }
-# metal2 from (x, top) straight down to the row's track of net, via2 there
-proc riser {net x top} {
-    set yt $::track($net)
-    set ::track_x1($net) [expr {max($::track_x1($net), $x)}]
-    rect metal2 [expr {$x - 0.13}] [expr {$yt - 0.24}] [expr {$x + 0.13}] $top
+# metal2 from (x, y) straight down or up to the row's track of net in bundle b (below) or t (above),
+# via2 there
+proc riser {net bundle x y} {
+    set yt $::track($net,$bundle)
+    set ::track_x1($net,$bundle) [expr {max($::track_x1($net,$bundle), $x)}]
+    rect metal2 [expr {$x - 0.13}] [expr {min($yt - 0.24, $y)}] [expr {$x + 0.13}] [expr {max($yt + 0.24, $y)}]
     via2 $x $yt
 }
 # a horizontal tap strip centred on y from x0 to x1: n-tap (well) or p-tap (substrate)
@@ -96,7 +98,9 @@ proc place {name x y} {
 # ROW
 # kind n (p-substrate, taps on VSSA) or p (n-well on net well). Each item is {tag model W L S G D}; a
 # resistor is {tag res 1.41 L A - B}, end A at the bottom. Dummies (tag D) are added at both ends, a copy
-# of the end item with every terminal on the row's rail. Records each item's centre by tag.
+# of the end item with every terminal on the row's rail. Sources, drains and a resistor's bottom end drop
+# to a bundle of tracks under the row; gates and a resistor's top end rise to a second bundle over it, so
+# that no gate riser runs beside a drain strip. Records each item's centre by tag.
 proc row {kind well items} {
     set first [lindex $items 0]
     set last [lindex $items end]
@@ -107,28 +111,37 @@ proc row {kind well items} {
         lappend dummies [list D $model $width $length $rail $rail $rail]
     }
     set items [concat [lrange $dummies 0 0] $items [lrange $dummies 1 1]]
-    # the row's nets and its tracks, bottom to top
-    set nets [list $rail]
+    # the row's nets: rail, sources and drains below; gates and resistor tops above
+    set below [list $rail]
+    set above {}
     set height 0.0
     foreach item $items {
         lassign $item tag model width length s g d
-        foreach net [list $s $g $d] {
-            if {$net ne "-" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
+        set up [expr {$model eq "res" ? $d : $g}]
+        foreach net [list $s [expr {$model eq "res" ? "-" : $d}]] {
+            if {$net ne "-" && [lsearch -exact $below $net] < 0} {lappend below $net}
         }
+        if {[lsearch -exact $above $up] < 0} {lappend above $up}
         set h [expr {$model eq "res" ? $length + 4.2 : $width + 0.3}]
         set height [expr {max($height, $h)}]
     }
     array unset ::track
     array unset ::track_x1
     set y $::row_y
-    foreach net $nets {
-        set ::track($net) [expr {$y + $::track_h / 2}]
-        set ::track_x1($net) $::x_core
+    foreach net $below {
+        set ::track($net,b) [expr {$y + $::track_h / 2}]
+        set ::track_x1($net,b) $::x_core
         set y [expr {$y + $::track_pitch}]
     }
     set y_tap0 [expr {$y + 0.9}]
     set ybot [expr {$y_tap0 + 1.0}]
     set y_tap1 [expr {$ybot + $height + 1.0}]
+    set y [expr {$y_tap1 + 1.2}]
+    foreach net $above {
+        set ::track($net,t) [expr {$y + $::track_h / 2}]
+        set ::track_x1($net,t) $::x_core
+        set y [expr {$y + $::track_pitch}]
+    }
     set cursor $::x_core
     foreach item $items {
         lassign $item tag model width length s g d
@@ -137,14 +150,12 @@ proc row {kind well items} {
             set xc [expr {$cursor + 1.5}]
             place $cell $xc [expr {$ybot + $length / 2 + 2.08}]
             via1 $xc [expr {$ybot + 1.0}]
-            riser $s $xc [expr {$ybot + 1.25}]
-            set xr [expr {$xc + 1.6}]
+            riser $s b $xc [expr {$ybot + 1.25}]
             set yh [expr {$ybot + $length + 3.0}]
-            rect metal1 $xc [expr {$yh - 0.25}] [expr {$xr + 0.13}] [expr {$yh + 0.25}]
-            via1 $xr $yh
-            riser $d $xr [expr {$yh + 0.25}]
+            via1 $xc $yh
+            riser $d t $xc [expr {$yh - 0.25}]
             lappend ::centre($tag) [list $xc [expr {$ybot + $length / 2 + 2.08}]]
-            set cursor [expr {$xr + 1.5}]
+            set cursor [expr {$xc + 3.0}]
             continue
         }
         set width [expr {double($width)}]
@@ -160,37 +171,38 @@ proc row {kind well items} {
         set y_via [expr {$ybot + 0.25}]
         set y_bar [expr {$yo + $width / 2 + $bar}]
         via1 $xs $y_via
-        riser $s $xs [expr {$y_via + 0.25}]
+        riser $s b $xs [expr {$y_via + 0.25}]
         via1 $xd $y_via
-        riser $d $xd [expr {$y_via + 0.25}]
+        riser $d b $xd [expr {$y_via + 0.25}]
         rect metal1 $xo [expr {$y_bar - 0.115}] [expr {$xg + 0.13}] [expr {$y_bar + 0.115}]
         via1 $xg [expr {$y_bar + 0.135}]
-        riser $g $xg [expr {$y_bar + 0.3}]
+        riser $g t $xg [expr {$y_bar - 0.08}]
         lappend ::centre($tag) [list $xo $yo]
         set cursor [expr {$xg + 0.75}]
     }
-    # taps under and over the row, joined at the left end to the rail's track
+    # taps under and over the row, joined at the left end to the rail's track below
     set tk [expr {$kind eq "n" ? "p" : "n"}]
     set xt [expr {$::x_core - 0.4}]
     tap $tk [expr {$xt - 0.5}] $cursor $y_tap0
     tap $tk [expr {$xt - 0.5}] $cursor $y_tap1
     rect via1 [expr {$xt - 0.13}] [expr {$y_tap0 - 0.13}] [expr {$xt + 0.13}] [expr {$y_tap0 + 0.13}]
     rect via1 [expr {$xt - 0.13}] [expr {$y_tap1 - 0.13}] [expr {$xt + 0.13}] [expr {$y_tap1 + 0.13}]
-    riser $rail $xt [expr {$y_tap1 + 0.2}]
+    riser $rail b $xt [expr {$y_tap1 + 0.2}]
     if {$kind eq "p"} {
         rect nwell [expr {$xt - 1.0}] [expr {$y_tap0 - 0.7}] [expr {$cursor + 0.5}] [expr {$y_tap1 + 0.7}]
     }
     # tracks, from their spine to their last riser, with a via3 on the spine
-    foreach net $nets {
+    foreach key [array names ::track] {
+        lassign [split $key ,] net bundle
         set xs [spine_x $net]
-        set yt $::track($net)
-        rect metal3 [expr {$xs - 0.25}] [expr {$yt - $::track_h / 2}] [expr {$::track_x1($net) + 0.3}] [expr {$yt + $::track_h / 2}]
+        set yt $::track($key)
+        rect metal3 [expr {$xs - 0.25}] [expr {$yt - $::track_h / 2}] [expr {$::track_x1($key) + 0.3}] [expr {$yt + $::track_h / 2}]
         via3 $xs $yt
-        if {![info exists ::spine_y0($net)]} {set ::spine_y0($net) $yt}
-        set ::spine_y1($net) $yt
+        if {![info exists ::spine_y0($net)] || $yt < $::spine_y0($net)} {set ::spine_y0($net) $yt}
+        if {![info exists ::spine_y1($net)] || $yt > $::spine_y1($net)} {set ::spine_y1($net) $yt}
     }
     set ::row_right [expr {max($::row_right, $cursor)}]
-    set ::row_y [expr {$y_tap1 + 2.5}]
+    set ::row_y [expr {$y + 1.5}]
 }
 
 # CENTROIDS
@@ -241,17 +253,17 @@ centroid MCA MCB
 row n VSSA [pattern ABBAABBAABBA {MSA nfet_01v8 4 4 SA VGS FA} {MSB nfet_01v8 4 4 SB VGS FB}]
 centroid MSA MSB
 
-# ROW 5, n-well on QT: the comparator pair, one unit (MQA) amid four (MQB)
-set mqb {MQB pfet_01v8_lvt 2 1 QT INN QB}
-row p QT [list $mqb $mqb {MQA pfet_01v8_lvt 2 1 QT INP EN} $mqb $mqb]
-
-# ROWS 6 AND 7, n-well on TAIL: the input pair (8 x W 40 a side, drawn as sixteen fingers of 20 a side),
+# ROWS 5 AND 6, n-well on TAIL: the input pair (8 x W 40 a side, drawn as sixteen fingers of 20 a side),
 # ABBA over BAAB
 set m1 {M1 pfet_01v8_lvt 20 2 TAIL INP FA}
 set m2 {M2 pfet_01v8_lvt 20 2 TAIL INN FB}
 row p TAIL [pattern ABBAABBAABBAABBA $m1 $m2]
 row p TAIL [pattern BAABBAABBAABBAAB $m1 $m2]
 centroid M1 M2
+
+# ROW 7, n-well on QT: the comparator pair, one unit (MQA) amid four (MQB)
+set mqb {MQB pfet_01v8_lvt 2 1 QT INN QB}
+row p QT [list $mqb $mqb {MQA pfet_01v8_lvt 2 1 QT INP EN} $mqb $mqb]
 
 # ROW 8, n-well on VDDA: tail and its cascode, the comparator's tail, the clamp's pull-ups and MPU
 set mt {MT pfet_01v8_lvt 5 4 VDDA VGP TL}
