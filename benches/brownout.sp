@@ -3,6 +3,7 @@
 * level (as startup_vref). Figures come from post_slowramp.py.
 
 .include $ROOT/spice/refgen.spice
+.include $ROOT/benches/ota_bias_probes.inc
 .param vdip=0.6
 .tran 20n 60u 0 20n
 
@@ -23,12 +24,12 @@ XARRAY 0 vbn vbc
 + ioutp vdda cs_array
 Vcell ioutp 0 {vdd - 0.51}
 
-.save i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vcell) v(vdda) i(vprobe_msi)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata brownout.txt i(vcell) v(vdda) @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata brownout.txt i(vcell) v(vdda) i(vprobe_msi)
 .endc
 .end

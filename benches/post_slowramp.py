@@ -12,7 +12,7 @@ import numpy as np
 from measure import MeasureError, edge_times, lsb_of, read_table, run, settling_time, window_mean
 
 FINAL_WINDOW = 1e-6
-COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]"]
+COLUMNS = ["time", "i(vcell)", "v(vdda)", "i(vprobe_msi)"]
 
 
 def recovery_figures(time, full_scale, injector, event, supply):

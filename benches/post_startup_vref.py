@@ -12,8 +12,8 @@ FINAL_WINDOW = 1e-6     # full scale is the mean over the last microsecond
 BIAS_SETTLE = 0.01      # the OTA bias counts as started within 1 % of its value just before VREF arrives
 INJECT_ON = 100e-9      # an injector current above 100 nA counts as the start-up acting
 
-COLUMNS = ["time", "i(vcell)", "v(vref)", "@m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
-           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"]
+COLUMNS = ["time", "i(vcell)", "v(vref)", "i(vprobe_mp1)",
+           "i(vprobe_msi)", "i(vprobe_mp3)"]
 
 
 def start_figures(time, full_scale, bias, injector, sense):

@@ -3,6 +3,7 @@
 * output level, so the core carries full scale as soon as its bias does. Figures come from post_startup_vref.py.
 
 .include $ROOT/spice/refgen.spice
+.include $ROOT/benches/ota_bias_probes.inc
 
 * SUPPLY, 0 to VDD in 1 us, through the board's 0.1 ohm
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -24,15 +25,16 @@ XARRAY 0 vbn vbc
 + ioutp vdda cs_array
 Vcell ioutp 0 {vdd - 0.51}
 
-* OTA bias current (its PMOS diode), the start-up injector's current and the start-up sense branch's current
+* OTA bias current (its PMOS diode), the start-up injector's current and the start-up sense branch's current,
+* read in the copies of benches/ota_bias_probes.inc
 .save v(vdda) v(vref) i(vcell) v(xref.gate) v(xref.vgp) v(xref.vgn) v(xref.xob.sx)
-.save @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
+.save i(vprobe_mp1) i(vprobe_msi)
+.save i(vprobe_mp3)
 .control
 set num_threads=1
 tran 5n 35u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata startup_vref.txt i(vcell) v(vref) @m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id] v(xref.gate) v(xref.xob.sx) v(vdda)
+wrdata startup_vref.txt i(vcell) v(vref) i(vprobe_mp1) i(vprobe_msi) i(vprobe_mp3) v(xref.gate) v(xref.xob.sx) v(vdda)
 .endc
 .end

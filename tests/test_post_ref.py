@@ -107,8 +107,8 @@ def test_vref_sweep_without_nominal_fails(tmp_path):
 
 # START WITH A LATE VREF
 
-COLUMNS = ["time", "i(vcell)", "v(vref)", "@m.xref.xob.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
-           "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]", "@m.xref.xob.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]"]
+COLUMNS = ["time", "i(vcell)", "v(vref)", "i(vprobe_mp1)",
+           "i(vprobe_msi)", "i(vprobe_mp3)"]
 
 
 def start_waves(bias_start=2e-6, vref_settle=3e-6, inject=10e-6, full=-510e-6, at_zero=-20e-6):
@@ -176,7 +176,7 @@ def test_startup_vref_missing_file(tmp_path):
 
 # SLOW RAMPS AND BROWN-OUT
 
-SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]"]
+SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "i(vprobe_msi)"]
 
 
 def run_slow(folder, *arguments):

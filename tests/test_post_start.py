@@ -232,7 +232,7 @@ def test_bias_order_usage(tmp_path):
 
 # SLOW RAMPS: PEAK FROM THE EVENT ON
 
-SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "@m.xref.xob.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]"]
+SLOW_COLUMNS = ["time", "i(vcell)", "v(vdda)", "i(vprobe_msi)"]
 
 
 @pytest.mark.parametrize("before, after", [(0.3, 0.04), (0.04, 0.3)])

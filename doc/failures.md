@@ -513,3 +513,33 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   Fix: a keeper beside GP and the pass gate beyond it: 0.038 and 0.382 LSB. What remains is GN's and
   GP's coupling to their own column's drive (0.5 and 0.4 fF) and to the slave nodes (0.4 fF); it is
   recorded, with no row on it.
+
+## OTA layout
+
+- **Phase and gain margin of the reference loop fell with the OTA extracted.** `loop` at tt_27C_1v80,
+  ota_fc and ota_bias extracted (vi_ref on its sheet), read PM 69.28 deg and GM 13.35 dB against 74.90 deg
+  and 15.81 dB with both OTA leaves on their sheets (first layout: every terminal on metal2 down to one
+  track bundle under its row). With every extracted capacitor of ota_fc taken out by hand the loop read
+  74.88 deg and 15.67 dB, so the finger splits and the bias's extraction cost nothing; taken out net by
+  net: FA and FB +2.5 deg and +1.1 dB, INP and INN (SENSE and VREF) +2.2 deg, XA, LA and LB +0.8 deg,
+  OUT nothing. Most of it sits in the devices as the kit's generator draws them: one W 20, L 2 lvt PMOS
+  extracted alone gives 1.42 fF from each contact strip to the gate and 0.66 fF from each strip to the
+  well (the input pair's body, TAIL), per finger whatever the routing; with 32 fingers that is 45 fF from
+  SENSE to FA/FB and to TAIL, as the full extraction shows (INP-TAIL 58 fF, INP-FA 24 fF, FA-TAIL 59 fF).
+  A smaller diffusion-contact coverage (diffcov 20, full_metal 0) leaves the generator's local-interconnect
+  strips at full length and changed it by 0.5 %. Tried: (1) gates on a second track bundle over each row,
+  so that no gate riser runs beside a drain strip: 69.84 deg, 13.19 dB; (2) the input quad moved next to
+  the folding devices, FA and FB's spine shortened: 69.87 deg, 13.19 dB (with ota_bias's sheet as drawn,
+  below, the sheets read 75.17 deg and 15.71 dB). Both kept. The budget of 3 deg and 1 dB from the sheets
+  is missed (in `signoff/pending`); 60 deg and 10 dB are met.
+- **ota_bias's current moved 2.3 % with its mirrors split.** For common centroids MP1 to MP5 are drawn as
+  two fingers of 2.5 um and MN1, MN3, MN5 as two of 2 um; `obias_supply` at tt read I_B 2.534 uA extracted
+  against 2.477 uA on the sheet of single W 5 and W 4 devices (narrow-width shift of the 1:8 ratio to
+  MN2). Fix: the sheet draws the same fingers (W, L and total W unchanged): 2.539 uA on the sheet.
+- **The OTA's systematic offset misses 0.1 mV at ff.** `ota_alone` with OUT at the gate line's own level:
+  0.076, 0.097 and 1.41 mV at tt, ss and ff extracted (0.080, 0.105, 1.36 mV on the sheet). At
+  ff_125C_1v98 the gate line sits 0.356 V under VDDA, leaving MLB 0.22 V and MLCB 0.14 V, and the gain
+  falls to 48 dB (66 dB at tt); the offset is OUT's distance from the mirror's diode level XA over that
+  gain. A smaller RCP would share the 0.356 V more evenly, but leaves MLB about 4 U_T at tt, and from the
+  gain alone (an estimate, not simulated) would bring the ff offset down only to about 0.7 mV; not done.
+  In `signoff/pending`.
