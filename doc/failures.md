@@ -530,8 +530,9 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   strips at full length and changed it by 0.5 %. Tried: (1) gates on a second track bundle over each row,
   so that no gate riser runs beside a drain strip: 69.84 deg, 13.19 dB; (2) the input quad moved next to
   the folding devices, FA and FB's spine shortened: 69.87 deg, 13.19 dB (with ota_bias's sheet as drawn,
-  below, the sheets read 75.17 deg and 15.71 dB). Both kept. The budget of 3 deg and 1 dB from the sheets
-  is missed (in `signoff/pending`); 60 deg and 10 dB are met.
+  below, the sheets read 75.17 deg and 15.71 dB). Both kept. (3) tracks 0.42 um wide on a 1.6 um pitch
+  and spines on 1.5 um (FA 148 to 137 fF): 70.19 deg, 13.29 dB for 19 % more area; not kept. The budget of
+  3 deg and 1 dB from the sheets is missed (in `signoff/pending`); 60 deg and 10 dB are met.
 - **ota_bias's current moved 2.3 % with its mirrors split.** For common centroids MP1 to MP5 are drawn as
   two fingers of 2.5 um and MN1, MN3, MN5 as two of 2 um; `obias_supply` at tt read I_B 2.534 uA extracted
   against 2.477 uA on the sheet of single W 5 and W 4 devices (narrow-width shift of the 1:8 ratio to
