@@ -77,7 +77,7 @@ pytest:
 
 # Each drawn leaf's own sign-off, then the whole circuit; the check after it stands in for the
 # extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's own:
-# 536, 92 and 103; ota_fc 224, ota_bias 171).
+# 536, 92 and 103; ota_fc 215, ota_bias 171).
 signoff: build
 	signoff run signoff/cs_array.toml
 	signoff run signoff/sw_drv.toml
