@@ -5,7 +5,7 @@ set root [pwd]
 set internal_per_um 200
 
 # FLOOR PLAN (um), bottom to top
-# As layout/ota_fc.tcl: rows of single-finger devices drawn by the kit's generator, a tap strip under and
+# Rows of single-finger devices drawn by the kit's generator, a tap strip under and
 # over each row, under each row its own bundle of metal3 tracks (one a net of that row), every terminal
 # rising on metal2 straight down to its track, and metal4 spines at the left joining each net's tracks;
 # the ports are labelled on their spines at the bottom edge. Rows from the bottom: the four poly
