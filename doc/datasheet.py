@@ -261,9 +261,9 @@ def check_pins(ports):
         raise DatasheetError(f"pin table {' '.join(typed)} differs from the .subckt line {' '.join(ports)}")
 
 
-DRAWN = ["cs_array", "sw_drv", "bias_casc"]
+DRAWN = ["cs_array", "sw_drv", "bias_casc", "vi_ref", "ota_fc", "ota_bias"]
 # The least capacitor count that marks each drawn leaf's extraction (as `make signoff` checks it).
-EXTRACTION_MARKS = {"cs_array": 100, "sw_drv": 50, "bias_casc": 50}
+EXTRACTION_MARKS = {"cs_array": 100, "sw_drv": 50, "bias_casc": 50, "vi_ref": 100, "ota_fc": 100, "ota_bias": 100}
 
 
 def layout_size(path, cell="cs_array"):
@@ -378,7 +378,7 @@ class Run:
         """Where a row's figure comes from: the model, the logic's own benches, or transistors."""
         bench = row["figure"].split(".")[0]
         if bench == "model":
-            return "model, fed block runs with the extracted core and bias"
+            return "model, fed block runs with the drawn leaves extracted"
         if bench in ("logic_tb", "logic_reset"):
             return "logic, the decoder's own bench"
         if bench == "flow":
@@ -924,9 +924,9 @@ def write_datasheet(run, out, plots_dir, config_name):
     lines += ["", "## Specification rows", "",
               f"Every row of `{config_name}` and its locked limits, at the run's corners. The verdict is the "
               "sign-off's own for the row (its table calls every transistor row \"on the schematic\", since the "
-              "configuration is of kind models). The source column says whether a bench's runs hold `cs_array` "
-              "from its extracted layout (capacitance only), read from each run's `cells.spice`; every other block "
-              "is simulated from its schematic. Model rows come from the error model fed the block runs; logic and "
+              "configuration is of kind models). The source column names the drawn leaves that a bench's runs "
+              "hold from their extracted layouts (capacitance only), read from each run's `cells.spice`; a leaf "
+              "named with \"schematic\" was simulated from its sheet. Model rows come from the error model fed the block runs; logic and "
               "flow rows from the decoder's own benches. Each run's deck, log and waveforms are under the run "
               "folder's `spec/BENCH/CORNER/`.", ""]
     empty = section_rows(run, lines)
@@ -1033,8 +1033,8 @@ def write_datasheet(run, out, plots_dir, config_name):
             sizes.append(f"`{leaf_name}` not given (no layout log in the run's checkout)")
     lines.append("Drawn leaves, from their layout scripts' logs in the run's checkout (`build/gds/CELL.log`): "
                  + "; ".join(sizes) + ". The 19 drivers abut in a row on the core's 21 um cell pitch. The "
-                 "reference (`ota_bias`, `ota_fc`, `vi_ref`) and the top level are not drawn: the picture "
-                 "below places the drawn leaves as the floor plan has them (core, driver row, bias) with no "
+                 "top level is not drawn: the picture below places the six drawn leaves as the floor plan has "
+                 "them (core, driver row and bias in a stack, the reference's three leaves beside them) with no "
                  "wire between them (`layout/leaves_png.py`).")
     lines += ["", "![drawn leaves](layout.png)", ""]
     for leaf_name in DRAWN:

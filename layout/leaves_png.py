@@ -1,7 +1,8 @@
 """Render the drawn leaves into doc/layout.png, one picture with the kit's layer colours.
 
 The core (build/gds/cs_array.gds) at the bottom, 19 copies of the driver (sw_drv.gds) abutted on the 21 um pitch
-above its switch row, and the bias (bias_casc.gds) above them, its VBN and VBC pins over the core's. The picture
+above its switch row, and the bias (bias_casc.gds) above them, its VBN and VBC pins over the core's; the
+reference's three leaves (vi_ref, ota_fc, ota_bias) in a column beside them, on the VBN/VBC side. The picture
 only places the leaves as the floor plan has them: the top level is not drawn, so no wire joins them here.
 """
 import os
@@ -10,7 +11,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["cs_array", "sw_drv", "bias_casc"]
+LEAVES = ["cs_array", "sw_drv", "bias_casc", "vi_ref", "ota_fc", "ota_bias"]
+REFERENCE = ["vi_ref", "ota_fc", "ota_bias"]   # bottom to top, right of the core
 PNG = "doc/layout.png"
 WIDTH = 1200
 PITCH = 21.0     # driver pitch, the core's cell pitch
@@ -47,6 +49,12 @@ def main():
     bias_y = row_y + driver.top + GAP - bias.bottom
     top.insert(db.DCellInstArray(cells["bias_casc"].cell_index(), db.DTrans(0, bias_y)))
     top.insert(db.DCellInstArray(cells["cs_array"].cell_index(), db.DTrans(0, 0)))
+    column_x = max(core.right, bias.right, 18 * PITCH + driver.right) + 4 * GAP
+    y = 0.0
+    for name in REFERENCE:
+        box = cells[name].dbbox()
+        top.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(column_x - box.left, y - box.bottom)))
+        y += box.height() + GAP
     picture = os.path.join("build", "gds", "idac8_leaves.gds")
     top_layout.write(picture)
 
@@ -66,8 +74,8 @@ def main():
     view.zoom_fit()
     box = layout.top_cell().dbbox()
     view.save_image(PNG, WIDTH, int(WIDTH * box.height() / box.width()))
-    print(f"wrote {PNG}: {box.width():.1f} x {box.height():.1f} um; core {core.width():.1f} x {core.height():.1f}, "
-          f"driver {driver.width():.1f} x {driver.height():.1f}, bias {bias.width():.1f} x {bias.height():.1f} um")
+    sizes = ", ".join(f"{name} {cells[name].dbbox().width():.1f} x {cells[name].dbbox().height():.1f}" for name in LEAVES)
+    print(f"wrote {PNG}: {box.width():.1f} x {box.height():.1f} um; {sizes} um")
 
 
 if __name__ == "__main__":
