@@ -544,3 +544,33 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   gain. A smaller RCP would share the 0.356 V more evenly, but leaves MLB about 4 U_T at tt, and from the
   gain alone (an estimate, not simulated) would bring the ff offset down only to about 0.7 mV; not done.
   In `signoff/pending`.
+
+## OTA offset at ff
+
+Sheet sweeps (scratch copies of ota_alone's deck on both OTA sheets, one device size at a time) found two
+causes at ff_125C_1v98. (i) The mirror's V_SG is only 0.238 V there, under MLA's 0.187 V V_SD plus a saturated
+cascode: MLCA is left 0.05 V and in triode, and XA sits 0.12 V above OUT (sheet). (ii) MPU, lvt and off at V_GS = 0,
+leaks 16 nA into OUT at ff (24 fA as a standard-V_t device): about 0.21 mV of the 1.38 mV. A smaller W/L of
+MLA/MLB (about 10) puts XA at OUT's level at all three corners (XA 0.568, 0.741, 0.368 V under VDDA for W 40,
+L 4, against OUT's 0.62, 0.83, 0.36 V). The catch is XA's pole, which this moves, and with it the loop's
+phase and gain margins in opposite directions (pole below: MLA's g_m over the gate capacitance of MLA and
+MLB, from the sheet's operating point). In each attempt below MPU is standard V_t, the sheet and
+layout/ota_fc.tcl were changed together (LVS match, centroids at 0), and the figures come from ota_fc
+extracted (signoff/ota_fc.toml ota_alone, signoff/idac8.toml loop):
+- **(1) MLA/MLB W 40, L 4 (160 um2 each, as before).** Offset 0.039, 0.069, 0.023 mV at tt, ss, ff; gain
+  63.3, 62.9, 44.9 dB. Loop PM 65.47, 73.26, 64.92 deg (was 69.87, 76.13, 68.65); GM 13.80, 15.16, 19.16 dB.
+  The gate capacitance on XA was the same, but the mirror left weak inversion: its g_m/C pole fell from about
+  11 to 5.5 MHz at tt. Phase margin lost; reverted.
+- **(2) MLA/MLB W 26, L 2.5.** Pole about 14.7 MHz. Offset 0.043, 0.072, 0.022 mV; gain 62.7, 62.1,
+  44.6 dB. PM 71.13, 77.85, 69.82 deg; GM 13.32, 15.00 and 17.16 dB: 0.66 dB down at ff. The input offset's
+  sigma rose from 1006 to 1066 uV (20 seeds at tt, same seeds, sheet). Reverted.
+- **(3) MLA/MLB W 28, L 2.7.** Pole about 12.5 MHz at tt and 11.7 MHz at ff. Offset 0.042, 0.071, 0.016 mV;
+  gain 62.8, 62.3, 44.7 dB. PM 70.41, 77.30, 69.22 deg, all at least as before; GM 13.23, 14.89 and
+  17.20 dB. ff is still 0.62 dB down, and (2) with a higher pole read nearly the same, so the GM lost at ff
+  does not come from the pole alone. A likely cause, not checked: once the diode side is a true cascode at
+  ff, the mirror path carries its full half of the signal up to the phase crossover (7.48 MHz here).
+  Reverted. vref and startup_vref were not run for any of the three.
+None is kept, MPU's standard V_t included: alone it leaves about 1.16 mV at ff (sheet), and it was not
+checked on its own. A next step would be a diode-side level that does not move XA's pole: for example, the
+W 80, L 2 mirror kept, with the diode side's gate taken through a source-follower shift. In
+`signoff/pending`.
