@@ -13,15 +13,18 @@ C {opin.sym} -400 -380 0 0 {name=p6 lab=IBC}
 C {opin.sym} -400 -340 0 0 {name=p7 lab=IBS}
 C {ipin.sym} -400 -300 0 0 {name=p8 lab=VLOW}
 T {REFERENCE: VREF ACROSS RREF} -100 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 -560 0 0 {name=RSR L=109.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 -560 0 0 {name=RSR[1:0] L=54.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 0 -590 0 -610 {}
-C {lab_pin.sym} 0 -610 0 1 {name=l9 sig_type=std_logic lab=VDR}
+C {lab_pin.sym} 0 -610 0 1 {name=l9 sig_type=std_logic lab=VDR,RMR}
 N 0 -530 0 -510 {}
-C {lab_pin.sym} 0 -510 0 1 {name=l10 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 0 -510 0 1 {name=l10 sig_type=std_logic lab=RMR,SR}
 N -20 -560 -40 -560 {}
 C {lab_pin.sym} -40 -560 0 0 {name=l11 sig_type=std_logic lab=VSSA}
-T {6.25 kohm, a quarter of RREF: I*Rs = VREF/4, g_m*Rs
-about 2, so IBN/I_REF is mostly the resistor ratio} 90 -575 0 0 0.2 0.2 {}
+T {6.28 kohm, a quarter of RREF: I*Rs = VREF/4, g_m*Rs
+about 2, so IBN/I_REF is mostly the resistor ratio.
+Two segments of the drawn row's one length, each with its
+own contact end; 54.1 um gives the single 109.5 um device's
+resistance at tt (operating point)} 90 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MR[7:0] W=80 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -20 -400 -40 -400 {}
 C {lab_pin.sym} -40 -400 0 0 {name=l12 sig_type=std_logic lab=GATE}
@@ -53,14 +56,15 @@ C {lab_pin.sym} -40 -60 0 0 {name=l22 sig_type=std_logic lab=VSSA}
 T {about 25 kOhm with heads, full scale 510 uA at tt;
 W = 5.73 um for matching} 90 -75 0 0 0.2 0.2 {}
 T {IBN} 600 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 700 -560 0 0 {name=RSN L=109.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 700 -560 0 0 {name=RSN[1:0] L=54.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 700 -590 700 -610 {}
-C {lab_pin.sym} 700 -610 0 1 {name=l23 sig_type=std_logic lab=VDR}
+C {lab_pin.sym} 700 -610 0 1 {name=l23 sig_type=std_logic lab=VDR,RMN}
 N 700 -530 700 -510 {}
-C {lab_pin.sym} 700 -510 0 1 {name=l24 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 700 -510 0 1 {name=l24 sig_type=std_logic lab=RMN,SN}
 N 680 -560 660 -560 {}
 C {lab_pin.sym} 660 -560 0 0 {name=l25 sig_type=std_logic lab=VSSA}
-T {equal to RSR: IBN = I_REF} 790 -575 0 0 0.2 0.2 {}
+T {RSR's segments, interdigitated with them
+so the centroids coincide: IBN = I_REF} 790 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MN[7:0] W=80 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 680 -400 660 -400 {}
 C {lab_pin.sym} 660 -400 0 0 {name=l26 sig_type=std_logic lab=GATE}
@@ -94,14 +98,14 @@ C {lab_pin.sym} 760 -60 0 1 {name=l37 sig_type=std_logic lab=VSSA}
 T {shunts IBN while VREF is low: the lvt units
 leak about 1 uA hot with the gate at VDDA} 790 -75 0 0 0.2 0.2 {}
 T {IBC} 1300 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -560 0 0 {name=RSC L=220 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 -560 0 0 {name=RSC[3:0] L=54.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 1400 -590 1400 -610 {}
-C {lab_pin.sym} 1400 -610 0 1 {name=l38 sig_type=std_logic lab=VDR}
+C {lab_pin.sym} 1400 -610 0 1 {name=l38 sig_type=std_logic lab=VDR,RMC[2:0]}
 N 1400 -530 1400 -510 {}
-C {lab_pin.sym} 1400 -510 0 1 {name=l39 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 1400 -510 0 1 {name=l39 sig_type=std_logic lab=RMC[2:0],SC}
 N 1380 -560 1360 -560 {}
 C {lab_pin.sym} 1360 -560 0 0 {name=l40 sig_type=std_logic lab=VSSA}
-T {twice RSR for half the units} 1490 -575 0 0 0.2 0.2 {}
+T {four segments: twice RSR for half the units} 1490 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MC[3:0] W=80 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1380 -400 1360 -400 {}
 C {lab_pin.sym} 1360 -400 0 0 {name=l41 sig_type=std_logic lab=GATE}
@@ -123,14 +127,14 @@ N 1420 -240 1460 -240 {}
 C {lab_pin.sym} 1460 -240 0 1 {name=l48 sig_type=std_logic lab=VDDA}
 T {output cascode, as MNC} 1490 -255 0 0 0.2 0.2 {}
 T {IBS} 2000 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -560 0 0 {name=RSS L=220 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -560 0 0 {name=RSS[3:0] L=54.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 N 2100 -590 2100 -610 {}
-C {lab_pin.sym} 2100 -610 0 1 {name=l49 sig_type=std_logic lab=VDR}
+C {lab_pin.sym} 2100 -610 0 1 {name=l49 sig_type=std_logic lab=VDR,RMS[2:0]}
 N 2100 -530 2100 -510 {}
-C {lab_pin.sym} 2100 -510 0 1 {name=l50 sig_type=std_logic lab=SS}
+C {lab_pin.sym} 2100 -510 0 1 {name=l50 sig_type=std_logic lab=RMS[2:0],SS}
 N 2080 -560 2060 -560 {}
 C {lab_pin.sym} 2060 -560 0 0 {name=l51 sig_type=std_logic lab=VSSA}
-T {as RSC} 2190 -575 0 0 0.2 0.2 {}
+T {as RSC, centroid on RSC's} 2190 -575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -400 0 0 {name=MS[3:0] W=80 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2080 -400 2060 -400 {}
 C {lab_pin.sym} 2060 -400 0 0 {name=l52 sig_type=std_logic lab=GATE}
