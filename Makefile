@@ -57,7 +57,7 @@ build/rtl/idac8_dec.vvp: rtl/idac8_dec.sv rtl/idac8_dec_cosim.sv
 # One Magic script a drawn leaf, layout/CELL.tcl, writing build/gds/CELL.gds. Always rerun: each script takes
 # seconds and prints figures that no extraction checks (its lines "NAME = value" and "CELL: ...").
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := cs_array sw_drv bias_casc
+DRAWN   := cs_array sw_drv bias_casc vi_ref
 layout:
 	@mkdir -p build/gds
 	@for cell in $(DRAWN); do \
