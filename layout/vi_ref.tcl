@@ -102,9 +102,14 @@ proc place {name x y} {
 proc half_height {name} { return [expr {([lindex $::bbox($name) 3] - [lindex $::bbox($name) 1]) / 400.0}] }
 proc half_width {name} { return [expr {([lindex $::bbox($name) 2] - [lindex $::bbox($name) 0]) / 400.0}] }
 
-# the matched row: fourteen separate W = 5.73 um segments of one length, at the kit's own pitch
-set segment_l 54.1
-generate vi_ref_rrow res_high_po_5p73 l $segment_l nx 14 snake 0 guard 0
+# the matched row: W = 5.73 um segments, each group's length as on the sheet (RSR A, RSN B, RSC C,
+# RSS D, dummies X), one cell a length
+set segment_length {A 54.1 B 54.1 C 54.1 D 54.1 X 54.1}
+foreach {kind length} $segment_length {
+    set cell vi_ref_segment_[string map {. p} $length]
+    dict set segment_cell $kind $cell
+    if {![info exists bbox($cell)]} {generate $cell res_high_po_5p73 l $length nx 1 snake 0 guard 0}
+}
 # RREF, RSB: serpentines, one device each. Magic counts a serpentine's bends short, so each segment's l was
 # set by extracting until the match gave the sheet's L (checked within 1 %).
 generate vi_ref_rref res_high_po_5p73 l 59.326 nx 8 snake 1 guard 0
@@ -138,13 +143,19 @@ foreach x [list -1.5 [expr {$x_right - 0.5}]] {
 # alternately at the top (metal2 lanes) and at the bottom (metal3 lanes).
 set row_order {X A B C D C D D C D C B A X}
 set chains {A {VDR SR} B {VDR SN} C {VDR SC} D {VDR SS}}
+# the kit's own pitch for segments in a row (its generator's nx), every cell with its bottom on dev_y
 set rpitch 6.21
-set rrow_half [half_height vi_ref_rrow]
-set rrow_xc [expr {1.0 + [half_width vi_ref_rrow]}]
-place vi_ref_rrow $rrow_xc [expr {$dev_y + $rrow_half}]
-set head_bottom [expr {$dev_y + 1.08}]
-set head_top [expr {$dev_y + 2 * $rrow_half - 1.08}]
+set rrow_half_width [expr {6.5 * $rpitch + 2.865}]
+set rrow_xc [expr {1.0 + $rrow_half_width}]
 proc segment_x {i} { return [expr {$::rrow_xc + ($i - 6.5) * $::rpitch}] }
+set head_bottom [expr {$dev_y + 1.08}]
+set head_top 0.0
+for {set i 0} {$i < [llength $row_order]} {incr i} {
+    set cell [dict get $segment_cell [lindex $row_order $i]]
+    place $cell [segment_x $i] [expr {$dev_y + [half_height $cell]}]
+    set segment_top($i) [expr {$dev_y + 2 * [half_height $cell] - 1.08}]
+    set head_top [expr {max($head_top, $segment_top($i))}]
+}
 set tier1_top $head_top
 foreach {group ends} $chains {
     set members [lsearch -all -exact $row_order $group]
@@ -157,10 +168,12 @@ foreach {group ends} $chains {
     }
     # joints: pairs (0,1) at the top, (1,2) at the bottom, (2,3) at the top
     for {set k 0} {$k < [llength $members] - 1} {incr k} {
-        set xa [segment_x [lindex $members $k]]
-        set xb [segment_x [lindex $members [expr {$k + 1}]]]
+        set ia [lindex $members $k]
+        set ib [lindex $members [expr {$k + 1}]]
+        set xa [segment_x $ia]
+        set xb [segment_x $ib]
         if {$k % 2 == 0} {
-            lappend top_joints [list $group $xa $xb]
+            lappend top_joints [list $group $xa $xb $segment_top($ia) $segment_top($ib)]
         } else {
             lappend bottom_joints [list $group $xa $xb]
         }
@@ -175,15 +188,15 @@ proc assign_lanes {joints} {
         set lane 0
         while {$lane < [llength $lanes] && [lindex $lanes $lane] >= $xa - 1.0} {incr lane}
         if {$lane < [llength $lanes]} {lset lanes $lane $xb} else {lappend lanes $xb}
-        lappend result [list $lane $xa $xb]
+        lappend result [concat $lane [lrange $joint 1 end]]
     }
     return $result
 }
 foreach joint [assign_lanes $top_joints] {
-    lassign $joint lane xa xb
+    lassign $joint lane xa xb top_a top_b
     set yl [expr {$head_top + 1.6 + $lane * 1.0}]
-    foreach x [list $xa $xb] {
-        rect metal1 [expr {$x - 0.13}] $head_top [expr {$x + 0.13}] [expr {$yl + 0.25}]
+    foreach x [list $xa $xb] top [list $top_a $top_b] {
+        rect metal1 [expr {$x - 0.13}] $top [expr {$x + 0.13}] [expr {$yl + 0.25}]
         via1 $x $yl
     }
     rect metal2 [expr {$xa - 0.15}] [expr {$yl - 0.25}] [expr {$xb + 0.15}] [expr {$yl + 0.25}]
@@ -202,13 +215,13 @@ foreach joint [assign_lanes $bottom_joints] {
 # dummies: both heads on VSSA, the top head joined to the bottom one over the body
 foreach i [lsearch -all -exact $row_order X] {
     set x [segment_x $i]
-    rect metal1 [expr {$x - 0.3}] [expr {$strap_y + 1.0}] [expr {$x + 0.3}] [expr {$head_top + 1.0}]
+    rect metal1 [expr {$x - 0.3}] [expr {$strap_y + 1.0}] [expr {$x + 0.3}] [expr {$segment_top($i) + 1.0}]
 }
 
 # TIER 1: RREF, RSB, RX, RZ
 # Heads at the bottom (serpentines of an even count, and the bottom head of a straight device) take a
 # via1 and a riser; a straight device's top head comes down on a riser beside its body.
-set xr [expr {$rrow_xc + [half_width vi_ref_rrow] + 3.0}]
+set xr [expr {$rrow_xc + $rrow_half_width + 3.0}]
 foreach {cell width end_a end_b straight} {vi_ref_rref 5.73 SENSE VSSA 0 vi_ref_rsb 1.41 VDR SB 0
                                            vi_ref_rx 0.69 VDR RXS 1 vi_ref_rz 1.41 GATE CGB 1} {
     set hw [half_width $cell]
