@@ -121,7 +121,9 @@ generate vi_ref_unit_long pfet_01v8_lvt w 20 l 2 nf 4 guard 0 botc 0
 generate vi_ref_unit_short pfet_01v8_lvt w 20 l 0.5 nf 4 guard 0 botc 0
 generate vi_ref_head pfet_01v8 w 10 l 0.5 nf 90 guard 0 botc 0
 generate vi_ref_pd_gate pfet_01v8 w 2 l 0.5 nf 1 guard 0 botc 0
-generate vi_ref_mim cap_mim_m3_1 w 30 l 30
+# the gate line's MIM units, the sheet's CG W = L
+set mim_side 30.0
+generate vi_ref_mim cap_mim_m3_1 w $mim_side l $mim_side
 
 load vi_ref_drawn
 
@@ -447,15 +449,16 @@ set well_top [expr {[lindex $top_tap_y end] + 0.8}]
 rect nwell [expr {$row_x0 - 1.8}] $well_bottom [expr {max($row_x0 + [llength $order_a] * 10.5, $row_x0 + [llength $order_b] * 4.5) + 1.0}] $well_top
 
 # MIM CAPACITORS
-# CG[4:0], 30 x 30 um each, over rows A and B: bottom plate (metal3) on VDDA, brought up to metal4 at the
-# generator's right edge, top plate on CGB; each plate drops on its own metal4 strap to its track.
+# CG[4:0] over rows A and B: bottom plate (metal3) on VDDA, brought up to metal4 by the generator in a strip
+# at its right edge, top plate on CGB; each plate drops on its own metal4 strap to its track. The top plate
+# is centred 0.73 um left of the unit's centre and the strip 0.43 um right of the plate's side, whatever
+# the side.
 set yc [expr {($row_a_bottom + $row_b_top) / 2}]
 for {set i 0} {$i < 5} {incr i} {
     set xc [expr {$row_x0 + 17.0 + $i * 33.0}]
     place vi_ref_mim $xc $yc
-    strap CGB $xc [expr {$yc - 14.0}]
-    rect metal4 [expr {$xc + 15.45}] [expr {$yc - 15.0}] [expr {$xc + 15.89}] [expr {$yc - 14.0}]
-    strap VDDA [expr {$xc + 15.67}] [expr {$yc - 14.0}]
+    strap CGB [expr {$xc - 0.73}] [expr {$yc - $mim_side / 2 + 1.0}]
+    strap VDDA [expr {$xc + $mim_side / 2 + 0.67}] [expr {$yc - $mim_side / 2 + 1.0}]
 }
 
 # CENTROID CHECK
