@@ -77,15 +77,17 @@ pytest:
 
 # Each drawn leaf's own sign-off, then the whole circuit; the check after it stands in for the
 # extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's own:
-# 536, 92 and 103).
+# 536, 92, 103 and 275).
 signoff: build
 	signoff run signoff/cs_array.toml
 	signoff run signoff/sw_drv.toml
 	signoff run signoff/bias_casc.toml
+	signoff run signoff/vi_ref.toml
 	signoff run signoff/idac8.toml
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 cs_array
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 sw_drv 50
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 bias_casc 50
+	$(PYTHON) benches/check_extracted.py build/signoff/idac8 vi_ref 100
 
 # DECODER BENCHES AND FLOW
 # Icarus, as in the whole-circuit runs: four-state, so an unknown output is a mismatch, not a silent 0.
