@@ -41,7 +41,8 @@ def block_runs(env):
     spectrum = os.path.join(env["folder"], "noise_spectrum.txt")
     if os.path.exists(spectrum):
         os.remove(spectrum)
-    main = spice.run(decks.main(env["header"], env["netlist"], env["root"]), "model_blocks",
+    rref = decks.rref_instance(env["netlist"])
+    main = spice.run(decks.main(env["header"], env["netlist"], env["root"], rref), "model_blocks",
                      env["folder"], decks.main_expected())
     draws = []
     if env["seed"] is None:
@@ -132,7 +133,7 @@ def main():
             more, population = mismatch_figures(env, draws, corner)
             values.update(more)
             write_distribution(os.path.join(env["folder"], "model_mc.txt"), population)
-    except (BenchError, spice.SimulationError, blockruns.BlockRunError, noise.NoiseError) as error:
+    except (BenchError, decks.DeckError, spice.SimulationError, blockruns.BlockRunError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("model: noise figures are estimates from .noise at a static full-scale code; "

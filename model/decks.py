@@ -1,9 +1,37 @@
 """ngspice decks of the model's block runs: refgen, bias_casc and the core, its outputs held."""
+import re
+
 from model import design
 
 CELLS = len(design.CELL_UNITS)
 HOLD_STEP_V = 0.05       # output level steps of the Z_u sweep
 NOISE_BAND_HZ = (10.0, design.UPDATE_RATE_HZ / 2)
+
+
+class DeckError(Exception):
+    pass
+
+
+def rref_instance(netlist):
+    """R_REF's instance name in vi_ref, the one res_high_po_5p73 between SENSE and VSSA: XRREF on the sheet,
+    a number in an extraction. Its noise is read by that name."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DeckError(f"cannot read {netlist}: {error}") from None
+    match = re.search(r"^\.subckt vi_ref\b.*?^\.ends", text, flags=re.M | re.S | re.I)
+    if not match:
+        raise DeckError(f"{netlist} has no subcircuit vi_ref")
+    found = []
+    for line in match.group(0).splitlines()[1:]:
+        fields = line.split()
+        if (len(fields) >= 5 and fields[0][0] in "Xx" and fields[4].lower() == design.R_REF_CELL
+                and {fields[1].upper(), fields[2].upper()} == {"SENSE", "VSSA"}):
+            found.append(fields[0].lower())
+    if len(found) != 1:
+        raise DeckError(f"{len(found)} resistors {design.R_REF_CELL} between SENSE and VSSA in vi_ref, not one")
+    return found[0]
 
 
 def cell_names():
@@ -85,8 +113,9 @@ def mismatch_expected():
     return cell_names() + ["m_done"]
 
 
-def main(header, netlist, root):
-    """Without mismatch: full scale, Z_u sweep, bias rejection, R_REF's resistor, .noise."""
+def main(header, netlist, root, rref):
+    """Without mismatch: full scale, Z_u sweep, bias rejection, R_REF's resistor, .noise; rref is R_REF's
+    instance name in vi_ref."""
     hold = design.V_HOLD_DROP_V
     length = design.R_REF_LENGTH_UM
     text = circuit("block runs at the corner", header, netlist, root, nominal=True)
@@ -132,7 +161,7 @@ op
 noise v(sense) VREF dec 20 {NOISE_BAND_HZ[0]} {NOISE_BAND_HZ[1]} 1
 * The integrated plot is current after .noise; the spectrum's plot is the one before it.
 let m_onoise_total = onoise_total
-let m_rref_thermal = onoise_total_r.xref.xvi.xrref.x0.rbody_thermal
+let m_rref_thermal = onoise_total_r.xref.xvi.{rref}.x0.rbody_thermal
 print m_onoise_total m_rref_thermal
 setplot previous
 wrdata noise_spectrum.txt onoise_spectrum

@@ -22,9 +22,10 @@ R_REF_WIDTH_UM = 5.73
 R_REF_LENGTH_UM = 440.0
 R_REF_CELL = "sky130_fd_pr__res_high_po_5p73"
 # "Revision 3": the reference and IBN units are source-degenerated with matched res_high_po, so
-# IBN / I_REF is the ratio of the degeneration resistors, RSR / RSN (both W = 5.73 um, L = 109.5 um)
-DEGENERATION_RSR_UM = 109.5
-DEGENERATION_RSN_UM = 109.5
+# IBN / I_REF is the ratio of the degeneration resistors, RSR / RSN (each two W = 5.73 um segments of
+# L = 54.1 um, interdigitated in one row)
+DEGENERATION_RSR_UM = 2 * 54.1
+DEGENERATION_RSN_UM = 2 * 54.1
 IBN_MIRROR_GAIN = DEGENERATION_RSR_UM / DEGENERATION_RSN_UM
 # "Blocks" table, bias_casc: 10-unit replica fed 20 uA -> VBN (ratio 255/10)
 REPLICA_UNITS = 10

@@ -69,4 +69,4 @@ def test_table_names_the_commit_the_runs_were_made_at(tmp_path):
     (tmp_path / "commit").write_text("0123456789ab-dirty\n")
     code, text = table(tmp_path)
     assert code == 0 and "Commit 0123456789ab-dirty;" in text
-    assert "cs_array, bias_casc, sw_drv extracted from their layouts" in text
+    assert "cs_array, bias_casc, sw_drv, vi_ref extracted from their layouts" in text

@@ -140,8 +140,9 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 
 def test_bench_fails_on_a_failed_simulation(monkeypatch, tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text(SHEET)
     for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
-                        "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
+                        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
                         "SIGNOFF_SEED": "1"}.items():
         monkeypatch.setenv(name, value)
 
@@ -176,14 +177,57 @@ def test_sample_draw_keeps_the_header_seed():
 
 
 def test_corner_deck_turns_mismatch_off_after_the_header():
-    deck = decks.main("HEADER.spice", "CELLS.spice", "/root").splitlines()
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", "xrref").splitlines()
     assert deck.index(".param MC_MM_SWITCH=0") > deck.index(".include HEADER.spice")
 
 
 def test_corner_deck_leaves_klu_before_noise():
-    deck = decks.main("HEADER.spice", "CELLS.spice", "/root").splitlines()
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", "xrref").splitlines()
     noise = next(index for index, line in enumerate(deck) if line.startswith("noise "))
     assert deck.index("option sparse") < deck.index("op", deck.index("option sparse")) < noise
+
+
+def test_corner_deck_reads_rref_noise_by_the_name_given():
+    deck = decks.main("HEADER.spice", "CELLS.spice", "/root", "x121")
+    assert "let m_rref_thermal = onoise_total_r.xref.xvi.x121.x0.rbody_thermal" in deck
+
+
+SHEET = """.subckt other A B
+XRREF VSSA SENSE VSSA sky130_fd_pr__res_high_po_5p73 L=440 mult=1 m=1
+.ends
+.subckt vi_ref VDDA VSSA GATE SENSE IBN IBC IBS VLOW PDB PD
+XRSR[0] SR RMR VSSA sky130_fd_pr__res_high_po_5p73 L=54.1 mult=1 m=1
+XRREF VSSA SENSE VSSA sky130_fd_pr__res_high_po_5p73 L=440 mult=1 m=1
+XRZ CGB GATE VSSA sky130_fd_pr__res_high_po_1p41 L=20 mult=1 m=1
+.ends
+"""
+
+
+def test_rref_found_on_the_sheet_and_in_an_extraction(tmp_path):
+    sheet = tmp_path / "sheet.spice"
+    sheet.write_text(SHEET)
+    assert decks.rref_instance(str(sheet)) == "xrref"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(SHEET.replace("XRREF VSSA SENSE", "X121 SENSE VSSA").replace("L=440 mult=1 m=1", "l=439.99"))
+    assert decks.rref_instance(str(extracted)) == "x121"
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda text: text.replace(".subckt vi_ref", ".subckt vi_ref_old"),
+    lambda text: text.replace("XRREF VSSA SENSE VSSA sky130_fd_pr__res_high_po_5p73 L=440 mult=1 m=1\nXRZ",
+                              "XRREF VSSA SENSE VSSA sky130_fd_pr__res_high_po_1p41 L=440 mult=1 m=1\nXRZ"),
+    lambda text: text.replace("XRZ CGB GATE", "XRX SENSE VSSA").replace("res_high_po_1p41 L=20", "res_high_po_5p73 L=20"),
+])
+def test_rref_missing_or_twice_fails(tmp_path, spoil):
+    path = tmp_path / "cells.spice"
+    path.write_text(spoil(SHEET))
+    with pytest.raises(decks.DeckError):
+        decks.rref_instance(str(path))
+
+
+def test_rref_unreadable_netlist_fails(tmp_path):
+    with pytest.raises(decks.DeckError):
+        decks.rref_instance(str(tmp_path / "none.spice"))
 
 
 # BENCH AGAINST A STAND-IN NGSPICE
@@ -210,8 +254,10 @@ def fake_ngspice(tmp_path, monkeypatch, blocks, status=0):
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     run = tmp_path / "run"
     run.mkdir()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SHEET)
     for name, value in {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": "header.spice",
-                        "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.8", "SIGNOFF_VREF": "0.5",
                         "SIGNOFF_SEED": "1"}.items():
         monkeypatch.setenv(name, value)
     return run
@@ -226,6 +272,15 @@ def test_bench_reads_good_block_runs(tmp_path, monkeypatch, capsys):
     assert float(figures["z_u_gohm"]) == pytest.approx(35.151, rel=1e-4)
     assert "estimate" in out and "periodic noise" in out
     assert (run / "model_mc.txt").read_text().startswith("inl_max_lsb dnl_max_lsb\n")
+
+
+def test_bench_fails_without_rref_in_the_netlist(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, read("model_blocks_tt.log"))
+    (tmp_path / "cells.spice").write_text(SHEET.replace("XRREF VSSA SENSE", "XRREF VSSA OTHER"))
+    assert bench.main() == 1
+    output = capsys.readouterr()
+    assert "between SENSE and VSSA" in output.err
+    assert "=" not in output.out
 
 
 @pytest.mark.parametrize("spoil, status, says", [
