@@ -11,7 +11,8 @@ set internal_per_um 200
 # one n-well, each with a channel of metal2 lines under it: row A (L = 2 um, gate GATE), row B (L = 0.5 um,
 # gate VCR) and the power-down devices. The lines run left to metal4 straps down to the bundle. The gate
 # line's five MIMs sit over rows A and B; the rows carry no metal3, so the bottom plates see only the lines.
-set nets {VSSA VDDA GATE SENSE IBN IBC IBS VLOW PDB PD VDR SR SN SC SS SB PR PN PC PS ND RXS VCR CGB}
+# SENSE, IBN and ND stay still while VDDA ripples, so each lies between tracks that do too
+set nets {VDDA GATE PDB PD VLOW SENSE VSSA IBN ND IBC IBS VDR SR SN SC SS SB PR PN PC PS RXS VCR CGB}
 set track_y0 1.0   ;# track K: y = track_y0 + K * track_pitch, 0.6 high
 set track_pitch 1.2
 set track_h 0.6
@@ -118,7 +119,7 @@ generate vi_ref_rx res_high_po_0p69 l 56 nx 1 guard 0
 generate vi_ref_rz res_high_po_1p41 l 20 nx 1 guard 0
 # PMOS units exactly as on the sheet: W 80 um as four fingers of 20 um
 generate vi_ref_unit_long pfet_01v8_lvt w 20 l 2 nf 4 guard 0 botc 0
-generate vi_ref_unit_short pfet_01v8_lvt w 20 l 0.5 nf 4 guard 0 botc 0
+generate vi_ref_unit_short pfet_01v8_lvt w 20 l 0.5 nf 4 guard 0 botc 0 viasrc 0 viadrn 0
 generate vi_ref_head pfet_01v8 w 10 l 0.5 nf 90 guard 0 botc 0
 generate vi_ref_pd_gate pfet_01v8 w 2 l 0.5 nf 1 guard 0 botc 0
 # the gate line's MIM units, the sheet's CG W = L
@@ -293,33 +294,67 @@ if {$cursor > $x_right - 2.0} {puts stderr "tier 1 runs to x = $cursor"; exit 1}
 # A row: units of one cell at one pitch, every unit the same cell in the same orientation. Each unit's
 # five strips alternate source (0, 2, 4) and drain (1, 3), as the sheet's ad and as count them; they
 # run down on metal1 through an n-tap (local interconnect only) to a channel of metal2 lines, one a net,
-# each line running left to a strap. The gate bar joins the active units' gates on metal1 and goes left on
-# metal2; a dummy's strips and gates are tied to VDDA. A metal1 n-tap above the gate bar; a VDDA riser of
-# metal1 at the row's left end joins both taps to the VDDA line.
-proc pmos_row {cell width length nf pitch x0 base order kinds gate_net} {
-    set lines [list]
-    foreach kind $order {
-        if {$kind eq "X"} continue
-        foreach net [lrange [dict get $kinds $kind] 0 1] {
-            if {[lsearch -exact $lines $net] < 0} {lappend lines $net}
-        }
-    }
-    lappend lines VDDA
+# given bottom to top; each line runs from a strap at the left to its last strip, or for a net of
+# right_nets from its first strip to a strap beyond the row's right end. The gate bar joins the
+# active units' gates on metal1 and goes left on metal2; a dummy's strips and gates are tied to VDDA. A
+# metal1 n-tap above the gate bar; a VDDA riser of metal1 at the row's left end joins both taps to the
+# VDDA line. With foot contacts the cell has no metal on its strips (the kit's viasrc and viadrn at 0):
+# each strip is contacted at its foot only, so that a drain strip and its neighbouring source strips
+# face each other on local interconnect, not on 20 um of metal1.
+proc pmos_row {cell width length nf pitch x0 base order kinds lines right_nets gate_net foot} {
     set n_lines [llength $lines]
     set finger [expr {$length + 0.29}]
     set units [llength $order]
     set x_end [expr {$x0 + $units * $pitch}]
-    # channel lines, then the bottom tap, then the devices
+    set tap_y [expr {$base + $n_lines * 1.0 + 0.8}]
+    set dev [expr {$tap_y + 1.05}]
+    # strips: unit, x and net
+    set strips {}
+    for {set u 0} {$u < $units} {incr u} {
+        set kind [lindex $order $u]
+        set xc [expr {$x0 + ($u + 0.5) * $pitch}]
+        if {$kind eq "X"} {
+            set source VDDA; set drain VDDA
+        } else {
+            lassign [dict get $kinds $kind] source drain
+        }
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xk [expr {$xc + ($j - $nf / 2.0) * $finger}]
+            set net [expr {$j % 2 ? $drain : $source}]
+            lappend strips [list $xk $net]
+            if {![info exists line_end($net)] || $xk > $line_end($net)} {set line_end($net) $xk}
+            if {![info exists line_start($net)] || $xk < $line_start($net)} {set line_start($net) $xk}
+        }
+    }
+    # channel lines
     foreach net $lines {
+        if {![info exists line_end($net)]} {puts stderr "line $net has no strip"; exit 1}
         set k [lsearch -exact $lines $net]
         set yl [expr {$base + 0.25 + $k * 1.0}]
         set line_y($net) $yl
-        set xs [column]
-        rect metal2 [expr {$xs - 0.15}] [expr {$yl - 0.25}] $x_end [expr {$yl + 0.25}]
+        if {[lsearch -exact $right_nets $net] >= 0} {
+            set xs [expr {$x_end + 1.0}]
+            rect metal2 [expr {$line_start($net) - 0.3}] [expr {$yl - 0.25}] [expr {$xs + 0.15}] [expr {$yl + 0.25}]
+        } else {
+            set xs [column]
+            rect metal2 [expr {$xs - 0.15}] [expr {$yl - 0.25}] [expr {$line_end($net) + 0.3}] [expr {$yl + 0.25}]
+        }
         drop $net $xs $yl
     }
-    set tap_y [expr {$base + $n_lines * 1.0 + 0.8}]
-    set dev [expr {$tap_y + 1.05}]
+    foreach strip $strips {
+        lassign $strip xk net
+        if {![info exists line_y($net)]} {puts stderr "no line for $net"; exit 1}
+        set yl $line_y($net)
+        if {$foot} {
+            rect metal1 [expr {$xk - 0.13}] [expr {$yl - 0.25}] [expr {$xk + 0.13}] [expr {$dev + 0.9}]
+            rect viali [expr {$xk - 0.085}] [expr {$dev + 0.2}] [expr {$xk + 0.085}] [expr {$dev + 0.37}]
+            rect viali [expr {$xk - 0.085}] [expr {$dev + 0.56}] [expr {$xk + 0.085}] [expr {$dev + 0.73}]
+        } else {
+            rect metal1 [expr {$xk - 0.13}] [expr {$yl - 0.25}] [expr {$xk + 0.13}] [expr {$dev + 0.2}]
+        }
+        rect via1 [expr {$xk - 0.13}] [expr {$yl - 0.13}] [expr {$xk + 0.13}] [expr {$yl + 0.13}]
+    }
+    # bottom tap, then the devices
     rect nsd [expr {$x0 - 1.0}] [expr {$tap_y - 0.3}] [expr {$x_end}] [expr {$tap_y + 0.3}]
     rect locali [expr {$x0 - 0.85}] [expr {$tap_y - 0.15}] [expr {$x_end - 0.15}] [expr {$tap_y + 0.15}]
     rect nsc [expr {$x0 - 0.75}] [expr {$tap_y - 0.1}] [expr {$x_end - 0.25}] [expr {$tap_y + 0.1}]
@@ -331,22 +366,15 @@ proc pmos_row {cell width length nf pitch x0 base order kinds gate_net} {
         set xc [expr {$x0 + ($u + 0.5) * $pitch}]
         place $cell $xc [expr {$dev + $width / 2 + 0.18}]
         set ::unit_x($kind,$u) $xc
-        if {$kind eq "X"} {
-            set source VDDA; set drain VDDA
-        } else {
-            lassign [dict get $kinds $kind] source drain
-        }
-        for {set j 0} {$j <= $nf} {incr j} {
-            set xk [expr {$xc + ($j - $nf / 2.0) * $finger}]
-            set net [expr {$j % 2 ? $drain : $source}]
-            set yl $line_y($net)
-            rect metal1 [expr {$xk - 0.13}] [expr {$yl - 0.25}] [expr {$xk + 0.13}] [expr {$dev + 0.2}]
-            rect via1 [expr {$xk - 0.13}] [expr {$yl - 0.13}] [expr {$xk + 0.13}] [expr {$yl + 0.13}]
-        }
         set xl [expr {$xc - $nf / 2.0 * $finger}]
         set xr [expr {$xc + $nf / 2.0 * $finger}]
         if {$kind eq "X"} {
-            rect metal1 [expr {$xl - 0.115}] [expr {$dev + $width - 0.3}] [expr {$xr + 0.115}] [expr {$y_bar + 0.115}]
+            if {$foot} {
+                # no metal on the strips: the gates go to the strips' foot metal on local interconnect
+                rect locali [expr {$xl - 0.085}] [expr {$dev + $width - 0.3}] [expr {$xr + 0.085}] [expr {$y_bar + 0.095}]
+            } else {
+                rect metal1 [expr {$xl - 0.115}] [expr {$dev + $width - 0.3}] [expr {$xr + 0.115}] [expr {$y_bar + 0.115}]
+            }
         } else {
             if {$bar_x0 eq ""} {set bar_x0 [expr {$xl + 0.165}]}
             set bar_x1 [expr {$xr - 0.165}]
@@ -383,12 +411,14 @@ set order_b {X A B B A A B B A A B B A A B B A C D D C C D D C F F F F X}
 set row_x0 2.0
 set well_bottom [expr {$tier1_top + 2.0}]
 
-pmos_row vi_ref_unit_long 20.0 2.0 4 10.5 $row_x0 [expr {$well_bottom - 1.0}] $order_a $long_kinds GATE
+pmos_row vi_ref_unit_long 20.0 2.0 4 10.5 $row_x0 [expr {$well_bottom - 1.0}] $order_a $long_kinds \
+    {VDDA SB SS SC SN SR ND PS PC PN PR} {ND} GATE 0
 set row_a_bottom $row_bottom
 set row_a_top $row_top
 array set unit_a [array get unit_x]
 array unset unit_x
-pmos_row vi_ref_unit_short 20.0 0.5 4 4.5 $row_x0 [expr {$row_a_top + 0.5}] $order_b $short_kinds VCR
+pmos_row vi_ref_unit_short 20.0 0.5 4 4.5 $row_x0 [expr {$row_a_top + 0.5}] $order_b $short_kinds \
+    {VDDA RXS PS PC PN PR VCR IBS IBC IBN SENSE} {} VCR 1
 set row_b_bottom $row_bottom
 set row_b_top $row_top
 array set unit_b [array get unit_x]
@@ -449,11 +479,12 @@ set well_top [expr {[lindex $top_tap_y end] + 0.8}]
 rect nwell [expr {$row_x0 - 1.8}] $well_bottom [expr {max($row_x0 + [llength $order_a] * 10.5, $row_x0 + [llength $order_b] * 4.5) + 1.0}] $well_top
 
 # MIM CAPACITORS
-# CG[4:0] over rows A and B: bottom plate (metal3) on VDDA, brought up to metal4 by the generator in a strip
+# CG[4:0] over row B and the power-down row, clear of channel B, whose SENSE and IBN lines would couple to
+# the plates: bottom plate (metal3) on VDDA, brought up to metal4 by the generator in a strip
 # at its right edge, top plate on CGB; each plate drops on its own metal4 strap to its track. The top plate
 # is centred 0.73 um left of the unit's centre and the strip 0.43 um right of the plate's side, whatever
 # the side.
-set yc [expr {($row_a_bottom + $row_b_top) / 2}]
+set yc [expr {$row_b_top - 2.0}]
 for {set i 0} {$i < 5} {incr i} {
     set xc [expr {$row_x0 + 17.0 + $i * 33.0}]
     place vi_ref_mim $xc $yc

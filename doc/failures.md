@@ -513,3 +513,28 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   Fix: a keeper beside GP and the pass gate beyond it: 0.038 and 0.382 LSB. What remains is GN's and
   GP's coupling to their own column's drive (0.5 and 0.4 fF) and to the slave nodes (0.4 fF); it is
   recorded, with no row on it.
+
+## Reference core layout (vi_ref)
+
+Figures from `loop` and `function` at tt_27C_1v80 (signoff/idac8.toml) and `vi_ref_ratio` (signoff/vi_ref.toml).
+Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB
+(schematic).
+
+- **Serpentines extract short.** RREF drawn as eight 55 um segments of the kit's serpentine extracted at
+  L = 404.45 um against the sheet's 440, RSB as four of 54 um at 214.41 against 216. Fix: segment lengths
+  set by extracting until the match gave the sheet's L: 59.326 um (439.99 um) and 54.4 um (216.01 um).
+- **Tap contacts flush with their local interconnect.** The first cut's n-tap strips ended their contacts
+  at the ends of the li, which KLayout and Magic refuse (li.5). Fix: the contacts stop 0.1 um short.
+- **The model bench stopped once vi_ref was extracted.** It read R_REF's thermal noise by the sheet's name
+  (`xref.xvi.xrref`), which the extraction numbers (X121): "RHS ... invalid". Fix: the bench finds the one
+  res_high_po_5p73 between SENSE and VSSA in the netlist it simulates and reads that name.
+- **IBN ripple nearly doubled with vi_ref extracted.** The first layout read PM 73.13 deg, GM 15.07 dB and
+  ibn_ripple_1mhz_lsb 1.159 against 0.619 on the schematic (full scale 509.751 uA, unchanged). Removing the
+  extracted capacitances by group from that netlist: all of them 0.619; those touching VDDA 0.962; between
+  signal nets 0.925; SENSE's and IBN's to VDDA 1.048; PR's and PN's to VDDA 1.146. Nets that follow VDDA
+  (PR, PN, VCR, the gate line) do no harm towards VDDA; what injects ripple is their capacitance to the
+  still nodes SENSE and IBN: 98 fF from PN to IBN and 102 fF from PR to SENSE between the cascodes' source
+  and drain strips (20 um of metal1, 0.53 um apart at L = 0.5 um), plus 31 and 32 fF from IBN and SENSE to
+  the MIM plates and the n-well. Fix: the cascode units drawn with no metal on their strips (contacted at
+  the foot only) and the MIMs moved up over row B and the power-down row, off channel B: PN to IBN 33 fF,
+  PR to SENSE 32 fF, IBN and SENSE to VDDA 11.5 and 12.8 fF.
