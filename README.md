@@ -256,11 +256,12 @@ closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+
 
 ![drawn leaves](doc/layout.png)
 
-Three leaves are drawn, each by one Magic script with the kit's device generators, and every whole-circuit
+Four leaves are drawn, each by one Magic script with the kit's device generators, and every whole-circuit
 bench simulates their extractions (capacitance only): the core `cs_array` (bottom of the picture), the switch
-driver `sw_drv` (19 copies abutted above the core's switch row) and the bias block `bias_casc` (top). The
-picture, `doc/layout.png` from `layout/leaves_png.py`, only places the leaves as the floor plan has them: the
-top level, its tracks and the reference (`ota_bias`, `ota_fc`, `vi_ref`) are not drawn.
+driver `sw_drv` (19 copies abutted above the core's switch row), the bias block `bias_casc` (top) and the
+reference's PMOS core `vi_ref` (not in the picture yet). The picture, `doc/layout.png` from
+`layout/leaves_png.py`, only places the first three as the floor plan has them: the top level, its tracks and
+the reference's OTA and its bias (`ota_fc`, `ota_bias`) are not drawn.
 
 ### Core
 
@@ -327,6 +328,24 @@ top. `signoff/bias_casc.toml` runs DRC, LVS and extraction, the bench `bias_alon
 20, 10 and 10 uA, VBN loaded with 37 pF) and the row `replica_vds_margin` (the replica's drain above the
 unit's V_dsat, at least 50 mV), and a planted layout fault (two replica gate vias left out) that its LVS
 must catch.
+
+### Reference core
+
+`layout/vi_ref.tcl` draws the reference's degenerated PMOS core, 333.5 x 184.4 um, with its ports on the
+bottom edge at its left end. The four degeneration resistors are 12 equal res_high_po segments (W 5.73 um,
+L 54.1 um, as on the sheet) in one row with a dummy at each end, in the order A B C D C D D C D C B A
+(RSR, RSN, RSC, RSS), so that RSR's and RSN's centroids coincide, and RSC's and RSS's; each group runs in
+series on metal lanes above and below the row. RREF (440 um) and RSB are single serpentines from the kit's
+generator beside it, their segment lengths set by extracting until the match gave the sheet's L. MR and MN
+(eight W 80 um units each) alternate in one row in the order ABBA ABBA ABBA ABBA, with MC and MS (CDDC CDDC)
+and MB1 on the same gate line; MRC, MNC, MCC, MSC and MDR follow in the next row in the same order, every unit
+the same cell in the same orientation, and the script checks and prints every pair's centroid offset (0 um).
+The cascodes' strips carry no metal over the fingers (contacted at their feet), and the gate line's five
+MIMs sit over the cascode row and the power-down devices, off the channel where the SENSE and IBN lines run:
+both couple supply ripple into IBN otherwise (`doc/failures.md`). `signoff/vi_ref.toml` runs DRC, LVS and
+extraction, the bench `vi_ref_ratio` (the block alone, its gate line servoed by the bench so that SENSE sits
+on VREF, IBN at 0.80 V) with the row `ibn_mirror_ratio` (IBN over I_REF within 0.3 % of 1), and a planted
+layout fault (RSN's chain ended on RSR's node) that its LVS must catch.
 
 ## Decoder
 
@@ -403,7 +422,7 @@ figures leave out.
 | block | kind | file |
 |---|---|---|
 | `ota_fc` | xschem leaf | `cells/ota_fc.sch` |
-| `vi_ref` | xschem leaf | `cells/vi_ref.sch` |
+| `vi_ref` | xschem leaf, drawn | `cells/vi_ref.sch`, `layout/vi_ref.tcl` |
 | `bias_casc` | xschem leaf, drawn | `cells/bias_casc.sch`, `layout/bias_casc.tcl` |
 | `ota_bias` | xschem leaf | `cells/ota_bias.sch` |
 | `cs_array` | xschem leaf, drawn | `cells/cs_array.sch`, `layout/cs_array.tcl` |
@@ -461,11 +480,13 @@ edge currents of the 2 pF and is printed by `ripple` as `pin_ripple_lsb` for ref
 in `tests/faults/`, each a patch whose first lines say it is a deliberate test bug, applied by `signoff` to a
 copy: a drain via left out of the array, which the array's LVS must catch (`signoff/cs_array.toml`); the
 gate line's compensation MIM drawn a tenth of its side, which `ota_phase_margin` must catch; the gate line's
-MIM returned to VSSA, which `reference_supply_ripple` must catch; the IBN mirror's degeneration resistor a
-tenth short, in a block that is not drawn, which `model_fs_agreement` must catch; the start-up injector left
+MIM returned to VSSA, which `reference_supply_ripple` must catch; the IBN mirror's degeneration segments a
+tenth short, which `model_fs_agreement` must catch (these three patch the sheet and the layout script of
+`vi_ref` together, so that its match passes and the slip reaches the simulated extraction); the start-up injector left
 armed in power-down, which `standby_current` must catch; and the decoder's thermometer compare off by one,
 which `logic_bench` must catch (these five in `signoff/idac8.toml`); two replica gate vias left out of the
-drawn bias, which its LVS must catch (`signoff/bias_casc.toml`).
+drawn bias, which its LVS must catch (`signoff/bias_casc.toml`); RSN's chain ended on RSR's node in the drawn
+reference, which its LVS must catch (`signoff/vi_ref.toml`).
 
 ## Run times
 
