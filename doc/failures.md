@@ -537,4 +537,15 @@ Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB,
   and drain strips (20 um of metal1, 0.53 um apart at L = 0.5 um), plus 31 and 32 fF from IBN and SENSE to
   the MIM plates and the n-well. Fix: the cascode units drawn with no metal on their strips (contacted at
   the foot only) and the MIMs moved up over row B and the power-down row, off channel B: PN to IBN 33 fF,
-  PR to SENSE 32 fF, IBN and SENSE to VDDA 11.5 and 12.8 fF.
+  PR to SENSE 32 fF, IBN and SENSE to VDDA 11.5 and 12.8 fF, but the ripple only fell to 1.085 LSB. The
+  same removal net by net on that extraction put ND next (0.880 without its capacitances): MB1's drain,
+  the diode node of the VCR sinks, ran from row A's left strap through the whole bundle between PS and RXS.
+  Fix: ND drops beyond row A's right end, on a short track between IBN and IBC, and SENSE and IBN lie between
+  tracks that stay still: 0.949 LSB, PM 73.87 deg, GM 15.50 dB. On that extraction, without IBN's
+  capacitances 0.737, without GATE's 0.818, CGB's 0.865, VSSA's 0.855, any other net's 0.89 to 0.96; the
+  rest of the rise is spread over many nets and is recorded here, with `reference_supply_ripple` (at most
+  2 LSB) met.
+- **A check in the layout script caught the first planted layout fault.** The slip first planted (the IBN
+  mirror's sources on SR) left row A's SN line with no strip, which the script refuses, so the fault's build
+  failed instead of its LVS. The fault is now RSN's chain ended on SR in the matched row's table, which only
+  the match sees.
