@@ -9,9 +9,9 @@ set internal_per_um 200
 # edge at its left end. Tier 1, on a VSSA strap with its substrate tap: the matched resistor row, RREF, RSB,
 # RX, RZ and the small NMOS, each rising on metal2 straight down to its tracks. Above it three PMOS rows in
 # one n-well, each with a channel of metal2 lines under it: row A (L = 2 um, gate GATE), row B (L = 0.5 um,
-# gate VCR) and the power-down devices. The lines run left to metal4 straps down to the bundle. The gate
-# line's five MIMs sit over rows A and B; the rows carry no metal3, so the bottom plates see only the lines.
-# SENSE, IBN and ND stay still while VDDA ripples, so each lies between tracks that do too
+# gate VCR) and the power-down devices. The lines run left (ND right) to metal4 straps down to the bundle.
+# The gate line's five MIMs sit over row B and the power-down row, which carry no metal3.
+# SENSE, IBN and ND stay still while VDDA ripples, so each lies between tracks that stay still as well
 set nets {VDDA GATE PDB PD VLOW SENSE VSSA IBN ND IBC IBS VDR SR SN SC SS SB PR PN PC PS RXS VCR CGB}
 set track_y0 1.0   ;# track K: y = track_y0 + K * track_pitch, 0.6 high
 set track_pitch 1.2
