@@ -380,9 +380,7 @@ proc pmos_row {cell width length nf pitch x0 base order kinds lines right_nets g
             set bar_x1 [expr {$xr - 0.165}]
         }
     }
-    # gate bar, left on metal2 to its strap, two columns clear of the lines' straps: the top line's strap
-    # (SENSE in row B) runs beside the bar's (VCR) for most of its length otherwise
-    column; column
+    # gate bar, left on metal2 to its strap
     rect metal1 $bar_x0 [expr {$y_bar - 0.115}] $bar_x1 [expr {$y_bar + 0.115}]
     set xv [expr {$bar_x0 + 0.9}]
     rect metal1 [expr {$xv - 0.13}] [expr {$y_bar - 0.115}] [expr {$xv + 0.13}] [expr {$y_bar + 0.25}]

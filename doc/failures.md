@@ -545,6 +545,10 @@ Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB,
   capacitances 0.737, without GATE's 0.818, CGB's 0.865, VSSA's 0.855, any other net's 0.89 to 0.96; the
   rest of the rise is spread over many nets and is recorded here, with `reference_supply_ripple` (at most
   2 LSB) met.
+- **Less coupling on SENSE raised IBN's ripple.** With two spare strap columns between SENSE's strap and
+  the VCR gate bar's (SENSE to VCR 26 to 19.6 fF), `loop` read 0.977 LSB against 0.949: the ripple that
+  SENSE picks up reaches IBN through the loop with the opposite sign and cancels part of IBN's own, as
+  removing SENSE's capacitances from the extraction had shown (1.12 LSB). The columns were put back.
 - **A check in the layout script caught the first planted layout fault.** The slip first planted (the IBN
   mirror's sources on SR) left row A's SN line with no strip, which the script refuses, so the fault's build
   failed instead of its LVS. The fault is now RSN's chain ended on SR in the matched row's table, which only
