@@ -10,7 +10,9 @@ XVI vdda 0 gate sense ibn_pin ibc_pin ibs_pin 0 vdda 0 vi_ref
 
 * SERVO
 * The bench's own loop in place of the OTA: the gate line moves until SENSE sits on VREF. SENSE is read only.
-egate gate 0 vol='v(vdda) + 1e5 * (v(sense) - v(vref))'
+* The tanh keeps the gate between VSSA and VDDA while Newton searches; a linear servo of this gain could throw
+* the gate kilovolts below VSSA and settle on a false point (seen at tt with res low).
+egate gate 0 vol='0.5 * v(vdda) * (1 + tanh(1e5 * (v(sense) - v(vref))))'
 
 * LOADS
 vibn ibn_pin ibn_load 0

@@ -549,6 +549,10 @@ Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB,
   the VCR gate bar's (SENSE to VCR 26 to 19.6 fF), `loop` read 0.977 LSB against 0.949: the ripple that
   SENSE picks up reaches IBN through the loop with the opposite sign and cancels part of IBN's own, as
   removing SENSE's capacitances from the extraction had shown (1.12 LSB). The columns were put back.
+- **`vi_ref_ratio` settled on a false point at tt with res low.** Its first servo (gate = VDDA + 1e5 x
+  (SENSE - VREF)) left SENSE at 0.459 V at the crossing xt_tt_27C_1v80_reslow, which the bench refuses.
+  Fix: the servo's gate limited between VSSA and VDDA by a tanh; the six crossings then read IBN/I_REF
+  0.99810 to 0.99890 (extracted), and the three CI corners the same figures as before.
 - **A check in the layout script caught the first planted layout fault.** The slip first planted (the IBN
   mirror's sources on SR) left row A's SN line with no strip, which the script refuses, so the fault's build
   failed instead of its LVS. The fault is now RSN's chain ended on SR in the matched row's table, which only
