@@ -77,7 +77,7 @@ pytest:
 
 # Each drawn leaf's own sign-off, then the whole circuit; the check after it stands in for the
 # extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's own:
-# 536, 92, 103 and 275).
+# 536, 92, 103 and 264).
 signoff: build
 	signoff run signoff/cs_array.toml
 	signoff run signoff/sw_drv.toml
