@@ -516,9 +516,10 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
 
 ## Reference core layout (vi_ref)
 
-Figures from `loop` and `function` at tt_27C_1v80 (signoff/idac8.toml) and `vi_ref_ratio` (signoff/vi_ref.toml).
-Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB
-(schematic).
+Figures from `loop` and `function` at tt_27C_1v80 (signoff/idac8.toml) and `vi_ref_ratio` (signoff/vi_ref.toml);
+"on the schematic" means vi_ref's sheet with the other drawn leaves extracted. Before the sheet was
+segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB; after it (two segments of
+54.1 um for each of RSR and RSN, four for RSC and RSS): 509.74 uA, 74.88 deg, 15.79 dB, 0.619 LSB.
 
 - **Serpentines extract short.** RREF drawn as eight 55 um segments of the kit's serpentine extracted at
   L = 404.45 um against the sheet's 440, RSB as four of 54 um at 214.41 against 216. Fix: segment lengths
@@ -531,20 +532,20 @@ Before the sheet was segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB,
 - **IBN ripple nearly doubled with vi_ref extracted.** The first layout read PM 73.13 deg, GM 15.07 dB and
   ibn_ripple_1mhz_lsb 1.159 against 0.619 on the schematic (full scale 509.751 uA, unchanged). Removing the
   extracted capacitances by group from that netlist: all of them 0.619; those touching VDDA 0.962; between
-  signal nets 0.925; SENSE's and IBN's to VDDA 1.048; PR's and PN's to VDDA 1.146. Nets that follow VDDA
-  (PR, PN, VCR, the gate line) do no harm towards VDDA; what injects ripple is their capacitance to the
-  still nodes SENSE and IBN: 98 fF from PN to IBN and 102 fF from PR to SENSE between the cascodes' source
-  and drain strips (20 um of metal1, 0.53 um apart at L = 0.5 um), plus 31 and 32 fF from IBN and SENSE to
-  the MIM plates and the n-well. Fix: the cascode units drawn with no metal on their strips (contacted at
-  the foot only) and the MIMs moved up over row B and the power-down row, off channel B: PN to IBN 33 fF,
-  PR to SENSE 32 fF, IBN and SENSE to VDDA 11.5 and 12.8 fF, but the ripple only fell to 1.085 LSB. The
-  same removal net by net on that extraction put ND next (0.880 without its capacitances): MB1's drain,
-  the diode node of the VCR sinks, ran from row A's left strap through the whole bundle between PS and RXS.
-  Fix: ND drops beyond row A's right end, on a short track between IBN and IBC, and SENSE and IBN lie between
-  tracks that stay still: 0.949 LSB, PM 73.87 deg, GM 15.50 dB. On that extraction, without IBN's
-  capacitances 0.737, without GATE's 0.818, CGB's 0.865, VSSA's 0.855, any other net's 0.89 to 0.96; the
-  rest of the rise is spread over many nets and is recorded here, with `reference_supply_ripple` (at most
-  2 LSB) met.
+  signal nets 0.925; SENSE's and IBN's to VDDA 1.048. Nets that follow VDDA (PR, PN, VCR, the gate line) do
+  no harm towards VDDA; their capacitance to the still nodes SENSE, IBN and ND injects the ripple. Tried:
+  (1) the cascode units drawn with no metal on their strips (contacted at the foot only), which cut PN to
+  IBN from 98 to 33 fF and PR to SENSE from 102 to 32 fF, and the MIMs moved up over row B and the
+  power-down row, off channel B (IBN and SENSE to VDDA 31 to 11.5 fF and 32 to 12.8 fF): 1.085 LSB;
+  (2) ND, MB1's drain and the diode node of the VCR sinks, which ran from row A's left strap through the
+  whole bundle between PS and RXS (0.880 without its capacitances), dropped beyond row A's right end on a
+  short track between IBN and IBC, with SENSE and IBN between tracks that stay still: 0.949 LSB, PM
+  73.87 deg, GM 15.50 dB. On that extraction, removing one coupling at a time: PN to IBN (33 fF) 0.946,
+  since it lies across the cascode and its current reaches IBN anyway; IBN to VCR (15.6 fF, mostly local
+  interconnect beside the cascodes' gates) 0.846; all of IBN's to nets that follow VDDA 0.738; GATE's
+  0.818. At ss_n40C_1v62 and ff_125C_1v98 `loop` reads 1.32 and 0.87 LSB against 0.89 and 0.57 with the
+  schematic, and the whole-circuit `ripple_1mhz` at tt 0.613 LSB against 0.511. Recorded here;
+  `reference_supply_ripple` (at most 2 LSB) and `ripple_1mhz` (at most 1 LSB) are met.
 - **Less coupling on SENSE raised IBN's ripple.** With two spare strap columns between SENSE's strap and
   the VCR gate bar's (SENSE to VCR 26 to 19.6 fF), `loop` read 0.977 LSB against 0.949: the ripple that
   SENSE picks up reaches IBN through the loop with the opposite sign and cancels part of IBN's own, as
