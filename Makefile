@@ -57,7 +57,7 @@ build/rtl/idac8_dec.vvp: rtl/idac8_dec.sv rtl/idac8_dec_cosim.sv
 # One Magic script a drawn leaf, layout/CELL.tcl, writing build/gds/CELL.gds. Always rerun: each script takes
 # seconds and prints figures that no extraction checks (its lines "NAME = value" and "CELL: ...").
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := cs_array sw_drv bias_casc ota_fc ota_bias
+DRAWN   := cs_array sw_drv bias_casc vi_ref ota_fc ota_bias
 layout:
 	@mkdir -p build/gds
 	@for cell in $(DRAWN); do \
@@ -78,8 +78,8 @@ pytest:
 # Every configuration's sign-off side by side, since none reads another's results; each log is printed
 # whole once all have ended, and any that failed fails the target. The checks after them stand in for the
 # extracted_label row of signoff/pending (each minimum capacitor count sits well under its extraction's
-# own: 536, 92 and 103; ota_fc 215, ota_bias 171).
-CONFIGS := idac8 cs_array sw_drv bias_casc ota_fc ota_bias
+# own: 536, 92 and 103; vi_ref 264, ota_fc 215, ota_bias 171).
+CONFIGS := idac8 cs_array sw_drv bias_casc vi_ref ota_fc ota_bias
 signoff: build
 	@mkdir -p build/logs
 	@pids=; for config in $(CONFIGS); do \
@@ -92,6 +92,7 @@ signoff: build
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 cs_array
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 sw_drv 50
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 bias_casc 50
+	$(PYTHON) benches/check_extracted.py build/signoff/idac8 vi_ref 100
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 ota_fc 100
 	$(PYTHON) benches/check_extracted.py build/signoff/idac8 ota_bias 100
 

@@ -574,3 +574,48 @@ None is kept, MPU's standard V_t included: alone it leaves about 1.16 mV at ff (
 checked on its own. A next step would be a diode-side level that does not move XA's pole: for example, the
 W 80, L 2 mirror kept, with the diode side's gate taken through a source-follower shift. In
 `signoff/pending`.
+
+## Reference core layout (vi_ref)
+
+Figures from `loop` and `function` at tt_27C_1v80 (signoff/idac8.toml) and `vi_ref_ratio` (signoff/vi_ref.toml);
+"on the schematic" means vi_ref's sheet with the other drawn leaves extracted. Before the sheet was
+segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB; after it (two segments of
+54.1 um for each of RSR and RSN, four for RSC and RSS): 509.74 uA, 74.88 deg, 15.79 dB, 0.619 LSB.
+
+- **Serpentines extract short.** RREF drawn as eight 55 um segments of the kit's serpentine extracted at
+  L = 404.45 um against the sheet's 440, RSB as four of 54 um at 214.41 against 216. Fix: segment lengths
+  set by extracting until the match gave the sheet's L: 59.326 um (439.99 um) and 54.4 um (216.01 um).
+- **Tap contacts flush with their local interconnect.** The first cut's n-tap strips ended their contacts
+  at the ends of the li, which KLayout and Magic refuse (li.5). Fix: the contacts stop 0.1 um short.
+- **The model bench stopped once vi_ref was extracted.** It read R_REF's thermal noise by the sheet's name
+  (`xref.xvi.xrref`), which the extraction numbers (X121): "RHS ... invalid". Fix: the bench finds the one
+  res_high_po_5p73 between SENSE and VSSA in the netlist it simulates and reads that name.
+- **IBN ripple nearly doubled with vi_ref extracted.** The first layout read PM 73.13 deg, GM 15.07 dB and
+  ibn_ripple_1mhz_lsb 1.159 against 0.619 on the schematic (full scale 509.751 uA, unchanged). Removing the
+  extracted capacitances by group from that netlist: all of them 0.619; those touching VDDA 0.962; between
+  signal nets 0.925; SENSE's and IBN's to VDDA 1.048. Nets that follow VDDA (PR, PN, VCR, the gate line) do
+  no harm towards VDDA; their capacitance to the still nodes SENSE, IBN and ND injects the ripple. Tried:
+  (1) the cascode units drawn with no metal on their strips (contacted at the foot only), which cut PN to
+  IBN from 98 to 33 fF and PR to SENSE from 102 to 32 fF, and the MIMs moved up over row B and the
+  power-down row, off channel B (IBN and SENSE to VDDA 31 to 11.5 fF and 32 to 12.8 fF): 1.085 LSB;
+  (2) ND, MB1's drain and the diode node of the VCR sinks, which ran from row A's left strap through the
+  whole bundle between PS and RXS (0.880 without its capacitances), dropped beyond row A's right end on a
+  short track between IBN and IBC, with SENSE and IBN between tracks that stay still: 0.949 LSB, PM
+  73.87 deg, GM 15.50 dB. On that extraction, removing one coupling at a time: PN to IBN (33 fF) 0.946,
+  since it lies across the cascode and its current reaches IBN anyway; IBN to VCR (15.6 fF, mostly local
+  interconnect beside the cascodes' gates) 0.846; all of IBN's to nets that follow VDDA 0.738; GATE's
+  0.818. At ss_n40C_1v62 and ff_125C_1v98 `loop` reads 1.32 and 0.87 LSB against 0.89 and 0.57 with the
+  schematic, and the whole-circuit `ripple_1mhz` at tt 0.613 LSB against 0.511. Recorded here;
+  `reference_supply_ripple` (at most 2 LSB) and `ripple_1mhz` (at most 1 LSB) are met.
+- **Less coupling on SENSE raised IBN's ripple.** With two spare strap columns between SENSE's strap and
+  the VCR gate bar's (SENSE to VCR 26 to 19.6 fF), `loop` read 0.977 LSB against 0.949: the ripple that
+  SENSE picks up reaches IBN through the loop with the opposite sign and cancels part of IBN's own, as
+  removing SENSE's capacitances from the extraction had shown (1.12 LSB). The columns were put back.
+- **`vi_ref_ratio` settled on a false point at tt with res low.** Its first servo (gate = VDDA + 1e5 x
+  (SENSE - VREF)) left SENSE at 0.459 V at the crossing xt_tt_27C_1v80_reslow, which the bench refuses.
+  Fix: the servo's gate limited between VSSA and VDDA by a tanh; the six crossings then read IBN/I_REF
+  0.99810 to 0.99890 (extracted), and the three CI corners the same figures as before.
+- **A check in the layout script caught the first planted layout fault.** The slip first planted (the IBN
+  mirror's sources on SR) left row A's SN line with no strip, which the script refuses, so the fault's build
+  failed instead of its LVS. The fault is now RSN's chain ended on SR in the matched row's table, which only
+  the match sees.
