@@ -19,6 +19,9 @@ Vd7 d7_src 0 pulse(0 {vdd} 13050n 0.5n 0.5n 12799.5n 25600n)
 .save i(vrp) i(vrn)
 .control
 set num_threads=1
+* The co-simulated decoder would hold every step at trtol = 1; trtol 7 cut the run by a fifth and moved INL
+* and DNL by under 1e-6 LSB at all three corners (README, "Run times").
+set xtrtol=7
 tran 1n 25950n
 set wr_singlescale
 set wr_vecnames
