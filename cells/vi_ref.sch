@@ -224,12 +224,12 @@ C {lab_pin.sym} 4200 -510 0 1 {name=l83 sig_type=std_logic lab=CGB}
 N 4180 -560 4160 -560 {}
 C {lab_pin.sym} 4160 -560 0 0 {name=l84 sig_type=std_logic lab=VSSA}
 T {4.9 kOhm: a zero near the sense-node pole} 4290 -575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -400 0 0 {name=CG[4:0] W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -400 0 0 {name=CG[6:0] W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
 N 4200 -430 4200 -450 {}
 C {lab_pin.sym} 4200 -450 0 1 {name=l85 sig_type=std_logic lab=CGB}
 N 4200 -370 4200 -350 {}
 C {lab_pin.sym} 4200 -350 0 1 {name=l86 sig_type=std_logic lab=VDDA}
-T {5 x 1.8 pF to VDDA, none to VSSA: V_SG stays
+T {7 x 1.8 pF to VDDA, none to VSSA: V_SG stays
 still under supply ripple; with the unit gates
 the dominant pole of the loop} 4290 -415 0 0 0.2 0.2 {}
 T {POWER-DOWN} 4100 -300 0 0 0.3 0.3 {}

@@ -10,7 +10,7 @@ set internal_per_um 200
 # RX, RZ and the small NMOS, each rising on metal2 straight down to its tracks. Above it three PMOS rows in
 # one n-well, each with a channel of metal2 lines under it: row A (L = 2 um, gate GATE), row B (L = 0.5 um,
 # gate VCR) and the power-down devices. The lines run left (ND right) to metal4 straps down to the bundle.
-# The gate line's five MIMs sit over row B and the power-down row, which carry no metal3.
+# The gate line's seven MIMs sit over row B and the power-down row, which carry no metal3.
 # SENSE, IBN and ND stay still while VDDA ripples, so each lies between tracks that stay still as well
 set nets {VDDA GATE PDB PD VLOW SENSE VSSA IBN ND IBC IBS VDR SR SN SC SS SB PR PN PC PS RXS VCR CGB}
 set track_y0 1.0   ;# track K: y = track_y0 + K * track_pitch, 0.6 high
@@ -479,13 +479,13 @@ set well_top [expr {[lindex $top_tap_y end] + 0.8}]
 rect nwell [expr {$row_x0 - 1.8}] $well_bottom [expr {max($row_x0 + [llength $order_a] * 10.5, $row_x0 + [llength $order_b] * 4.5) + 1.0}] $well_top
 
 # MIM CAPACITORS
-# CG[4:0] over row B and the power-down row, clear of channel B, whose SENSE and IBN lines would couple to
+# CG[6:0] over row B and the power-down row, clear of channel B, whose SENSE and IBN lines would couple to
 # the plates: bottom plate (metal3) on VDDA, brought up to metal4 by the generator in a strip
 # at its right edge, top plate on CGB; each plate drops on its own metal4 strap to its track. The top plate
 # is centred 0.73 um left of the unit's centre and the strip 0.43 um right of the plate's side, whatever
 # the side.
 set yc [expr {$row_b_top - 2.0}]
-for {set i 0} {$i < 5} {incr i} {
+for {set i 0} {$i < 7} {incr i} {
     set xc [expr {$row_x0 + 17.0 + $i * 33.0}]
     place vi_ref_mim $xc $yc
     strap CGB [expr {$xc - 0.73}] [expr {$yc - $mim_side / 2 + 1.0}]
