@@ -619,3 +619,13 @@ segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB
   mirror's sources on SR) left row A's SN line with no strip, which the script refuses, so the fault's build
   failed instead of its LVS. The fault is now RSN's chain ended on SR in the matched row's table, which only
   the match sees.
+- **Phase margin missed at crossing (f) with every leaf drawn.** With vi_ref, ota_fc and ota_bias all
+  extracted, `loop` at xf_ss_125C_1v62_reslow read 57.09 deg and 10.60 dB (64.03 deg and 12.81 dB there
+  with the reference on its sheets, `doc/crossings.md`); tt, ss and ff read 69.10, 75.20 and 68.28 deg.
+  The OTA's extracted capacitance on FA/FB and its inputs (OTA layout, above) brings its non-dominant
+  poles down. An ideal 1.8 pF or 3.6 pF added from CGB to VDDA in a scratch deck gave 62.52 and 67.29 deg at
+  (f) (10.90 and 11.08 dB) and moved the late-VREF start at (c) from 6.82 to 6.88 us. Fix: the gate line's
+  MIM bank from five units to seven, sheet and layout together (the two new units over row B's right end,
+  DRC and LVS clean): 78.77, 84.81 and 76.28 deg at tt, ss and ff, 66.80 deg and 11.07 dB at (f); IBN's
+  share of 1 MHz ripple rose from 0.79 to 0.88 LSB at tt (row at 2 LSB), since the loop's gain at 1 MHz is
+  lower.
