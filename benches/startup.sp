@@ -20,6 +20,9 @@ Vd0 d0_src 0 pwl(0 0 1u {vdd})
 .save i(vrp)
 .control
 set num_threads=1
+* The co-simulated decoder would hold every step at trtol = 1; at trtol 7 the start-up time and peak moved by under a
+* tenth of the row's margin at all three corners (README, "Run times").
+set xtrtol=7
 tran 1n 15u
 set wr_singlescale
 set wr_vecnames

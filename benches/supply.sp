@@ -13,6 +13,9 @@ Vsup vsup 0 pwl(0 1.62 2u 1.62 2.1u 1.71 4u 1.71 4.1u 1.80 6u 1.80 6.1u 1.89 8u 
 .save i(vrp)
 .control
 set num_threads=1
+* The co-simulated decoder would hold every step at trtol = 1; at trtol 7 the supply shift moved by under a
+* tenth of the row's margin at all three corners (README, "Run times").
+set xtrtol=7
 tran 1n 10u
 meas tran i162 avg i(vrp) from=1.5u to=2u
 meas tran i171 avg i(vrp) from=3.5u to=4u
