@@ -6,7 +6,7 @@ CELLS    := ota_fc ota_bias vi_ref bias_casc cs_array sw_drv
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all build typical netlists cosim layout test pytest signoff clean crossings slowramps
+.PHONY: all build typical netlists cosim layout test pytest signoff clean crossings slowramps ripple_sweep
 .PHONY: sheets-equal datasheet
 all: build typical
 
@@ -147,6 +147,31 @@ build/crossings/%.log:
 	[ $$bench = model ] && samples="--samples $(CROSS_MODEL_SAMPLES)"; \
 	echo "signoff sim $$config $$bench --corner $$corner $$samples"; \
 	signoff sim $$config $$bench --corner $$corner $$samples > $@ 2>&1; echo $$? > build/crossings/$*.rc
+
+# SUPPLY RIPPLE SWEEP, OUTSIDE CI
+# The transient ripple bench at six frequencies beside the psr bench's .ac curve, at three corners; each run
+# has its own folder under build/ripple_sweep, RIPPLE_JOBS run at once, and the table lands in table.txt.
+RIPPLE_CORNERS     ?= tt_27C_1v80 ss_n40C_1v62 ff_125C_1v98
+RIPPLE_FREQUENCIES ?= 3e5 1e6 3e6 5e6 1e7 2e7
+RIPPLE_JOBS        ?= 2
+RIPPLE_LOGS := $(foreach c,$(RIPPLE_CORNERS),build/ripple_sweep/psr__$(c).log \
+                 $(foreach f,$(RIPPLE_FREQUENCIES),build/ripple_sweep/ripple_$(f)__$(c).log))
+
+ripple_sweep: build
+	rm -rf build/ripple_sweep; mkdir -p build/ripple_sweep
+	git describe --always --abbrev=12 --dirty > build/ripple_sweep/commit
+	$(MAKE) -k -j$(RIPPLE_JOBS) $(RIPPLE_LOGS); \
+	$(PYTHON) benches/ripple_sweep_table.py build/ripple_sweep > build/ripple_sweep/table.txt; status=$$?; \
+	cat build/ripple_sweep/table.txt; exit $$status
+
+build/ripple_sweep/psr__%.log:
+	signoff sim signoff/idac8.toml psr --corner $* -j 1 --out build/ripple_sweep/psr__$* > $@ 2>&1
+
+build/ripple_sweep/ripple_%.log:
+	@frequency=$(word 1,$(subst __, ,$*)); corner=$(word 2,$(subst __, ,$*)); \
+	echo "signoff sim benches/ripple_sweep.toml ripple_sweep --corner $$corner --at fripple=$$frequency"; \
+	signoff sim benches/ripple_sweep.toml ripple_sweep --corner $$corner --at fripple=$$frequency -j 1 \
+	  --out build/ripple_sweep/ripple_$* > $@ 2>&1
 
 # SLOW SUPPLY RAMPS AND BROWN-OUT, OUTSIDE CI
 # Reference, bias and array with the clock held; 10 us, 100 us and 1 ms ramps and a dip to 0.6 V, at typical

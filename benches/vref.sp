@@ -31,6 +31,15 @@ Vibn_hr ibn_hr 0 1.07
 Vibc_hr ibc_hr 0 1.07
 Vibs_hr ibs_hr 0 1.07
 
+* BIAS FEEDS AT THE TROUGH
+* A copy of the bias block on the same 1.52 V, fed the headroom copy's three output currents, so that its PMOS
+* feeds (PIC_IN, PIC_VOV and PIC_VBC on the gate line pdiode) stand at the trough with the reference's currents.
+Vdd_hb vdda_hb 0 1.52
+Fibn_hb vdda_hb ibn_hb Vibn_hr 1
+Fibc_hb vdda_hb ibc_hb Vibc_hr 1
+Fibs_hb vdda_hb ibs_hb Vibs_hr 1
+XBHB vdda_hb 0 ibn_hb ibc_hb ibs_hb vbn_hb vbc_hb vswl_hb 0 bias_casc
+
 * SATURATION PROBES
 * One device of each kind outside the copy, its four terminals copied from the copy's nodes, so that the
 * simulator reports its V_DS and V_dsat (the copy's own devices carry bus names that @ cannot reach).
@@ -102,6 +111,23 @@ Emsb_s pmsb_s 0 xhr.xota.sb 0 1
 Emsb_b pmsb_b 0 0 0 1
 XPMSB pmsb_d pmsb_g pmsb_s pmsb_b sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Bias feeds: one finger's density each (20 um fingers, L 8 um, as drawn)
+Epic_d ppic_d 0 xbhb.pdiode 0 1
+Epic_g ppic_g 0 xbhb.pdiode 0 1
+Epic_s ppic_s 0 vdda_hb 0 1
+Epic_b ppic_b 0 vdda_hb 0 1
+XPPIC ppic_d ppic_g ppic_s ppic_b sky130_fd_pr__pfet_01v8_lvt L=8 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+Epov_d ppov_d 0 xbhb.vov_top 0 1
+Epov_g ppov_g 0 xbhb.pdiode 0 1
+Epov_s ppov_s 0 vdda_hb 0 1
+Epov_b ppov_b 0 vdda_hb 0 1
+XPPOV ppov_d ppov_g ppov_s ppov_b sky130_fd_pr__pfet_01v8_lvt L=8 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 mult=1 m=1
+Epbc_d ppbc_d 0 vbc_hb 0 1
+Epbc_g ppbc_g 0 xbhb.pdiode 0 1
+Epbc_s ppbc_s 0 vdda_hb 0 1
+Epbc_b ppbc_b 0 vdda_hb 0 1
+XPPBC ppbc_d ppbc_g ppbc_s ppbc_b sky130_fd_pr__pfet_01v8_lvt L=8 W=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
 * SWEEP
@@ -154,6 +180,18 @@ let margins[11] = margin_mcb_v
 let margins[12] = margin_msb_v
 let margin_min_v = vecmin(margins)
 echo "margin_min_v = $&margin_min_v"
+let margin_pic_in_v = @m.xppic.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xppic.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_pic_in_v = $&margin_pic_in_v"
+let margin_pic_vov_v = @m.xppov.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xppov.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_pic_vov_v = $&margin_pic_vov_v"
+let margin_pic_vbc_v = @m.xppbc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xppbc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin_pic_vbc_v = $&margin_pic_vbc_v"
+let feeds = vector(3)
+let feeds[0] = margin_pic_in_v
+let feeds[1] = margin_pic_vov_v
+let feeds[2] = margin_pic_vbc_v
+let bias_feed_margin_v = vecmin(feeds)
+echo "bias_feed_margin_v = $&bias_feed_margin_v"
 let ota_margins = vector(4)
 let ota_margins[0] = margin_mlb_v
 let ota_margins[1] = margin_mlcb_v

@@ -106,14 +106,16 @@ N 20 -70 20 40 {}
 N -20 -100 -100 -100 {}
 N -100 -100 -100 -300 {}
 T {10 units: 20 uA sets 2 uA a unit} -130 -115 0 1 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 240 -230 0 0 {name=RFILT W=1.41 L=29.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -230 0 0 {name=RFILT W=1.41 L=44.6 model=res_high_po spiceprefix=X mult=1}
 N 240 -260 240 -300 {}
 N 220 -230 140 -230 {}
 N 140 -230 140 40 {}
 N 240 -200 240 -150 {}
 N 240 -150 300 -150 {}
-T {7 kohm into 37 pF of array gates:
-tau 0.52 us with the replica's 7 kohm} 340 -250 0 0 0.20 0.20 {}
+T {10.5 kohm into 37 pF of array gates: tau 0.65 us
+with the replica's 7 kohm. At 7 kohm the reference's
+IBN ripple reached the output as about 0.3 LSB at
+1 MHz; at 28 kohm the start took 12.4 us at ss -40 C} 340 -250 0 0 0.20 0.20 {}
 T {IBC TURNED TO A VDDA SOURCE} 450 -520 0 0 0.30 0.30 {}
 N 460 -150 700 -150 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 1 {name=NIC_IN W=4 L=2 nf=1 mult=1
@@ -188,11 +190,11 @@ N 1360 -130 1420 -130 {}
 N 1420 -80 1420 -50 {}
 N 1420 -50 1420 40 {}
 T {4 units at 2 uA: V_GS of a unit} 1560 -95 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -220 0 0 {name=CVOV[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -220 0 0 {name=CVOV[3:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1880 -250 1880 -270 {}
 N 1880 -190 1880 40 {}
-T {2 x 1.8 pF: with RVOV a pole at
-0.8 MHz on the supply's path in} 1970 -215 0 0 0.20 0.20 {}
+T {4 x 1.8 pF: with RVOV a pole at
+0.4 MHz on the supply's path in} 1970 -215 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 -330 0 0 {name=FOLLOWER[19:0] W=2.5 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -217,10 +219,10 @@ N 2270 10 2270 40 {}
 T {sinks 12 uA: 8 uA of the replica,
 3-4 uA of the follower} 2410 -35 0 0 0.20 0.20 {}
 N 2270 -130 3120 -130 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 -80 0 0 {name=CSRC[1:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 -80 0 0 {name=CSRC[3:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 2760 -110 2760 -130 {}
 N 2760 -50 2760 40 {}
-T {2 x 1.8 pF on the follower's
+T {4 x 1.8 pF on the follower's
 12 kohm output} 2850 -75 0 0 0.20 0.20 {}
 T {CASCODE BIAS VBC} 3050 -520 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -330 0 0 {name=PIC_VBC W=160 L=8 nf=8 mult=1
@@ -250,11 +252,12 @@ C {lab_pin.sym} 3180 -200 0 1 {name=l12 sig_type=std_logic lab=VSSA}
 T {diode at the array cascode's density and
 finger: VBC - V_GS puts the unit drains
 at vbc_src} 3460 -230 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=CVBC[3:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=CVBC[7:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 3300 -230 3300 -280 {}
 N 3300 -170 3300 40 {}
-T {4 x 1.8 pF against the cascodes'
-C_gd kicks, with the replica's 1/g_m} 3320 -160 0 0 0.20 0.20 {}
+T {8 x 1.8 pF against the cascodes'
+C_gd kicks and the feeds' ripple,
+with the replica's 1/g_m} 3320 -160 0 0 0.20 0.20 {}
 T {SWITCH LOW RAIL VSWL} 3900 -520 0 0 0.30 0.30 {}
 N 3900 -150 4100 -150 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -60 0 1 {name=NIS_IN W=4 L=2 nf=1 mult=1

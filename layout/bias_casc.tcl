@@ -17,7 +17,9 @@ set x_right 413.0
 set track_y0 1.0   ;# track K: y = track_y0 + K * track_pitch, 0.6 high
 set track_pitch 1.2
 set track_h 0.6
-set nets {VBN VBC VSWL IBN IBC IBS PD VDDA hold replica_drain pdiode vov_top vov_foot vbc_src swl_gate VSSA}
+# Track order: IBN, the replica's gate ahead of the VBN filter, lies between PD and IBC, which stay still under
+# supply ripple; beside VSWL (which rides VDDA) it took 17 fF, about 0.03 LSB of ripple_1mhz at tt.
+set nets {VBN VBC PD IBN IBC replica_drain IBS VSWL VDDA swl_gate pdiode hold vov_top vov_foot vbc_src VSSA}
 set strap_y 20.5   ;# VSSA strap of tier 1, metal1, 1.5 high, with its substrate tap
 set dev_y 23.0     ;# bottom of every tier-1 diffusion
 
@@ -244,7 +246,8 @@ puts "placement: the replica's 10 units and the diodes' 4 have their centroid at
 # the schematic's L: RFILT L 29.75 as 2 x 14.74, RVOV L 240 as 8 x 30.565, RSHIFT L 150 as 6 x 25.56 (the
 # match checks L within 1 %).
 set xr 158.0
-foreach {name length count end_a end_b} {RFILT 14.74 2 IBN VBN RVOV 30.565 8 vov_top vov_foot RSHIFT 25.56 6 VDDA swl_gate} {
+set rfilt_segment 22.18
+foreach {name length count end_a end_b} [list RFILT $rfilt_segment 2 IBN VBN RVOV 30.565 8 vov_top vov_foot RSHIFT 25.56 6 VDDA swl_gate] {
     set cell bias_casc_[string tolower $name]
     load $cell
     box values 0 0 0 0
@@ -455,9 +458,20 @@ foreach {name top_net bottom_net} $caps {
         strap $top_net [expr {$xc - 0.5}] [expr {$xc + 0.5}] $yc
     }
     strap $bottom_net [expr {$xc + 15.45}] [expr {$xc + 15.89}] [expr {$yc - 14.0}]
+    set cap_x($i) $xc
     incr i
 }
-set top_y [expr {$t3 + 30.6}]
+# A second row of MIMs, each stacked on one of the first row and joined to it on metal4: top plates by a strap
+# down the centre, bottom plates by the generator's right-edge bar, so that no new strap crosses the first row.
+set t4 [expr {$t3 + 33.0}]
+foreach {name below} {CVBC 0 CVBC 1 CVBC 2 CVBC 3 CVOV 4 CVOV 5 CSRC 6 CSRC 7} {
+    set xc $cap_x($below)
+    set yc [expr {$t4 + 15.3}]
+    place bias_casc_mim $xc $yc
+    rect metal4 [expr {$xc - 0.5}] [expr {$yc - 33.0}] [expr {$xc + 0.5}] $yc
+    rect metal4 [expr {$xc + 15.45}] [expr {$yc - 33.0}] [expr {$xc + 15.89}] $yc
+}
+set top_y [expr {$t4 + 30.6}]
 
 # TRACKS
 foreach net $nets {

@@ -513,3 +513,37 @@ VDDA - 1.0 V; it now takes the bias block's VSWL of each corner.
   Fix: a keeper beside GP and the pass gate beyond it: 0.038 and 0.382 LSB. What remains is GN's and
   GP's coupling to their own column's drive (0.5 and 0.4 fF) and to the slave nodes (0.4 fF); it is
   recorded, with no row on it.
+
+## Bias supply rejection (Revision 4)
+
+Figures from the whole circuit with the core, drivers and bias extracted. `psr` is the .ac bench from VDDA to
+the full-scale load current (LSB for 100 mV of ripple amplitude); at 1 MHz it read 6 % under `ripple` at tt
+and 4 % under it at ss on the same netlists, so it was used to compare variants of the extracted bias
+netlist edited by hand, and `ripple` and `startup` confirmed the chosen ones.
+
+- **The bias's own share of ripple_1mhz is mostly VBN, not VBC.** With VBN held by an ideal source at its
+  operating point, `psr` at tt read 0.163 LSB at 1 MHz against 0.478; with VBC held, 0.403; with both,
+  0.149. The reference's IBN ripple passes the 7 kohm filter into 37 pF of gates (tau 0.52 us) nearly
+  whole at 1 MHz; VBC at 8.4 mV p-p moves the output by about 0.01 LSB a mV.
+- **Attempt 1 on VBC: the gate line held to VDDA by MIM.** Four 1.8 pF MIMs from pdiode to VDDA moved VBC
+  under 1 MHz from 0.042 to 0.039 V/V (`psr`, tt; 8.4 to 7.7 mV p-p for 200 mV p-p) and ripple_1mhz from
+  0.478 to 0.471 LSB. The gate line already has about 25 pF of gate to VDDA against about 0.13 pF to quiet
+  nodes; what moves V_SG is NIC_OUT's output resistance (V_SG 0.41 % of VDDA at 10 kHz, 0.71 % at 1 MHz, bias
+  alone, 10 uA fed). With pdiode forced ideally to VDDA - V_SG, VBC still moved 2.3 % of VDDA at 10 kHz and
+  2.1 % at 1 MHz (bias alone): the feeds' channel-length modulation and drain capacitance to the n-well.
+  Not kept: the MIM slowed the mirror at power-up before (Bias layout) and buys nothing here.
+- **Attempt 2 on VBC: a series resistor from the replica to the VBC pin.** 200 kohm of res_high_po between
+  the replica's diode node and VBC, with the 7.2 pF: bias alone 0.033 to 0.0074 V/V at 1 MHz; in the whole
+  circuit (`ripple`, tt) VBC 8.46 to 5.2 mV p-p and ripple_1mhz 0.511 to 0.481 LSB. The cascodes' C_gd to
+  the cell nodes, which move 190 mV p-p with the on-gates at VDDA, then drive a high impedance. Not kept: it
+  delays VBC, and with it the release of VBN.
+- **Attempt 3 on VBC: more MIM.** Four more 1.8 pF on VBC, two on vov_top and two on vbc_src, stacked as a
+  second MIM row over the first: VBC 0.042 to 0.020 V/V at tt with the old filter (`psr`), 3.6 mV p-p at
+  ss. One more row of eleven would give about 2 mV; 1 mV needs a VBC impedance near 1 kohm at 1 MHz, about
+  150 pF. The budget stays in `signoff/pending` with its best figure.
+- **A larger VBN filter costs the start.** RFILT at 28 kohm (4 times) gave `psr` 0.376 LSB at ss (0.610 at
+  7 kohm) but `startup` at ss_n40C_1v62 took 12.4 us against 10 (7.1 us at 7 kohm), and `powerdown`'s
+  wake-up did not settle within its 9 us window. At 14 kohm with the eight MIMs, `startup` took 9.72 us.
+- **IBN beside VSWL.** The bundle's IBN track ran beside VSWL, which rides VDDA through its MIMs: 17 fF.
+  Taking that capacitance out of the extracted netlist moved `psr` at tt from 0.478 to 0.447 LSB. Fix: the
+  tracks reordered so that IBN lies between PD and IBC.
