@@ -252,12 +252,12 @@ C {lab_pin.sym} 3180 -200 0 1 {name=l12 sig_type=std_logic lab=VSSA}
 T {diode at the array cascode's density and
 finger: VBC - V_GS puts the unit drains
 at vbc_src} 3460 -230 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=CVBC[7:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -200 0 0 {name=CVBC[3:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 3300 -230 3300 -280 {}
 N 3300 -170 3300 40 {}
-T {8 x 1.8 pF against the cascodes'
-C_gd kicks and the feeds' ripple,
-with the replica's 1/g_m} 3320 -160 0 0 0.20 0.20 {}
+T {4 x 1.8 pF against the cascodes'
+C_gd kicks, with the replica's 1/g_m;
+8 took the late-VREF start to 8.2 us at ss} 3320 -160 0 0 0.20 0.20 {}
 T {SWITCH LOW RAIL VSWL} 3900 -520 0 0 0.30 0.30 {}
 N 3900 -150 4100 -150 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 -60 0 1 {name=NIS_IN W=4 L=2 nf=1 mult=1

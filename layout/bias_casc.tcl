@@ -464,7 +464,7 @@ foreach {name top_net bottom_net} $caps {
 # A second row of MIMs, each stacked on one of the first row and joined to it on metal4: top plates by a strap
 # down the centre, bottom plates by the generator's right-edge bar, so that no new strap crosses the first row.
 set t4 [expr {$t3 + 33.0}]
-foreach {name below} {CVBC 0 CVBC 1 CVBC 2 CVBC 3 CVOV 4 CVOV 5 CSRC 6 CSRC 7} {
+foreach {name below} {CVOV 4 CVOV 5 CSRC 6 CSRC 7} {
     set xc $cap_x($below)
     set yc [expr {$t4 + 15.3}]
     place bias_casc_mim $xc $yc

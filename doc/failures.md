@@ -538,12 +538,18 @@ netlist edited by hand, and `ripple` and `startup` confirmed the chosen ones.
   the cell nodes, which move 190 mV p-p with the on-gates at VDDA, then drive a high impedance. Not kept: it
   delays VBC, and with it the release of VBN.
 - **Attempt 3 on VBC: more MIM.** Four more 1.8 pF on VBC, two on vov_top and two on vbc_src, stacked as a
-  second MIM row over the first: VBC 0.042 to 0.020 V/V at tt with the old filter (`psr`), 3.6 mV p-p at
-  ss. One more row of eleven would give about 2 mV; 1 mV needs a VBC impedance near 1 kohm at 1 MHz, about
-  150 pF. The budget stays in `signoff/pending` with its best figure.
+  second MIM row over the first, with RFILT at 10.5 kohm: `ripple` read VBC 3.79, 3.96 and 4.01 mV p-p and
+  ripple_1mhz 0.349, 0.431 and 0.319 LSB at tt, ss and ff, and 5.9 mV p-p at crossing (a), where vov_top
+  moved 6.6 mV p-p and led VBC through the follower (phase -28 deg, then -42 and -44 deg on vbc_src and VBC)
+  while V_SG of the gate line moved 1.1 mV p-p. But `startup_vref`'s late VREF start took 8.16 us at
+  ss_n40C_1v62 against its 8 us row (6.44 us before): PIC_VBC's 8 uA charges VBC's MIMs, and VBN waits for
+  VBC. The four on VBC were taken out again (7.36 us); the two rows on vov_top and vbc_src stay. 1 mV on VBC
+  needs a VBC impedance near 1 kohm at 1 MHz, about 150 pF, or a vov_top that does not move: the budget stays
+  in `signoff/pending` with its best figure.
 - **A larger VBN filter costs the start.** RFILT at 28 kohm (4 times) gave `psr` 0.376 LSB at ss (0.610 at
   7 kohm) but `startup` at ss_n40C_1v62 took 12.4 us against 10 (7.1 us at 7 kohm), and `powerdown`'s
-  wake-up did not settle within its 9 us window. At 14 kohm with the eight MIMs, `startup` took 9.72 us.
+  wake-up did not settle within its 9 us window. At 14 kohm with the eight MIMs `startup` took 9.72 us, at
+  10.5 kohm 8.78 us. Kept: 10.5 kohm (L 44.6 um), tau 0.65 us with the replica.
 - **IBN beside VSWL.** The bundle's IBN track ran beside VSWL, which rides VDDA through its MIMs: 17 fF.
   Taking that capacitance out of the extracted netlist moved `psr` at tt from 0.478 to 0.447 LSB. Fix: the
   tracks reordered so that IBN lies between PD and IBC.
