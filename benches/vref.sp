@@ -1,8 +1,8 @@
 * vref: full-scale current against VREF from 0 to 0.6 V, and the reference's headroom at the ripple trough.
 * Reference, bias and core with the clock held, every cell steered to IOUTP at the full-scale output
 * level (as startup_vref). A second copy of the reference alone sits at VDDA = 1.52 V, the trough of 100 mV ripple at
-* 1.62 V, with its output pins held at 1.07 V, the highest level the bias block's inputs reach. Figures of the
-* sweep come from post_vref.py.
+* 1.62 V, with its output pins held at 1.07 V, the highest level the bias block's inputs reach; a copy of the
+* bias block on the same 1.52 V takes that copy's three currents. Figures of the sweep come from post_vref.py.
 
 .include $ROOT/spice/refgen.spice
 
