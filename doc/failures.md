@@ -629,3 +629,43 @@ segmented: full scale 509.74 uA, PM 74.90 deg, GM 15.81 dB, IBN ripple 0.619 LSB
   DRC and LVS clean): 78.77, 84.81 and 76.28 deg at tt, ss and ff, 66.80 deg and 11.07 dB at (f); IBN's
   share of 1 MHz ripple rose from 0.79 to 0.88 LSB at tt (row at 2 LSB), since the loop's gain at 1 MHz is
   lower.
+
+## Bias supply rejection (Revision 4)
+
+Figures from the whole circuit with the core, drivers and bias extracted. `psr` is the .ac bench from VDDA to
+the full-scale load current (LSB for 100 mV of ripple amplitude); at 1 MHz it read 6 % under `ripple` at tt
+and 4 % under it at ss on the same netlists, so it was used to compare variants of the extracted bias
+netlist edited by hand, and `ripple` and `startup` confirmed the chosen ones.
+
+- **The bias's own share of ripple_1mhz is mostly VBN, not VBC.** With VBN held by an ideal source at its
+  operating point, `psr` at tt read 0.163 LSB at 1 MHz against 0.478; with VBC held, 0.403; with both,
+  0.149. The reference's IBN ripple passes the 7 kohm filter into 37 pF of gates (tau 0.52 us) nearly
+  whole at 1 MHz; VBC at 8.4 mV p-p moves the output by about 0.01 LSB a mV.
+- **Attempt 1 on VBC: the gate line held to VDDA by MIM.** Four 1.8 pF MIMs from pdiode to VDDA moved VBC
+  under 1 MHz from 0.042 to 0.039 V/V (`psr`, tt; 8.4 to 7.7 mV p-p for 200 mV p-p) and ripple_1mhz from
+  0.478 to 0.471 LSB. The gate line already has about 25 pF of gate to VDDA against about 0.13 pF to quiet
+  nodes; what moves V_SG is NIC_OUT's output resistance (V_SG 0.41 % of VDDA at 10 kHz, 0.71 % at 1 MHz, bias
+  alone, 10 uA fed). With pdiode forced ideally to VDDA - V_SG, VBC still moved 2.3 % of VDDA at 10 kHz and
+  2.1 % at 1 MHz (bias alone): the feeds' channel-length modulation and drain capacitance to the n-well.
+  Not kept: the MIM slowed the mirror at power-up before (Bias layout) and buys nothing here.
+- **Attempt 2 on VBC: a series resistor from the replica to the VBC pin.** 200 kohm of res_high_po between
+  the replica's diode node and VBC, with the 7.2 pF: bias alone 0.033 to 0.0074 V/V at 1 MHz; in the whole
+  circuit (`ripple`, tt) VBC 8.46 to 5.2 mV p-p and ripple_1mhz 0.511 to 0.481 LSB. The cascodes' C_gd to
+  the cell nodes, which move 190 mV p-p with the on-gates at VDDA, then drive a high impedance. Not kept: it
+  delays VBC, and with it the release of VBN.
+- **Attempt 3 on VBC: more MIM.** Four more 1.8 pF on VBC, two on vov_top and two on vbc_src, stacked as a
+  second MIM row over the first, with RFILT at 10.5 kohm: `ripple` read VBC 3.79, 3.96 and 4.01 mV p-p and
+  ripple_1mhz 0.349, 0.431 and 0.319 LSB at tt, ss and ff, and 5.9 mV p-p at crossing (a), where vov_top
+  moved 6.6 mV p-p and led VBC through the follower (phase -28 deg, then -42 and -44 deg on vbc_src and VBC)
+  while V_SG of the gate line moved 1.1 mV p-p. But `startup_vref`'s late VREF start took 8.16 us at
+  ss_n40C_1v62 against its 8 us row (6.44 us before): PIC_VBC's 8 uA charges VBC's MIMs, and VBN waits for
+  VBC. The four on VBC were taken out again (7.36 us); the two rows on vov_top and vbc_src stay. 1 mV on VBC
+  needs a VBC impedance near 1 kohm at 1 MHz, about 150 pF, or a vov_top that does not move: the budget stays
+  in `signoff/pending` with its best figure.
+- **A larger VBN filter costs the start.** RFILT at 28 kohm (4 times) gave `psr` 0.376 LSB at ss (0.610 at
+  7 kohm) but `startup` at ss_n40C_1v62 took 12.4 us against 10 (7.1 us at 7 kohm), and `powerdown`'s
+  wake-up did not settle within its 9 us window. At 14 kohm with the eight MIMs `startup` took 9.72 us, at
+  10.5 kohm 8.78 us. Kept: 10.5 kohm (L 44.6 um), tau 0.65 us with the replica.
+- **IBN beside VSWL.** The bundle's IBN track ran beside VSWL, which rides VDDA through its MIMs: 17 fF.
+  Taking that capacitance out of the extracted netlist moved `psr` at tt from 0.478 to 0.447 LSB. Fix: the
+  tracks reordered so that IBN lies between PD and IBC.
