@@ -564,6 +564,55 @@ def plot_ripple(run, plt, out):
     return save(plt, figure, os.path.join(out, PLOT_PREFIX + "ripple.png"))
 
 
+def plot_psr(run, plt, out):
+    """The psr bench's .ac curve at each corner, with the transient ripple rows at 1 and 10 MHz marked."""
+    figure, axis = plt.subplots(figsize=(8, 3.0))
+    drawn = 0
+    for corner in run.corner_names():
+        path = os.path.join(run.bench_dir("psr", corner), "psr_curve.txt")
+        try:
+            table = read_table(path, ["frequency_hz", "lsb_per_100mv"])
+        except MeasureError as error:
+            run.note_missing(str(error))
+            continue
+        line, = axis.loglog(table["frequency_hz"], table["lsb_per_100mv"], label=f"{corner}, .ac")
+        for bench, frequency in (("ripple", 1e6), ("ripple10", 1e7)):
+            figures = run.post_figures(bench, corner)
+            if figures and "ifs_ripple_lsb" in figures:
+                axis.plot([frequency], [figures["ifs_ripple_lsb"]], marker="o", linestyle="none",
+                          color=line.get_color())
+        drawn += 1
+    if not drawn:
+        plt.close(figure)
+        return None
+    axis.axhline(1, color="k", linestyle="--", linewidth=0.8)
+    axis.axhline(2, color="k", linestyle=":", linewidth=0.8)
+    axis.set(xlabel="ripple frequency on VDDA (Hz)", ylabel="full-scale deviation (LSB per 100 mV)",
+             title="supply rejection: .ac curve, transient rows at 1 and 10 MHz (dots); limits 1 and 2 LSB")
+    axis.legend(fontsize=7)
+    return save(plt, figure, os.path.join(out, PLOT_PREFIX + "psr.png"))
+
+
+def section_psr(run, lines):
+    corners = run.corner_names()
+    psr = {corner: run.post_figures("psr", corner) for corner in corners}
+    ripple = {corner: run.post_figures("ripple", corner) for corner in corners}
+    ripple10 = {corner: run.post_figures("ripple10", corner) for corner in corners}
+    if not any(psr.values()):
+        lines += ["No psr run in this run folder.", ""]
+        return
+    lines += ["| figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    entries = [(".ac at 1 MHz (LSB per 100 mV)", psr, "psr_1mhz_lsb"),
+               ("transient at 1 MHz, `ripple` (LSB)", ripple, "ifs_ripple_lsb"),
+               (".ac at 10 MHz (LSB per 100 mV)", psr, "psr_10mhz_lsb"),
+               ("transient at 10 MHz, `ripple10` (LSB)", ripple10, "ifs_ripple_lsb"),
+               ("VBC under 200 mV p-p at 1 MHz, `ripple` (mV p-p)", ripple, "vbc_pp_mv")]
+    for label, source, key in entries:
+        cells = [number((source[c] or {}).get(key)) if source[c] and key in source[c] else "" for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+
 def plot_startup(run, plt, out):
     figure, axis = plt.subplots(figsize=(8, 2.6))
     drawn = 0
@@ -884,6 +933,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     plt = plot_setup()
     plots = {}
     for key, function in (("linearity", plot_linearity), ("settle", plot_settle), ("ripple", plot_ripple),
+                          ("psr", plot_psr),
                           ("startup", plot_startup), ("powerdown", plot_powerdown), ("vref", plot_vref),
                           ("drift", plot_drift), ("model", plot_model)):
         plots[key] = function(run, plt, plots_dir)
@@ -961,6 +1011,16 @@ def write_datasheet(run, out, plots_dir, config_name):
               "the drawn leaves extracted (bench `ripple`); the rows `supply_shift`, `ripple_1mhz`, `ripple_1mhz_ff_1v62` "
               "and the stretch row `ripple_10mhz` are in the table above.", ""]
     lines += image("ripple", "full scale under 1 MHz ripple")
+    lines += ["Over frequency, the `psr` bench gives the response of the full-scale load current to VDDA by "
+              ".ac from 10 kHz to 100 MHz (reference, extracted bias and core at code 0xFF with the clock held, "
+              "the loads as in the other benches), in the corner's LSB for 100 mV of ripple amplitude. It leaves "
+              "out the clock feedthrough and any non-linearity, which the transient rows include; the dots are "
+              "those rows from the same run. The response rises smoothly with frequency: below about 1 MHz it is "
+              "the reference's IBN ripple through the VBN filter, above a few MHz the switch cell nodes and the "
+              "output node, which ride VDDA. A sweep of transient points from 0.3 to 20 MHz is recorded in "
+              "`doc/ripple_sweep.md` (`make ripple_sweep`, outside CI).", ""]
+    lines += image("psr", "supply rejection over frequency")
+    section_psr(run, lines)
 
     lines += ["## Start-up", "",
               "Full-scale load current after a 1 us ramp of VDDA from 0 V, whole circuit with the drawn leaves extracted "
