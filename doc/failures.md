@@ -669,3 +669,22 @@ netlist edited by hand, and `ripple` and `startup` confirmed the chosen ones.
 - **IBN beside VSWL.** The bundle's IBN track ran beside VSWL, which rides VDDA through its MIMs: 17 fF.
   Taking that capacitance out of the extracted netlist moved `psr` at tt from 0.478 to 0.447 LSB. Fix: the
   tracks reordered so that IBN lies between PD and IBC.
+
+## Supply rejection with every leaf drawn
+
+Figures with all six leaves extracted and the gate line's seven MIMs (whole circuit, `ripple` and `loop`).
+
+- **ripple_1mhz_margin missed at ss.** `ripple` read 0.437 and 0.534 LSB at tt and ss_n40C_1v62 (0.372 and
+  0.464 LSB with the reference on its sheets, same bias): the project row holds 0.5 LSB. With vi_ref
+  extracted IBN's own share of 1 MHz ripple (`loop`) rose from 0.62 to 0.79 LSB at tt, and the two added
+  gate-line MIMs took it to 0.88 LSB (1.18 LSB at ss): the loop's gain at 1 MHz is lower. The extracted vi_ref
+  couples IBN by 33.5 fF to pn (the IBN cascodes' sources, which ride VDDA with the gate line), 15.6 fF to
+  vcr, 11.4 fF to VDDA and 2.9 fF to vdr: about 63 fF to nodes that follow the supply, 40 nA peak at 1 MHz
+  under 100 mV, 0.5 LSB of IBN's share into the replica's 6.8 kohm diode. Tried, `loop` at ss_n40C_1v62,
+  then at crossing (f) xf_ss_125C_1v62_reslow: (1) six MIMs in place of seven: IBN 1.183 to 1.142 LSB, phase
+  margin at (f) 66.8 to 62.2 deg; (2) RZ 30 um in place of 20 um (7.4 kohm): IBN 1.053 LSB, but the gain
+  margin at (f) fell to 9.38 dB against its 10 dB row; (3) RZ 10 um: IBN 1.342 LSB. With the filter's
+  10.5 kohm already bound by the late-VREF start (7.59 us at ss against 8 us), none is kept; the row stays
+  in `signoff/pending` with its figure. Not tried: about 20 pF of MIM from IBN to VSSA, a pole at the
+  replica's diode near 1 MHz (a third MIM row in the bias block), and moving IBN's track in vi_ref away
+  from vcr.
