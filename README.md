@@ -6,10 +6,10 @@ sensor bridge: 255 steps of 2 uA, 510 uA full scale, updated at 10 MS/s, on one 
 of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit cell against the
 binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate line of a
 source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po resistor to set
-the reference current; the unit current follows the same poly, untrimmed. The core (the unit array, its
-cascodes and its 19 switch pairs), the switch driver and the bias block are drawn, the core in common-centroid
-order and the bias's replica from the array's own unit, and every whole-circuit bench simulates their
-extractions. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
+the reference current; the unit current follows the same poly, untrimmed. Every leaf is drawn: the core (the
+unit array, its cascodes and its 19 switch pairs) in common-centroid order, the switch driver, the bias block
+with its replica made of the array's own unit, the reference's PMOS core with its matched resistor row, and the
+OTA and its bias with their pairs interleaved; every whole-circuit bench simulates the six extractions. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
 without overshoot. A power-down input PD turns the reference, the bias and the array off while the decoder
 and the drivers' latches keep the code, which comes back with the current when PD falls.
 
@@ -256,12 +256,13 @@ closed form at 14 bits and 99 %, and the carry variance of 31 sigma^2 for the 4+
 
 ![drawn leaves](doc/layout.png)
 
-Four leaves are drawn, each by one Magic script with the kit's device generators, and every whole-circuit
-bench simulates their extractions (capacitance only): the core `cs_array` (bottom of the picture), the switch
-driver `sw_drv` (19 copies abutted above the core's switch row), the bias block `bias_casc` (top) and the
-reference's PMOS core `vi_ref` (not in the picture yet). The picture, `doc/layout.png` from
-`layout/leaves_png.py`, only places the first three as the floor plan has them: the top level, its tracks and
-the reference's OTA and its bias (`ota_fc`, `ota_bias`) are not drawn.
+All six leaves are drawn, each by one Magic script with the kit's device generators, and every
+whole-circuit bench simulates their extractions (capacitance only): the core `cs_array` (bottom left of the
+picture), the switch driver `sw_drv` (19 copies abutted above the core's switch row), the bias block
+`bias_casc` (top left), and in a column on the right, from the bottom, the reference's PMOS core `vi_ref`, the
+OTA `ota_fc` and its bias `ota_bias`. The picture, `doc/layout.png` from `layout/leaves_png.py`, only places
+the leaves as the floor plan has them: the top level and its tracks are not drawn yet, so no wire joins
+them. Each script prints the centroid offset of every matched group it draws (0 um) and fails otherwise.
 
 ### Core
 
@@ -340,12 +341,31 @@ generator beside it, their segment lengths set by extracting until the match gav
 (eight W 80 um units each) alternate in one row in the order ABBA ABBA ABBA ABBA, with MC and MS (CDDC CDDC)
 and MB1 on the same gate line; MRC, MNC, MCC, MSC and MDR follow in the next row in the same order, every unit
 the same cell in the same orientation, and the script checks and prints every pair's centroid offset (0 um).
-The cascodes' strips carry no metal over the fingers (contacted at their feet), and the gate line's five
+The cascodes' strips carry no metal over the fingers (contacted at their feet), and the gate line's seven
 MIMs sit over the cascode row and the power-down devices, off the channel where the SENSE and IBN lines run:
 both couple supply ripple into IBN otherwise (`doc/failures.md`). `signoff/vi_ref.toml` runs DRC, LVS and
 extraction, the bench `vi_ref_ratio` (the block alone, its gate line servoed by the bench so that SENSE sits
 on VREF, IBN at 0.80 V) with the row `ibn_mirror_ratio` (IBN over I_REF within 0.3 % of 1), and a planted
 layout fault (RSN's chain ended on RSR's node) that its LVS must catch.
+
+### OTA and its bias
+
+`layout/ota_fc.tcl` draws the OTA, 140.3 x 339.8 um, in rows of single kit fingers with a tap strip under
+and over each row, source and drain tracks below and gate tracks above, and every port as a metal4 pin at
+the bottom edge. The input pair is 16 + 16 fingers of W 20 um in two rows, ABBA over BAAB, so the pair is a
+cross-coupled quad; the load mirror and its cascodes (MLA/MLB, MLCA/MLCB), the folding cascodes and sinks
+(MCA/MCB, MSA/MSB) and the sinks' degeneration (RSA/RSB, two straight halves each) are interleaved ABBA, and
+every row has a dummy at each end. OUT carries 14.8 fF of wiring to VSSA, against the 0.14 pF the gate line
+may have to quiet nodes. `layout/ota_bias.tcl` draws its self-starting bias, 244.6 x 182.4 um, with the
+mirrors on VGP (MP1 to MP5, 1 2 3 4 5 5 4 3 2 1) and on VGN (MN2 with MN1, MN3 and MN5) interleaved about
+their rows' centres, the resistors as serpentines from the kit's generator (their segment lengths set by
+extracting until the match gave the sheet's L), the start-up timer's 32-device chain as a snake and CSX as
+one MIM; the sheet draws MP1 to MP5 as two fingers of 2.5 um and MN1, MN3, MN5 as two of 2 um, as laid out.
+`signoff/ota_fc.toml` runs DRC, LVS and extraction and the bench `ota_alone` (the OTA alone in unity
+feedback through a level shift, OUT at the gate line's level) with the row `ota_systematic_offset` (at most
+0.1 mV, missed at ff and in `signoff/pending` after three attempts); `signoff/ota_bias.toml` runs the bench
+`obias_supply` with the row `ota_bias_supply_span` (the bias current's spread over a 1.62 to 1.98 V ramp, at
+most 5 %).
 
 ## Decoder
 
@@ -421,10 +441,10 @@ figures leave out.
 
 | block | kind | file |
 |---|---|---|
-| `ota_fc` | xschem leaf | `cells/ota_fc.sch` |
+| `ota_fc` | xschem leaf, drawn | `cells/ota_fc.sch`, `layout/ota_fc.tcl` |
 | `vi_ref` | xschem leaf, drawn | `cells/vi_ref.sch`, `layout/vi_ref.tcl` |
 | `bias_casc` | xschem leaf, drawn | `cells/bias_casc.sch`, `layout/bias_casc.tcl` |
-| `ota_bias` | xschem leaf | `cells/ota_bias.sch` |
+| `ota_bias` | xschem leaf, drawn | `cells/ota_bias.sch`, `layout/ota_bias.tcl` |
 | `cs_array` | xschem leaf, drawn | `cells/cs_array.sch`, `layout/cs_array.tcl` |
 | `sw_drv` | xschem leaf, drawn | `cells/sw_drv.sch`, `layout/sw_drv.tcl` |
 | `refgen` | SPICE | `spice/refgen.spice` |
@@ -455,9 +475,10 @@ every failing item listed in `signoff/pending`.
 
 ```
 make                  # netlists, decoder, layout, then the whole circuit at tt: full scale, code error, margins
-make test             # measurement tests (pytest), then signoff run on each drawn leaf's configuration and on signoff/idac8.toml
-make layout           # build/gds/{cs_array,sw_drv,bias_casc}.gds and the figures their scripts print
+make test             # measurement tests (pytest), then signoff run on signoff/idac8.toml and each drawn leaf's configuration, side by side
+make layout           # build/gds/CELL.gds of the six drawn leaves and the figures their scripts print
 make crossings        # each block's shortest bench at the six crossings, outside CI (CROSS_JOBS=2)
+make ripple_sweep     # transient ripple from 0.3 to 20 MHz beside the .ac curve, outside CI (doc/ripple_sweep.md)
 make slowramps        # 10 us, 100 us and 1 ms supply ramps and a brown-out, outside CI
 make gradient         # build/model/gradient.md: INL from threshold gradients, drawn and row-by-row placement
 make logic_tb         # the decoder's self-checking bench in Icarus
@@ -483,7 +504,7 @@ gate line's compensation MIM drawn a tenth of its side, which `ota_phase_margin`
 MIM returned to VSSA, which `reference_supply_ripple` must catch; the IBN mirror's degeneration segments a
 tenth short, which `model_fs_agreement` must catch (these three patch the sheet and the layout script of
 `vi_ref` together, so that its match passes and the slip reaches the simulated extraction); the start-up injector left
-armed in power-down, which `standby_current` must catch; and the decoder's thermometer compare off by one,
+armed in power-down, which `standby_current` must catch (the sheet and the layout script of `ota_bias` together); and the decoder's thermometer compare off by one,
 which `logic_bench` must catch (these five in `signoff/idac8.toml`); two replica gate vias left out of the
 drawn bias, which its LVS must catch (`signoff/bias_casc.toml`); RSN's chain ended on RSR's node in the drawn
 reference, which its LVS must catch (`signoff/vi_ref.toml`).
