@@ -295,3 +295,45 @@ at most 0.07 % above final (2.3 % before the reference's header and the drawn bi
 12.6 mV p-p under the 1 MHz ripple with the bias extracted (up to 8.6 mV before), against its 1 mV budget
 (`signoff/pending`); ripple_1mhz stays at most 0.60 LSB. The driver delay from the CLK pin, with the clock
 buffers and the extracted driver, is at most 2.24 ns (at (a)).
+
+## Every leaf drawn: the reference, the OTA and its bias extracted
+
+`make crossings CROSS_JOBS=4` on commit 10f45d655e0d, all ten benches at the six crossings, with all six
+leaves extracted (the reference core with its seven gate-line MIMs, the OTA and its bias, and the bias block
+with its 10.5 kohm VBN filter), the other blocks schematic (`build/crossings/table.md`). Crossings: (a)
+ss/-40 C/1.62 V/res low, (b) ff/125 C/1.62 V/res low, (c) ss/125 C/1.62 V/res high, (f) ss/125 C/1.62
+V/res low. Every `function` run misses only `fs_current_tt`, a row of the typical corner, whose band the
+crossings' resistors move full scale out of.
+
+| figure | bench | (a) | (b) | (c) | (f) | tt/res high | tt/res low |
+|---|---|---|---|---|---|---|---|
+| reference least margin at 1.52 V (V) | `vref` | 0.06919 | 0.05986 | 0.0675 | 0.05928 | 0.07709 | 0.0694 |
+| OTA output margin (V) | `vref` | 0.07943 | 0.05986 | 0.1078 | 0.09194 | 0.0784 | 0.0858 |
+| bias feeds' least margin at 1.52 V (V) | `vref` | 0.1007 | 0.0808 | 0.1251 | 0.0717 | 0.1379 | 0.09146 |
+| phase margin (deg) | `loop` | 75.81 | 73.05 | 76.94 | 66.8 | 82.9 | 73.82 |
+| gain margin (dB) | `loop` | 13.49 | 14.72 | 12.19 | 11.07 | 13.96 | 12.74 |
+| IBN share of 1 MHz ripple (LSB) | `loop` | 0.7362 | 1.058 | 1.355 | 0.7763 | 1.097 | 0.6595 |
+| late VREF to full scale (us) | `startup_vref` | 5.576 | 5.102 | 7.746 | 6.114 | 7.515 | 5.721 |
+| OTA bias start (us) | `startup_vref` | 1.476 | 1.357 | 1.686 | 1.033 | 1.736 | 1.532 |
+| 10 us ramp peak / final | `powercycle` | 1 | 1 | 1 | 1 | 1 | 1 |
+| brown-out peak / final | `powercycle` | 1 | 1 | 1 | 1 | 1 | 1 |
+| IBC late: peak / final | `bias_order` | 1 | 1 | 1 | 1 | 1 | 1 |
+| IBC slow: peak / final | `bias_order` | 1.014 | 1.013 | 1.024 | 1.014 | 1.022 | 1.013 |
+| ripple_1mhz (LSB) | `ripple` | 0.4615 | 0.4692 | 0.5364 | 0.4306 | 0.4756 | 0.3902 |
+| VBC under 200 mV p-p (mV p-p) | `ripple` | 8.178 | 7.933 | 5.412 | 8.073 | 4.909 | 6.436 |
+| standby, CLK stopped (uA) | `powerdown` | 0.0952 | 0.3307 | 0.1799 | 0.1793 | 0.1138 | 0.1161 |
+| standby, CLK running (uA) | `powerdown` | 13.77 | 14.36 | 13.99 | 14 | 15.37 | 15.37 |
+| wake-up (us) | `powerdown` | 4.31 | 5.122 | 6.496 | 5.181 | 5.928 | 4.605 |
+| code written in PD at wake (LSB) | `powerdown` | 0.004459 | 0.01093 | 0.1469 | 0.01684 | 0.0729 | 0.005211 |
+| output compliance (V) | `compliance` | 0.4592 | 0.6008 | 0.5198 | 0.55 | 0.4923 | 0.506 |
+| full-scale drift (ppm/K) | `compliance` | -526.9 | -537.2 | -526.2 | -526.9 | -528.1 | -528.5 |
+| code error (LSB) | `function` | 0.003197 | 0.01239 | 0.00365 | 0.004206 | 0.003275 | 0.003363 |
+| driver delay from CLK (ns) | `function` | 2.24 | 1.496 | 2.223 | 2.211 | 1.461 | 1.457 |
+
+
+Every project row holds at the crossings but `ripple_1mhz_margin` at (c), 0.536 LSB against 0.5 (it misses at
+ss_n40C_1v62 in CI too, and stands in `signoff/pending`); the specification's ripple row, 1 LSB, is met with
+0.46 LSB to spare. The closest to their limits are the gain margin at (f), 11.07 dB against 10, which the
+seven MIMs raised from 10.60 dB (and the phase margin there from 57.1 to 66.8 deg, `doc/failures.md`), and the
+late-VREF start at (c), 7.75 us against 8. The bias feeds keep at least 71.7 mV above V_dsat at 1.52 V at
+(a), (b) and (f). `unit_mc` (five seeds a crossing) gives sigma/mean of full scale from 0.36 % to 0.43 %.
