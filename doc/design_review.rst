@@ -3,11 +3,15 @@ Design review record
 
 The plan was reviewed three times: once before design work (R1 to R7); once after the first cut had been
 read, re-run with its inner nodes saved and run at the crossings of the specification's ranges (R8 to R13),
-with the revised plan read again (Q1 to Q5); and once after every row had a figure (R14 to R19), with
-Revision 3 of the plan read again (Q6 to Q10). Each finding is listed with its severity, the fix or the
+with the revised plan read again (Q1 to Q5); once after every row had a figure (R14 to R19), with
+Revision 3 of the plan read again (Q6 to Q10); and once after three leaves were drawn and power-down built
+(R20 to R22), with Revision 4 read again (Q11 to Q15). Each finding is listed with its severity, the fix or the
 reason for none, the test or run that covers it, and its result now.
 
-Unless a row says otherwise, results come from the sign-off run of commit 082c3e4
+Rows R20 to R22 and Q11 to Q15 give results with all six leaves extracted, from scratch runs, ``make
+crossings`` and ``make ripple_sweep`` on the circuits of commit 10f45d6, as each row says, and from the
+sign-off run of commit db85f7e inside ``.ci/run``. Unless a row says otherwise, the earlier rows' results
+come from the sign-off run of commit 082c3e4
 (``signoff run signoff/idac8.toml`` inside ``.ci/run``), which runs every bench at tt_27C_1v80,
 ss_n40C_1v62 and ff_125C_1v98 with the three drawn leaves (the core with its units, cascodes and switch
 pairs, the switch driver and the bias block) extracted and the reference as schematics. Crossing figures
@@ -308,6 +312,89 @@ that a row depends on, *low* costs time or clarity only.
        planted fault ``fault_circuit_model`` (the IBN mirror's degeneration resistor a tenth short, in the
        undrawn reference, since the replica it used to shorten is now drawn and its LVS would see it) reads
        6.8 to 7.5 % and is caught.
+   * - R20
+     - medium
+     - Supply rejection was judged at 1 and 10 MHz only; between them it rises smoothly past 1 LSB near
+       3 MHz, which the datasheet did not show.
+     - A supply-rejection curve by .ac in the datasheet with the transient rows marked on it; transient
+       points from 0.3 to 20 MHz as a recorded make target.
+     - ``psr`` (.ac from VDDA to the full-scale load current, clock held, 10 kHz to 100 MHz) at every corner
+       in CI, its curve the datasheet's plot with ``ripple`` and ``ripple10`` marked; ``make ripple_sweep``
+       (``doc/ripple_sweep.md``), outside CI.
+     - met: .ac at 1 MHz within 4 to 10 % of ``ripple`` at the three corners and within 4 % of ``ripple10`` at 10 MHz
+       at tt (``doc/ripple_sweep.md``, all six leaves extracted, commit 10f45d6); the response rises smoothly,
+       0.31 LSB at 0.3 MHz to 2.85 LSB at 20 MHz at tt, past 1 LSB between 3 and 5 MHz.
+   * - R21
+     - low
+     - Full scale drifts about -527 ppm/K at tt (res_high_po's temperature coefficient), and the datasheet
+       gave I_FS at three corners only.
+     - Drift in ppm/K at each process corner from a temperature sweep of a static bench, with its cause, in
+       the datasheet.
+     - ``compliance`` adds a DC sweep of the temperature from -40 to 125 C at each corner's process and
+       supply (``fs_drift_ppm_k``, ``fs_cold_ua``, ``fs_hot_ua``), in CI; the datasheet's section "Full
+       scale over temperature" and its plot.
+     - stated: -527 to -537 ppm/K over the six crossings and the CI corners (``compliance``), nearly all R_REF's tc1
+       (+514 ppm/K in the kit's model).
+   * - R22
+     - low
+     - Standby with the clock running (about 15 uA) and what a code written during PD does were not stated.
+     - Both stated in the datasheet from the bench.
+     - ``powerdown`` runs the clock at 10 MHz for six periods inside power-down and writes 0x3C
+       (``i_standby_clocked_ua``); ``wakeup_code`` now judges the output after wake-up against 60/255 of
+       full scale before PD, so a code lost or ignored in power-down fails it; in CI at every corner.
+     - stated: 13.8 to 15.4 uA with the clock running against 0.10 to 0.33 uA stopped; the written code comes back
+       within 0.15 LSB of 60/255 of full scale at every corner and crossing.
+   * - Q11
+     - high
+     - Every res_high_po device has its own 68 ohm contact end; splitting R_REF into eight segments for a
+       shared centroid would add about 1.9 % and take full scale under ``fs_current_tt``'s floor.
+     - RSR, RSN (two segments each), RSC and RSS (four each) are equal res_high_po_5p73 segments of one
+       length, 54.1 um, on the sheet and in the layout alike, re-centred at tt; R_REF stays one serpentine
+       beside the matched row.
+     - ``function`` at tt (row ``fs_current_tt``) with ``vi_ref`` extracted; ``signoff/vi_ref.toml`` (DRC,
+       LVS, extraction, row ``ibn_mirror_ratio``, a planted layout fault); ``unit_mc`` row
+       ``reference_fs_mismatch``.
+     - met: full scale 509.76 uA at tt with vi_ref extracted (509.74 uA on its sheet); IBN/I_REF within 0.002 % of
+       the sheet's at the three corners; sigma/mean of full scale 0.36 to 0.43 % at the crossings (five
+       seeds).
+   * - Q12
+     - high
+     - Four of the five planted faults patched ``vi_ref.sch`` or ``ota_bias.sch`` only; with those leaves
+       extracted the patched sheet would no longer reach a simulated netlist.
+     - Each slip remade in both views: one patch edits the sheet and the layout script together and is
+       built with ``make netlists layout``, so the match still passes and the slip reaches the extraction.
+     - The four faults in ``signoff/idac8.toml`` (``fault_circuit``, ``fault_reference_mim``,
+       ``fault_circuit_model``, ``fault_powerdown``), checked with ``git apply --check`` and run in CI.
+     - met: each of the four is caught with the leaves extracted (phase margin 29.4 deg, IBN ripple 41.4 LSB, model
+       against transistors 7.1 %, standby 114 uA, scratch runs at tt; the CI run reruns each at every corner).
+   * - Q13
+     - medium
+     - The macro's VSSA offset between the bias replica and the array is unseen by a C-only extraction.
+     - The top cell's script computes it from the straps.
+     - Not built yet: the top cell is the next step of the plan.
+     - open: no top cell.
+   * - Q14
+     - medium
+     - Cascoding the bias's PMOS feeds for VBC's ripple leaves them out of saturation at the 1.52 V trough.
+     - No cascode; the feeds' gate line and VBC as the plan has them, tried in turn, and the VBN filter.
+     - ``ripple`` (``vbc_pp_mv``, project row ``ripple_1mhz_margin``, at most 0.5 LSB) at every corner in
+       CI; ``vref`` prints the feeds' margins at 1.52 V; ``powercycle``, ``startup``, ``bias_order`` peaks;
+       ``make crossings``.
+     - partly met: ripple_1mhz 0.437 and 0.534 LSB at tt and ss with every leaf drawn (0.372 and 0.464 LSB with the
+       reference on its sheets); ``ripple_1mhz_margin`` missed at ss and at (c), and VBC 5.4 to 8.2 mV p-p
+       against 1 mV, both in ``signoff/pending`` with three attempts each; feeds at least 71.7 mV above V_dsat
+       at (a), (b) and (f); start-up peaks at most 1.025.
+   * - Q15
+     - medium
+     - The first CI budget could not hold with six leaves extracted, a supply-rejection sweep and the macro.
+     - Every configuration's sign-off side by side; the XSPICE time-step override only where a bench's
+       figures move by under a tenth of their margin; the 0.3 to 20 MHz sweep outside CI.
+     - ``make signoff`` (seven configurations at once); the README's run-time table and its table of the
+       override.
+     - not met: 3709 s of ``make test`` and well over 200 CPU-min, against 1900 s and 200 CPU-min: with the reference
+       drawn its leaves hold 566 devices in the simulated netlists against about 190 on the sheets (every
+       finger, the 900 um header as 90), and the model's block runs and ``unit_mc`` took about three times as
+       long; the override saves about a fifth of the staircase, ``startup`` and ``supply``.
 
 Departures from the plan
 ------------------------
@@ -324,8 +411,10 @@ Departures from the plan
   reference's timing.
 - The reference's supply header for power-down (900 um PMOS in series with every degeneration resistor) was
   not in the plan: without it the lvt mirrors' leakage alone missed the standby row at ff.
-- The driver, the bias and the core are drawn; the reference and the top level are not, so the floor plan's
-  tracks, the 0.48 um GP/GN jog of cells 0 to 3 and the clock lead (1.75 fF, an estimate) are not drawn.
+- Every leaf is drawn; the top level is not, so the floor plan's tracks, the 0.48 um GP/GN jog of cells 0
+  to 3 and the clock lead (1.75 fF, an estimate) are not drawn.
+- The gate line's MIM bank grew from five units to seven, not in the plan: with the OTA extracted the phase
+  margin at crossing (f) fell to 57 deg (``doc/failures.md``).
 - The array's own sign-off (``signoff/cs_array.toml``) judges the drawn core alone with a 50-seed unit sigma
   row and the capacitance budgets; a swap of two units in the placement table is caught by the layout
   script's own centroid check, not by LVS, because the script draws each unit's via from the same table.

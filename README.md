@@ -18,7 +18,7 @@ sigma/I <= 1/(2C*sqrt(2^N)) with C = inverse-normal((1+Y)/2), which is 1.21 % fo
 We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ```
- VREF, PD --[refgen: ota_bias + ota_fc + vi_ref]-- IBN 20 uA, IBC 10 uA, IBS 10 uA
+ VREF, PD --[refgen: ota_bias + ota_fc + vi_ref, drawn]-- IBN 20 uA, IBC 10 uA, IBS 10 uA
                                         |
                    PD --[bias_casc, drawn]-- VBN (filtered, held until VBC is up), VBC (tracks the unit V_ov), VSWL (cell node - 0.3 V)
                                         |
@@ -33,20 +33,21 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit 082c3e4, run with
-an empty HOME (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which the
-three drawn leaves, the core `cs_array` (units, cascodes and switch pairs), the switch driver `sw_drv` (all
-19 instances) and the bias block `bias_casc`, are simulated from their extractions (capacitance only) and the
-reference from its schematics. The run ended SIGNOFF PASS, with its five planted faults caught;
-`benches/check_extracted.py` found the extracted core in 203 of 203 runs, the extracted driver in 26 of 26
-and the extracted bias in 206 of 206. The leaves' own configurations ended SIGNOFF PASS (`sw_drv`,
-`bias_casc`) and SIGNOFF OPEN (`cs_array`, on its three capacitance budgets). The model rows are the error
-model fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have
-no analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit db85f7e, run with
+an empty HOME (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which all
+six drawn leaves, the core `cs_array` (units, cascodes and switch pairs), the switch driver `sw_drv` (all 19
+instances), the bias block `bias_casc`, the reference core `vi_ref`, the OTA `ota_fc` and its bias
+`ota_bias`, are simulated from their extractions (capacitance only). The run ended SIGNOFF FAIL, on inl_yield and dnl_yield, which the model could not measure in 4 of 9 samples (now in `signoff/pending`), with ripple_1mhz_margin open at ss and its five planted faults caught;
+`benches/check_extracted.py` found every drawn leaf extracted in every run that simulated it.
+The leaves' own configurations ended SIGNOFF PASS (`sw_drv`, `bias_casc`, `vi_ref`, `ota_bias`) and SIGNOFF
+OPEN (`cs_array` on its three capacitance budgets, `ota_fc` on its offset at ff). The model rows are the error
+model fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have no
+analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
 configuration is of kind models (`signoff/pending`, row `extracted_label`). The limits are the
 specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `brownout_peak`,
-`bias_order_*`, `output_compliance`, `ripple_1mhz_ff_1v62`, `standby_current`, `powerdown_off`, `wakeup*`,
-`driver_*` and `replica_vds_margin` are the project's own.
+`bias_order_*`, `output_compliance`, `ripple_1mhz_ff_1v62`, `ripple_1mhz_margin`, `standby_current`,
+`powerdown_off`, `wakeup*`, `driver_*`, `replica_vds_margin`, `ibn_mirror_ratio`, `ota_systematic_offset` and
+`ota_bias_supply_span` are the project's own.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | from |
 |---|---|---|---|---|---|
@@ -58,25 +59,26 @@ specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `
 | supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.18 LSB | 0.21 LSB | 0.07 LSB | extracted leaves |
 | ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.51 LSB | 0.63 LSB | 0.45 LSB | extracted leaves |
 | ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.48 LSB | extracted leaves |
+| ripple_1mhz_margin: ripple_1mhz held at half its limit | <= 0.5 LSB | | | | extracted leaves |
 | settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.8 ns | 14.6 ns | 13.5 ns | extracted leaves |
 | power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.24 mW | | | extracted leaves |
-| ota_phase_margin: reference loop | >= 60 deg | 74.9 deg | 81.5 deg | 69.7 deg | schematic, bias extracted |
-| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.3 dB | 18.0 dB | schematic, bias extracted |
+| ota_phase_margin: reference loop | >= 60 deg | 74.9 deg | 81.5 deg | 69.7 deg | extracted reference and bias |
+| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.3 dB | 18.0 dB | extracted reference and bias |
 | startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.2 us | 7.1 us | 5.8 us | extracted leaves |
 | startup_peak: highest full scale in that start, over final | <= 1.05 | 1.0001 | 1.0000 | 1.0001 | extracted leaves |
-| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.000 | 1.000 | 1.0003 | extracted core and bias |
-| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted core and bias |
+| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.000 | 1.000 | 1.0003 | extracted reference, bias and core |
+| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted reference, bias and core |
 | bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1.000 | 1.000 | 1.000 | extracted core and bias |
 | bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.013 | 1.015 | 1.012 | extracted core and bias |
-| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.52 us | 1.73 us | 1.18 us | extracted core and bias |
-| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.56 us | 6.44 us | 4.31 us | extracted core and bias |
-| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted core and bias |
-| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | schematic |
-| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | schematic |
-| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0003 LSB | 0.017 LSB | extracted core and bias |
-| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.62 LSB | 0.89 LSB | 0.57 LSB | schematic, bias extracted |
-| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.27 % | 0.30 % | 0.30 % | extracted core and bias |
-| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.445 V | 0.892 V | extracted core and bias |
+| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.52 us | 1.73 us | 1.18 us | extracted reference, bias and core |
+| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.56 us | 6.44 us | 4.31 us | extracted reference, bias and core |
+| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted reference, bias and core |
+| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | extracted reference, bias and core |
+| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | extracted reference, bias and core |
+| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0003 LSB | 0.017 LSB | extracted reference, bias and core |
+| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.62 LSB | 0.89 LSB | 0.57 LSB | extracted reference and bias |
+| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.27 % | 0.30 % | 0.30 % | extracted reference, bias and core |
+| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.445 V | 0.892 V | extracted reference, bias and core |
 | standby_current: VDDA current with PD high, CLK stopped | <= 2 uA | 0.11 uA | 0.09 uA | 0.33 uA | extracted leaves |
 | powerdown_off: output within 1 LSB of zero after PD rises | <= 1 us | 0.11 us | 0.13 us | 0.23 us | extracted leaves |
 | wakeup: full scale within 1 LSB after PD falls | <= 10 us | 5.3 us | 5.6 us | 5.3 us | extracted leaves |
@@ -557,11 +559,36 @@ the same 2.65 us, and the deck saves two currents only, so neither co-simulation
 cutting. Lifting the 1 ns step cap to 2 ns removed a quarter of the time points but only 9 % of the time,
 since the clock edges set the step.
 
+### Time-step override
+
+Any XSPICE device (the co-simulated decoder and its bridges) makes ngspice take every time step at
+trtol = 1; `set xtrtol=7` in a deck's control block overrides it. A bench uses the override only where its
+row figures moved by less than a tenth of their margin at all three corners. The runs without it are the CI
+run of 082c3e4, whose circuits are those of commit db7c0ab; the runs with it are scratch copies of the four
+decks with the one line added, run on db7c0ab (`signoff sim`, one corner each).
+
+| bench | row figure | without, tt / ss / ff | with, tt / ss / ff | a tenth of the margin | override |
+|---|---|---|---|---|---|
+| staircase | inl_sys (LSB) | 0.001955 / 0.002732 / 0.001517 | 0.0019552 / 0.0027323 / 0.0015178 | 0.025 | yes |
+| staircase | dnl_sys (LSB) | 0.002063 / 0.002833 / 0.001439 | 0.0020624 / 0.0028331 / 0.0014389 | 0.025 | |
+| startup | startup (us) | 6.176 / 7.101 / 5.814 | 6.1766 / 7.1013 / 5.8145 | 0.29 | yes |
+| startup | startup_peak | 1.000 / 1.000 / 1.000 | 1.0000 / 1.0000 / 1.0001 | 0.005 | |
+| supply | supply_shift (LSB) | 0.1840 / 0.2108 / 0.07100 | 0.18404 / 0.21075 / 0.070999 | 0.079 | yes |
+| settle | settling (ns) | 13.81 / 14.62 / 13.52 | 13.754 / 14.650 / 13.425 | 1.04 | no |
+
+`settle` is left without it: its row moved by 0.1 ns at most, but the switching-glitch areas that the
+datasheet gives from the same run moved by up to 3.5 pV s (0x7F to 0x80, net: 1.20 / 2.14 / -0.38 pV s
+against 2.40 / 5.67 / -0.37 pV s), and the glitch has no margin to judge them by. At tt the staircase ran
+in 23.6 min with the override against 30.0 min without, both at once on the same machine; `function` at tt
+took 97 s against 131 s and moved no row figure by more than 2e-5 of its margin, but was measured at one
+corner only and is left without it.
+
 ## Documents
 
 - `doc/design_review.rst`: the design review findings, their severity, fix and the run that covers each.
 - `doc/datasheet.md`: the datasheet, generated by `make datasheet` from the last sign-off run, with its plots
   `doc/ds_*.png`.
 - `doc/crossings.md`: the crossings of the specification's ranges and the slow supply ramps.
+- `doc/ripple_sweep.md`: transient supply ripple from 0.3 to 20 MHz beside the .ac curve (`make ripple_sweep`).
 - `doc/failures.md`: design failures met, with cause and fix.
 - `signoff/pending`: every row, cell and fault of the specification not met or not built yet.

@@ -688,3 +688,20 @@ Figures with all six leaves extracted and the gate line's seven MIMs (whole circ
   in `signoff/pending` with its figure. Not tried: about 20 pF of MIM from IBN to VSSA, a pole at the
   replica's diode near 1 MHz (a third MIM row in the bias block), and moving IBN's track in vi_ref away
   from vcr.
+
+## CI cost with every leaf drawn
+
+- **`make test` missed its 1900 s and 200 CPU-min.** The CI run of db85f7e (3709 s of `make test`, well over 200 CPU-min of
+  simulation) against 1615 to 1742 s and 176 to 190 CPU-min with three leaves drawn. The reference's three
+  extractions hold 350, 125 and 91 device instances (vi_ref, ota_fc, ota_bias: every finger a device, the
+  900 um power-down header as 90) against about 190 on their sheets, and the benches that are mostly
+  reference slowed most: the model's block runs (DC sweeps) about 5700 s against 2219 s, `unit_mc`'s 150 runs
+  2383 s against 751 s. The time-step override on `staircase`, `startup` and `supply` saves about a
+  fifth of each. Not yet done: fewer, wider fingers where LVS merges them anyway (the header, the unit rows)
+  and the model's block runs as transient ramps, as `vref` and `compliance` already are.
+- **The model's array block run stops in 4 of 9 samples.** With the reference extracted, the DC sweep that
+  steers one cell at a time (reltol 1e-6) fell back to a transient operating point at two points of
+  `model_array_0.sp` in samples tt 3, ss 1, ss 3 (and `model_array_1.sp` in ss 2), and the deck's own check
+  (the two outputs' sum moved by more than 1e-4) stopped it: inl_yield and dnl_yield have no value there and
+  stand in `signoff/pending`. Tried: itl2 = 1000 on the failing deck, which had not finished after 500 s.
+  Next: the sweep as a transient of steered codes, as `unit_mc` already reads code 255.
