@@ -51,49 +51,49 @@ specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | from |
 |---|---|---|---|---|---|
-| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.50 % | 0.63 % | 0.40 % | extracted leaves |
-| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.0020 LSB | 0.0027 LSB | 0.0015 LSB | extracted leaves |
-| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0028 LSB | 0.0014 LSB | extracted leaves |
-| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | 100 % | 100 % | 100 % | model |
-| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.18 LSB | 0.21 LSB | 0.07 LSB | extracted leaves |
-| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.51 LSB | 0.63 LSB | 0.45 LSB | extracted leaves |
-| ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.48 LSB | extracted leaves |
-| ripple_1mhz_margin: ripple_1mhz held at half its limit | <= 0.5 LSB | | | | extracted leaves |
+| unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.47 % | 0.58 % | 0.37 % | extracted leaves |
+| inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.002 LSB | 0.0028 LSB | 0.0016 LSB | extracted leaves |
+| dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0029 LSB | 0.0014 LSB | extracted leaves |
+| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | | | | model |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | | | | model |
+| supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.2 LSB | 0.24 LSB | 0.013 LSB | extracted leaves |
+| ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.44 LSB | 0.53 LSB | 0.42 LSB | extracted leaves |
+| ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.47 LSB | extracted leaves |
+| ripple_1mhz_margin: ripple_1mhz held at half its limit | <= 0.5 LSB | 0.44 LSB | 0.53 LSB | 0.42 LSB | extracted leaves |
 | settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.8 ns | 14.6 ns | 13.5 ns | extracted leaves |
 | power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.24 mW | | | extracted leaves |
-| ota_phase_margin: reference loop | >= 60 deg | 74.9 deg | 81.5 deg | 69.7 deg | extracted reference and bias |
-| reference_gain_margin: reference loop | >= 10 dB | 15.8 dB | 18.3 dB | 18.0 dB | extracted reference and bias |
-| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 6.2 us | 7.1 us | 5.8 us | extracted leaves |
-| startup_peak: highest full scale in that start, over final | <= 1.05 | 1.0001 | 1.0000 | 1.0001 | extracted leaves |
-| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1.000 | 1.000 | 1.0003 | extracted reference, bias and core |
-| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1.0002 | 1.0004 | 1.0000 | extracted reference, bias and core |
-| bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1.000 | 1.000 | 1.000 | extracted core and bias |
-| bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.013 | 1.015 | 1.012 | extracted core and bias |
-| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.52 us | 1.73 us | 1.18 us | extracted reference, bias and core |
-| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 5.56 us | 6.44 us | 4.31 us | extracted reference, bias and core |
-| reference_startup_idle: injector current once started | <= 100 nA | 0.03 nA | 0.000004 nA | 22.9 nA | extracted reference, bias and core |
-| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | extracted reference, bias and core |
-| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 72 mV | 60 mV | 71 mV | extracted reference, bias and core |
-| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 0.00005 LSB | 0.0003 LSB | 0.017 LSB | extracted reference, bias and core |
-| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.62 LSB | 0.89 LSB | 0.57 LSB | extracted reference and bias |
-| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.27 % | 0.30 % | 0.30 % | extracted reference, bias and core |
-| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.497 V | 0.445 V | 0.892 V | extracted reference, bias and core |
-| standby_current: VDDA current with PD high, CLK stopped | <= 2 uA | 0.11 uA | 0.09 uA | 0.33 uA | extracted leaves |
-| powerdown_off: output within 1 LSB of zero after PD rises | <= 1 us | 0.11 us | 0.13 us | 0.23 us | extracted leaves |
-| wakeup: full scale within 1 LSB after PD falls | <= 10 us | 5.3 us | 5.6 us | 5.3 us | extracted leaves |
-| wakeup_peak: highest full scale after PD falls, over final | <= 1.05 | 1.0000 | 1.0000 | 1.0000 | extracted leaves |
-| wakeup_code: full scale after wake-up against before PD | <= 1 LSB | 0.012 LSB | 0.079 LSB | 0.004 LSB | extracted leaves |
-| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.069 % | 0.13 % | 0.24 % | model |
-| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 509.74 uA | | | extracted leaves |
-| function: code error over twelve codes | <= 0.5 LSB | 0.004 LSB | 0.004 LSB | 0.008 LSB | extracted leaves |
+| ota_phase_margin: reference loop | >= 60 deg | 78.8 deg | 84.8 deg | 76.3 deg | extracted reference and bias |
+| reference_gain_margin: reference loop | >= 10 dB | 13.4 dB | 14.9 dB | 18.1 dB | extracted reference and bias |
+| startup: 1 us supply ramp to full scale within 1 LSB | <= 10 us | 7.10 us | 8.12 us | 6.65 us | extracted leaves |
+| startup_peak: highest full scale in that start, over final | <= 1.05 | 1 | 1 | 1 | extracted leaves |
+| powerup_peak: 10 us ramp, clock held | <= 1.05 | 1 | 1 | 1 | extracted reference, bias and core |
+| brownout_peak: 10 us at 0 V and back, clock held | <= 1.05 | 1 | 1 | 1 | extracted reference, bias and core |
+| bias_order_late_peak: IBC and IBS 5 us after IBN | <= 1.05 | 1 | 1 | 1 | extracted core and bias |
+| bias_order_slow_peak: IBC and IBS over 40 us | <= 1.05 | 1.02 | 1.02 | 1.01 | extracted core and bias |
+| reference_bias_start: OTA bias after a 1 us ramp, VREF at 0 V | <= 8 us | 1.65 us | 1.78 us | 1.43 us | extracted reference, bias and core |
+| reference_late_start: full scale after VREF arrives 20 us late | <= 8 us | 6.66 us | 7.59 us | 5.20 us | extracted reference, bias and core |
+| reference_startup_idle: injector current once started | <= 100 nA | 0.035 nA | 0.42 nA | 22.8 nA | extracted reference, bias and core |
+| reference_headroom: reference devices at VDDA 1.52 V | >= 50 mV | 0.074 V | 0.072 V | 0.06 V | extracted reference, bias and core |
+| reference_ota_output: OTA output inside its stack at 1.52 V | >= 50 mV | 0.081 V | 0.072 V | 0.06 V | extracted reference, bias and core |
+| reference_vref_zero: full scale at VREF = 0 V | <= 1 LSB | 2.4e-05 LSB | 0.00025 LSB | 0.016 LSB | extracted reference, bias and core |
+| reference_supply_ripple: IBN's share of 1 MHz ripple (.ac) | <= 2 LSB | 0.89 LSB | 1.18 LSB | 0.91 LSB | extracted reference and bias |
+| reference_fs_mismatch: sigma/mean of full scale, 50 seeds | <= 0.5 % | 0.0035 | 0.0038 | 0.0038 | extracted reference, bias and core |
+| output_compliance: lowest IOUTP within 0.5 LSB | <= 0.95 V | 0.5 V | 0.44 V | 0.89 V | extracted reference, bias and core |
+| standby_current: VDDA current with PD high, CLK stopped | <= 2 uA | 0.11 uA | 0.097 uA | 0.36 uA | extracted leaves |
+| powerdown_off: output within 1 LSB of zero after PD rises | <= 1 us | 0.12 us | 0.13 us | 0.23 us | extracted leaves |
+| wakeup: full scale within 1 LSB after PD falls | <= 10 us | 5.28 us | 5.73 us | 5.19 us | extracted leaves |
+| wakeup_peak: highest full scale after PD falls, over final | <= 1.05 | 1 | 1 | 1 | extracted leaves |
+| wakeup_code: full scale after wake-up against before PD | <= 1 LSB | 0.023 LSB | 0.13 LSB | 0.0092 LSB | extracted leaves |
+| model_fs_agreement: model against transistors, no mismatch | <= 2 % | 0.06 % | 0.12 % | 0.29 % | model |
+| fs_current_tt: full-scale current | 504.9 to 515.1 uA | 509.8 uA | | | extracted leaves |
+| function: code error over twelve codes | <= 0.5 LSB | 0.0032 LSB | 0.003 LSB | 0.0082 LSB | extracted leaves |
 | logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | | | RTL in Icarus |
 | flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | | | routed decoder |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | 100 % | 99.98 to 100 % | 100 % | model |
-| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.49 LSB | 1.85 LSB | 1.21 LSB | extracted leaves |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | | | | model |
+| ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.44 LSB | 1.81 LSB | 1.23 LSB | extracted leaves |
 | driver_delay (`signoff/sw_drv.toml`): CLK falling to the switch gates' crossing | <= 2 ns | 1.07 ns | 1.59 ns | 0.91 ns | extracted driver alone |
-| driver_standby (`signoff/sw_drv.toml`): one driver, clock held | <= 26 nA | 0.04 nA | 0.03 nA | 1.77 nA | extracted driver alone |
-| replica_vds_margin (`signoff/bias_casc.toml`): replica drain above V_dsat | >= 50 mV | 283 mV | 323 mV | 228 mV | extracted bias alone |
+| driver_standby (`signoff/sw_drv.toml`): one driver, clock held | <= 26 nA | 0.04 nA | 0.031 nA | 1.77 nA | extracted driver alone |
+| replica_vds_margin (`signoff/bias_casc.toml`): replica drain above V_dsat | >= 50 mV | 282.6 mV | 323.1 mV | 228.4 mV | extracted bias alone |
 | unit_sigma (`signoff/cs_array.toml`): array alone, 50 seeds | <= 1.2 % | 0.63 % | 0.82 % | 0.48 % | extracted core alone |
 
 The standby row judges what ngspice simulates: the analog leaves, the 19 drivers and the kit's code, clock
