@@ -1012,7 +1012,7 @@ def write_datasheet(run, out, plots_dir, config_name):
               "and the stretch row `ripple_10mhz` are in the table above.", ""]
     lines += image("ripple", "full scale under 1 MHz ripple")
     lines += ["Over frequency, the `psr` bench gives the response of the full-scale load current to VDDA by "
-              ".ac from 10 kHz to 100 MHz (reference, extracted bias and core at code 0xFF with the clock held, "
+              ".ac from 10 kHz to 100 MHz (extracted reference, bias and core at code 0xFF with the clock held, "
               "the loads as in the other benches), in the corner's LSB for 100 mV of ripple amplitude. It leaves "
               "out the clock feedthrough and any non-linearity, which the transient rows include; the dots are "
               "those rows from the same run. The response rises smoothly with frequency: below about 1 MHz it is "
@@ -1043,7 +1043,7 @@ def write_datasheet(run, out, plots_dir, config_name):
     section_powerdown(run, lines)
 
     lines += ["## Reference input", "",
-              "Full scale against VREF from the `vref` bench (reference, extracted bias and core, a 60 ms ramp of VREF "
+              "Full scale against VREF from the `vref` bench (extracted reference, bias and core, a 60 ms ramp of VREF "
               "from 0 to 0.6 V), and the full scale before a late VREF arrives from `startup_vref`. While VREF is "
               "low a detector in the OTA holds the reference's gate line at VDDA and shunts IBN, so the DAC "
               "sinks no full scale without a reference.", ""]
@@ -1052,7 +1052,7 @@ def write_datasheet(run, out, plots_dir, config_name):
 
     lines += ["## Output compliance", "",
               "Lowest IOUTP level at which full scale stays within 0.5 LSB of its value at VDDA - 0.51 V, from a 20 "
-              "ms ramp of IOUTP with the core held at full scale (bench `compliance`, reference, extracted bias and "
+              "ms ramp of IOUTP with the core held at full scale (bench `compliance`, extracted reference, bias and "
               "core; row `output_compliance`).", ""]
     compliance = {corner: run.post_figures("compliance", corner) for corner in run.corner_names()}
     if any(compliance.values()):
@@ -1068,7 +1068,7 @@ def write_datasheet(run, out, plots_dir, config_name):
 
     lines += ["## Full scale over temperature", "",
               "Full scale from a DC sweep of the temperature from -40 to 125 C in 33 K steps at each corner's "
-              "process and supply, in the same static deck as the compliance ramp (reference, extracted bias "
+              "process and supply, in the same static deck as the compliance ramp (extracted reference, bias "
               "and core at full scale, IOUTP 0.5 V below VDDA). Full scale is VREF/R_REF times ratios of like "
               "resistors and like devices, so its drift is nearly all R_REF's: the kit's res_high_po has a "
               "first-order temperature coefficient of about +514 ppm/K, and full scale falls by about as much "

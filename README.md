@@ -1,8 +1,8 @@
 # idac8
 
 idac8 is an 8-bit current-steering DAC on SKY130 (sky130A) that sets the excitation current of a resistive
-sensor bridge: 255 steps of 2 uA, 510 uA full scale, updated at 10 MS/s, on one 1.62 to 1.98 V supply over
--40 to 125 C. The four code MSBs drive 15 thermometer cells of 16 units and the four LSBs drive binary cells
+sensor bridge: 255 steps of 2 uA, 510 uA full scale at the typical corner, updated at 10 MS/s, on one 1.62 to
+1.98 V supply over -40 to 125 C. The four code MSBs drive 15 thermometer cells of 16 units and the four LSBs drive binary cells
 of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit cell against the
 binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate line of a
 source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po resistor to set
@@ -109,7 +109,9 @@ the full scale after the wake-up within 0.08 LSB of the one before.
 
 The reference's OTA drives the gate line of a degenerated lvt PMOS reference (eight units of W/L 80/2 um,
 each over 6.25 kohm of res_high_po) and of its IBN, IBC and IBS mirrors, so no diode or follower sits in the
-reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale at VREF = 0 V is zero to within
+reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale is untrimmed and follows VREF over res_high_po, so it moves with
+that resistor's process corner and temperature: `startup` settles at 461.5 uA at ss_n40C_1v62 and 561.4 uA at
+ff_125C_1v98 in the sign-off run above. Full scale at VREF = 0 V is zero to within
 0.017 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF stays
 within 1 % of its value at 0.5 V from VREF = 0.28, 0.36 and 0.36 V at tt, ss and ff up to 0.6 V, the
 ramp's end (`vref`, a 60 ms ramp of VREF). Over 50 mismatch seeds of `unit_mc` full scale moves with sigma
