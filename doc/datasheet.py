@@ -893,14 +893,19 @@ def section_model(run, lines):
              "supply_shift_lsb", "inl_sigma_mid_lsb", "dnl_sigma_carry_lsb", "inl_load_lsb", "ifs_sample_ua",
              "fs_error_sample_pct"]
     figures = {}
+    silent = []
     for corner in corners:
         for folder in run.run_dirs("model", corner):
+            found = {}
             for log in ("post.log", "command.log"):
                 path = os.path.join(folder, log)
                 if os.path.isfile(path):
-                    found = read_named_figures(path, names)
-                    for key, value in found.items():
+                    read = read_named_figures(path, names)
+                    found.update(read)
+                    for key, value in read.items():
                         figures.setdefault(corner, {}).setdefault(key, []).append(value)
+            if not found:
+                silent.append(os.path.basename(folder))
     if not figures:
         run.note_missing(f"{os.path.join(run.folder, 'spec', 'model')}: no model run")
         lines += ["The model bench has no run in this run folder, so the model's figures and its output noise "
@@ -918,11 +923,15 @@ def section_model(run, lines):
             cells.append(" / ".join(number(value) for value in values))
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
     lines += ["", "Several values in a cell are the corner's mismatch samples, in the order of their folders; a "
-              "figure taken without mismatch is given once. Figures whose name holds `noise` are the output noise "
+              "figure equal in every folder, as one taken without mismatch is, is given once. Figures whose name holds `noise` are the output noise "
               "estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors "
               "without mismatch. `ifs_sample_ua` is the transistors' full scale in one mismatch sample and "
               "`fs_error_sample_pct` the model against it: one draw moves the untrimmed full scale by a few "
               "percent, mostly through the reference's 1:1 IBN mirror, which the model leaves out.", ""]
+    if silent:
+        run.note_missing(f"model runs with no figure: {', '.join(silent)}")
+        lines += [f"These model runs printed none of the figures, so their cells hold fewer values: "
+                  f"{', '.join(f'`{name}`' for name in silent)} (each folder's `command.log` says why).", ""]
     if not any("noise" in key for key in keys):
         lines += ["The model's runs print no noise figure.", ""]
 

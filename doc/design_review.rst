@@ -395,6 +395,12 @@ that a row depends on, *low* costs time or clarity only.
        drawn its leaves hold 566 devices in the simulated netlists against about 190 on the sheets (every
        finger, the 900 um header as 90), and the model's block runs and ``unit_mc`` took about three times as
        long; the override saves about a fifth of the staircase, ``startup`` and ``supply``.
+   * - R23
+     - low
+     - Datasheet from commit 082c3e4's run; README gave 510 uA full scale at every corner.
+     - Datasheet regenerated; full scale stated as typical and untrimmed.
+     - ``make datasheet`` in ``.ci/run``.
+     - fixed: both from the CI run of aefb026.
 
 Departures from the plan
 ------------------------

@@ -178,6 +178,22 @@ def test_model_figures_of_each_sample_and_its_noise(tmp_path):
     assert (tmp_path / "doc" / "ds_model_mc.png").exists()
 
 
+def test_a_model_run_that_printed_no_figure_is_named(tmp_path):
+    folder = model_run(tmp_path)
+    shutil.copytree(case("model_stopped"), folder / "spec" / "model" / "tt_27C_1v80_sample_3")
+    code, text = generate(tmp_path, run=folder)
+    assert code == 0
+    assert "printed none of the figures" in text and "`tt_27C_1v80_sample_3`" in text
+    assert "`tt_27C_1v80_sample_1`" not in text and "`tt_27C_1v80_sample_2`" not in text
+    # the two samples that ran keep their values, in order
+    assert "| inl_yield_pct | 99.70 / 99.50 |" in text
+
+
+def test_every_model_run_with_figures_names_none(tmp_path):
+    code, text = generate(tmp_path, run=model_run(tmp_path))
+    assert code == 0 and "printed none of the figures" not in text
+
+
 def test_named_figures_skip_other_lines_and_fail_on_a_garbled_one():
     figures = datasheet.read_named_figures(case("model/tt_27C_1v80_sample_1/command.log"), ["inl_yield_pct"])
     assert figures == {"inl_yield_pct": 99.7, "noise_out_na_rms": 12.5}

@@ -2,16 +2,17 @@
 
 idac8 is an 8-bit current-steering DAC on SKY130 (sky130A) that sets the excitation current of a resistive
 sensor bridge: 255 steps of 2 uA, 510 uA full scale at the typical corner, updated at 10 MS/s, on one 1.62 to
-1.98 V supply over -40 to 125 C. The four code MSBs drive 15 thermometer cells of 16 units and the four LSBs drive binary cells
-of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit cell against the
-binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate line of a
-source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po resistor to set
-the reference current; the unit current follows the same poly, untrimmed. Every leaf is drawn: the core (the
-unit array, its cascodes and its 19 switch pairs) in common-centroid order, the switch driver, the bias block
-with its replica made of the array's own unit, the reference's PMOS core with its matched resistor row, and the
-OTA and its bias with their pairs interleaved; every whole-circuit bench simulates the six extractions. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale rises
-without overshoot. A power-down input PD turns the reference, the bias and the array off while the decoder
-and the drivers' latches keep the code, which comes back with the current when PD falls.
+1.98 V supply over -40 to 125 C. The four code MSBs drive 15 thermometer cells of 16 units and the four LSBs
+drive binary cells of 8, 4, 2 and 1 units, so the mid-scale carry switches no more than one 16-unit cell
+against the binary cells. A folded-cascode OTA, biased from its own self-starting reference, drives the gate
+line of a source-degenerated lvt PMOS reference and its mirrors, and so forces VREF across a res_high_po
+resistor to set the reference current; the unit current follows the same poly, untrimmed. Every leaf is drawn:
+the core (the unit array, its cascodes and its 19 switch pairs) in common-centroid order, the switch driver,
+the bias block with its replica made of the array's own unit, the reference's PMOS core with its matched
+resistor row, and the OTA and its bias with their pairs interleaved; every whole-circuit bench simulates the
+six extractions. At power-up the bias block holds VBN at VSSA until the cascode bias is up, so full scale
+rises without overshoot. A power-down input PD turns the reference, the bias and the array off while the
+decoder and the drivers' latches keep the code, which comes back with the current when PD falls.
 
 The unit source is sized by closed-form yield. The relative sigma of a unit must satisfy
 sigma/I <= 1/(2C*sqrt(2^N)) with C = inverse-normal((1+Y)/2), which is 1.21 % for 8 bits at 99 % yield.
@@ -33,32 +34,35 @@ We size for 0.7 % with the A_VT measured on the kit (see `cells/cs_array.sch`).
 
 ## Results
 
-Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit db85f7e, run with
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of commit aefb026, run with
 an empty HOME (`signoff run signoff/idac8.toml`, tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98), in which all
 six drawn leaves, the core `cs_array` (units, cascodes and switch pairs), the switch driver `sw_drv` (all 19
 instances), the bias block `bias_casc`, the reference core `vi_ref`, the OTA `ota_fc` and its bias
-`ota_bias`, are simulated from their extractions (capacitance only). The run ended SIGNOFF FAIL, on inl_yield and dnl_yield, which the model could not measure in 4 of 9 samples (now in `signoff/pending`), with ripple_1mhz_margin open at ss and its five planted faults caught;
-`benches/check_extracted.py` found every drawn leaf extracted in every run that simulated it.
+`ota_bias`, are simulated from their extractions (capacitance only). The run ended SIGNOFF OPEN on three
+rows of `signoff/pending`: inl_yield and dnl_yield, which the model could not measure in 4 of 9 samples,
+and ripple_1mhz_margin at ss. Its five planted faults were caught, and `benches/check_extracted.py` found
+every drawn leaf extracted in every run that simulated it.
 The leaves' own configurations ended SIGNOFF PASS (`sw_drv`, `bias_casc`, `vi_ref`, `ota_bias`) and SIGNOFF
 OPEN (`cs_array` on its three capacitance budgets, `ota_fc` on its offset at ff). The model rows are the error
 model fed block runs of the same corner; the logic and flow rows are the decoder's own benches, which have no
 analog corner. signoff's own table calls the transistor rows "met on the schematic" because the
 configuration is of kind models (`signoff/pending`, row `extracted_label`). The limits are the
 specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `brownout_peak`,
-`bias_order_*`, `output_compliance`, `ripple_1mhz_ff_1v62`, `ripple_1mhz_margin`, `standby_current`,
-`powerdown_off`, `wakeup*`, `driver_*`, `replica_vds_margin`, `ibn_mirror_ratio`, `ota_systematic_offset` and
-`ota_bias_supply_span` are the project's own.
+`bias_order_*`, `output_compliance`, `ripple_1mhz_ff_1v62`, `ripple_1mhz_ac`, `ripple_1mhz_margin`,
+`standby_current`, `powerdown_off`, `wakeup*`, `driver_*`, `replica_vds_margin`, `ibn_mirror_ratio`,
+`ota_systematic_offset` and `ota_bias_supply_span` are the project's own.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 | from |
 |---|---|---|---|---|---|
 | unit_sigma: unit current sigma, 50 seeds | <= 1.2 % | 0.47 % | 0.58 % | 0.37 % | extracted leaves |
 | inl_sys: systematic INL, 256-code staircase | <= 0.25 LSB | 0.002 LSB | 0.0028 LSB | 0.0016 LSB | extracted leaves |
 | dnl_sys: systematic DNL, same staircase | <= 0.25 LSB | 0.0021 LSB | 0.0029 LSB | 0.0014 LSB | extracted leaves |
-| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | | | | model |
-| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds | >= 99 % | | | | model |
+| inl_yield: INL <= 0.5 LSB at 99 % yield, 3 seeds (not measured: 4 runs stopped) | >= 99 % | 100 % in 2 of 3 | none of 3 ran | 100 % in 3 of 3 | model |
+| dnl_yield: DNL <= 0.5 LSB at 99 % yield, 3 seeds (not measured, as inl_yield) | >= 99 % | 100 % in 2 of 3 | none of 3 ran | 100 % in 3 of 3 | model |
 | supply_shift: full scale over VDDA 1.62 to 1.98 V | <= 1 LSB | 0.2 LSB | 0.24 LSB | 0.013 LSB | extracted leaves |
 | ripple_1mhz: 100 mV, 1 MHz on VDDA | <= 1 LSB | 0.44 LSB | 0.53 LSB | 0.42 LSB | extracted leaves |
 | ripple_1mhz_ff_1v62: the same at 1.62 V (crossing (b)) | <= 1 LSB | | | 0.47 LSB | extracted leaves |
+| ripple_1mhz_ac: the same by .ac, clock held at code 0xFF | <= 1 LSB | 0.41 LSB | 0.51 LSB | 0.39 LSB | extracted reference, bias and core |
 | ripple_1mhz_margin: ripple_1mhz held at half its limit | <= 0.5 LSB | 0.44 LSB | 0.53 LSB | 0.42 LSB | extracted leaves |
 | settling: mid-scale steps to 0.5 LSB | <= 25 ns | 13.8 ns | 14.6 ns | 13.5 ns | extracted leaves |
 | power: full scale, 10 MS/s, loads included | <= 2.2 mW | 1.24 mW | | | extracted leaves |
@@ -89,7 +93,7 @@ specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `
 | function: code error over twelve codes | <= 0.5 LSB | 0.0032 LSB | 0.003 LSB | 0.0082 LSB | extracted leaves |
 | logic_bench, logic_bench_vectors, logic_reset | 0 mismatches, >= 256 vectors, 0 unknown | 0, 1444, 0 | | | RTL in Icarus |
 | flow_route, flow_setup, flow_hold | 0 violations, slack >= 0 | 0; 6.44 ns at ss_n40C_1v60; 0.32 ns at ff_n40C_1v95 (20 ns clock, 5 % derate) | | | routed decoder |
-| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % | >= 99 % | | | | model |
+| inl_yield_025 (stretch): INL <= 0.25 LSB at 99 % (not measured, as inl_yield) | >= 99 % | 100 % in 2 of 3 | none of 3 ran | 100 % in 3 of 3 | model |
 | ripple_10mhz (stretch): 100 mV, 10 MHz on VDDA | <= 2 LSB | 1.44 LSB | 1.81 LSB | 1.23 LSB | extracted leaves |
 | driver_delay (`signoff/sw_drv.toml`): CLK falling to the switch gates' crossing | <= 2 ns | 1.07 ns | 1.59 ns | 0.91 ns | extracted driver alone |
 | driver_standby (`signoff/sw_drv.toml`): one driver, clock held | <= 26 nA | 0.04 nA | 0.031 nA | 1.77 nA | extracted driver alone |
@@ -99,32 +103,33 @@ specification's; the rows named `reference_*`, `startup_peak`, `powerup_peak`, `
 The standby row judges what ngspice simulates: the analog leaves, the 19 drivers and the kit's code, clock
 and PD buffers. The decoder is RTL in the co-simulation; the routed decoder adds 0.71 uA of leakage at ff,
 100 C, 1.95 V by the kit's Liberty (OpenSTA's power report, `make flow`; 0.0004 uA at the flow's fast corner,
-ff, -40 C): 0.33 uA at ff_125C_1v98 plus 0.71 uA at 100 C, about 1.04 uA for the whole part. In power-down
+ff, -40 C): 0.36 uA at ff_125C_1v98 plus 0.71 uA at 100 C, about 1.07 uA for the whole part. In power-down
 PD turns the OTA's bias and the OTA off, opens a PD switch in series with the start-up injector and holds the
 injector's timing node low, so the injector cannot fire until PD falls and then fires as at power-up; it pulls the reference's gate line to VDDA and opens a 900 um
 PMOS header in the reference's supply (about 1 mV at 75 uA), which stops the lvt mirrors' leakage; and it
 takes VBN and VBC to VSSA. The decoder, the code buffers and the drivers' latches stay on VDDA, so the code
-comes back with the current: `powerdown` loads 0xFF, stops the clock, raises PD from 9 to 21 us and reads
-the full scale after the wake-up within 0.08 LSB of the one before.
+comes back with the current: `powerdown` loads 0xFF, stops the clock, raises PD from 9 to 21 us, writes
+0x3C with the clock running in PD, and reads the output after the wake-up within 0.13 LSB of 60/255 of the
+full scale before PD.
 
 The reference's OTA drives the gate line of a degenerated lvt PMOS reference (eight units of W/L 80/2 um,
 each over 6.25 kohm of res_high_po) and of its IBN, IBC and IBS mirrors, so no diode or follower sits in the
-reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale is untrimmed and follows VREF over res_high_po, so it moves with
-that resistor's process corner and temperature: `startup` settles at 461.5 uA at ss_n40C_1v62 and 561.4 uA at
-ff_125C_1v98 in the sign-off run above. Full scale at VREF = 0 V is zero to within
-0.017 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF stays
-within 1 % of its value at 0.5 V from VREF = 0.28, 0.36 and 0.36 V at tt, ss and ff up to 0.6 V, the
+reference branch. IBN/I_REF is the ratio of two equal resistors. Full scale is untrimmed and follows VREF
+over res_high_po, so it moves with that resistor's process corner and temperature: `startup` settles at
+509.8, 461.5 and 561.2 uA at tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98, and the temperature sweep of
+`compliance` gives 422.6 uA at ss, 125 C and 614.5 uA at ff, -40 C. Full scale at VREF = 0 V is zero to
+within 0.017 LSB (a VREF detector holds the gate line at VDDA and shunts IBN while VREF is low); I_FS/VREF
+stays within 1 % of its value at 0.5 V from VREF = 0.28, 0.37 and 0.38 V at tt, ss and ff up to 0.6 V, the
 ramp's end (`vref`, a 60 ms ramp of VREF). Over 50 mismatch seeds of `unit_mc` full scale moves with sigma
-0.27, 0.30 and 0.30 % of its mean (0.39 to 0.43 % with the bias's schematic, run of 4d87475: the drawn
-bias's split fingers draw different mismatch); the OTA's offset alone is 0.19 % (0.94 mV, 60 seeds of a
-scratch deck at tt, schematic), above its 0.16 % share of the budget (`signoff/pending`).
+0.35, 0.38 and 0.38 % of its mean; the OTA's offset alone is 0.19 % (0.94 mV, 60 seeds of a scratch deck
+at tt, schematic), above its 0.16 % share of the budget (`signoff/pending`).
 
 At power-up the bias block holds the replica's gate, and with it VBN, at VSSA until VBC has passed about
 0.6 to 0.7 V, so the array's cascodes conduct before its units; an lvt keeper takes IBN round the replica's
-cascode while that cascode is starved, and VBN reaches the array through 7 kohm (0.52 us with the array's
-gates). Before the hold, full scale peaked at 750, 1265 and 567 uA at tt, ss and ff during the 1 us ramp of
-`startup` (run of 244be00); now the peak is the final value. `powercycle` runs reference, bias and core with
-the clock held; `bias_order` feeds the bias block and core their three input currents through resistors
+cascode while that cascode is starved, and VBN reaches the array through 10.5 kohm (0.65 us with the
+array's gates). Before the hold, full scale peaked at 750, 1265 and 567 uA at tt, ss and ff during the 1 us
+ramp of `startup` (run of 244be00); now the peak is the final value. `powercycle` runs reference, bias and
+core with the clock held; `bias_order` feeds the bias block and core their three input currents through resistors
 from stepped sources, so that the order does not depend on the reference's timing. The start was run at
 full-scale code only. During a brown-out VSWL, which is decoupled to VDDA, is pulled to about -0.45 V for
 the fall of VDDA (read in `powercycle` at ss_n40C_1v62); no row bounds it.
@@ -133,31 +138,32 @@ The stack, bias and driver figures are printed by `function` at every corner:
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|
-| unit V_DS above V_ov + 0.1 V, worst cell | 166 mV | 178 mV | 127 mV |
+| unit V_DS above V_ov + 0.1 V, worst cell | 165 mV | 178 mV | 127 mV |
 | cascode V_DS above V_ov + 0.1 V, worst cell | 416 mV | 223 mV | 591 mV |
-| bias devices, least V_DS - V_dsat | 193 mV | 229 mV | 92 mV |
+| bias devices, least V_DS - V_dsat | 193 mV | 230 mV | 93 mV |
 | off-switch V_GS, worst cell (<= -0.2 V) | -0.28 V | -0.29 V | -0.25 V |
 | switch gate crossing, turning on / off | 1.80 / 1.80 V | 1.61 / 1.53 V | 1.98 / 1.98 V |
 | driver delay from the CLK pin (clock buffers and extracted driver) | 1.46 ns | 2.24 ns | 1.21 ns |
 | register data at the master after the slave closes | 0.61 ns | 1.18 ns | 0.44 ns |
-| VSWL | 0.78 V | 0.52 V | 1.08 V |
-| unit margin, least of 50 mismatch seeds (`unit_mc`) | 144 mV | 154 mV | 107 mV |
-| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.040 LSB | 0.025 LSB | 0.042 LSB |
-| VBC p-p under the 1 MHz ripple | 8.5 mV | 8.6 mV | 9.0 mV |
+| VSWL | 0.78 V | 0.52 V | 1.09 V |
+| unit margin, least of 50 mismatch seeds (`unit_mc`) | 146 mV | 157 mV | 109 mV |
+| static clock feedthrough (`ripple`, static_glitch_lsb) | 0.036 LSB | 0.020 LSB | 0.039 LSB |
+| VBC p-p under 200 mV p-p, 1 MHz on VDDA (`ripple`) | 5.6 mV | 5.7 mV | 6.2 mV |
 
 The drawn driver is slower than its schematic (0.67, 0.97 and 0.57 ns from CLK to the gate crossing at tt,
 ss and ff on the schematic against 1.07, 1.59 and 0.91 ns extracted, `drv_delay`), which moves the settling
-row from 13.2 to 13.8 ns at tt. Its drawn latch couples to GP and GN, so the static clock feedthrough rose
-from 0.016 to 0.040 LSB at tt; and the drawn bias couples VDDA into the PMOS mirror's gate line, so VBC
-moves about twice as much under supply ripple and ripple_1mhz rose from 0.37 to 0.51 LSB at tt, still met
+row from 13.2 to 13.8 ns at tt. Its drawn latch couples to GP and GN, which raises the static clock
+feedthrough; the drawn bias couples VDDA into the PMOS mirror's gate line, which raises VBC's ripple
 (`doc/failures.md`, Driver and Bias layout).
 
 The crossings of the specification's ranges, which CI's corners leave out, are run by `make crossings`
-and recorded in `doc/crossings.md`. On the circuits of this run (commits b0d1010 and 280d31d) every project
-row is met at the six crossings: the reference's least margin is 59 mV (at (f)), a late VREF settles within
-6.7 us (at (c)), ripple_1mhz is at most 0.60 LSB, the 10 us ramp peaks at most 1.0007 times final, the
-compliance is at most 0.60 V, standby is at most 0.31 uA and the wake-up at most 6.7 us. The model bench, run there with two samples at commit 95cece0 on the earlier reference, kept every
-yield at 100 %.
+and recorded in `doc/crossings.md`. On commit 10f45d6, whose circuits are those of this run, with all six
+leaves extracted, every project row is met at the six crossings but ripple_1mhz_margin at (c), 0.536 LSB
+against 0.5: the reference's least margin is 59 mV (at (f)), the loop's least margins are 66.8 deg and
+11.07 dB (at (f)), a late VREF settles within 7.75 us (at (c)), ripple_1mhz is at most 0.54 LSB, the 10 us
+ramp peaks at 1.00 times final, the compliance is at most 0.60 V, standby is at most 0.33 uA and the wake-up
+at most 6.5 us. The model bench, run there with two samples at commit 95cece0 on the earlier reference,
+kept every yield at 100 %.
 
 ## Error and yield model
 
@@ -515,37 +521,36 @@ reference, which its LVS must catch (`signoff/vi_ref.toml`).
 
 ## Run times
 
-Wall time of each simulation in the sign-off run of the results above, inside `.ci/run` on 8 cores with
-every bench's corners side by side, the kit's model set-up included (from the run folders' file times).
-`.ci/run` took 27 min 1 s on a clean clone with an empty HOME (`make test` 1615 s, of which pytest 48 s).
-The idac8 simulations add up to 9898 s, its five planted faults' reruns to 394 s, and the leaves' own
-sign-off runs to 251 s (`cs_array`), 33 s (`sw_drv`) and 2 s (`bias_casc`): 10578 s, 176 min of CPU. On a
-2-core machine that is about 90 minutes of wall time.
+Wall time of each simulation in the sign-off run of the results above (commit aefb026), inside `.ci/run` on
+8 cores with every configuration's sign-off side by side, the kit's model set-up included (from each run
+folder's file times, first file to last). `.ci/run` took 40 min 55 s on a clean clone with an empty HOME
+(`make test` 2446 s, of which pytest 46 s). The idac8 simulations add up to 15132 s, its five planted
+faults' reruns to 806 s, and the leaves' own spec and fault runs to 217 s: 16155 s, 269 min of CPU.
 
 | bench | simulated | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| staircase | 25.95 us | 968 s | 967 s | 904 s |
-| startup | 15 us | 385 s | 361 s | 359 s |
-| supply | 10 us | 302 s | 264 s | 263 s |
-| settle | 2.46 us | 191 s | 207 s | 178 s |
-| ripple | 5 us | 127 s | 141 s | 134 s (110 s at 1.62 V) |
-| ripple10 | 2.5 us | 107 s | 107 s | 104 s |
-| powerdown | 30 us, clock stopped after 1.25 us | 70 s | 64 s | 66 s |
-| function | 1.56 us | 61 s | 65 s | 55 s |
-| power | 1.5 us | 53 s | | |
-| powercycle | 80 us, clock held | 23 s | 21 s | 28 s |
-| startup_vref | 35 us, clock held | 20 s | 16 s | 23 s |
-| bias_order | 110 us, bias and core, clock held | 17 s | 17 s | 17 s |
-| vref | 60 ms ramp of VREF at reltol 1e-5 | 11 s | 17 s | 11 s |
-| compliance | 20 ms ramp of IOUTP at reltol 1e-5 | 7 s | 7 s | 7 s |
-| loop | .ac | 2 s | 3 s | 3 s |
-| model | nine block decks a sample, then 10,000 model DACs | 2219 s for its 12 runs, at most 319 s | | |
-| unit_mc | an operating point and a 15 us transient, 50 seeds a corner | 751 s for all 150 runs, at most 9 s | | |
-| flow | the decoder through OpenROAD and OpenSTA | 62 s, no corner | | |
+| staircase | 25.95 us | 1058 s | 1166 s | 1068 s |
+| startup | 15 us | 612 s | 608 s | 594 s |
+| supply | 10 us | 398 s | 395 s | 394 s |
+| settle | 2.46 us | 304 s | 329 s | 283 s |
+| ripple | 5 us | 248 s | 248 s | 228 s (243 s at 1.62 V) |
+| ripple10 | 2.5 us | 187 s | 192 s | 189 s |
+| powerdown | 30 us, clock stopped after 1.25 us | 130 s | 133 s | 132 s |
+| function | 1.56 us | 106 s | 107 s | 107 s |
+| power | 1.5 us | 74 s | | |
+| powercycle | 80 us, clock held | 63 s | 61 s | 76 s |
+| startup_vref | 35 us, clock held | 31 s | 25 s | 35 s |
+| bias_order | 110 us, bias and core, clock held | 33 s | 27 s | 25 s |
+| vref | 60 ms ramp of VREF at reltol 1e-5 | 51 s | 65 s | 37 s |
+| compliance | 20 ms ramp of IOUTP at reltol 1e-5, and the temperature sweep | 39 s | 57 s | 48 s |
+| loop | .ac | 5 s | 5 s | 4 s |
+| psr | .ac | 9 s | 8 s | 6 s |
+| model | nine block decks a sample, then 10,000 model DACs | 3310 s for its 12 runs, at most 547 s (4 runs stopped early) | | |
+| unit_mc | an operating point and a 15 us transient, 50 seeds a corner | 1511 s for all 150 runs, at most 29 s | | |
+| flow | the decoder through OpenROAD and OpenSTA | 67 s, no corner | | |
 | logic_tb, logic_reset | Icarus | under 1 s each, no corner | | |
-| faults | `loop` 11 s twice, `model` 70 s, `powerdown` 302 s for three corners | 394 s | | |
-| `sw_drv` own sign-off | `drv_delay`, 2 us | 33 s for three corners | | |
-| `cs_array` own sign-off | `array_mc` 50 seeds, `core_cap` | 251 s | | |
+| faults | `loop` 32 s and 26 s for three corners, `model` 165 s, `powerdown` 583 s | 806 s | | |
+| leaves' own sign-offs | spec and fault runs: `cs_array` 91 s, `vi_ref` 55 s, `sw_drv` 27 s, `bias_casc` 25 s, `ota_bias` 11 s, `ota_fc` 8 s | 217 s | | |
 
 Every DC operating point of the reference falls back to gmin stepping in ngspice, about 600 to 1100 Newton
 iterations at the CI corners (`doc/failures.md`: the start-up injector's and the slew assist's loops stall
