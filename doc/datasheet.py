@@ -923,15 +923,15 @@ def section_model(run, lines):
             cells.append(" / ".join(number(value) for value in values))
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
     lines += ["", "Several values in a cell are the corner's mismatch samples, in the order of their folders; a "
-              "figure equal in every folder, as one taken without mismatch is, is given once. Figures whose name holds `noise` are the output noise "
-              "estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors "
+              "value equal in every folder is given once, as is every figure taken without mismatch. Figures "
+              "whose name holds `noise` are the output noise estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors "
               "without mismatch. `ifs_sample_ua` is the transistors' full scale in one mismatch sample and "
               "`fs_error_sample_pct` the model against it: one draw moves the untrimmed full scale by a few "
               "percent, mostly through the reference's 1:1 IBN mirror, which the model leaves out.", ""]
     if silent:
         run.note_missing(f"model runs with no figure: {', '.join(silent)}")
         lines += [f"These model runs printed none of the figures, so their cells hold fewer values: "
-                  f"{', '.join(f'`{name}`' for name in silent)} (each folder's `command.log` says why).", ""]
+                  f"{', '.join(f'`{name}`' for name in silent)} (their logs are in those folders).", ""]
     if not any("noise" in key for key in keys):
         lines += ["The model's runs print no noise figure.", ""]
 

@@ -523,9 +523,10 @@ reference, which its LVS must catch (`signoff/vi_ref.toml`).
 
 Wall time of each simulation in the sign-off run of the results above (commit aefb026), inside `.ci/run` on
 8 cores with every configuration's sign-off side by side, the kit's model set-up included (from each run
-folder's file times, first file to last). `.ci/run` took 40 min 55 s on a clean clone with an empty HOME
-(`make test` 2446 s, of which pytest 46 s). The idac8 simulations add up to 15132 s, its five planted
-faults' reruns to 806 s, and the leaves' own spec and fault runs to 217 s: 16155 s, 269 min of CPU.
+folder's file times, first file to last; the leaves' own runs from the stage times their sign-off logs
+print). `.ci/run` took 40 min 55 s on a clean clone with an empty HOME (`make test` 2446 s, of which pytest
+46 s). The idac8 simulations add up to 15132 s, its five planted faults' reruns to 806 s, and the leaves'
+own spec and fault runs to 217 s: 16155 s, 269 min summed over single-thread runs on 8 loaded cores.
 
 | bench | simulated | tt_27C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|

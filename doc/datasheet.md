@@ -263,9 +263,9 @@ The error model runs 10,000 model DACs a corner, fed the unit sigma, output impe
 | noise_rms_na_10hz_5mhz | 68.67 | 64.80 | 77.50 |
 | noise_rref_share_pct_10hz_5mhz | 3.207 | 2.399 | 3.635 |
 
-Several values in a cell are the corner's mismatch samples, in the order of their folders; a figure equal in every folder, as one taken without mismatch is, is given once. Figures whose name holds `noise` are the output noise estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors without mismatch. `ifs_sample_ua` is the transistors' full scale in one mismatch sample and `fs_error_sample_pct` the model against it: one draw moves the untrimmed full scale by a few percent, mostly through the reference's 1:1 IBN mirror, which the model leaves out.
+Several values in a cell are the corner's mismatch samples, in the order of their folders; a value equal in every folder is given once, as is every figure taken without mismatch. Figures whose name holds `noise` are the output noise estimate from `.noise`. `fs_error_pct`, the row's figure, compares the model with the transistors without mismatch. `ifs_sample_ua` is the transistors' full scale in one mismatch sample and `fs_error_sample_pct` the model against it: one draw moves the untrimmed full scale by a few percent, mostly through the reference's 1:1 IBN mirror, which the model leaves out.
 
-These model runs printed none of the figures, so their cells hold fewer values: `tt_27C_1v80_sample_3`, `ss_n40C_1v62_sample_1`, `ss_n40C_1v62_sample_2`, `ss_n40C_1v62_sample_3` (each folder's `command.log` says why).
+These model runs printed none of the figures, so their cells hold fewer values: `tt_27C_1v80_sample_3`, `ss_n40C_1v62_sample_1`, `ss_n40C_1v62_sample_2`, `ss_n40C_1v62_sample_3` (their logs are in those folders).
 
 ![the model's INL and DNL distributions](ds_model_mc.png)
 
